@@ -1,0 +1,53 @@
+DOBEX ron: discharge switch against R_DAC, SCR time constant, test switch against Rin/2
+.include $ROOT/spice/dobex.spice
+.include $ROOT/benches/modulator.inc
+
+* test mode with 0.2 V differential left on the pins
+.param test_v = {vdd}
+vinp inp_src 0 {vcm + 0.1}
+vinn inn_src 0 {vcm - 0.1}
+
+.control
+set num_threads=1
+save xdut.p2 xdut.xcore.ca xdut.xcore.ra xdut.sump xdut.xcore.midp xdut.xcore.midn inp inn vcm
+tran 0.05n 1.2u 0 0.05n
+let half = 0.5*v(xdut.p2)[0] + 0.5*vecmax(v(xdut.p2))
+let vsw = v(xdut.xcore.ca) - v(xdut.xcore.ra)
+let vres = v(xdut.xcore.ra) - v(xdut.sump)
+let ratio = vsw/vres
+
+* first phi2 pulse after 1 us, the loop running by then at every corner
+meas tran t2r when v(xdut.p2)=half rise=1 td=1u
+meas tran t2f when v(xdut.p2)=half fall=1 td=1u
+let t1 = t2r + 1n
+let t2 = t2r + 3n
+let t3 = t2r + 6n
+meas tran r1 find ratio at=t1
+meas tran r2 find ratio at=t2
+meas tran r3 find ratio at=t3
+meas tran i1 find vres at=t1
+meas tran i3 find vres at=t3
+let ron_pct = 100*r1
+if r2 > r1
+  let ron_pct = 100*r2
+end
+if r3*100 > ron_pct
+  let ron_pct = 100*r3
+end
+let w_ns = 1e9*(t2f - t2r)
+let tau_ns = 1e9*(t3 - t1)/ln(i1/i3)
+let w_over_tau = w_ns/tau_ns
+
+* test switch, from the mid-point and the outer half
+meas tran vmid find v(xdut.xcore.midp) at=1.1u
+meas tran vin find v(inp) at=1.1u
+meas tran vref find v(vcm) at=1.1u
+let test_ratio = (vmid - vref)/(vin - vmid)
+let test_ron_pct = 100*test_ratio
+echo "ron_pct = $&ron_pct"
+echo "w_ns = $&w_ns"
+echo "tau_ns = $&tau_ns"
+echo "w_over_tau = $&w_over_tau"
+echo "test_ron_pct = $&test_ron_pct"
+.endc
+.end

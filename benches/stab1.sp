@@ -1,0 +1,39 @@
+DOBEX stab1: first-integrator OTA loop gains in its integrator, real bias and second-integrator load
+.include $ROOT/spice/dobex.spice
+
+* a: OTA outputs, b: C1 plates and load, s: CMFB sense; DAC switches open, reset off
+.subckt frontend ap an bp bn sp sn vdd vcm vrefp vrefn
+xbias vdd ib1 ib2 ready vdd 0 bias
+rinp vcm inp 100
+rinn vcm inn 100
+xcore inp inn 0 vcm vrefp vrefn ib1 0 vdd 0 vdd 0 0 vdd 0 vdd ap an bp bn sp sn vdd 0 sump sumn core
+xload bp bn vcm vrefp vrefn ib2 0 vdd 0 vdd 0 vdd o2p o2n o2p o2n o2p o2n vdd 0 int2
+.ends
+
+vdd vdd 0 {vdd}
+vcm vcm 0 {vcm}
+vrefp vrefp 0 {vrefp}
+vrefn vrefn 0 {vrefn}
+
+* differential loop, voltage and current injection
+x1 a1p a1n b1p b1n b1p b1n vdd vcm vrefp vrefn frontend
+vinj1p b1p a1p dc 0 ac 1
+vinj1n b1n a1n dc 0 ac 1 180
+x2 a2p a2n b2p b2n b2p b2n vdd vcm vrefp vrefn frontend
+vprb2p b2p a2p dc 0
+vprb2n b2n a2n dc 0
+iinj2p 0 a2p dc 0 ac 1
+iinj2n 0 a2n dc 0 ac 1 180
+
+* common-mode loop at the sense pins
+x3 b3p b3n b3p b3n s3p s3n vdd vcm vrefp vrefn frontend
+vinj3p s3p b3p dc 0 ac 1
+vinj3n s3n b3n dc 0 ac 1
+x4 b4p b4n b4p b4n s4p s4n vdd vcm vrefp vrefn frontend
+vprb4p s4p b4p dc 0
+vprb4n s4n b4n dc 0
+iinj4p 0 b4p dc 0 ac 1
+iinj4n 0 b4n dc 0 ac 1
+
+.include $ROOT/benches/loopgain.inc
+.end

@@ -1,0 +1,132 @@
+#!/usr/bin/env python3
+"""Bitstream figures of a modulator bench: densities, sinc2 average, offset, swings."""
+import argparse
+import os
+import sys
+
+import numpy as np
+
+FS = 38.4e6
+
+
+class BenchError(Exception):
+    pass
+
+
+def run_path(path):
+    """A bench's file, found in the run folder when the script runs as a post step."""
+    folder = os.environ.get("SIGNOFF_DIR")
+    return path if os.path.isabs(path) or not folder else os.path.join(folder, path)
+
+
+def read_wrdata(path):
+    """Columns of an ngspice wrdata file as (time, [vectors])."""
+    path = run_path(path)
+    if not os.path.isfile(path):
+        raise BenchError(f"{path}: missing")
+    if os.path.getsize(path) == 0:
+        raise BenchError(f"{path}: empty")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise BenchError(f"{path}: unreadable ({error})")
+    if data.shape[0] < 2 or data.shape[1] < 2 or data.shape[1] % 2:
+        raise BenchError(f"{path}: expected time/value column pairs, got shape {data.shape}")
+    if not np.all(np.isfinite(data)):
+        raise BenchError(f"{path}: non-numeric values")
+    time = data[:, 0]
+    if np.any(np.diff(time) <= 0):
+        raise BenchError(f"{path}: time is not increasing")
+    return time, [data[:, i] for i in range(1, data.shape[1], 2)]
+
+
+def sample(time, wave, instants):
+    if instants[0] < time[0] or instants[-1] > time[-1]:
+        raise BenchError("sampling instants outside the record")
+    return np.interp(instants, time, wave)
+
+
+def bits_at(time, wave, vdd, start, count, period=1 / FS, phase=0.8):
+    """Logic levels of wave at start + (n + phase) period; a level near vdd/2 fails."""
+    instants = start + (np.arange(count) + phase) * period
+    level = sample(time, wave, instants) / vdd
+    if np.any((level > 0.2) & (level < 0.8)):
+        bad = int(np.argmax((level > 0.2) & (level < 0.8)))
+        raise BenchError(f"undecided bit {bad} at {instants[bad]:.4e} s ({level[bad] * vdd:.3f} V)")
+    return (level > 0.5).astype(int)
+
+
+def sinc2_density(bits, length):
+    """Last output of two cascaded length-sample boxcars (2 length - 1 bits)."""
+    taps = np.convolve(np.ones(length), np.ones(length)) / length**2
+    if len(bits) < len(taps):
+        raise BenchError(f"sinc2 over {length} needs {len(taps)} bits, got {len(bits)}")
+    return float(np.dot(bits[-len(taps):], taps))
+
+
+def window_densities(bits, size):
+    count = len(bits) // size
+    if count == 0:
+        raise BenchError(f"fewer than {size} bits")
+    return bits[:count * size].reshape(count, size).mean(axis=1)
+
+
+def offset_mv(bits, x1_start, x1_stop, step, vref=0.8):
+    """Input-referred offset from the ones count and the first integrator's change.
+
+    Each one removes one DAC step of x1 (differential). The integrator's net change is
+    added back as a fraction of a step, so the figure resolves far below one bit.
+    """
+    count = len(bits)
+    ones = bits.sum() + 0.5 * (x1_stop - x1_start) / step
+    return 1e3 * vref * (2 * ones / count - 1)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("data", help="wrdata file: bitstream first, then optional x1, x2 and summing node (differential)")
+    parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
+    parser.add_argument("--start", type=float, default=0.0, help="first counted clock edge, s")
+    parser.add_argument("--clocks", type=int, required=True)
+    parser.add_argument("--window", type=int, help="print every density over this many clocks")
+    parser.add_argument("--window-name", default="density64")
+    parser.add_argument("--sinc2", type=int, help="print the sinc2 density over this length")
+    parser.add_argument("--mean-name", help="print the plain density under this name")
+    parser.add_argument("--offset-step", type=float, help="x1 change per bit (V), prints offset_mv")
+    parser.add_argument("--swings", action="store_true", help="print peak x1 and x2 over the record")
+    args = parser.parse_args(argv)
+
+    try:
+        if not np.isfinite(args.vdd):
+            raise BenchError("supply unknown: give --vdd or SIGNOFF_VDD")
+        time, waves = read_wrdata(args.data)
+        bits = bits_at(time, waves[0], args.vdd, args.start, args.clocks)
+        if args.window:
+            for value in window_densities(bits, args.window):
+                print(f"{args.window_name} = {value:.5f}")
+        if args.sinc2:
+            print(f"density = {sinc2_density(bits, args.sinc2):.5f}")
+        if args.mean_name:
+            print(f"{args.mean_name} = {bits.mean():.5f}")
+        if args.offset_step is not None or args.swings:
+            if len(waves) < 3:
+                raise BenchError("x1 and x2 columns missing")
+            edges = args.start + np.arange(args.clocks + 1) / FS
+            x1 = sample(time, waves[1], edges)
+        if args.offset_step is not None:
+            print(f"offset_mv = {offset_mv(bits, x1[0], x1[-1], args.offset_step):.3f}")
+        if args.swings:
+            inside = (time >= args.start) & (time <= edges[-1])
+            print(f"x1_peak_v = {np.max(np.abs(waves[1][inside])):.4f}")
+            print(f"x2_peak_v = {np.max(np.abs(waves[2][inside])):.4f}")
+            if len(waves) > 3:
+                print(f"sum_peak_mv = {1e3 * np.max(np.abs(waves[3][inside])):.2f}")
+        print(f"ones = {int(bits.sum())}")
+    except BenchError as error:
+        print(f"bitstream: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

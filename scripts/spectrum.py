@@ -1,0 +1,91 @@
+#!/usr/bin/env python3
+"""SNDR of a coherent tone in a bitstream, Hann window, in-band noise and distortion."""
+import argparse
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(__file__))
+from bitstream import BenchError, FS, bits_at, read_wrdata, run_path  # noqa: E402
+
+BAND = 192e3
+SIDE_BINS = 2       # Hann main lobe either side of a coherent tone
+DC_BINS = 2
+
+
+def spectrum(values):
+    values = np.asarray(values, dtype=float)
+    window = np.hanning(len(values))
+    amplitude = np.fft.rfft((values - values.mean()) * window)
+    return np.abs(amplitude) ** 2 / np.sum(window**2)
+
+
+def sndr_db(values, fs=FS, band=BAND, tone_bin=None):
+    """Signal over everything else in band; the tone is the strongest in-band bin unless given."""
+    count = len(values)
+    if count < 64:
+        raise BenchError(f"record of {count} points is too short")
+    power = spectrum(values)
+    last = int(np.floor(band * count / fs))
+    if last <= DC_BINS + 2 * SIDE_BINS + 1:
+        raise BenchError(f"band holds only {last} bins")
+    if tone_bin is None:
+        tone_bin = DC_BINS + 1 + int(np.argmax(power[DC_BINS + 1:last + 1]))
+    if not DC_BINS + SIDE_BINS < tone_bin <= last - SIDE_BINS:
+        raise BenchError(f"tone bin {tone_bin} outside the band")
+    signal = power[tone_bin - SIDE_BINS:tone_bin + SIDE_BINS + 1].sum()
+    noise = power[DC_BINS + 1:last + 1].sum() - signal
+    if noise <= 0:
+        raise BenchError("no in-band noise found")
+    return 10 * np.log10(signal / noise), tone_bin
+
+
+def plot(values, path, fs=FS, title=""):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    power = spectrum(2.0 * np.asarray(values) - 1.0)
+    freq = np.arange(len(power)) * fs / len(values)
+    full = np.sum(np.hanning(len(values))) ** 2 / np.sum(np.hanning(len(values)) ** 2) / 4
+    figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
+    axis.semilogx(freq[1:], 10 * np.log10(power[1:] / full + 1e-30), linewidth=0.7)
+    axis.axvline(BAND, color="grey", linestyle="--", linewidth=0.7)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("dBFS (Hann)")
+    axis.set_title(title, fontsize=9)
+    axis.grid(True, which="both", linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("data", help="wrdata file with the bitstream first")
+    parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
+    parser.add_argument("--start", type=float, required=True, help="first counted clock edge, s")
+    parser.add_argument("--clocks", type=int, required=True)
+    parser.add_argument("--tone-bin", type=int, help="the coherent tone's bin")
+    parser.add_argument("--png", help="write the spectrum here")
+    args = parser.parse_args(argv)
+    try:
+        if not np.isfinite(args.vdd):
+            raise BenchError("supply unknown: give --vdd or SIGNOFF_VDD")
+        time, waves = read_wrdata(args.data)
+        bits = bits_at(time, waves[0], args.vdd, args.start, args.clocks)
+        value, tone_bin = sndr_db(2.0 * bits - 1.0, tone_bin=args.tone_bin)
+        print(f"sndr_db = {value:.2f}")
+        print(f"tone_bin = {tone_bin}")
+        print(f"density = {bits.mean():.5f}")
+        if args.png:
+            plot(bits, run_path(args.png), title=f"{args.clocks} clocks, SNDR {value:.1f} dB in {BAND / 1e3:.0f} kHz")
+    except BenchError as error:
+        print(f"spectrum: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,131 @@
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
+import bitstream as bs  # noqa: E402
+import spectrum as sp  # noqa: E402
+import loop as lp  # noqa: E402
+
+PERIOD = 1 / bs.FS
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+def write_stream(path, bits, vdd=1.2, extra=()):
+    """Square wave that changes half a period after each edge, as BS does."""
+    points = []
+    for n, bit in enumerate(bits):
+        for phase in (0.55, 0.6, 1.5):
+            points.append(((n + phase) * PERIOD, bit * vdd))
+    data = np.array(points)
+    columns = [data[:, 0], data[:, 1]]
+    for wave in extra:
+        columns += [data[:, 0], wave(data[:, 0])]
+    np.savetxt(path, np.column_stack(columns))
+
+
+def test_bits_are_sampled_at_their_own_clock(tmp_path):
+    pattern = np.array([1, 0, 0, 1, 1, 1, 0, 1] * 8)
+    path = tmp_path / "bs.dat"
+    write_stream(path, pattern)
+    time, waves = bs.read_wrdata(str(path))
+    assert np.array_equal(bs.bits_at(time, waves[0], 1.2, 0.0, 60), pattern[:60])
+    assert np.array_equal(bs.bits_at(time, waves[0], 1.2, PERIOD, 60), pattern[1:61])
+    # sampled before the falling edge, each clock still shows the previous decision
+    early = bs.bits_at(time, waves[0], 1.2, PERIOD, 59, phase=0.3)
+    assert np.array_equal(early, pattern[:59])
+
+
+def test_window_and_sinc2_densities():
+    bits = np.array([1, 1, 1, 0] * 64)
+    assert np.allclose(bs.window_densities(bits, 64), 0.75)
+    assert bs.sinc2_density(bits, 128) == pytest.approx(0.75, abs=1 / 128)
+    ramp = np.r_[np.zeros(255), np.ones(255)]
+    # only the last 255 bits count
+    assert bs.sinc2_density(ramp, 128) == pytest.approx(1.0)
+    with pytest.raises(bs.BenchError):
+        bs.sinc2_density(bits[:100], 128)
+
+
+def test_offset_sign_and_scale():
+    bits = np.array([1, 0] * 100)
+    assert bs.offset_mv(bits, 0.0, 0.0, 0.13) == pytest.approx(0.0)
+    # 2 extra ones in 200 clocks: (0.5 + 0.01) density, 16 mV
+    more = bits.copy()
+    more[:4] = 1
+    assert bs.offset_mv(more, 0.0, 0.0, 0.13) == pytest.approx(16.0)
+    # an integrator that rose by one step holds half a one more
+    assert bs.offset_mv(bits, 0.0, 0.13, 0.13) == pytest.approx(4.0)
+    assert bs.offset_mv(bits, 0.13, 0.0, 0.13) == pytest.approx(-4.0)
+
+
+def test_offset_from_a_loop_with_known_input():
+    loop = lp.Loop()
+    loop = lp.Loop(r_d2=lp.match(loop)["r_d2"])
+    stepper = lp.Stepper(loop, 4)
+    level = 0.01  # 8 mV differential
+    out = lp.run(loop, lambda t: level * loop.vref, 300, substeps=4)
+    step = 2 * loop.charge * (1 - np.exp(-loop.width / loop.tau)) / loop.c1
+    # run() does not return the end state, so count over the whole record and bound the error by one bit
+    figure = bs.offset_mv(out["bits"], 0.0, 0.0, step)
+    assert abs(figure - 8.0) < 1e3 * loop.vref * 2 / 300
+    assert stepper.ix1 in (1, 2)
+
+
+@pytest.mark.parametrize("name", ["empty.dat", "garbled.dat", "odd_columns.dat"])
+def test_bad_files_fail(name):
+    with pytest.raises(bs.BenchError):
+        bs.read_wrdata(os.path.join(CASES, name))
+    assert bs.main([os.path.join(CASES, name), "--vdd", "1.2", "--clocks", "10"]) == 1
+
+
+def test_missing_file_fails(tmp_path):
+    assert bs.main([str(tmp_path / "nothing.dat"), "--vdd", "1.2", "--clocks", "10"]) == 1
+
+
+def test_undecided_level_fails(tmp_path):
+    path = tmp_path / "mid.dat"
+    np.savetxt(path, np.column_stack([np.linspace(0, 1e-6, 100), np.full(100, 0.6)]))
+    time, waves = bs.read_wrdata(str(path))
+    with pytest.raises(bs.BenchError):
+        bs.bits_at(time, waves[0], 1.2, 0.0, 10)
+
+
+def test_sndr_known_answer():
+    count = 4096
+    rng = np.random.default_rng(7)
+    tone_bin = 11
+    n = np.arange(count)
+    tone = 0.5 * np.sin(2 * np.pi * tone_bin * n / count)
+    # white noise of power p spreads evenly over count/2 bins; band holds floor(192k N / fs) of them
+    band_bins = int(np.floor(sp.BAND * count / sp.FS)) - sp.DC_BINS
+    signal_power = 0.5**2 / 2
+    target_db = 60.0
+    noise_power = signal_power / 10 ** (target_db / 10) * (count / 2) / band_bins
+    noisy = tone + rng.normal(0, np.sqrt(noise_power), count)
+    value, found = sp.sndr_db(noisy)
+    assert found == tone_bin
+    assert value == pytest.approx(target_db, abs=1.5)
+    # twice the noise amplitude costs 6 dB
+    value2, _ = sp.sndr_db(tone + 2 * (noisy - tone))
+    assert value - value2 == pytest.approx(6.02, abs=0.3)
+
+
+def test_sndr_of_an_ideal_second_order_loop():
+    count = 4096
+    tone_bin = 11
+    u = 0.5 * np.sin(2 * np.pi * tone_bin * np.arange(count) / count)
+    bits = lp.ideal_sampled(u, count)
+    value, found = sp.sndr_db(2.0 * bits - 1.0)
+    assert found == tone_bin
+    assert 70 < value < 100
+    assert sp.sndr_db(1.0 - 2.0 * bits, tone_bin=tone_bin)[0] == pytest.approx(value)
+
+
+def test_sndr_rejects_short_or_out_of_band():
+    with pytest.raises(bs.BenchError):
+        sp.sndr_db(np.ones(32))
+    with pytest.raises(bs.BenchError):
+        sp.sndr_db(np.sin(np.arange(4096)), tone_bin=400)
