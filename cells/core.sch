@@ -46,22 +46,22 @@ C {devices/lab_pin.sym} 300 -570 0 0 {name=l6 lab=MIDN}
 C {sg13g2_pr/rppd.sym} 400 -600 0 0 {name=RI4 w=1e-6 l=124.4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 400 -630 0 0 {name=l7 lab=MIDN}
 C {devices/lab_pin.sym} 400 -570 0 0 {name=l8 lab=SUMN}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 -600 0 0 {name=MT1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -600 0 0 {name=MT1 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 -630 0 0 {name=l9 lab=MIDP}
 C {devices/lab_pin.sym} 580 -600 0 0 {name=l10 lab=TEST}
 C {devices/lab_pin.sym} 620 -570 0 0 {name=l11 lab=VCM}
 C {devices/lab_pin.sym} 620 -600 0 0 {name=l12 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -600 0 0 {name=MT2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -600 0 0 {name=MT2 l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 -630 0 0 {name=l13 lab=VCM}
 C {devices/lab_pin.sym} 780 -600 0 0 {name=l14 lab=TESTB}
 C {devices/lab_pin.sym} 820 -570 0 0 {name=l15 lab=MIDP}
 C {devices/lab_pin.sym} 820 -600 0 0 {name=l16 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -600 0 0 {name=MT3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -600 0 0 {name=MT3 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -630 0 0 {name=l17 lab=MIDN}
 C {devices/lab_pin.sym} 980 -600 0 0 {name=l18 lab=TEST}
 C {devices/lab_pin.sym} 1020 -570 0 0 {name=l19 lab=VCM}
 C {devices/lab_pin.sym} 1020 -600 0 0 {name=l20 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -600 0 0 {name=MT4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -600 0 0 {name=MT4 l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -630 0 0 {name=l21 lab=VCM}
 C {devices/lab_pin.sym} 1180 -600 0 0 {name=l22 lab=TESTB}
 C {devices/lab_pin.sym} 1220 -570 0 0 {name=l23 lab=MIDN}

@@ -129,3 +129,25 @@ def test_sndr_rejects_short_or_out_of_band():
         sp.sndr_db(np.ones(32))
     with pytest.raises(bs.BenchError):
         sp.sndr_db(np.sin(np.arange(4096)), tone_bin=400)
+
+
+def test_swings_take_the_larger_side(tmp_path, capsys):
+    bits = np.array([1, 0] * 40)
+    path = tmp_path / "bs.dat"
+    # x1 peaks on the positive side, x2 on the negative one, the summing node at 50 mV
+    x1 = lambda t: np.where(np.sin(2e6 * np.pi * t) > 0, 0.3, -0.2) * np.abs(np.sin(2e6 * np.pi * t))
+    x2 = lambda t: np.where(np.sin(2e6 * np.pi * t) > 0, 0.1, -0.45) * np.abs(np.sin(2e6 * np.pi * t))
+    node = lambda t: 0.05 * np.cos(2e6 * np.pi * t)
+    write_stream(path, bits, extra=(x1, x2, node))
+    assert bs.main([str(path), "--vdd", "1.2", "--start", str(PERIOD), "--clocks", "70", "--swings"]) == 0
+    out = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(out["x1_peak_v"]) == pytest.approx(0.3, rel=0.05)
+    assert float(out["x2_peak_v"]) == pytest.approx(0.45, rel=0.05)
+    assert float(out["sum_peak_mv"]) == pytest.approx(50, rel=0.05)
+    assert int(out["ones"]) == 35
+
+
+def test_swings_without_columns_fail(tmp_path):
+    path = tmp_path / "bs.dat"
+    write_stream(path, np.array([1, 0] * 40))
+    assert bs.main([str(path), "--vdd", "1.2", "--clocks", "70", "--swings"]) == 1
