@@ -11,7 +11,7 @@ vinn inn_src 0 {vcm - 0.2}
 set num_threads=1
 save bs xdut.o1p xdut.o1n xdut.o2p xdut.o2n xdut.sump xdut.sumn vdd refp_src refn_src cm_src
 + i(vdd) i(vrefp) i(vrefn) i(vcm)
-tran 1n 8.7u
+tran 1n 8.7u uic
 linearize
 let x1 = v(xdut.o1p) - v(xdut.o1n)
 let x2 = v(xdut.o2p) - v(xdut.o2n)

@@ -10,7 +10,7 @@ vinn inn_src 0 {vcm - 0.1}
 .control
 set num_threads=1
 save xdut.p2 xdut.xcore.ca xdut.xcore.ra xdut.sump xdut.xcore.midp xdut.xcore.midn inp inn vcm
-tran 0.05n 1.2u 0 0.05n
+tran 0.05n 1.2u 0 0.05n uic
 let half = 0.5*v(xdut.p2)[0] + 0.5*vecmax(v(xdut.p2))
 let vsw = v(xdut.xcore.ca) - v(xdut.xcore.ra)
 let vres = v(xdut.xcore.ra) - v(xdut.sump)

@@ -9,7 +9,7 @@ vinn inn_src 0 {vcm}
 .control
 set num_threads=1
 save bs xdut.o1p xdut.o1n xdut.o2p xdut.o2n xdut.sump xdut.sumn
-tran 1n 15.4u
+tran 1n 15.4u uic
 linearize
 let x1 = v(xdut.o1p) - v(xdut.o1n)
 let x2 = v(xdut.o2p) - v(xdut.o2n)

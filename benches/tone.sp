@@ -11,7 +11,7 @@ vinn inn_src 0 sin({vcm} -0.2 {ftone})
 .control
 set num_threads=1
 save bs xdut.o1p xdut.o1n xdut.o2p xdut.o2n
-tran 1n 55.4u
+tran 1n 55.4u uic
 linearize
 let x1 = v(xdut.o1p) - v(xdut.o1n)
 let x2 = v(xdut.o2p) - v(xdut.o2n)

@@ -150,12 +150,12 @@ C {devices/lab_pin.sym} 1200 -30 0 0 {name=l83 lab=RB}
 C {devices/lab_pin.sym} 1200 30 0 0 {name=l84 lab=SUMN}
 T {R_DAC 3.2k, tau = 2 (R_DAC + R_on) C_DAC = 1.4 ns} 1060 80 0 0 0.2 0.2 {}
 T {Bootstrapped discharge switch A, gate at VDD above its source in phi2} 80 160 0 0 0.35 0.35 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 300 0 0 {name=MSA l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 300 0 0 {name=MSA l=0.13u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 120 270 0 0 {name=l101 lab=CA}
 C {devices/lab_pin.sym} 80 300 0 0 {name=l102 lab=GA}
 C {devices/lab_pin.sym} 120 330 0 0 {name=l103 lab=RA}
 C {devices/lab_pin.sym} 120 300 0 0 {name=l104 lab=VSS}
-T {R_on 0.3k at ss_cold, under 10% of R_DAC} 40 360 0 0 0.2 0.2 {}
+T {R_on under 10% of R_DAC at ss_cold and at ff_hot with 1.08 V} 40 360 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 300 300 0 0 {name=CBA model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 270 0 0 {name=l105 lab=BTA}
 C {devices/lab_pin.sym} 300 330 0 0 {name=l106 lab=BBA}
@@ -205,12 +205,12 @@ C {devices/lab_pin.sym} 1880 300 0 0 {name=l136 lab=P2}
 C {devices/lab_pin.sym} 1920 330 0 0 {name=l137 lab=BBA}
 C {devices/lab_pin.sym} 1920 300 0 0 {name=l138 lab=VSS}
 T {Bootstrapped discharge switch B, gate at VDD above its source in phi2} 80 460 0 0 0.35 0.35 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 600 0 0 {name=MSB l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 600 0 0 {name=MSB l=0.13u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 120 570 0 0 {name=l201 lab=CB}
 C {devices/lab_pin.sym} 80 600 0 0 {name=l202 lab=GB}
 C {devices/lab_pin.sym} 120 630 0 0 {name=l203 lab=RB}
 C {devices/lab_pin.sym} 120 600 0 0 {name=l204 lab=VSS}
-T {R_on 0.3k at ss_cold, under 10% of R_DAC} 40 660 0 0 0.2 0.2 {}
+T {R_on under 10% of R_DAC at ss_cold and at ff_hot with 1.08 V} 40 660 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 300 600 0 0 {name=CBB model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 570 0 0 {name=l205 lab=BTB}
 C {devices/lab_pin.sym} 300 630 0 0 {name=l206 lab=BBB}

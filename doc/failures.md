@@ -14,6 +14,18 @@ In the first bootstrapped discharge switch the node Z between the refresh PMOS a
 
 Both OTAs give 52 to 56 dB of DC gain over the corners (`ota1_ac`, `ota2_ac`), short of the 60 dB that the first-integrator budget asks for. The input pairs run in weak inversion at L = 0.5 µm, and the second stage drives the integrator with 150 kΩ of common-mode sense on its output. The loss shows in the modulator as an integrator leak. It is not yet fixed; its effect on the conversion rows is measured by `zero`, `dc` and `tone`.
 
+## Second harmonic of the bin-5 tone
+
+The first tone run at tt (tone at bin 5 of 2,048, 93.75 kHz) gave 69.3 dB, about 8 dB under the Python loop with the same coefficients. Almost all of the in-band error sat in bin 10, at twice the tone frequency, 71 dB under the tone. A diagnostic run with the tone at bin 7, where that product falls out of band, gave 79.7 dB. A second diagnostic run integrated the charge of each SCR pulse: a pulse after a change of decision differs from one after a repeat by 2.6e-4, too little to explain a product 71 dB down. The cause is not found yet. The tone bench keeps bin 5, so the row sees this product. Both diagnostic decks were run once with `signoff sim` at tt and not kept.
+
+## Operating point lost in one mismatch sample
+
+Sample 22 of the 30 mismatch runs of `zero` stopped with "timestep too small" while ngspice searched for the operating point, every node at NaN. The same sample ran cleanly from a zero state (`uic`) and gave an offset of 1.6 mV. Every modulator bench now starts its transient from the zero state, which is also how the chip powers up, with EN rising at 100 ps.
+
+## Discharge switch at 125 C and 1.08 V
+
+At ff_hot with the supply at 1.08 V (a crossing of the specification's ranges) the discharge switches measured 11.2 % of R_DAC, over the 10 % budget. Hot devices lose mobility, the bootstrapped gate drive is only about the supply, and the bcs R_DAC is 10 % low. The switches were widened from 4 µm to 5 µm, which gives 9.1 % there. The case is kept as the project's row `ron_low_supply`.
+
 ## Decks run twice in batch mode
 
 The first OTA and loop-gain decks held both `.ac` lines and a `.control` block with `run`. ngspice in batch mode ran the analyses twice, and the second pass stopped with "no data saved", which voids the run. The analyses are now commands inside `.control` only.
