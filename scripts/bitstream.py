@@ -82,12 +82,24 @@ def offset_mv(bits, x1_start, x1_stop, step, vref=0.8):
     return 1e3 * vref * (2 * ones / count - 1)
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("data", help="wrdata file: bitstream first, then optional x1, x2 and summing node (differential)")
+def record_arguments(parser, data_help):
+    parser.add_argument("data", help=data_help)
     parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
     parser.add_argument("--start", type=float, default=0.0, help="first counted clock edge, s")
     parser.add_argument("--clocks", type=int, required=True)
+
+
+def read_record(args):
+    """The waves of a bench's record and its decisions over the counted clocks."""
+    if not np.isfinite(args.vdd):
+        raise BenchError("supply unknown: give --vdd or SIGNOFF_VDD")
+    time, waves = read_wrdata(args.data)
+    return time, waves, bits_at(time, waves[0], args.vdd, args.start, args.clocks)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    record_arguments(parser, "wrdata file: bitstream first, then optional x1, x2 and summing node (differential)")
     parser.add_argument("--window", type=int, help="print every density over this many clocks")
     parser.add_argument("--window-name", default="density64")
     parser.add_argument("--sinc2", type=int, help="print the sinc2 density over this length")
@@ -97,10 +109,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        if not np.isfinite(args.vdd):
-            raise BenchError("supply unknown: give --vdd or SIGNOFF_VDD")
-        time, waves = read_wrdata(args.data)
-        bits = bits_at(time, waves[0], args.vdd, args.start, args.clocks)
+        time, waves, bits = read_record(args)
         if args.window:
             for value in window_densities(bits, args.window):
                 print(f"{args.window_name} = {value:.5f}")

@@ -7,7 +7,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(__file__))
-from bitstream import BenchError, FS, bits_at, read_wrdata, run_path  # noqa: E402
+from bitstream import BenchError, FS, read_record, record_arguments, run_path  # noqa: E402
 
 BAND = 192e3
 SIDE_BINS = 2       # Hann main lobe either side of a coherent tone
@@ -63,18 +63,12 @@ def plot(values, path, fs=FS, title=""):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("data", help="wrdata file with the bitstream first")
-    parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
-    parser.add_argument("--start", type=float, required=True, help="first counted clock edge, s")
-    parser.add_argument("--clocks", type=int, required=True)
+    record_arguments(parser, "wrdata file with the bitstream first")
     parser.add_argument("--tone-bin", type=int, help="the coherent tone's bin")
     parser.add_argument("--png", help="write the spectrum here")
     args = parser.parse_args(argv)
     try:
-        if not np.isfinite(args.vdd):
-            raise BenchError("supply unknown: give --vdd or SIGNOFF_VDD")
-        time, waves = read_wrdata(args.data)
-        bits = bits_at(time, waves[0], args.vdd, args.start, args.clocks)
+        _, _, bits = read_record(args)
         value, tone_bin = sndr_db(2.0 * bits - 1.0, tone_bin=args.tone_bin)
         print(f"sndr_db = {value:.2f}")
         print(f"tone_bin = {tone_bin}")

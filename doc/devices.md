@@ -13,9 +13,9 @@ At ss_cold (1.08 V, -40 C) a switch whose channel sits at VCM = 0.45 V has 0.63 
 
 ## Simulation speed
 
-The whole modulator netlist (about 400 transistors with the OTAs, `method=gear`, `reltol=1e-3`, a 1 ns print step and no maximum step) runs at about 1.6 clocks per CPU second. This was read from the wall time of single-threaded runs on an 8-core machine with seven runs in parallel: `settle` at ss_cold took 373 s for 591 clocks (1.58 clocks/s), `dc` at ss_cold 215 s for 334 clocks (1.55 clocks/s) and `tone` at tt 1,279 s for 2,127 clocks (1.66 clocks/s). A trial with `reltol=1e-4` and a 0.1 ns maximum step ran at 0.45 clocks/s.
+The whole modulator netlist (about 400 transistors with the OTAs, `method=gear`, a 1 ns print step, no maximum step, started from the zero state) was timed in single-threaded runs on an 8-core machine with seven runs in parallel. With `reltol=1e-3` it ran at 1.6 clocks per CPU second: `settle` at ss_cold took 373 s for 591 clocks, `dc` at ss_cold 215 s for 334 clocks and `tone` at tt 1,279 s for 2,127 clocks. That setting lost one `settle` run at ss_cold to "timestep too small" near its end, so the benches use `reltol=5e-4`, which ran the same ss_cold deck to the end in 455 s, or 1.30 clocks per CPU second. A trial with `reltol=1e-4` and a 0.1 ns maximum step ran at 0.45 clocks/s.
 
-That is 2.5 times slower than the 4 clocks/s of the plan, so every record is held at the shortest length that its row allows:
+That is three times slower than the 4 clocks/s of the plan, so every record is held at the shortest length that its row allows:
 
 | Bench | Clocks | Reason |
 |---|---|---|
@@ -24,4 +24,4 @@ That is 2.5 times slower than the 4 clocks/s of the plan, so every record is hel
 | dc | 334 | as zero |
 | tone | 2,127 | 2 µs plus 2,048 clocks for the spectrum |
 
-At this speed the modulator benches of one CI run take about 180 CPU minutes, most of it the 33 runs of `zero` (three corners and 30 mismatch samples at tt), or about 25 minutes on 8 cores. The tone run alone takes about 22 minutes and has its own time-out.
+At 1.3 clocks/s the modulator benches of one CI run take about 220 CPU minutes, most of it the 33 runs of `zero` (three corners and 30 mismatch samples at tt), or about 30 minutes on 8 cores. The tone run alone takes about 27 minutes and has its own time-out.

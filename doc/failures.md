@@ -22,6 +22,10 @@ The first tone run at tt (tone at bin 5 of 2,048, 93.75 kHz) gave 69.3 dB, about
 
 Sample 22 of the 30 mismatch runs of `zero` stopped with "timestep too small" while ngspice searched for the operating point, every node at NaN. The same sample ran cleanly from a zero state (`uic`) and gave an offset of 1.6 mV. Every modulator bench now starts its transient from the zero state, which is also how the chip powers up, with EN rising at 100 ps.
 
+## Timestep lost at ss_cold
+
+With `reltol=1e-3` the `settle` run at ss_cold stopped at 15.29 µs of 15.4 µs with "timestep too small" on the EN inverter's output in `bias`, a node that is static by then. `maxord=2` failed at the same instant. `reltol=5e-4` ran the same deck to the end with every 64-clock density at 0.5, at 22 % more CPU time, and is now the setting of every bench.
+
 ## Discharge switch at 125 C and 1.08 V
 
 At ff_hot with the supply at 1.08 V (a crossing of the specification's ranges) the discharge switches measured 11.2 % of R_DAC, over the 10 % budget. Hot devices lose mobility, the bootstrapped gate drive is only about the supply, and the bcs R_DAC is 10 % low. The switches were widened from 4 µm to 5 µm, which gives 9.1 % there. The case is kept as the project's row `ron_low_supply`.
