@@ -16,7 +16,9 @@ Both OTAs give 52 to 56 dB of DC gain over the corners (`ota1_ac`, `ota2_ac`), s
 
 ## Second harmonic of the bin-5 tone
 
-The first tone run at tt (tone at bin 5 of 2,048, 93.75 kHz) gave 69.3 dB, about 8 dB under the Python loop with the same coefficients. Almost all of the in-band error sat in bin 10, at twice the tone frequency, 71 dB under the tone. A diagnostic run with the tone at bin 7, where that product falls out of band, gave 79.7 dB. A second diagnostic run integrated the charge of each SCR pulse: a pulse after a change of decision differs from one after a repeat by 2.6e-4, too little to explain a product 71 dB down. The cause is not found yet. The tone bench keeps bin 5, so the row sees this product. Both diagnostic decks were run once with `signoff sim` at tt and not kept.
+The first tone run at tt (tone at bin 5 of 2,048, 93.75 kHz) gave 69.3 dB, about 8 dB under the Python loop with the same coefficients. Most of the in-band error sat in bin 10, at twice the tone frequency, 71 dB under the tone. A diagnostic run with the tone at bin 7, where that product falls out of band, gave 79.7 dB. A second diagnostic run integrated the charge of each SCR pulse: a pulse after a change of decision differs from one after a repeat by 2.6e-4, too little to explain a product 71 dB down. Both diagnostic decks were run once with `signoff sim` at tt and not kept.
+
+After the discharge switches were widened and the benches started from the zero state (both below), the same bench gave 73.4 dB at tt and 73.8 dB at ss_cold, with bin 10 at -77 dBc and -84 dBc. Whether the first product was distortion of the narrower switch or a pattern of that one run was not separated. The tone bench keeps bin 5, so the row sees such a product if it returns.
 
 ## Operating point lost in one mismatch sample
 
