@@ -201,7 +201,9 @@ def lag(gbw, beta):
 def design(args):
     loop = Loop(tau=args.tau, gap=args.gap, width=args.width, c1=args.c1, c2=args.c2,
                 tau1=lag(args.gbw1, args.beta1), tau2=lag(args.gbw2, args.beta2))
-    # R2 sets the second integrator's scale; pick it from the swing target
+    # C1 sets the first integrator's scale, R2 the second's; each from its swing target
+    trial = replace(loop, r_d2=match(loop)["r_d2"])
+    loop = replace(loop, c1=loop.c1 * run(trial, _tone(loop, 0.5), 1024)["peak_x1"] / args.x1_peak)
     trial = replace(loop, r2=1.0)
     base = run(replace(trial, r_d2=match(trial)["r_d2"]), _tone(loop, 0.5), 1024)["peak_x2"]
     r2 = base / args.x2_peak
@@ -233,6 +235,7 @@ def main(argv=None):
     parser.add_argument("--gbw2", type=float, default=150e6)
     parser.add_argument("--beta1", type=float, default=0.8)
     parser.add_argument("--beta2", type=float, default=0.9)
+    parser.add_argument("--x1-peak", type=float, default=0.37, help="differential V")
     parser.add_argument("--x2-peak", type=float, default=0.4, help="differential V")
     parser.add_argument("--clocks", type=int, default=2048)
     parser.add_argument("--json", help="write the coefficients here")

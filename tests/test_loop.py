@@ -1,6 +1,7 @@
 import math
 import os
 import sys
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -67,3 +68,16 @@ def test_lag_leaves_a_residual():
 def test_bad_values_fail(field, value):
     with pytest.raises(ValueError):
         lp.Loop(**{field: value})
+
+
+def test_design_scales_c1_and_r2_to_the_swing_targets():
+    args = SimpleNamespace(tau=1.45e-9, gap=0.45e-9, width=12.5e-9, c1=2.5e-12, c2=1e-12,
+                           gbw1=160e6, gbw2=150e6, beta1=0.8, beta2=0.9,
+                           x1_peak=0.37, x2_peak=0.4, clocks=512)
+    small, _, _, _ = lp.design(args)
+    args.x1_peak, args.x2_peak = 0.74, 0.8
+    large, _, _, _ = lp.design(args)
+    # half the swing needs twice the capacitor; R2 sees the first integrator's scale as well
+    assert small.c1 / large.c1 == pytest.approx(2.0, rel=0.02)
+    assert small.r2 * small.c1 / (large.r2 * large.c1) == pytest.approx(2.0, rel=0.1)
+    assert 2.2e-12 < small.c1 < 2.8e-12
