@@ -11,9 +11,9 @@ vcm vcm 0 {vcm}
 vrefp vrefp 0 {vrefp}
 vrefn vrefn 0 {vrefn}
 
-* front end: bias, core with every switch open, second integrator as load
+* front end: bias, core with its DAC held in the phi1 state, second integrator as load
 xbias vdd ib1 ib2 ready vdd 0 bias
-xcore inp inn 0 vcm vrefp vrefn ib1 0 vdd 0 vdd 0 0 vdd 0 vdd o1p o1n o1p o1n o1p o1n vdd 0 sump sumn core
+xcore inp inn 0 vcm vrefp vrefn ib1 0 vdd vdd 0 0 0 vdd vdd 0 o1p o1n o1p o1n o1p o1n vdd 0 sump sumn core
 xload o1p o1n vcm vrefp vrefn ib2 0 vdd 0 vdd 0 vdd o2p o2n o2p o2n o2p o2n vdd 0 int2
 rdac sump sumn {1/(203.7f*38.4meg)}
 

@@ -1,12 +1,12 @@
 DOBEX stab1: first-integrator OTA loop gains in its integrator, real bias and second-integrator load
 .include $ROOT/spice/dobex.spice
 
-* a: OTA outputs, b: C1 plates and load, s: CMFB sense; DAC switches open, reset off
+* a: OTA outputs, b: C1 plates and load, s: CMFB sense; DAC held in its phi1 state (charged, discharge switches open), reset off
 .subckt frontend ap an bp bn sp sn vdd vcm vrefp vrefn
 xbias vdd ib1 ib2 ready vdd 0 bias
 rinp vcm inp 100
 rinn vcm inn 100
-xcore inp inn 0 vcm vrefp vrefn ib1 0 vdd 0 vdd 0 0 vdd 0 vdd ap an bp bn sp sn vdd 0 sump sumn core
+xcore inp inn 0 vcm vrefp vrefn ib1 0 vdd vdd 0 0 0 vdd vdd 0 ap an bp bn sp sn vdd 0 sump sumn core
 xload bp bn vcm vrefp vrefn ib2 0 vdd 0 vdd 0 vdd o2p o2n o2p o2n o2p o2n vdd 0 int2
 .ends
 
