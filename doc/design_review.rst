@@ -39,27 +39,28 @@ named here come from schematic runs of ``signoff sim`` unless a row says otherwi
      - high
      - Charge switches sit at VREFP and VREFN. The two discharge switches are
        bootstrapped NMOS devices with about VDD of gate drive.
-     - ``ron`` bench at ss_cold: R_on 9.0 % of R_DAC, W/tau 6.4
+     - rows ``discharge_ron``, ``ron_low_supply`` and ``scr_window`` (``ron`` bench); at
+       ss_cold R_on is 7.3 % of R_DAC and W/tau is 6.5
    * - 4
      - A series transmission gate at the input is dead between 0.47 V and 0.63 V at
        ss_cold and sets HD3 near -60 dBc.
      - high
      - No switch in series with the signal. Rin is split and the test switch ties the
        mid-point to VCM.
-     - ``convert_tt``; ``ron`` (test switch 8.5 % of Rin/2 at ss_cold)
+     - ``convert_tt``; ``ron`` (test switch 8.4 % of Rin/2 at ss_cold)
    * - 5
      - A PMOS-input StrongARM resets low, so a NAND latch would force both outputs high
        for all of phi2.
      - medium
      - NOR set-reset latch.
-     - ``comp`` bench (``d_held``); every modulator bench
+     - row ``comp_hold``; every modulator bench
    * - 6
      - The first integrator exceeds its swing and each DAC pulse moves the summing nodes
        past the weak-inversion pair's linear range.
      - medium
      - C1 = 2.5 pF a side, OTA1 loop bandwidth of 150 MHz or more. Swings are taken at
        their peak within each period.
-     - ``x1_peak_v``, ``x2_peak_v`` and ``sum_peak_mv`` of ``settle``, ``zero`` and
+     - rows ``x1_swing`` and ``x2_swing``; ``sum_peak_mv`` of ``settle``, ``zero`` and
        ``dc``
    * - 7
      - CI time rested on an unmeasured simulation speed.
@@ -89,7 +90,7 @@ named here come from schematic runs of ``signoff sim`` unless a row says otherwi
      - Not built yet. The model must take each OTA's measured nonlinearity and output
        limits at the corner. Meanwhile the modulator benches print both integrators'
        peak swings at every corner.
-     - listed as pending (model); ``x2_peak_v`` of ``dc`` at ff_hot
+     - listed as pending (model); row ``x2_swing``, pending at ff_hot
    * - 11
      - With OTA2 at 30 MHz, over a third of the DAC2 pulse arrives after the next
        sample, which adds a z^-3 term.

@@ -32,6 +32,10 @@ First cut, schematic with estimated wire loads. Figures are from the whole `sign
 | ota2_cmfb_pm | ≥ 50 deg | 63.5 deg | ff_hot | stab2 |
 | bias_startup: after EN and after a VDD ramp | ≤ 1 µs | 0.93 µs | ss_cold | startup |
 
+![Spectrum of the -6 dBFS tone at tt](doc/tone_tt.png)
+
+The spectrum above is the tone bench's own plot from that run, written by `scripts/spectrum.py` in the bench's post step (`make tone` writes it again) and copied to `doc/tone_tt.png`.
+
 The project adds rows of its own for the plan's block budgets, all in the same run:
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
