@@ -26,8 +26,8 @@ First cut, schematic with estimated wire loads. Figures are from the whole `sign
 | settle_density: every 64 clocks from 2 µs | 0.48 to 0.52 | 0.5 | all | settle |
 | zero_density: sinc2 over 128 | 0.495 to 0.505 | 0.5 | all | zero |
 | offset_3sigma: mean ± 3 sigma, 30 samples | ±8 mV | -6.4 to +6.7 mV | tt | zero |
-| ota1_pm | ≥ 55 deg | 75.4 deg | ff_hot | stab1 |
-| ota1_cmfb_pm | ≥ 50 deg | 66.7 deg | ff_hot | stab1 |
+| ota1_pm | ≥ 55 deg | 71.6 deg | ff_hot | stab1 |
+| ota1_cmfb_pm | ≥ 50 deg | 66.8 deg | ff_hot | stab1 |
 | ota2_pm | ≥ 55 deg | 69.0 deg | ff_hot | stab2 |
 | ota2_cmfb_pm | ≥ 50 deg | 63.5 deg | ff_hot | stab2 |
 | bias_startup: after EN and after a VDD ramp | ≤ 1 µs | 0.93 µs | ss_cold | startup |

@@ -14,6 +14,8 @@ Besides the three locked corners, each block's shortest bench was run once at fa
 | ron | discharge switch R_on / R_DAC, 4 µm switch | 7.6 % | 11.2 % |
 | ron | discharge switch R_on / R_DAC, 5 µm switch | | 9.1 % |
 
+The stab1 and ron figures of the 1.32 V column come from the CI corner runs of the same day, and the stab1 ones were taken with every DAC switch open. The bench now holds the DAC in its φ1 state, which gives 71.6 deg at ff_hot and 1.32 V.
+
 Only the discharge switch missed its budget at the crossing. It was widened and the case is now the project's row `ron_low_supply`, run in CI.
 
 The tone bench at ss_cold gave 73.8 dB SNDR for the -6 dBFS tone (2,048 clocks, bin 5), against 73.4 dB at tt from the same design. Both runs used `reltol=1e-3`; the benches have since moved to `reltol=5e-4`.
