@@ -12,9 +12,9 @@ Besides the three locked corners, each block's shortest bench was run once at fa
 | stab1 | OTA1 phase margin, differential and CMFB | 75.4, 66.7 deg | 74.7, 65.2 deg |
 | stab2 | OTA2 phase margin, differential and CMFB | 69.0, 63.5 deg | 68.9, 61.7 deg |
 | ron | discharge switch R_on / R_DAC, 4 µm switch | 7.6 % | 11.2 % |
-| ron | discharge switch R_on / R_DAC, 5 µm switch | | 9.1 % |
+| ron | discharge switch R_on / R_DAC, 5 µm switch | 6.1 % | 9.1 % |
 
-The stab1 and ron figures of the 1.32 V column come from the CI corner runs of the same day, and the stab1 ones were taken with every DAC switch open. The bench now holds the DAC in its φ1 state, which gives 71.6 deg at ff_hot and 1.32 V.
+The stab1 figures were taken with every DAC switch open. The bench now holds the DAC in its φ1 state, which gives 71.6 deg at ff_hot and 1.32 V in the whole run. The 5 µm switch figure at 1.32 V is from the whole run as well.
 
 Only the discharge switch missed its budget at the crossing. It was widened and the case is now the project's row `ron_low_supply`, run in CI.
 
