@@ -148,7 +148,7 @@ C {devices/lab_pin.sym} 1100 30 0 0 {name=l82 lab=SUMP}
 C {sg13g2_pr/rppd.sym} 1200 0 0 0 {name=RDB w=1e-6 l=12.1e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1200 -30 0 0 {name=l83 lab=RB}
 C {devices/lab_pin.sym} 1200 30 0 0 {name=l84 lab=SUMN}
-T {R_DAC 3.2k, tau = 2 (R_DAC + R_on) C_DAC = 1.4 ns} 1060 80 0 0 0.2 0.2 {}
+T {R_DAC 3.2k, tau = 2 (R_DAC + R_on) C_DAC = 1.45 ns planned, 1.58 ns measured at tt} 1060 80 0 0 0.2 0.2 {}
 T {Bootstrapped discharge switch A, gate at VDD above its source in phi2} 80 160 0 0 0.35 0.35 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 300 0 0 {name=MSA l=0.13u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 120 270 0 0 {name=l101 lab=CA}

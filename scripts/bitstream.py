@@ -85,7 +85,7 @@ def offset_mv(bits, x1_start, x1_stop, step, vref=0.8):
 def record_arguments(parser, data_help):
     parser.add_argument("data", help=data_help)
     parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
-    parser.add_argument("--start", type=float, default=0.0, help="first counted clock edge, s")
+    parser.add_argument("--start", type=float, required=True, help="first counted clock edge, s")
     parser.add_argument("--clocks", type=int, required=True)
 
 

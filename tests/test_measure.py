@@ -78,11 +78,11 @@ def test_offset_from_a_loop_with_known_input():
 def test_bad_files_fail(name):
     with pytest.raises(bs.BenchError):
         bs.read_wrdata(os.path.join(CASES, name))
-    assert bs.main([os.path.join(CASES, name), "--vdd", "1.2", "--clocks", "10"]) == 1
+    assert bs.main([os.path.join(CASES, name), "--vdd", "1.2", "--start", "0", "--clocks", "10"]) == 1
 
 
 def test_missing_file_fails(tmp_path):
-    assert bs.main([str(tmp_path / "nothing.dat"), "--vdd", "1.2", "--clocks", "10"]) == 1
+    assert bs.main([str(tmp_path / "nothing.dat"), "--vdd", "1.2", "--start", "0", "--clocks", "10"]) == 1
 
 
 def test_undecided_level_fails(tmp_path):
@@ -150,4 +150,12 @@ def test_swings_take_the_larger_side(tmp_path, capsys):
 def test_swings_without_columns_fail(tmp_path):
     path = tmp_path / "bs.dat"
     write_stream(path, np.array([1, 0] * 40))
-    assert bs.main([str(path), "--vdd", "1.2", "--clocks", "70", "--swings"]) == 1
+    assert bs.main([str(path), "--vdd", "1.2", "--start", str(PERIOD), "--clocks", "70", "--swings"]) == 1
+
+
+def test_record_without_start_is_refused(tmp_path):
+    path = tmp_path / "bs.dat"
+    write_stream(path, np.array([1, 0] * 40))
+    for main in (bs.main, sp.main):
+        with pytest.raises(SystemExit):
+            main([str(path), "--vdd", "1.2", "--clocks", "70"])

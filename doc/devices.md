@@ -1,6 +1,6 @@
 # Device thresholds and simulation speed
 
-These figures were measured before the blocks were sized, and again on the final schematics, with `signoff sim signoff/dobex.toml devices` (schematic-level device runs, W = 10 µm, |VDS| = 0.3 V). The threshold is the gate-source voltage at a drain current of 100 nA·W/L, and the moderate-inversion figure is taken at 1 µA·W/L.
+The table comes from `signoff sim signoff/dobex.toml devices` on 2026-12-22, single-device runs of the kit's models (W = 10 µm, |VDS| = 0.3 V). The same threshold definition was measured before the blocks were sized, with a script that was not kept, and gave the same values within 20 mV. The threshold is the gate-source voltage at a drain current of 100 nA·W/L, and the moderate-inversion figure is taken at 1 µA·W/L.
 
 | Device | L (µm) | Vth tt (V) | Vth ss_cold (V) | Vth ff_hot (V) | VGS at 1 µA·W/L, tt (V) | same, ss_cold (V) |
 |---|---|---|---|---|---|---|
