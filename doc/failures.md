@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure met while designing, with its cause and its fix. Figures are from schematic runs with `signoff sim`.
+Each entry is a failure met while designing, with its cause and its fix. Figures are from schematic runs with `signoff sim` on 2026-12-22 unless an entry says otherwise.
 
 ## Test switch at ss_cold
 
@@ -12,11 +12,11 @@ In the first bootstrapped discharge switch the node Z between the refresh PMOS a
 
 ## OTA gain short of its budget
 
-Both OTAs give 52 to 56 dB of DC gain over the corners (`ota1_ac`, `ota2_ac`), short of the 60 dB that the first-integrator budget asks for. The input pairs run in weak inversion at L = 0.5 µm, and the second stage drives the integrator with 150 kΩ of common-mode sense on its output. The loss shows in the modulator as an integrator leak. It is not yet fixed; its effect on the conversion rows is measured by `zero`, `dc` and `tone`.
+Both OTAs give 50 to 56 dB of DC gain over the corners (`ota1_ac`, `ota2_ac`), short of the 60 dB that the first-integrator budget asks for. The input pairs run in weak inversion at L = 0.5 µm, and the second stage drives the integrator with 150 kΩ of common-mode sense on its output. The loss shows in the modulator as an integrator leak. It is not yet fixed; its effect on the conversion rows is measured by `zero`, `dc` and `tone`.
 
 ## Second harmonic of the bin-5 tone
 
-The first tone run at tt (tone at bin 5 of 2,048, 93.75 kHz) gave 69.3 dB, about 8 dB under the Python loop with the same coefficients. Most of the in-band error sat in bin 10, at twice the tone frequency, 71 dB under the tone. A diagnostic run with the tone at bin 7, where that product falls out of band, gave 79.7 dB. A second diagnostic run integrated the charge of each SCR pulse: a pulse after a change of decision differs from one after a repeat by 2.6e-4, too little to explain a product 71 dB down. Both diagnostic decks were run once with `signoff sim` at tt and not kept.
+The first tone run at tt (tone at bin 5 of 2,048, 93.75 kHz) gave 69.3 dB, about 8 dB under the Python loop of `scripts/loop.py` (a model run, not a circuit) with the same coefficients, which gave 73 to 80 dB over small changes of R2 and the tone phase. Most of the in-band error sat in bin 10, at twice the tone frequency, 71 dB under the tone. A diagnostic run with the tone at bin 7, where that product falls out of band, gave 79.7 dB. A second diagnostic run integrated the charge of each SCR pulse: a pulse after a change of decision differs from one after a repeat by 2.6e-4, too little to explain a product 71 dB down. Both diagnostic decks were run once with `signoff sim` at tt and not kept.
 
 After the discharge switches were widened and the benches started from the zero state (both below), the same bench gave 73.4 dB at tt and 73.8 dB at ss_cold, with bin 10 at -77 dBc and -84 dBc. Whether the first product was distortion of the narrower switch or a pattern of that one run was not separated. The tone bench keeps bin 5, so the row sees such a product if it returns.
 
