@@ -3,8 +3,8 @@ DOBEX tone: -6 dBFS coherent tone, 2048 clocks from 2 us, SNDR in 192 kHz
 .include $ROOT/benches/modulator.inc
 .param test_v = 0
 
-* bin 5 of 2048 at 38.4 MHz is 93.75 kHz, 0.4 V peak differential
-.param ftone = {5 * 38.4meg / 2048}
+* bin 3 of 2048 at 38.4 MHz is 56.25 kHz, so HD2 (bin 6) and HD3 (bin 9) fall in band; 0.4 V peak differential
+.param ftone = {3 * 38.4meg / 2048}
 vinp inp_src 0 sin({vcm} 0.2 {ftone})
 vinn inn_src 0 sin({vcm} -0.2 {ftone})
 

@@ -159,3 +159,53 @@ def test_record_without_start_is_refused(tmp_path):
     for main in (bs.main, sp.main):
         with pytest.raises(SystemExit):
             main([str(path), "--vdd", "1.2", "--clocks", "70"])
+
+
+def tone_record(count, tone_bin, hd2_dbc, hd3_dbc, snr_db, seed=11):
+    """Tone of 0.5 with both harmonics and white noise; SNR counts the band's other bins."""
+    n = np.arange(count)
+    amplitude = 0.5
+    values = amplitude * np.sin(2 * np.pi * tone_bin * n / count)
+    for order, level in ((2, hd2_dbc), (3, hd3_dbc)):
+        values += amplitude * 10 ** (level / 20) * np.sin(2 * np.pi * order * tone_bin * n / count + 0.3)
+    # a lobe holds count A^2/4 and each bin sigma^2 under the normalised Hann spectrum
+    noise_bins = int(np.floor(sp.BAND * count / sp.FS)) - sp.DC_BINS - (2 * sp.SIDE_BINS + 1)
+    sigma = np.sqrt(count * amplitude**2 / 4 / noise_bins / 10 ** (snr_db / 10))
+    return values + np.random.default_rng(seed).normal(0, sigma, count)
+
+
+def test_tone_figures_known_answer():
+    # long record, so the noise estimate settles within a few tenths of a dB
+    figures = sp.tone_figures(tone_record(65536, 31, -66, -60, 70), tone_bin=31)
+    expected = -10 * np.log10(10 ** -7.0 + 10 ** -6.6 + 10 ** -6.0)
+    assert figures["sndr_db"] == pytest.approx(expected, abs=0.4)
+    assert figures["hd3_dbc"] == pytest.approx(-60, abs=0.3)
+    assert figures["hd2_dbc"] == pytest.approx(-66, abs=0.5)
+
+
+def test_harmonics_are_told_apart_and_scale():
+    low = sp.tone_figures(tone_record(2048, 3, -62, -70, 120), tone_bin=3)
+    high = sp.tone_figures(tone_record(2048, 3, -70, -62, 120), tone_bin=3)
+    assert low["hd2_dbc"] == pytest.approx(-62, abs=0.2)
+    assert low["hd3_dbc"] == pytest.approx(-70, abs=0.2)
+    assert high["hd2_dbc"] == pytest.approx(-70, abs=0.2)
+    assert high["hd3_dbc"] == pytest.approx(-62, abs=0.2)
+    doubled = sp.tone_figures(tone_record(2048, 3, -62, -70 + 6.02, 120), tone_bin=3)
+    assert doubled["hd3_dbc"] - low["hd3_dbc"] == pytest.approx(6.02, abs=0.2)
+
+
+def test_harmonic_out_of_band_is_refused(tmp_path, capsys):
+    assert sp.tone_figures(tone_record(2048, 5, -70, -70, 90), tone_bin=5)["hd3_dbc"] is None
+    count = 2048
+    u = 0.5 * np.sin(2 * np.pi * 5 * np.arange(count) / count)
+    path = tmp_path / "bs.dat"
+    write_stream(path, lp.ideal_sampled(u, count))
+    args = [str(path), "--vdd", "1.2", "--start", "0", "--clocks", str(count)]
+    assert sp.main(args + ["--tone-bin", "5"]) == 1
+    capsys.readouterr()
+    u = 0.5 * np.sin(2 * np.pi * 3 * np.arange(count) / count)
+    write_stream(path, lp.ideal_sampled(u, count))
+    assert sp.main(args + ["--tone-bin", "3"]) == 0
+    out = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(out["hd3_dbc"]) < -60
+    assert 60 < float(out["sndr_db"]) < 100
