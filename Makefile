@@ -4,8 +4,10 @@ PARTS := ota1 ota2
 SPICE := $(CELLS:%=build/spice/%.spice) $(PARTS:%=build/spice/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile cells/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists test tone clean
+.PHONY: all netlists layout png test tone clean
 
 all: netlists
 
@@ -19,8 +21,23 @@ build/spice/%.spice: cells/%.sch $(wildcard cells/*.sym) cells/xschemrc
 build/spice/core.spice: cells/ota1.sch
 build/spice/int2.spice: cells/ota2.sch
 
-test: netlists
+layout: build/layout/core.gds
+
+# Magic writes rppd without EXTBlock, so the layer is added afterwards
+build/layout/core.gds: layout/core.tcl scripts/extblock.py
+	rm -rf build/layout
+	$(MAGIC) layout/core.tcl > build/layout.log 2>&1 || (tail -20 build/layout.log >&2; exit 1)
+	@test -s $@ || (tail -20 build/layout.log >&2; echo "$@ was not written" >&2; exit 1)
+	$(KLAYOUT_PYTHON) scripts/extblock.py $@
+
+png: doc/core_layout.png
+
+doc/core_layout.png: build/layout/core.gds scripts/layout_png.py
+	$(KLAYOUT_PYTHON) scripts/layout_png.py $< $@
+
+test: netlists layout
 	$(PYTHON) -m pytest -q tests
+	signoff run signoff/core.toml
 	signoff run signoff/dobex.toml
 
 tone: netlists

@@ -1,0 +1,582 @@
+# DOBEX core layout: kit generators placed in rows, wired on fixed tracks (M2 stubs, M3 tracks, M4 trunks)
+
+# Device sizes as in the schematics (w and l in um, MIM sides in um)
+set size {
+    MTN  {w 4     l 0.13  nf 2}
+    MTP  {w 8     l 0.13  nf 4}
+    MT5  {w 1     l 0.13  nf 1}
+    MT6  {w 0.5   l 0.13  nf 1}
+    MRN  {w 1     l 0.13  nf 1}
+    MRP  {w 2     l 0.13  nf 1}
+    MQP  {w 2     l 0.13  nf 1}
+    MQN  {w 1     l 0.13  nf 1}
+    MS   {w 5     l 0.13  nf 2}
+    MB1  {w 0.5   l 0.13  nf 1}
+    MB2  {w 1     l 0.13  nf 1}
+    MB3  {w 0.5   l 0.13  nf 1}
+    MB4  {w 0.5   l 0.13  nf 1}
+    MB5  {w 1     l 0.13  nf 1}
+    MB6  {w 1     l 0.13  nf 1}
+    MB7  {w 0.5   l 0.13  nf 1}
+    MB8  {w 0.5   l 0.13  nf 1}
+    MB   {w 10    l 0.5   nf 2}
+    MT   {w 600   l 2     nf 30}
+    M1   {w 300   l 0.5   nf 30}
+    M3   {w 20    l 1     nf 5}
+    M4   {w 7.2   l 0.5   nf 1}
+    M5   {w 48    l 0.5   nf 8}
+    M6   {w 250   l 0.5   nf 50}
+    MCT  {w 30    l 0.5   nf 6}
+    MCA  {w 30    l 0.3   nf 6}
+    MCF  {w 8     l 1     nf 2}
+    RI   {w 1     l 124.4}
+    RD   {w 1     l 12.1}
+    RM   {w 0.5   l 389}
+    RS   {w 0.5   l 583}
+    RZ   {w 1     l 2.5}
+    C1   {w 40.8  l 40.8}
+    CD   {w 11.6  l 11.6}
+    CB   {w 8     l 8}
+    CC   {w 27    l 27}
+    CS   {w 6     l 6}
+}
+
+# Units per device: MOS in parallel, resistors in parallel (w split) or in series (l split)
+set split {MT 2 M1 2 M3 2 M4 2 RD 2 RZ 2 RM 8 RS 10}
+
+set top core
+file mkdir build/layout
+cd build/layout
+foreach stale [glob -nocomplain *.mag] {file delete $stale}
+set stacks {}
+set gridstep 0.005
+
+proc snap {v} {
+    return [format %.3f [expr {round($v / $::gridstep) * $::gridstep}]]
+}
+
+proc paintrect {layer x0 y0 x1 y1} {
+    box values [snap [expr {min($x0,$x1)}]] [snap [expr {min($y0,$y1)}]] \
+        [snap [expr {max($x0,$x1)}]] [snap [expr {max($y0,$y1)}]]
+    paint $layer
+}
+
+proc pad {layers x y half} {
+    foreach layer $layers {
+        paintrect $layer [expr {$x-$half}] [expr {$y-$half}] [expr {$x+$half}] [expr {$y+$half}]
+    }
+}
+
+proc sizeof {key field} {
+    return [dict get [dict get $::size $key] $field]
+}
+
+# Read a saved cell back: rectangles by layer and labels, in um
+proc readmag {name} {
+    set scale 0.01
+    set layer ""
+    set rects [dict create]
+    set labels {}
+    set fh [open $name.mag]
+    foreach line [split [read $fh] "\n"] {
+        if {[regexp {^magscale 1 2} $line]} {set scale 0.005}
+        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
+        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c d]} {
+            dict lappend rects $layer [list [expr {$a*$scale}] [expr {$b*$scale}] [expr {$c*$scale}] [expr {$d*$scale}]]
+        }
+        if {[regexp {^rlabel (\S+) (-?\d+) (-?\d+) \S+ \S+ \S+ (\S+)} $line -> lay a b text]} {
+            lappend labels [list $text $lay [expr {$a*$scale}] [expr {$b*$scale}]]
+        }
+    }
+    close $fh
+    set bbox {1e9 1e9 -1e9 -1e9}
+    dict for {lay list} $rects {
+        if {$lay eq "checkpaint"} continue
+        foreach r $list {
+            lassign $r a b c d
+            lassign $bbox p q s t
+            set bbox [list [expr {min($a,$p)}] [expr {min($b,$q)}] [expr {max($c,$s)}] [expr {max($d,$t)}]]
+        }
+    }
+    return [list $rects $labels $bbox]
+}
+
+# Pins of a generated cell: {terminal x y direction kind}, where the stub leaves (x, y)
+proc ring_corner {rects} {
+    foreach lay {psubdiffcont nsubdiffcont} {
+        if {[dict exists $rects $lay]} {
+            set left 1e9
+            set bottom 1e9
+            foreach r [dict get $rects $lay] {
+                lassign $r a b c d
+                set left [expr {min($left, ($a+$c)/2.0)}]
+                set bottom [expr {min($bottom, ($b+$d)/2.0)}]
+            }
+            return [list $left $bottom]
+        }
+    }
+    error "no guard ring"
+}
+
+proc mos_pins {rects labels} {
+    set pins {}
+    set strips {}
+    foreach lay {ndiffc pdiffc} {
+        if {[dict exists $rects $lay]} {
+            foreach r [dict get $rects $lay] {
+                lassign $r a b c d
+                lappend strips [list [expr {($a+$c)/2.0}] [expr {($b+$d)/2.0}]]
+            }
+        }
+    }
+    set index 0
+    foreach s [lsort -real -index 0 $strips] {
+        lassign $s x y
+        lappend pins [list [expr {$index % 2 ? "S" : "D"}] $x $y down m2]
+        incr index
+    }
+    set best {}
+    foreach r [dict get $rects polycont] {
+        lassign $r a b c d
+        if {$b < 0} continue
+        set x [expr {($a+$c)/2.0}]
+        if {$best eq "" || abs($x) < abs([lindex $best 0])} {set best [list $x $d]}
+    }
+    lappend pins [list G {*}$best up gate]
+    lappend pins [list B {*}[ring_corner $rects] down ring]
+
+    # A lone bottom gate contact is under the metal 1 minimum area, so it gets a wider plate
+    set bottoms {}
+    foreach r [dict get $rects polycont] {
+        lassign $r a b c d
+        if {$b < 0} {lappend bottoms $r}
+    }
+    if {[llength $bottoms] == 1} {
+        lassign [lindex $bottoms 0] a b c d
+        set x [expr {($a+$c)/2.0}]
+        lappend pins [list - $x [expr {($b+$d)/2.0}] none plate]
+    }
+    return $pins
+}
+
+proc res_pins {rects labels} {
+    set pins {}
+    foreach l $labels {
+        lassign $l text lay x y
+        if {[string match R1* $text]} {lappend pins [list $text $x $y up m2]}
+        if {[string match R2* $text]} {lappend pins [list $text $x $y down m2]}
+    }
+    lappend pins [list B {*}[ring_corner $rects] down ring]
+    return $pins
+}
+
+proc cap_pins {rects labels bbox} {
+    lassign $bbox a b c d
+    return [list [list C1 0 0 up m6] [list C2 0 [expr {$b + 0.5}] down m5]]
+}
+
+# One generated cell per distinct device; returns the cell name
+proc device {kind params} {
+    set name [string map {. p " " _ - m} "$kind $params"]
+    if {[info exists ::cells($name)]} {return $name}
+    load $name
+    switch $kind {
+        nmos {sg13g2::sg13_lv_nmos_draw [dict merge [sg13g2::sg13_lv_nmos_defaults] $::mosopts $params]}
+        pmos {sg13g2::sg13_lv_pmos_draw [dict merge [sg13g2::sg13_lv_pmos_defaults] $::mosopts $params]}
+        rppd {sg13g2::rppd_draw [dict merge [sg13g2::rppd_defaults] {bar 0 guard 1} $params]}
+        cmim {sg13g2::cap_cmim_draw [dict merge [sg13g2::cap_cmim_defaults] $params]}
+    }
+    save $name
+    lassign [readmag $name] rects labels bbox
+    switch $kind {
+        nmos - pmos {set pins [mos_pins $rects $labels]}
+        rppd {set pins [res_pins $rects $labels]}
+        cmim {set pins [cap_pins $rects $labels $bbox]}
+    }
+    set ::cells($name) [list $bbox $pins]
+    return $name
+}
+
+# Gates joined in metal 1 at both ends; the ring sits 0.3 um further out to leave room for our gate via
+set rules $sg13g2::ruleset
+set ringspace [expr {[dict get $rules diff_gate_space] + [dict get $rules diff_surround] + [dict get $rules contact_size]/2.0 + 0.3}]
+set mosopts [list guard 1 conn_gates 1 topc 1 botc 1 viagate 0 set_y_to_guard $ringspace]
+
+# Instances: name cell {terminal net ...}
+set instances [dict create]
+
+proc mos {name kind key nets {units 1} {fingers 0}} {
+    set finger [expr {double([sizeof $key w]) / [sizeof $key nf]}]
+    set nf [expr {$fingers ? $fingers : max(1, [sizeof $key nf] / $units)}]
+    if {!$fingers} {set finger [expr {double([sizeof $key w]) / $units / $nf}]}
+    set cell [device $kind [list w [snap $finger] l [sizeof $key l] nf $nf]]
+    lassign $nets d g s b
+    dict set ::instances $name [list $cell [list D $d G $g S $s B $b]]
+    return $name
+}
+
+proc cap {name key top bottom {w 0} {l 0}} {
+    if {$w == 0} {set w [sizeof $key w]; set l [sizeof $key l]}
+    set cell [device cmim [list w $w l $l]]
+    dict set ::instances $name [list $cell [list C1 $top C2 $bottom]]
+    return $name
+}
+
+# Resistor array: ends is a list of {top bottom} per element, left to right
+proc resarray {name key w l ends} {
+    set cell [device rppd [list w $w l [snap $l] nx [llength $ends]]]
+    set nets [list B VSS]
+    set i 0
+    foreach e $ends {
+        lassign $e t b
+        if {[llength $ends] == 1} {
+            lappend nets R1 $t R2 $b
+        } else {
+            lappend nets R1_$i $t R2_$i $b
+        }
+        incr i
+    }
+    dict set ::instances $name [list $cell $nets]
+    return $name
+}
+
+# Series chain of units from net a to net b over the given array positions
+proc chain {endsvar positions a b prefix} {
+    upvar $endsvar ends
+    set n [llength $positions]
+    set prev $a
+    set k 0
+    foreach p $positions {
+        incr k
+        set next [expr {$k == $n ? $b : "${prefix}_$k"}]
+        if {$k % 2} {lset ends $p [list $prev $next]} else {lset ends $p [list $next $prev]}
+        set prev $next
+    }
+}
+
+# C1 array, common centroid with dummy columns
+set c1w [expr {[sizeof C1 w] / 2.0}]
+set row0 {}
+set row1 {}
+foreach {code} {D A B B A D} {lappend row0 $code}
+foreach {code} {D B A A B D} {lappend row1 $code}
+set c1rows {}
+set k 0
+foreach pattern [list $row0 $row1] {
+    set row {}
+    foreach code $pattern {
+        incr k
+        switch $code {
+            A {lappend row [cap XC1A$k C1 SUMP C1N $c1w $c1w]}
+            B {lappend row [cap XC1B$k C1 SUMN C1P $c1w $c1w]}
+            D {lappend row [cap XC1D$k C1 VSS VSS $c1w $c1w]}
+        }
+    }
+    lappend c1rows $row
+}
+
+# SCR DAC: discharge paths as mirror images about CD
+foreach side {A B} {
+    set c [expr {$side eq "A" ? "CA" : "CB"}]
+    set r [expr {$side eq "A" ? "RA" : "RB"}]
+    set path($side) [list \
+        [mos XMB${side}8 nmos MB8 [list Z$side P2 BB$side VSS]] \
+        [mos XMB${side}7 pmos MB7 [list Z$side P1B VDD VDD]] \
+        [mos XMB${side}4 nmos MB4 [list N$side P1 VSS VSS]] \
+        [mos XMB${side}3 nmos MB3 [list G$side VDD N$side VSS]] \
+        [mos XMB${side}5 pmos MB5 [list G$side Z$side BT$side BT$side]] \
+        [mos XMB${side}2 pmos MB2 [list VDD G$side BT$side BT$side]] \
+        [mos XMB${side}1 nmos MB1 [list BB$side P1 VSS VSS]] \
+        [mos XMB${side}6 nmos MB6 [list BB$side G$side $c VSS]] \
+        [cap XCB$side CB BT$side BB$side] \
+        [mos XMS$side nmos MS [list $c G$side $r VSS]]]
+}
+set qa [list [mos XMQ2 nmos MQN {CA Q1N VREFN VSS}] [mos XMQ1 pmos MQP {CA Q0PB VREFP VDD}]]
+set qb [list [mos XMQ3 pmos MQP {CB Q1PB VREFP VDD}] [mos XMQ4 nmos MQN {CB Q0N VREFN VSS}]]
+set scrrow [concat $path(A) $qa [list [cap XCD CD CA CB]] $qb [lreverse $path(B)]]
+
+# Input resistors (ABBA on the two paths) and R_DAC halves, dummies at the ends
+set rin [resarray XRI RI [sizeof RI w] [sizeof RI l] {{VSS VSS} {INP MIDP} {INN MIDN} {SUMN MIDN} {SUMP MIDP} {VSS VSS}}]
+set rdw [expr {[sizeof RD w] / 2.0}]
+set rdac [resarray XRD RD $rdw [sizeof RD l] {{VSS VSS} {RA SUMP} {RB SUMN} {RB SUMN} {RA SUMP} {VSS VSS}}]
+
+# Test and reset switches
+set switches [list \
+    [mos XMT1 nmos MTN {MIDP TEST VCM VSS}] [mos XMT2 pmos MTP {MIDP TESTB VCM VDD}] \
+    [mos XMT6 nmos MT6 {TESTB TEST VSS VSS}] [mos XMT5 pmos MT5 {TESTB TEST VDD VDD}] \
+    [mos XMT4 pmos MTP {MIDN TESTB VCM VDD}] [mos XMT3 nmos MTN {MIDN TEST VCM VSS}] \
+    [mos XMR1 nmos MRN {SUMP RST C1N VSS}] [mos XMR2 pmos MRP {C1N RSTB SUMP VDD}] \
+    [mos XMR4 pmos MRP {C1P RSTB SUMN VDD}] [mos XMR3 nmos MRN {SUMN RST C1P VSS}]]
+
+# OTA1 lower half: loads, CMFB diodes, second stage
+set nrow [list \
+    [mos XM3D1 nmos M3 {VSS VSS VSS VSS} 2] \
+    [mos XM3P1 nmos M3 {XP CF VSS VSS} 2] [mos XM3N1 nmos M3 {XN CF VSS VSS} 2] \
+    [mos XM3N2 nmos M3 {XN CF VSS VSS} 2] [mos XM3P2 nmos M3 {XP CF VSS VSS} 2] \
+    [mos XM3D2 nmos M3 {VSS VSS VSS VSS} 2] \
+    [mos XM4D1 nmos M4 {VSS VSS VSS VSS} 2] \
+    [mos XM4P1 nmos M4 {XP CMX VSS VSS} 2] [mos XM4N1 nmos M4 {XN CMX VSS VSS} 2] \
+    [mos XM4N2 nmos M4 {XN CMX VSS VSS} 2] [mos XM4P2 nmos M4 {XP CMX VSS VSS} 2] \
+    [mos XM4D2 nmos M4 {VSS VSS VSS VSS} 2] \
+    [mos XMCF nmos MCF {CF CF VSS VSS}] [mos XMCD nmos MCF {CD CD VSS VSS}] \
+    [mos XM5P nmos M5 {O1P XP VSS VSS}] [mos XM5N nmos M5 {O1N XN VSS VSS}]]
+
+# OTA1 resistors: CMX sense (RM), CMFB sense (RS), Miller zero (RZ), interleaved ABBA
+proc abba {count} {
+    set order {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend order [expr {($i % 4 == 0 || $i % 4 == 3) ? "A" : "B"}]
+    }
+    return $order
+}
+proc interleaved {name key a1 b1 a2 b2 prefixa prefixb} {
+    set units [dict get $::split $key]
+    set w [sizeof $key w]
+    set l [expr {double([sizeof $key l]) / $units}]
+    set ends [lrepeat [expr {2*$units + 2}] {VSS VSS}]
+    set posa {}
+    set posb {}
+    set i 1
+    foreach code [abba [expr {2*$units}]] {
+        if {$code eq "A"} {lappend posa $i} else {lappend posb $i}
+        incr i
+    }
+    chain ends $posa $a1 $b1 $prefixa
+    chain ends $posb $a2 $b2 $prefixb
+    return [resarray $name $key $w $l $ends]
+}
+set rm [interleaved XRM RM XP CMX XN CMX RMP RMN]
+set rs [interleaved XRS RS SENP CMS SENN CMS RSP RSN]
+set rzw [expr {[sizeof RZ w] / 2.0}]
+set rz [resarray XRZ RZ $rzw [sizeof RZ l] {{VSS VSS} {XP ZP} {XN ZN} {XN ZN} {XP ZP} {VSS VSS}}]
+
+# Miller and CMFB sense capacitors, dummies at the ends
+set crow [list [cap XCCD1 CC VSS VSS] [cap XCCP CC ZP O1P] [cap XCCN CC ZN O1N] [cap XCCD2 CC VSS VSS] \
+    [cap XCSD1 CS VSS VSS] [cap XCSP CS SENP CMS] [cap XCSN CS SENN CMS] [cap XCSD2 CS VSS VSS]]
+
+# OTA1 upper half: input pair as a cross-coupled quad, tail, mirrors, CMFB pair
+set prow1 [list \
+    [mos XM1D1 pmos M1 {TAIL TAIL TAIL TAIL} 2 2] \
+    [mos XM1P1 pmos M1 {XP SUMP TAIL TAIL} 2] [mos XM1N1 pmos M1 {XN SUMN TAIL TAIL} 2] \
+    [mos XM1D2 pmos M1 {TAIL TAIL TAIL TAIL} 2 2] \
+    [mos XMT1A pmos MT {TAIL IB1 VDD VDD} 2] [mos XMB pmos MB {IB1 IB1 VDD VDD}]]
+set prow2 [list \
+    [mos XM1D3 pmos M1 {TAIL TAIL TAIL TAIL} 2 2] \
+    [mos XM1N2 pmos M1 {XN SUMN TAIL TAIL} 2] [mos XM1P2 pmos M1 {XP SUMP TAIL TAIL} 2] \
+    [mos XM1D4 pmos M1 {TAIL TAIL TAIL TAIL} 2 2] \
+    [mos XMT1B pmos MT {TAIL IB1 VDD VDD} 2]]
+set prow3 [list \
+    [mos XM6P pmos M6 {O1P IB1 VDD VDD}] [mos XM6N pmos M6 {O1N IB1 VDD VDD}] \
+    [mos XMCT pmos MCT {CT IB1 VDD VDD}] \
+    [mos XMCA pmos MCA {CF CMS CT CT}] [mos XMCB pmos MCA {CD VCM CT CT}]]
+
+set rows [list {*}$c1rows $scrrow [concat [list $rin $rdac] $switches] $nrow [list $rm $rs $rz] $crow $prow1 $prow2 $prow3]
+
+# Top cell: place the rows, then the tracks
+load $top
+set gap 1.5
+set trackpitch 0.6
+set margin 0.8
+
+# Pins by row and direction
+set nrows [llength $rows]
+set rowheight {}
+for {set r 0} {$r < $nrows} {incr r} {
+    set height 0
+    foreach inst [lindex $rows $r] {
+        lassign [dict get $instances $inst] cell nets
+        lassign [lindex $cells($cell) 0] a b c d
+        set height [expr {max($height, $d-$b)}]
+    }
+    lappend rowheight $height
+}
+
+# Nets reaching each channel: below row r is channel r, above it channel r+1
+for {set c 0} {$c <= $nrows} {incr c} {set lower($c) {}; set upper($c) {}}
+for {set r 0} {$r < $nrows} {incr r} {
+    foreach inst [lindex $rows $r] {
+        lassign [dict get $instances $inst] cell nets
+        foreach pin [lindex $cells($cell) 1] {
+            lassign $pin term x y dir kind
+            if {$dir eq "none"} continue
+            set net [dict get $nets $term]
+            if {$dir eq "up"} {
+                set c [expr {$r+1}]
+                if {$net ni $lower($c)} {lappend lower($c) $net}
+            } else {
+                if {$net ni $upper($r)} {lappend upper($r) $net}
+            }
+        }
+    }
+}
+
+# Channel and row positions, bottom up
+set y 0
+for {set r 0} {$r <= $nrows} {incr r} {
+    set nl [llength $lower($r)]
+    set nu [llength $upper($r)]
+    set chan($r) $y
+    set i 0
+    foreach net $lower($r) {
+        set track($r,lower,$net) [expr {$y + $margin + $i*$trackpitch}]
+        incr i
+    }
+    set y [expr {$y + $margin + $nl*$trackpitch + ($nl && $nu ? 1.5 : 0)}]
+    set i 0
+    foreach net $upper($r) {
+        set track($r,upper,$net) [expr {$y + $i*$trackpitch}]
+        incr i
+    }
+    set y [expr {$y + $nu*$trackpitch + $margin}]
+    if {$r < $nrows} {
+        set rowy($r) $y
+        puts "ROW $r at $y height [lindex $rowheight $r] lower [llength $lower($r)] upper [llength $upper($r)]"
+        set y [expr {$y + [lindex $rowheight $r]}]
+    }
+}
+
+# Place cells and draw the stubs; collect track extents
+set segments [dict create]
+proc extend {key x} {
+    if {[dict exists $::segments $key]} {
+        lassign [dict get $::segments $key] a b
+        dict set ::segments $key [list [expr {min($a,$x)}] [expr {max($b,$x)}]]
+    } else {
+        dict set ::segments $key [list $x $x]
+    }
+}
+
+for {set r 0} {$r < $nrows} {incr r} {
+    set x 0
+    foreach inst [lindex $rows $r] {
+        lassign [dict get $instances $inst] cell nets
+        lassign [lindex $cells($cell) 0] a b c d
+        set ox [snap [expr {$x - $a}]]
+        set oy [snap [expr {$rowy($r) - $b}]]
+        box values 0 0 0 0
+        getcell $cell child 0 0 parent $ox $oy
+        identify $inst
+        foreach pin [lindex $cells($cell) 1] {
+            lassign $pin term px py dir kind
+            if {$kind eq "plate"} {
+                paintrect metal1 [expr {$ox+$px-0.3}] [expr {$oy+$py-0.105}] [expr {$ox+$px+0.3}] [expr {$oy+$py+0.105}]
+                continue
+            }
+            set net [dict get $nets $term]
+            set px [expr {$ox + $px}]
+            set py [expr {$oy + $py}]
+            if {$dir eq "up"} {
+                set ty $track([expr {$r+1}],lower,$net)
+                extend [list [expr {$r+1}] lower $net] $px
+            } else {
+                set ty $track($r,upper,$net)
+                extend [list $r upper $net] $px
+            }
+            switch $kind {
+                m2 {
+                    paintrect metal2 [expr {$px-0.1}] $py [expr {$px+0.1}] $ty
+                    pad metal2 $px $ty 0.15
+                    pad via2 $px $ty 0.1
+                }
+                gate {
+                    set py [expr {$py + 0.13}]
+                    pad {metal1 metal2} $px $py 0.15
+                    pad via1 $px $py 0.1
+                    paintrect metal2 [expr {$px-0.1}] $py [expr {$px+0.1}] $ty
+                    pad metal2 $px $ty 0.15
+                    pad via2 $px $ty 0.1
+                }
+                ring {
+                    pad {metal1 metal2} $px $py 0.15
+                    pad via1 $px $py 0.1
+                    paintrect metal2 [expr {$px-0.1}] $py [expr {$px+0.1}] $ty
+                    pad metal2 $px $ty 0.15
+                    pad via2 $px $ty 0.1
+                }
+                m6 {
+                    paintrect metal6 [expr {$px-0.82}] $py [expr {$px+0.82}] [expr {$ty+0.82}]
+                    pad via5 $px $ty 0.31
+                    pad via4 $px $ty 0.1
+                    pad metal4 $px $ty 0.2
+                    pad via3 $px $ty 0.1
+                    lappend ::stacks [list $px $ty]
+                }
+                m5 {
+                    paintrect metal5 [expr {$px-0.5}] $py [expr {$px+0.5}] [expr {$ty-0.31}]
+                    pad metal5 $px $ty 0.31
+                    pad via4 $px $ty 0.1
+                    pad metal4 $px $ty 0.2
+                    pad via3 $px $ty 0.1
+                    lappend ::stacks [list $px $ty]
+                }
+            }
+        }
+        set x [expr {$x + ($c - $a) + $gap}]
+    }
+}
+
+# Nets with tracks in more than one channel get a metal 4 trunk, left of their leftmost pin
+set tracks [dict create]
+dict for {key span} $segments {
+    lassign $key c band net
+    dict lappend tracks $net [list $track($c,$band,$net) {*}$span]
+}
+set trunks {}
+proc trunk_free {x y0 y1} {
+    foreach t $::trunks {
+        lassign $t tx ta tb
+        if {abs($tx-$x) < 0.7 && $y0 < $tb + 0.5 && $y1 > $ta - 0.5} {return 0}
+    }
+    foreach s $::stacks {
+        lassign $s sx sy
+        if {abs($sx-$x) < 0.7 && $sy > $y0 - 0.5 && $sy < $y1 + 0.5} {return 0}
+    }
+    return 1
+}
+dict for {net list} $tracks {
+    set ys {}
+    set xmin 1e9
+    foreach t $list {
+        lassign $t ty a b
+        lappend ys $ty
+        set xmin [expr {min($xmin, $a)}]
+    }
+    set x0 [expr {$xmin - 0.8}]
+    set y0 [tcl::mathfunc::min {*}$ys]
+    set y1 [tcl::mathfunc::max {*}$ys]
+    set trunkx ""
+    if {[llength $list] > 1} {
+        set trunkx [snap $x0]
+        while {![trunk_free $trunkx $y0 $y1]} {set trunkx [snap [expr {$trunkx - 0.7}]]}
+        lappend trunks [list $trunkx $y0 $y1]
+        paintrect metal4 [expr {$trunkx-0.15}] $y0 [expr {$trunkx+0.15}] $y1
+    }
+    foreach t $list {
+        lassign $t ty a b
+        if {$trunkx ne ""} {
+            set a [expr {min($a, $trunkx)}]
+            pad via3 $trunkx $ty 0.1
+            pad metal4 $trunkx $ty 0.2
+        }
+        set b [expr {max($b, $a + 0.3)}]
+        paintrect metal3 [expr {$a-0.15}] [expr {$ty-0.15}] [expr {$b+0.15}] [expr {$ty+0.15}]
+    }
+    set where($net) [lindex $list 0]
+}
+
+# Ports in the schematic's order, then the probed inner nets, labelled on their tracks
+set ports {INP INN TEST VCM VREFP VREFN IB1 RST RSTB P1 P1B P2 Q1N Q1PB Q0N Q0PB O1P O1N C1P C1N SENP SENN VDD VSS SUMP SUMN}
+set index 0
+foreach net [concat $ports {CA CB RA RB MIDP MIDN}] {
+    lassign $where($net) ty a b
+    box values [snap $a] [snap [expr {$ty-0.15}]] [snap [expr {$a+0.3}]] [snap [expr {$ty+0.15}]]
+    label $net c metal3
+    if {$net in $ports} {
+        port make [incr index]
+    }
+}
+
+select top cell
+save $top
+gds write $top.gds
+quit -noprompt
