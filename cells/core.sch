@@ -77,14 +77,32 @@ C {devices/lab_pin.sym} 1580 -600 0 0 {name=l30 lab=TEST}
 C {devices/lab_pin.sym} 1620 -570 0 0 {name=l31 lab=VSS}
 C {devices/lab_pin.sym} 1620 -600 0 0 {name=l32 lab=VSS}
 T {First integrator} 80 -460 0 0 0.35 0.35 {}
-T {C1 2.5 pF, top plate on the summing node} 60 -220 0 0 0.2 0.2 {}
+T {C1 2.5 pF as four units for the common-centroid array, top plate on the summing node} 60 -220 0 0 0.2 0.2 {}
 T {reset TG, settles C1 within a few clocks} 380 -220 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 100 -300 0 0 {name=C1A model=cap_cmim w=40.8e-6 l=40.8e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 100 -330 0 0 {name=l33 lab=SUMP}
-C {devices/lab_pin.sym} 100 -270 0 0 {name=l34 lab=C1N}
-C {sg13g2_pr/cap_cmim.sym} 200 -300 0 0 {name=C1B model=cap_cmim w=40.8e-6 l=40.8e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 200 -330 0 0 {name=l35 lab=SUMN}
-C {devices/lab_pin.sym} 200 -270 0 0 {name=l36 lab=C1P}
+C {sg13g2_pr/cap_cmim.sym} 40 -300 0 0 {name=C1A1 model=cap_cmim w=20.4e-6 l=20.4e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 40 -330 0 0 {name=l331 lab=SUMP}
+C {devices/lab_pin.sym} 40 -270 0 0 {name=l341 lab=C1N}
+C {sg13g2_pr/cap_cmim.sym} 80 -300 0 0 {name=C1A2 model=cap_cmim w=20.4e-6 l=20.4e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 80 -330 0 0 {name=l332 lab=SUMP}
+C {devices/lab_pin.sym} 80 -270 0 0 {name=l342 lab=C1N}
+C {sg13g2_pr/cap_cmim.sym} 120 -300 0 0 {name=C1A3 model=cap_cmim w=20.4e-6 l=20.4e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 120 -330 0 0 {name=l333 lab=SUMP}
+C {devices/lab_pin.sym} 120 -270 0 0 {name=l343 lab=C1N}
+C {sg13g2_pr/cap_cmim.sym} 160 -300 0 0 {name=C1A4 model=cap_cmim w=20.4e-6 l=20.4e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 160 -330 0 0 {name=l334 lab=SUMP}
+C {devices/lab_pin.sym} 160 -270 0 0 {name=l344 lab=C1N}
+C {sg13g2_pr/cap_cmim.sym} 200 -300 0 0 {name=C1B1 model=cap_cmim w=20.4e-6 l=20.4e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 200 -330 0 0 {name=l351 lab=SUMN}
+C {devices/lab_pin.sym} 200 -270 0 0 {name=l361 lab=C1P}
+C {sg13g2_pr/cap_cmim.sym} 240 -300 0 0 {name=C1B2 model=cap_cmim w=20.4e-6 l=20.4e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 240 -330 0 0 {name=l352 lab=SUMN}
+C {devices/lab_pin.sym} 240 -270 0 0 {name=l362 lab=C1P}
+C {sg13g2_pr/cap_cmim.sym} 280 -300 0 0 {name=C1B3 model=cap_cmim w=20.4e-6 l=20.4e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 280 -330 0 0 {name=l353 lab=SUMN}
+C {devices/lab_pin.sym} 280 -270 0 0 {name=l363 lab=C1P}
+C {sg13g2_pr/cap_cmim.sym} 320 -300 0 0 {name=C1B4 model=cap_cmim w=20.4e-6 l=20.4e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 320 -330 0 0 {name=l354 lab=SUMN}
+C {devices/lab_pin.sym} 320 -270 0 0 {name=l364 lab=C1P}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 -300 0 0 {name=MR1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 -330 0 0 {name=l37 lab=SUMP}
 C {devices/lab_pin.sym} 380 -300 0 0 {name=l38 lab=RST}
@@ -259,23 +277,3 @@ C {devices/lab_pin.sym} 1920 570 0 0 {name=l235 lab=ZB}
 C {devices/lab_pin.sym} 1880 600 0 0 {name=l236 lab=P2}
 C {devices/lab_pin.sym} 1920 630 0 0 {name=l237 lab=BBB}
 C {devices/lab_pin.sym} 1920 600 0 0 {name=l238 lab=VSS}
-T {Estimated wire loads} 80 780 0 0 0.35 0.35 {}
-C {sg13g2_pr/cap_cpara.sym} 100 900 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X}
-C {devices/lab_pin.sym} 100 870 0 0 {name=l301 lab=SUMP}
-C {devices/lab_pin.sym} 100 930 0 0 {name=l302 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 250 900 0 0 {name=CW2 model=cparasitic C=20f spiceprefix=X}
-C {devices/lab_pin.sym} 250 870 0 0 {name=l303 lab=SUMN}
-C {devices/lab_pin.sym} 250 930 0 0 {name=l304 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 400 900 0 0 {name=CW3 model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} 400 870 0 0 {name=l305 lab=CA}
-C {devices/lab_pin.sym} 400 930 0 0 {name=l306 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 550 900 0 0 {name=CW4 model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} 550 870 0 0 {name=l307 lab=CB}
-C {devices/lab_pin.sym} 550 930 0 0 {name=l308 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 700 900 0 0 {name=CW5 model=cparasitic C=40f spiceprefix=X}
-C {devices/lab_pin.sym} 700 870 0 0 {name=l309 lab=C1P}
-C {devices/lab_pin.sym} 700 930 0 0 {name=l310 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 850 900 0 0 {name=CW6 model=cparasitic C=40f spiceprefix=X}
-C {devices/lab_pin.sym} 850 870 0 0 {name=l311 lab=C1N}
-C {devices/lab_pin.sym} 850 930 0 0 {name=l312 lab=VSS}
-T {summing nodes 20 fF, C1 output plates with the run to int2 40 fF} 60 960 0 0 0.2 0.2 {}
