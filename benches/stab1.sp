@@ -1,5 +1,7 @@
 DOBEX stab1: first-integrator OTA loop gains in its integrator, real bias and second-integrator load
 .include $ROOT/spice/dobex.spice
+.include $ROOT/build/spice/bias.spice
+.include $ROOT/build/spice/int2.spice
 
 * a: OTA outputs, b: C1 plates and load, s: CMFB sense; DAC held in its phi1 state (charged, discharge switches open), reset off
 .subckt frontend ap an bp bn sp sn vdd vcm vrefp vrefn
