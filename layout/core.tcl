@@ -71,6 +71,10 @@ proc sizeof {key field} {
     return [dict get [dict get $::size $key] $field]
 }
 
+proc unitcount {key} {
+    return [expr {[dict exists $::split $key] ? [dict get $::split $key] : 1}]
+}
+
 # Read a saved cell back: rectangles by layer and labels, in um
 proc readmag {name} {
     set scale 0.01
@@ -205,7 +209,9 @@ set mosopts [list guard 1 conn_gates 1 topc 1 botc 1 viagate 0 set_y_to_guard $r
 # Instances: name cell {terminal net ...}
 set instances [dict create]
 
-proc mos {name kind key nets {units 1} {fingers 0}} {
+# A MOS unit, or a dummy with the given number of fingers
+proc mos {name kind key nets {fingers 0}} {
+    set units [unitcount $key]
     set finger [expr {double([sizeof $key w]) / [sizeof $key nf]}]
     set nf [expr {$fingers ? $fingers : max(1, [sizeof $key nf] / $units)}]
     if {!$fingers} {set finger [expr {double([sizeof $key w]) / $units / $nf}]}
@@ -256,13 +262,9 @@ proc chain {endsvar positions a b prefix} {
 
 # C1 array, common centroid with dummy columns
 set c1w [expr {[sizeof C1 w] / 2.0}]
-set row0 {}
-set row1 {}
-foreach {code} {D A B B A D} {lappend row0 $code}
-foreach {code} {D B A A B D} {lappend row1 $code}
 set c1rows {}
 set k 0
-foreach pattern [list $row0 $row1] {
+foreach pattern {{D A B B A D} {D B A A B D}} {
     set row {}
     foreach code $pattern {
         incr k
@@ -297,27 +299,28 @@ set scrrow [concat $path(A) $qa [list [cap XCD CD CA CB]] $qb [lreverse $path(B)
 
 # Input resistors (ABBA on the two paths) and R_DAC halves, dummies at the ends
 set rin [resarray XRI RI [sizeof RI w] [sizeof RI l] {{VSS VSS} {INP MIDP} {INN MIDN} {SUMN MIDN} {SUMP MIDP} {VSS VSS}}]
-set rdw [expr {[sizeof RD w] / 2.0}]
-set rdac [resarray XRD RD $rdw [sizeof RD l] {{VSS VSS} {RA SUMP} {RB SUMN} {RB SUMN} {RA SUMP} {VSS VSS}}]
+set rdw [expr {double([sizeof RD w]) / [unitcount RD]}]
+set rdac [resarray XRD RD $rdw [sizeof RD l] {{VSS VSS} {SUMP RA} {SUMN RB} {SUMN RB} {SUMP RA} {VSS VSS}}]
 
 # Test and reset switches
-set switches [list \
+set tests [list \
     [mos XMT1 nmos MTN {MIDP TEST VCM VSS}] [mos XMT2 pmos MTP {MIDP TESTB VCM VDD}] \
     [mos XMT6 nmos MT6 {TESTB TEST VSS VSS}] [mos XMT5 pmos MT5 {TESTB TEST VDD VDD}] \
-    [mos XMT4 pmos MTP {MIDN TESTB VCM VDD}] [mos XMT3 nmos MTN {MIDN TEST VCM VSS}] \
+    [mos XMT4 pmos MTP {MIDN TESTB VCM VDD}] [mos XMT3 nmos MTN {MIDN TEST VCM VSS}]]
+set resets [list \
     [mos XMR1 nmos MRN {SUMP RST C1N VSS}] [mos XMR2 pmos MRP {C1N RSTB SUMP VDD}] \
     [mos XMR4 pmos MRP {C1P RSTB SUMN VDD}] [mos XMR3 nmos MRN {SUMN RST C1P VSS}]]
 
 # OTA1 lower half: loads, CMFB diodes, second stage
 set nrow [list \
-    [mos XM3D1 nmos M3 {VSS VSS VSS VSS} 2] \
-    [mos XM3P1 nmos M3 {XP CF VSS VSS} 2] [mos XM3N1 nmos M3 {XN CF VSS VSS} 2] \
-    [mos XM3N2 nmos M3 {XN CF VSS VSS} 2] [mos XM3P2 nmos M3 {XP CF VSS VSS} 2] \
-    [mos XM3D2 nmos M3 {VSS VSS VSS VSS} 2] \
-    [mos XM4D1 nmos M4 {VSS VSS VSS VSS} 2] \
-    [mos XM4P1 nmos M4 {XP CMX VSS VSS} 2] [mos XM4N1 nmos M4 {XN CMX VSS VSS} 2] \
-    [mos XM4N2 nmos M4 {XN CMX VSS VSS} 2] [mos XM4P2 nmos M4 {XP CMX VSS VSS} 2] \
-    [mos XM4D2 nmos M4 {VSS VSS VSS VSS} 2] \
+    [mos XM3D1 nmos M3 {VSS VSS VSS VSS}] \
+    [mos XM3P1 nmos M3 {XP CF VSS VSS}] [mos XM3N1 nmos M3 {XN CF VSS VSS}] \
+    [mos XM3N2 nmos M3 {XN CF VSS VSS}] [mos XM3P2 nmos M3 {XP CF VSS VSS}] \
+    [mos XM3D2 nmos M3 {VSS VSS VSS VSS}] \
+    [mos XM4D1 nmos M4 {VSS VSS VSS VSS}] \
+    [mos XM4P1 nmos M4 {XP CMX VSS VSS}] [mos XM4N1 nmos M4 {XN CMX VSS VSS}] \
+    [mos XM4N2 nmos M4 {XN CMX VSS VSS}] [mos XM4P2 nmos M4 {XP CMX VSS VSS}] \
+    [mos XM4D2 nmos M4 {VSS VSS VSS VSS}] \
     [mos XMCF nmos MCF {CF CF VSS VSS}] [mos XMCD nmos MCF {CD CD VSS VSS}] \
     [mos XM5P nmos M5 {O1P XP VSS VSS}] [mos XM5N nmos M5 {O1N XN VSS VSS}]]
 
@@ -330,7 +333,7 @@ proc abba {count} {
     return $order
 }
 proc interleaved {name key a1 b1 a2 b2 prefixa prefixb} {
-    set units [dict get $::split $key]
+    set units [unitcount $key]
     set w [sizeof $key w]
     set l [expr {double([sizeof $key l]) / $units}]
     set ends [lrepeat [expr {2*$units + 2}] {VSS VSS}]
@@ -347,7 +350,7 @@ proc interleaved {name key a1 b1 a2 b2 prefixa prefixb} {
 }
 set rm [interleaved XRM RM XP CMX XN CMX RMP RMN]
 set rs [interleaved XRS RS SENP CMS SENN CMS RSP RSN]
-set rzw [expr {[sizeof RZ w] / 2.0}]
+set rzw [expr {double([sizeof RZ w]) / [unitcount RZ]}]
 set rz [resarray XRZ RZ $rzw [sizeof RZ l] {{VSS VSS} {XP ZP} {XN ZN} {XN ZN} {XP ZP} {VSS VSS}}]
 
 # Miller and CMFB sense capacitors, dummies at the ends
@@ -356,26 +359,28 @@ set crow [list [cap XCCD1 CC VSS VSS] [cap XCCP CC ZP O1P] [cap XCCN CC ZN O1N] 
 
 # OTA1 upper half: input pair as a cross-coupled quad, tail, mirrors, CMFB pair
 set prow1 [list \
-    [mos XM1D1 pmos M1 {TAIL TAIL TAIL TAIL} 2 2] \
-    [mos XM1P1 pmos M1 {XP SUMP TAIL TAIL} 2] [mos XM1N1 pmos M1 {XN SUMN TAIL TAIL} 2] \
-    [mos XM1D2 pmos M1 {TAIL TAIL TAIL TAIL} 2 2] \
-    [mos XMT1A pmos MT {TAIL IB1 VDD VDD} 2] [mos XMB pmos MB {IB1 IB1 VDD VDD}]]
+    [mos XM1D1 pmos M1 {TAIL TAIL TAIL TAIL} 2] \
+    [mos XM1P1 pmos M1 {XP SUMP TAIL TAIL}] [mos XM1N1 pmos M1 {XN SUMN TAIL TAIL}] \
+    [mos XM1D2 pmos M1 {TAIL TAIL TAIL TAIL} 2] \
+    [mos XMT1A pmos MT {TAIL IB1 VDD VDD}] [mos XMB pmos MB {IB1 IB1 VDD VDD}]]
 set prow2 [list \
-    [mos XM1D3 pmos M1 {TAIL TAIL TAIL TAIL} 2 2] \
-    [mos XM1N2 pmos M1 {XN SUMN TAIL TAIL} 2] [mos XM1P2 pmos M1 {XP SUMP TAIL TAIL} 2] \
-    [mos XM1D4 pmos M1 {TAIL TAIL TAIL TAIL} 2 2] \
-    [mos XMT1B pmos MT {TAIL IB1 VDD VDD} 2]]
+    [mos XM1D3 pmos M1 {TAIL TAIL TAIL TAIL} 2] \
+    [mos XM1N2 pmos M1 {XN SUMN TAIL TAIL}] [mos XM1P2 pmos M1 {XP SUMP TAIL TAIL}] \
+    [mos XM1D4 pmos M1 {TAIL TAIL TAIL TAIL} 2] \
+    [mos XMT1B pmos MT {TAIL IB1 VDD VDD}]]
 set prow3 [list \
     [mos XM6P pmos M6 {O1P IB1 VDD VDD}] [mos XM6N pmos M6 {O1N IB1 VDD VDD}] \
     [mos XMCT pmos MCT {CT IB1 VDD VDD}] \
     [mos XMCA pmos MCA {CF CMS CT CT}] [mos XMCB pmos MCA {CD VCM CT CT}]]
 
-set rows [list {*}$c1rows $scrrow [concat [list $rin $rdac] $switches] $nrow [list $rm $rs $rz] $crow $prow1 $prow2 $prow3]
+# Rows from the bottom: the summing nodes run from Rin over C1 to the input pair in a short span
+set rows [list $scrrow [concat [list $rin $rdac] $tests] [lindex $c1rows 0] [concat [lindex $c1rows 1] $resets] \
+    $prow1 $prow2 $prow3 $nrow [list $rm $rs $rz] $crow]
 
 # Top cell: place the rows, then the tracks
 load $top
 set gap 1.5
-set trackpitch 0.6
+set trackpitch 0.9
 set margin 0.8
 
 # Pins by row and direction
