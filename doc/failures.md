@@ -35,3 +35,15 @@ At ff_hot with the supply at 1.08 V (a crossing of the specification's ranges) t
 ## Decks run twice in batch mode
 
 The first OTA and loop-gain decks held both `.ac` lines and a `.control` block with `run`. ngspice in batch mode ran the analyses twice, and the second pass stopped with "no data saved", which voids the run. The analyses are now commands inside `.control` only.
+
+## Core layout against the kit's DRC deck
+
+The first core layout drew every MOS with gate contacts on top only and the kit generator's own via on each gate. The KLayout deck then found pSD too close to the gates at the contact-free end (pSD.i, pSD.j), Metal2 of the gate vias 0.15 µm from the drain and source straps (M2.b), and lone bottom gate contacts under the Metal1 minimum area (M1.d). Every device now has gate contacts at both ends, no generator via on the gate, and one via of our own above the top contact, with the guard ring moved out by 0.3 µm to make room. Single-finger devices get a wider Metal1 plate on the bottom contact.
+
+## rppd missing from the extracted core
+
+The first extraction of the core found no rppd at all, because Magic writes the resistors without the EXTBlock layer (111/0) and the extractor does not see a resistor without it. `scripts/extblock.py` adds the layer over each resistor body and its contact heads after Magic has written the GDS, and `make layout` runs it.
+
+## Phase margin lost to wiring
+
+The first floorplan placed the C1 array at the bottom and the input pair at the top, so the summing nodes ran over the whole height of the block. On the extracted core `stab1` gave 67.3° at tt (schematic 75.9°), with 170 fF of wiring on each summing node and 53 fF between them. The rows were reordered so that Rin, C1 and the input pair sit next to each other, and the track pitch was widened from 0.6 µm to 0.9 µm, which gave 68.8° at tt and 65.3° at ff_hot.
