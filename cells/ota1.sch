@@ -103,14 +103,20 @@ C {sg13g2_pr/rppd.sym} 40 660 0 0 {name=RZN w=1e-6 l=2.5e-6 model=rppd body=VSS 
 C {devices/lab_pin.sym} 40 630 0 1 {name=l15P lab=XN}
 C {devices/lab_pin.sym} 40 690 0 1 {name=l15M lab=ZN}
 T {nulling resistor, zero placed near the second pole} 0 705 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 520 660 0 0 {name=CCP model=cap_cmim w=27e-6 l=27e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 520 630 0 1 {name=l16c0 lab=ZP}
-C {devices/lab_pin.sym} 520 690 0 1 {name=l16c1 lab=OUTP}
-T {Miller capacitor 1.1 pF for 230 MHz GBW} 480 705 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1000 660 0 0 {name=CCN model=cap_cmim w=27e-6 l=27e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1000 630 0 1 {name=l17c0 lab=ZN}
-C {devices/lab_pin.sym} 1000 690 0 1 {name=l17c1 lab=OUTN}
-T {Miller capacitor 1.1 pF for 230 MHz GBW} 960 705 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 520 660 0 0 {name=CCP1 model=cap_cmim w=27e-6 l=13.5e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 520 630 0 1 {name=l161c0 lab=ZP}
+C {devices/lab_pin.sym} 520 690 0 1 {name=l161c1 lab=OUTP}
+C {sg13g2_pr/cap_cmim.sym} 600 660 0 0 {name=CCP2 model=cap_cmim w=27e-6 l=13.5e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 600 630 0 1 {name=l162c0 lab=ZP}
+C {devices/lab_pin.sym} 600 690 0 1 {name=l162c1 lab=OUTP}
+T {Miller capacitor 1.1 pF for 230 MHz GBW, two halves for the common-centroid pair} 480 705 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1000 660 0 0 {name=CCN1 model=cap_cmim w=27e-6 l=13.5e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1000 630 0 1 {name=l171c0 lab=ZN}
+C {devices/lab_pin.sym} 1000 690 0 1 {name=l171c1 lab=OUTN}
+C {sg13g2_pr/cap_cmim.sym} 1080 660 0 0 {name=CCN2 model=cap_cmim w=27e-6 l=13.5e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1080 630 0 1 {name=l172c0 lab=ZN}
+C {devices/lab_pin.sym} 1080 690 0 1 {name=l172c1 lab=OUTN}
+T {Miller capacitor 1.1 pF for 230 MHz GBW, two halves for the common-centroid pair} 960 705 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1480 660 0 0 {name=RSP w=0.5e-6 l=583e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1480 630 0 1 {name=l18P lab=SENP}
 C {devices/lab_pin.sym} 1480 690 0 1 {name=l18M lab=CMS}
@@ -119,14 +125,20 @@ C {sg13g2_pr/rppd.sym} 1960 660 0 0 {name=RSN w=0.5e-6 l=583e-6 model=rppd body=
 C {devices/lab_pin.sym} 1960 630 0 1 {name=l19P lab=SENN}
 C {devices/lab_pin.sym} 1960 690 0 1 {name=l19M lab=CMS}
 T {300k common-mode sense, light against the 150k load} 1920 705 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 40 880 0 0 {name=CSP model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 40 850 0 1 {name=l20c0 lab=SENP}
-C {devices/lab_pin.sym} 40 910 0 1 {name=l20c1 lab=CMS}
-T {50 fF sense bypass above the RC corner} 0 925 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 520 880 0 0 {name=CSN model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 520 850 0 1 {name=l21c0 lab=SENN}
-C {devices/lab_pin.sym} 520 910 0 1 {name=l21c1 lab=CMS}
-T {50 fF sense bypass above the RC corner} 480 925 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 40 880 0 0 {name=CSP1 model=cap_cmim w=6e-6 l=3e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 40 850 0 1 {name=l201c0 lab=SENP}
+C {devices/lab_pin.sym} 40 910 0 1 {name=l201c1 lab=CMS}
+C {sg13g2_pr/cap_cmim.sym} 120 880 0 0 {name=CSP2 model=cap_cmim w=6e-6 l=3e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 120 850 0 1 {name=l202c0 lab=SENP}
+C {devices/lab_pin.sym} 120 910 0 1 {name=l202c1 lab=CMS}
+T {50 fF sense bypass above the RC corner, two halves for the common-centroid pair} 0 925 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 520 880 0 0 {name=CSN1 model=cap_cmim w=6e-6 l=3e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 520 850 0 1 {name=l211c0 lab=SENN}
+C {devices/lab_pin.sym} 520 910 0 1 {name=l211c1 lab=CMS}
+C {sg13g2_pr/cap_cmim.sym} 600 880 0 0 {name=CSN2 model=cap_cmim w=6e-6 l=3e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 600 850 0 1 {name=l212c0 lab=SENN}
+C {devices/lab_pin.sym} 600 910 0 1 {name=l212c1 lab=CMS}
+T {50 fF sense bypass above the RC corner, two halves for the common-centroid pair} 480 925 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 880 0 0 {name=MCT l=0.5u w=30u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1020 850 0 1 {name=l22S lab=VDD}
 C {devices/lab_pin.sym} 980 880 0 0 {name=l22G lab=IB}
