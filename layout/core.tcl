@@ -42,7 +42,7 @@ set size {
 }
 
 # Units per device: MOS in parallel, resistors in parallel (w split) or in series (l split)
-set split {MT 2 M1 2 M3 2 M4 2 RD 2 RZ 2 RM 8 RS 10}
+set split {MT 2 M1 2 M3 2 M4 2 RD 2 RZ 2 RM 8 RS 10 CC 2 CS 2}
 
 set top core
 file mkdir build/layout
@@ -353,9 +353,21 @@ set rs [interleaved XRS RS SENP CMS SENN CMS RSP RSN]
 set rzw [expr {double([sizeof RZ w]) / [unitcount RZ]}]
 set rz [resarray XRZ RZ $rzw [sizeof RZ l] {{VSS VSS} {XP ZP} {XN ZN} {XN ZN} {XP ZP} {VSS VSS}}]
 
-# Miller and CMFB sense capacitors, dummies at the ends
-set crow [list [cap XCCD1 CC VSS VSS] [cap XCCP CC ZP O1P] [cap XCCN CC ZN O1N] [cap XCCD2 CC VSS VSS] \
-    [cap XCSD1 CS VSS VSS] [cap XCSP CS SENP CMS] [cap XCSN CS SENN CMS] [cap XCSD2 CS VSS VSS]]
+# Miller and CMFB sense capacitors in halves, ABBA with dummies at the ends; halves stand upright
+set crow {}
+foreach {key a b} {CC {ZP O1P} {ZN O1N} CS {SENP CMS} {SENN CMS}} {
+    set w [expr {double([sizeof $key w]) / [unitcount $key]}]
+    set l [sizeof $key l]
+    set k 0
+    foreach code {D A B B A D} {
+        incr k
+        switch $code {
+            A {lappend crow [cap X${key}P$k $key {*}$a $w $l]}
+            B {lappend crow [cap X${key}N$k $key {*}$b $w $l]}
+            D {lappend crow [cap X${key}D$k $key VSS VSS $w $l]}
+        }
+    }
+}
 
 # OTA1 upper half: input pair as a cross-coupled quad, tail, mirrors, CMFB pair
 set prow1 [list \
@@ -518,6 +530,7 @@ for {set r 0} {$r < $nrows} {incr r} {
         }
         set x [expr {$x + ($c - $a) + $gap}]
     }
+    set rowright($r) [expr {$x - $gap}]
 }
 
 # Nets with tracks in more than one channel get a metal 4 trunk, left of their leftmost pin
@@ -553,7 +566,7 @@ dict for {net list} $tracks {
     if {[llength $list] > 1} {
         set trunkx [snap $x0]
         while {![trunk_free $trunkx $y0 $y1]} {set trunkx [snap [expr {$trunkx - 0.7}]]}
-        lappend trunks [list $trunkx $y0 $y1]
+        lappend trunks [list $trunkx $y0 $y1 $net]
         paintrect metal4 [expr {$trunkx-0.15}] $y0 [expr {$trunkx+0.15}] $y1
     }
     foreach t $list {
@@ -567,6 +580,33 @@ dict for {net list} $tracks {
         paintrect metal3 [expr {$a-0.15}] [expr {$ty-0.15}] [expr {$b+0.15}] [expr {$ty+0.15}]
     }
     set where($net) [lindex $list 0]
+}
+
+# Substrate ring around the OTA rows, in the channel gaps, tied to the VSS trunk
+set first 4
+set last [expr {$nrows - 1}]
+set yb [expr {($track($first,lower,[lindex $lower($first) end]) + $track($first,upper,[lindex $upper($first) 0])) / 2.0}]
+set yt [expr {$track([expr {$last+1}],lower,[lindex $lower([expr {$last+1}]) end]) + 1.0}]
+set xl [expr {[tcl::mathfunc::min {*}[lmap t $trunks {lindex $t 0}]] - 1.0}]
+set xr 0
+for {set r $first} {$r <= $last} {incr r} {set xr [expr {max($xr, $rowright($r))}]}
+set xr [expr {$xr + 1.0}]
+load otaring
+tech unlock *
+box values 0 0 0 0
+sg13g2::guard_ring [expr {$xr - $xl}] [expr {$yt - $yb}] [dict merge $sg13g2::ruleset \
+    {plus_diff_type psd plus_contact_type psc sub_type psub guard_sub_type psub}]
+tech revert
+save otaring
+load $top
+getcell otaring child 0 0 parent [snap [expr {($xl+$xr)/2.0}]] [snap [expr {($yb+$yt)/2.0}]]
+identify XRING
+foreach t $trunks {
+    lassign $t tx ta tb net
+    if {$net eq "VSS"} {
+        pad {metal1 metal2 metal3 metal4} $tx $yb 0.2
+        foreach via {via1 via2 via3} {pad $via $tx $yb 0.1}
+    }
 }
 
 # Ports in the schematic's order, then the probed inner nets, labelled on their tracks
