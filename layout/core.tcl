@@ -277,20 +277,21 @@ foreach pattern {{D A B B A D} {D B A A B D}} {
     lappend c1rows $row
 }
 
-# SCR DAC: discharge paths as mirror images about CD
+# SCR DAC: discharge paths as mirror images about CD; the boot capacitor sits among the devices on its
+# plates and on the gate node, because every fF on those nodes is taken from the gate drive
 foreach side {A B} {
     set c [expr {$side eq "A" ? "CA" : "CB"}]
     set r [expr {$side eq "A" ? "RA" : "RB"}]
     set path($side) [list \
-        [mos XMB${side}8 nmos MB8 [list Z$side P2 BB$side VSS]] \
         [mos XMB${side}7 pmos MB7 [list Z$side P1B VDD VDD]] \
-        [mos XMB${side}4 nmos MB4 [list N$side P1 VSS VSS]] \
-        [mos XMB${side}3 nmos MB3 [list G$side VDD N$side VSS]] \
+        [mos XMB${side}8 nmos MB8 [list Z$side P2 BB$side VSS]] \
+        [mos XMB${side}1 nmos MB1 [list BB$side P1 VSS VSS]] \
+        [cap XCB$side CB BT$side BB$side] \
+        [mos XMB${side}6 nmos MB6 [list BB$side G$side $c VSS]] \
         [mos XMB${side}5 pmos MB5 [list G$side Z$side BT$side BT$side]] \
         [mos XMB${side}2 pmos MB2 [list VDD G$side BT$side BT$side]] \
-        [mos XMB${side}1 nmos MB1 [list BB$side P1 VSS VSS]] \
-        [mos XMB${side}6 nmos MB6 [list BB$side G$side $c VSS]] \
-        [cap XCB$side CB BT$side BB$side] \
+        [mos XMB${side}4 nmos MB4 [list N$side P1 VSS VSS]] \
+        [mos XMB${side}3 nmos MB3 [list G$side VDD N$side VSS]] \
         [mos XMS$side nmos MS [list $c G$side $r VSS]]]
 }
 set qa [list [mos XMQ2 nmos MQN {CA Q1N VREFN VSS}] [mos XMQ1 pmos MQP {CA Q0PB VREFP VDD}]]
@@ -408,8 +409,20 @@ for {set r 0} {$r < $nrows} {incr r} {
     lappend rowheight $height
 }
 
+# Cells left to right in each row
+for {set r 0} {$r < $nrows} {incr r} {
+    set x 0
+    foreach inst [lindex $rows $r] {
+        lassign [dict get $instances $inst] cell nets
+        lassign [lindex $cells($cell) 0] a b c d
+        set originx($inst) [snap [expr {$x - $a}]]
+        set x [expr {$x + ($c - $a) + $gap}]
+    }
+    set rowright($r) [expr {$x - $gap}]
+}
+
 # Nets reaching each channel: below row r is channel r, above it channel r+1
-for {set c 0} {$c <= $nrows} {incr c} {set lower($c) {}; set upper($c) {}}
+set spans [dict create]
 for {set r 0} {$r < $nrows} {incr r} {
     foreach inst [lindex $rows $r] {
         lassign [dict get $instances $inst] cell nets
@@ -417,14 +430,28 @@ for {set r 0} {$r < $nrows} {incr r} {
             lassign $pin term x y dir kind
             if {$dir eq "none"} continue
             set net [dict get $nets $term]
-            if {$dir eq "up"} {
-                set c [expr {$r+1}]
-                if {$net ni $lower($c)} {lappend lower($c) $net}
+            set key [expr {$dir eq "up" ? [list [expr {$r+1}] lower $net] : [list $r upper $net]}]
+            set x [expr {$originx($inst) + $x}]
+            if {[dict exists $spans $key]} {
+                lassign [dict get $spans $key] a b
+                dict set spans $key [list [expr {min($a,$x)}] [expr {max($b,$x)}]]
             } else {
-                if {$net ni $upper($r)} {lappend upper($r) $net}
+                dict set spans $key [list $x $x]
             }
         }
     }
+}
+
+# Short nets get the tracks next to their row, so their stubs stay short
+for {set c 0} {$c <= $nrows} {incr c} {set lower($c) {}; set upper($c) {}}
+dict for {key span} $spans {
+    lassign $key c band net
+    lassign $span a b
+    lappend $band\($c\) [list $net [expr {$b - $a}]]
+}
+for {set c 0} {$c <= $nrows} {incr c} {
+    set lower($c) [lmap n [lsort -real -index 1 $lower($c)] {lindex $n 0}]
+    set upper($c) [lmap n [lsort -real -decreasing -index 1 $upper($c)] {lindex $n 0}]
 }
 
 # Channel and row positions, bottom up
@@ -464,11 +491,10 @@ proc extend {key x} {
 }
 
 for {set r 0} {$r < $nrows} {incr r} {
-    set x 0
     foreach inst [lindex $rows $r] {
         lassign [dict get $instances $inst] cell nets
         lassign [lindex $cells($cell) 0] a b c d
-        set ox [snap [expr {$x - $a}]]
+        set ox $originx($inst)
         set oy [snap [expr {$rowy($r) - $b}]]
         box values 0 0 0 0
         getcell $cell child 0 0 parent $ox $oy
@@ -528,9 +554,7 @@ for {set r 0} {$r < $nrows} {incr r} {
                 }
             }
         }
-        set x [expr {$x + ($c - $a) + $gap}]
     }
-    set rowright($r) [expr {$x - $gap}]
 }
 
 # Nets with tracks in more than one channel get a metal 4 trunk, left of their leftmost pin
