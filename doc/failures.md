@@ -46,4 +46,18 @@ The first extraction of the core found no rppd at all, because Magic writes the 
 
 ## Phase margin lost to wiring
 
-The first floorplan placed the C1 array at the bottom and the input pair at the top, so the summing nodes ran over the whole height of the block. On the extracted core `stab1` gave 67.3° at tt (schematic 75.9°), with 170 fF of wiring on each summing node and 53 fF between them. The rows were reordered so that Rin, C1 and the input pair sit next to each other, and the track pitch was widened from 0.6 µm to 0.9 µm, which gave 68.8° at tt and 65.3° at ff_hot.
+The first floorplan placed the C1 array at the bottom and the input pair at the top, so the summing nodes ran over the whole height of the block. On the extracted core `stab1` gave 67.3° at tt (schematic 75.9°), with 170 fF of wiring on each summing node and 53 fF between them. The rows were reordered so that Rin, C1 and the input pair sit next to each other, and the track pitch was widened from 0.6 µm to 0.9 µm. The drawn core now gives 68.9° at tt and 65.5° at ff_hot (`signoff run signoff/core.toml`, 22 December 2026, extracted).
+
+## Discharge switch on the drawn core
+
+The boot capacitor of each discharge switch is 96 fF, sized against the gate load alone. On the extracted core the gate node and both capacitor plates carry 15 to 19 fF of wiring each, which takes a large share of the boosted gate drive. The `ron` bench with the extracted core in place of the schematic (a trial configuration that sets the core's netlist to `build/extracted/core.spice`, `signoff sim ... ron --corner tt`, 22 December 2026) gave these figures:
+
+| Core netlist | ron_pct at tt | ron_pct at tt, 1.08 V | tau_ns at tt |
+|---|---|---|---|
+| schematic | 5.7 | 8.3 | 1.55 |
+| extracted, first floorplan | 53.7 | 16.0 | 2.02 |
+| extracted, boot nodes next to each other | 8.9 | 13.0 | 1.79 |
+| extracted, wiring on the boot nodes removed | 5.4 | | 1.65 |
+| extracted, boot capacitor 14 µm square | 6.1 | 7.0 | 1.90 |
+
+The last two rows edit the extracted netlist by hand and are diagnostics only. The row `ron_low_supply` (ff_hot at 1.08 V) and `scr_window` at ss_cold are not yet run on the drawn core, and both had little margin on the schematic. A larger boot capacitor is the likely fix, and it belongs with the discharge switch sizing.
