@@ -55,7 +55,7 @@ The boot capacitor of each discharge switch is 96 fF, sized against the gate loa
 | Core netlist | ron_pct at tt | ron_pct at tt, 1.08 V | tau_ns at tt |
 |---|---|---|---|
 | schematic | 5.7 | 8.3 | 1.55 |
-| extracted, first floorplan | 53.7 | 16.0 | 2.02 |
+| extracted, first order of the DAC row | 53.7 | 16.0 | 2.02 |
 | extracted, boot nodes next to each other | 8.9 | 13.0 | 1.79 |
 | extracted, wiring on the boot nodes removed | 5.4 | | 1.65 |
 | extracted, boot capacitor 14 µm square | 6.1 | 7.0 | 1.90 |
