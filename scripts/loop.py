@@ -25,6 +25,8 @@ class Loop:
     r_d2: float = 150e3
     tau1: float = 0.0            # OTA1 lag, 1 / (2 pi GBW beta)
     tau2: float = 0.0            # OTA2 lag
+    gain1: float = math.inf      # OTA1 DC gain, V/V
+    gain2: float = math.inf      # OTA2 DC gain, V/V
 
     def __post_init__(self):
         for name in ("fs", "vref", "rin", "c1", "c_dac", "tau", "width", "r2", "c2", "r_d2"):
@@ -33,6 +35,10 @@ class Loop:
                 raise ValueError(f"{name} must be a positive number, got {value!r}")
         if self.gap < 0 or self.tau1 < 0 or self.tau2 < 0:
             raise ValueError("gap and OTA lags cannot be negative")
+        for name in ("gain1", "gain2"):
+            value = getattr(self, name)
+            if not (isinstance(value, (int, float)) and value > 1 and not math.isnan(value)):
+                raise ValueError(f"{name} must be a gain above 1, got {value!r}")
         if self.gap + self.width > 0.5 / self.fs:
             raise ValueError("phi2 window runs past the next sample")
 
@@ -47,7 +53,10 @@ class Loop:
 
 # State: SCR current, ideal and lagged first integrator, ideal and lagged second integrator.
 # Inputs: differential input voltage, DAC2 drive (v during phi2, else 0).
-def _system(loop):
+# A finite OTA gain A leaves the summing nodes at x/A, so each resistor on them leaks the
+# integrator by x/(A R C); R_D2 only while it conducts, in phi2. The SCR DAC's share is
+# taken per pulse in Stepper.period.
+def _system(loop, dac2_on=False):
     lag1 = 1.0 / loop.tau1 if loop.tau1 > 0 else None
     lag2 = 1.0 / loop.tau2 if loop.tau2 > 0 else None
     a = np.zeros((5, 5))
@@ -62,7 +71,11 @@ def _system(loop):
     b[3, 1] = -loop.vref / (loop.r_d2 * loop.c2)
     if lag2:
         a[4, 3], a[4, 4] = lag2, -lag2
-    return a, b, x1, (4 if lag2 else 3)
+    x2 = 4 if lag2 else 3
+    a[1, x1] -= 1.0 / (loop.gain1 * loop.rin * loop.c1)
+    conductance2 = 1.0 / loop.r2 + (1.0 / loop.r_d2 if dac2_on else 0.0)
+    a[3, x2] -= conductance2 / (loop.gain2 * loop.c2)
+    return a, b, x1, x2
 
 
 class Stepper:
@@ -71,6 +84,7 @@ class Stepper:
     def __init__(self, loop, substeps=16):
         self.loop = loop
         self.a, self.b, self.ix1, self.ix2 = _system(loop)
+        self.a_on = _system(loop, dac2_on=True)[0]
         period = loop.period
         start = period / 2 + loop.gap
         stop = min(start + loop.width, period)
@@ -80,14 +94,14 @@ class Stepper:
             if t1 - t0 < 1e-15:
                 continue
             on = start <= t0 < stop
-            self.segments.append((t0, t1, on, self._discrete(t1 - t0)))
+            self.segments.append((t0, t1, on, self._discrete(t1 - t0, on)))
         self.pulse_start = start
         self.pulse_stop = stop
 
-    def _discrete(self, dt):
+    def _discrete(self, dt, on=False):
         n = self.a.shape[0]
         m = np.zeros((n + 2, n + 2))
-        m[:n, :n] = self.a * dt
+        m[:n, :n] = (self.a_on if on else self.a) * dt
         m[:n, n:] = self.b * dt
         e = expm(m)
         return e[:n, :n], e[:n, n:]
@@ -97,8 +111,10 @@ class Stepper:
         trace = []
         for t0, t1, on, (ad, bd) in self.segments:
             if abs(t0 - self.pulse_start) < 1e-15:
+                # C_DAC ends at the summing-node voltage x1/A1, not at zero
                 state = state.copy()
-                state[0] = v * self.loop.charge / self.loop.tau
+                residual = self.loop.c_dac * state[self.ix1] / self.loop.gain1
+                state[0] = (v * self.loop.charge + residual) / self.loop.tau
             if abs(t0 - self.pulse_stop) < 1e-15:
                 state = state.copy()
                 state[0] = 0.0
@@ -201,9 +217,11 @@ def lag(gbw, beta):
 def design(args):
     loop = Loop(tau=args.tau, gap=args.gap, width=args.width, c1=args.c1, c2=args.c2,
                 tau1=lag(args.gbw1, args.beta1), tau2=lag(args.gbw2, args.beta2))
+
     # C1 sets the first integrator's scale, R2 the second's; each from its swing target
-    trial = replace(loop, r_d2=match(loop)["r_d2"])
-    loop = replace(loop, c1=loop.c1 * run(trial, _tone(loop, 0.5), 1024)["peak_x1"] / args.x1_peak)
+    if not getattr(args, "keep_c1", False):
+        trial = replace(loop, r_d2=match(loop)["r_d2"])
+        loop = replace(loop, c1=loop.c1 * run(trial, _tone(loop, 0.5), 1024)["peak_x1"] / args.x1_peak)
     trial = replace(loop, r2=1.0)
     base = run(replace(trial, r_d2=match(trial)["r_d2"]), _tone(loop, 0.5), 1024)["peak_x2"]
     r2 = base / args.x2_peak
@@ -224,6 +242,56 @@ def _tone(loop, amplitude, cycles=13, points=2048):
     return lambda t: amplitude * loop.vref * math.sin(2 * math.pi * freq * t)
 
 
+def decibels_to_gain(db):
+    return math.inf if db is None else 10 ** (db / 20)
+
+
+def sampled(loop):
+    """One-period transition matrix and the response to a decision of +1, from the stepper."""
+    stepper = Stepper(loop)
+    size = stepper.a.shape[0]
+    phi = np.column_stack([stepper.period(np.eye(size)[i], lambda t: 0.0, 0.0)[0] for i in range(size)])
+    gamma = stepper.period(np.zeros(size), lambda t: 0.0, 1.0)[0]
+    return phi, gamma, stepper.ix2
+
+
+def ntf(loop, omega, scale):
+    """Linear NTF at omega (rad/sample) with the comparator gain 1/scale of the matched loop."""
+    phi, gamma, ix2 = sampled(loop)
+    out = []
+    for w in np.atleast_1d(omega):
+        z = np.exp(1j * w)
+        loop_gain = -np.linalg.solve(z * np.eye(len(gamma)) - phi, gamma)[ix2] / scale
+        out.append(1.0 / (1.0 + loop_gain))
+    return np.array(out)
+
+
+def inband_noise(loop, scale, osr=100, points=400):
+    omega = np.linspace(math.pi / osr / points, math.pi / osr, points)
+    return float(np.mean(np.abs(ntf(loop, omega, scale)) ** 2))
+
+
+def gain_budget(loop, corners, osr=100):
+    """In-band quantization noise at each corner's OTA gains against infinite gain, same comparator gain."""
+    ideal = replace(loop, gain1=math.inf, gain2=math.inf)
+    scale = match(ideal)["scale"]
+    reference = inband_noise(ideal, scale, osr)
+    rows = []
+    for name, db1, db2 in corners:
+        finite = replace(loop, gain1=decibels_to_gain(db1), gain2=decibels_to_gain(db2))
+        cost = 10 * math.log10(inband_noise(finite, scale, osr) / reference)
+        rows.append({"corner": name, "gain1_db": db1, "gain2_db": db2, "cost_db": cost})
+    return rows
+
+
+def _corner_gains(text):
+    try:
+        name, db1, db2 = text.split(":")
+        return name, float(db1), float(db2)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"expected NAME:GAIN1_DB:GAIN2_DB, got {text!r}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--tau", type=float, default=1.45e-9)
@@ -238,6 +306,9 @@ def main(argv=None):
     parser.add_argument("--x1-peak", type=float, default=0.37, help="differential V")
     parser.add_argument("--x2-peak", type=float, default=0.4, help="differential V")
     parser.add_argument("--clocks", type=int, default=2048)
+    parser.add_argument("--keep-c1", action="store_true", help="hold C1 at --c1 and fit the rest")
+    parser.add_argument("--gains", type=_corner_gains, nargs="+", metavar="NAME:DB1:DB2",
+                        help="OTA DC gains at each corner for the in-band cost, dB")
     parser.add_argument("--json", help="write the coefficients here")
     args = parser.parse_args(argv)
 
@@ -252,6 +323,12 @@ def main(argv=None):
     print(f"C1 = {loop.c1 * 1e12:.2f} pF, C_DAC = {loop.c_dac * 1e15:.0f} fF, tau = {loop.tau * 1e9:.2f} ns")
     print(f"g = {fit['g']:.3f}, k2 = {fit['k2']:.3f}, match residual = {fit['residual']:.2e}")
     print(f"peak |x1| = {worst['peak_x1']:.3f} V, peak |x2| = {worst['peak_x2']:.3f} V (differential, within periods)")
+    if args.gains:
+        rows = gain_budget(loop, args.gains)
+        result["gain_budget"] = rows
+        for row in rows:
+            print(f"{row['corner']}: A1 = {row['gain1_db']:.1f} dB, A2 = {row['gain2_db']:.1f} dB, "
+                  f"in-band quantization noise {row['cost_db']:+.2f} dB against infinite gain")
     if args.json:
         with open(args.json, "w") as handle:
             json.dump(result, handle, indent=1)
