@@ -25,11 +25,11 @@ C {devices/ipin.sym} -400 -360 0 0 {name=p18 lab=SENN}
 C {devices/iopin.sym} -400 -340 0 0 {name=p19 lab=VDD}
 C {devices/iopin.sym} -400 -320 0 0 {name=p20 lab=VSS}
 T {Second integrator} 80 -760 0 0 0.35 0.35 {}
-T {R2 45.6k, C2 1 pF from the pulse-matching script} 60 -520 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 100 -600 0 0 {name=R2A w=0.5e-6 l=88.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {R2 70.2k, C2 1 pF: x2 peak under 0.5 V with bcs R and C} 60 -520 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 100 -600 0 0 {name=R2A w=0.5e-6 l=136.35e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 100 -630 0 0 {name=l1 lab=I1P}
 C {devices/lab_pin.sym} 100 -570 0 0 {name=l2 lab=S2P}
-C {sg13g2_pr/rppd.sym} 200 -600 0 0 {name=R2B w=0.5e-6 l=88.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 200 -600 0 0 {name=R2B w=0.5e-6 l=136.35e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 200 -630 0 0 {name=l3 lab=I1N}
 C {devices/lab_pin.sym} 200 -570 0 0 {name=l4 lab=S2N}
 C {sg13g2_pr/cap_cmim.sym} 300 -600 0 0 {name=C2A model=cap_cmim w=25.7e-6 l=25.7e-6 m=1 spiceprefix=X}
@@ -71,12 +71,12 @@ C {devices/lab_pin.sym} 1700 -580 0 0 {name=l32 lab=O2N}
 C {devices/lab_pin.sym} 1600 -690 0 0 {name=l33 lab=VDD}
 C {devices/lab_pin.sym} 1600 -510 0 0 {name=l34 lab=VSS}
 T {DAC2, switched at the references, conducts in phi2 only} 80 -460 0 0 0.35 0.35 {}
-T {R_D2 79.4k, k2 = 2 - g} 60 -220 0 0 0.2 0.2 {}
+T {R_D2 123.2k, k2 = 2 - g at the measured tau} 60 -220 0 0 0.2 0.2 {}
 T {small switches, R_on under 1% of R_D2} 260 -220 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 100 -300 0 0 {name=RDA w=0.5e-6 l=154.3e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 100 -300 0 0 {name=RDA w=0.5e-6 l=239.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 100 -330 0 0 {name=l35 lab=FA}
 C {devices/lab_pin.sym} 100 -270 0 0 {name=l36 lab=S2P}
-C {sg13g2_pr/rppd.sym} 200 -300 0 0 {name=RDB w=0.5e-6 l=154.3e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 200 -300 0 0 {name=RDB w=0.5e-6 l=239.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 200 -330 0 0 {name=l37 lab=FB}
 C {devices/lab_pin.sym} 200 -270 0 0 {name=l38 lab=S2N}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 -300 0 0 {name=MD1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
