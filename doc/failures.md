@@ -35,3 +35,11 @@ At ff_hot with the supply at 1.08 V (a crossing of the specification's ranges) t
 ## Decks run twice in batch mode
 
 The first OTA and loop-gain decks held both `.ac` lines and a `.control` block with `run`. ngspice in batch mode ran the analyses twice, and the second pass stopped with "no data saved", which voids the run. The analyses are now commands inside `.control` only.
+
+## Second integrator swing with bcs parts
+
+The whole run gave a 0.61 V differential peak of the second integrator at ff_hot, over the 0.5 V of `x2_swing`. The peak scales with 1/(R2 C2), and bcs rppd and MIM are each 10 % low, while R2 had been sized for a 0.4 V model peak with typical parts. R2 and R_D2 were raised to 70.2 kΩ and 123.2 kΩ at the same C2, with R_D2 refitted to the SCR time constant measured at tt. The peak is now 0.43 V at ff_hot and 0.44 V at ss devices with bcs parts (`dc`, schematic, 2026-12-22).
+
+## Bias start-up under a 1 µs supply ramp
+
+The `startup` bench ramps VDD from zero over 1 µs and counts from the start of the ramp. After EN the bias settles in 0.09 to 0.20 µs, but in the ramp case its output current enters the 1 % band only at 93 to 97 % of the final supply, so the row reads 0.89 to 0.96 µs. Two things set this. The output current rises with the supply by 13 %/V at tt and 24 %/V at ss_cold, because the PMOS mirror device M3 sees the whole supply change on its drain and the cascode bias VCN sits high at ff_hot (MK3 is left with 60 mV across it at 1.08 V). The beta multiplier also needs about 0.85 V to run at ss_cold (PMOS diode, cascode, M2 and R1 in one branch). A count of 0.7 µs asks for the current within 1 % at 70 % of the supply, 0.76 V at 1.08 V, which this topology cannot reach at ss_cold. Three changes were tried in hand runs of the bench's deck with the bias netlist edited: a 6 µm PMOS mirror (0.59 µs after EN and 1.2 to 1.6 µs after the ramp), a stacked PMOS diode and mirror with cascodes gated by VPB (line slope halved, 0.84 µs at tt, 1.0 µs at ss_cold) and a mirror four times wider (no gain). None was kept, and the bias is unchanged.
