@@ -4,7 +4,7 @@ The loop filter comes from `scripts/loop.py`. It steps both integrators exactly 
 
 ## Second integrator
 
-The first cut sized R2 for a 0.4 V model peak with the planned SCR time constant. On transistors the second integrator then peaked at 0.61 V at ff_hot, over the 0.5 V of its row. The peak goes with 1/(R2 C2), and bcs rppd and MIM are each 10 % low, so the case to size for is typical devices with bcs parts. We keep C1 and C2 as drawn, fit R_D2 to the SCR time constant and OTA bandwidths measured at tt, and lower the model's target until that case leaves about 15 % of margin:
+The first cut sized R2 for a 0.4 V model peak with the planned SCR time constant. On transistors the second integrator then peaked at 0.61 V at ff_hot, over the 0.5 V of its row. The peak goes with 1/(R2 C2), and bcs rppd and MIM are each 10 % low, so the case to size for is typical devices with bcs parts. We keep C1 and C2 as drawn, fit R_D2 to the SCR time constant and OTA bandwidths measured at tt, and lower the model's target until that case leaves at least 10 % of margin:
 
     python3 scripts/loop.py --tau 1.58e-9 --gap 0.45e-9 --width 12.5e-9 --gbw1 221e6 --gbw2 186e6 \
         --c1 2.51e-12 --keep-c1 --x2-peak 0.225 \
