@@ -59,6 +59,7 @@ It lives outside `signoff/`, so CI does not run it. A locked corner is run from 
 | settle | density64, every window (row 0.48 to 0.52) | tt | 0.5 | `signoff sim signoff/dobex.toml settle --corner tt` |
 | settle | density64, every window | ss_cold | 0.5 | as above, `--corner ss_cold` |
 | settle | density64, every window | ff_hot | 0.484 to 0.516 | as above, `--corner ff_hot` |
+| zero | density, sinc2 over 128 (row 0.495 to 0.505) | ff_hot | 0.5 | `signoff sim signoff/dobex.toml zero --corner ff_hot --samples 0` |
 | stab2 | pm_dm, pm_cm (rows 55 and 50 deg) | tt | 72.9, 67.7 deg | `signoff sim signoff/dobex.toml stab2 --corner tt` |
 | stab2 | pm_dm, pm_cm | ss_cold | 75.8, 69.1 deg | as above, `--corner ss_cold` |
 | stab2 | pm_dm, pm_cm | ff_hot | 68.5, 63.2 deg | as above, `--corner ff_hot` |
