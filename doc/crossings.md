@@ -59,6 +59,7 @@ It lives outside `signoff/`, so CI does not run it. A locked corner is run from 
 | settle | density64, every window (row 0.48 to 0.52) | tt | 0.5 | `signoff sim signoff/dobex.toml settle --corner tt` |
 | settle | density64, every window | ss_cold | 0.5 | as above, `--corner ss_cold` |
 | settle | density64, every window | ff_hot | 0.484 to 0.516 | as above, `--corner ff_hot` |
+| tone | sndr_db, -6 dBFS (row 68 dB) | tt | 73.0 dB | `signoff sim signoff/dobex.toml tone --corner tt` |
 | zero | density, sinc2 over 128 (row 0.495 to 0.505) | ff_hot | 0.5 | `signoff sim signoff/dobex.toml zero --corner ff_hot --samples 0` |
 | stab2 | pm_dm, pm_cm (rows 55 and 50 deg) | tt | 72.9, 67.7 deg | `signoff sim signoff/dobex.toml stab2 --corner tt` |
 | stab2 | pm_dm, pm_cm | ss_cold | 75.8, 69.1 deg | as above, `--corner ss_cold` |
@@ -68,6 +69,6 @@ It lives outside `signoff/`, so CI does not run it. A locked corner is run from 
 | stab2 | pm_dm, pm_cm | ss_bcs | 68.4, 61.1 deg | as above, `--corner ss_bcs` |
 | stab2 | pm_dm, pm_cm | ff_wcs | 76.2, 70.0 deg | as above, `--corner ff_wcs` |
 
-At ff_hot three of the eight settle windows hold 31 or 33 ones of 64 (255 of 512 in all), where the first cut had 32 in each. The row allows 31 to 33, so one more count off in a window would fail it at that corner.
+At ff_hot three of the eight settle windows hold 31 or 33 ones of 64 (255 of 512 in all), where the first cut had 32 in each (the same run on the first-cut second integrator, same day). The tone at tt gives 73.0 dB against 74.2 dB in the first cut's whole run. The row allows 31 to 33, so one more count off in a window would fail it at that corner.
 
 The largest second-integrator peak is now at ss devices with bcs parts, 0.44 V, and the first integrator stays at 0.46 V or less everywhere. The bcs cases also convert with the highest density (about 0.79 at +0.5 FS), because the input resistors and the DAC capacitor are then both 10 % low, which raises the modulator gain by about 23 %.
