@@ -69,6 +69,6 @@ It lives outside `signoff/`, so CI does not run it. A locked corner is run from 
 | stab2 | pm_dm, pm_cm | ss_bcs | 68.4, 61.1 deg | as above, `--corner ss_bcs` |
 | stab2 | pm_dm, pm_cm | ff_wcs | 76.2, 70.0 deg | as above, `--corner ff_wcs` |
 
-At ff_hot three of the eight settle windows hold 31 or 33 ones of 64 (255 of 512 in all), where the first cut had 32 in each (the same run on the first-cut second integrator, same day). The tone at tt gives 73.0 dB against 74.2 dB in the first cut's whole run. The row allows 31 to 33, so one more count off in a window would fail it at that corner.
+At ff_hot three of the eight settle windows hold 31 or 33 ones of 64 (255 of 512 in all), where the first cut had 32 in each (the same run on the first-cut second integrator, same day). The row allows 31 to 33, so one more count off in a window would fail it at that corner. The tone at tt gives 73.0 dB against 74.2 dB in the first cut's whole run.
 
 The largest second-integrator peak is now at ss devices with bcs parts, 0.44 V, and the first integrator stays at 0.46 V or less everywhere. The bcs cases also convert with the highest density (about 0.79 at +0.5 FS), because the input resistors and the DAC capacitor are then both 10 % low, which raises the modulator gain by about 23 %.
