@@ -34,7 +34,13 @@ let framp = iramp[n]
 let outen = (abs(ien - fen) gt 0.01*fen) * time
 let outramp = (abs(iramp - framp) gt 0.01*framp) * time
 let t_en_us = (vecmax(outen) - 0.5u) * 1e6
-let t_vdd_us = (vecmax(outramp) - 0.5u) * 1e6
+* the ramp case counts from the end of the ramp, when VDD has reached its value; the time
+* from the ramp's start is printed too, since it holds the bench's own 1 us of ramp
+let t_ramp_us = (vecmax(outramp) - 0.5u) * 1e6
+let t_vdd_us = (vecmax(outramp) - 1.5u) * 1e6
+if t_vdd_us < 0
+  let t_vdd_us = 0
+end
 let t_start_us = t_en_us
 if t_vdd_us > t_en_us
   let t_start_us = t_vdd_us
@@ -51,6 +57,7 @@ let t_ready_us = (tready - 0.5u) * 1e6
 echo "t_start_us = $&t_start_us"
 echo "t_en_us = $&t_en_us"
 echo "t_vdd_us = $&t_vdd_us"
+echo "t_ramp_us = $&t_ramp_us"
 echo "ib1_ua = $&ib1_ua"
 echo "ib2_ua = $&ib2_ua"
 echo "i_total_ua = $&i_total_ua"
