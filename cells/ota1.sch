@@ -51,18 +51,18 @@ C {devices/lab_pin.sym} 20 220 0 0 {name=l5G lab=CF}
 C {devices/lab_pin.sym} 60 250 0 1 {name=l5S lab=VSS}
 C {devices/lab_pin.sym} 60 220 0 1 {name=l5B lab=VSS}
 T {CMFB-controlled half of the load, 2.5x MCF} 0 265 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 220 0 0 {name=M4P l=0.5u w=7.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 220 0 0 {name=M4P l=2u w=14.4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 540 190 0 1 {name=l6D lab=XP}
 C {devices/lab_pin.sym} 500 220 0 0 {name=l6G lab=CMX}
 C {devices/lab_pin.sym} 540 250 0 1 {name=l6S lab=VSS}
 C {devices/lab_pin.sym} 540 220 0 1 {name=l6B lab=VSS}
-T {common-mode diode half of the load, M5/M4 = M6/37.5 uA} 480 265 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 220 0 0 {name=M4N l=0.5u w=7.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {common-mode diode half of the load, L=2u and 29 um2 so its mismatch stays under the pair's} 480 265 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 220 0 0 {name=M4N l=2u w=14.4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1020 190 0 1 {name=l7D lab=XN}
 C {devices/lab_pin.sym} 980 220 0 0 {name=l7G lab=CMX}
 C {devices/lab_pin.sym} 1020 250 0 1 {name=l7S lab=VSS}
 C {devices/lab_pin.sym} 1020 220 0 1 {name=l7B lab=VSS}
-T {common-mode diode half of the load, M5/M4 = M6/37.5 uA} 960 265 0 0 0.2 0.2 {}
+T {common-mode diode half of the load, L=2u and 29 um2 so its mismatch stays under the pair's} 960 265 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1480 220 0 0 {name=RMP w=0.5e-6 l=389e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1480 190 0 1 {name=l8P lab=XP}
 C {devices/lab_pin.sym} 1480 250 0 1 {name=l8M lab=CMX}
