@@ -6,7 +6,9 @@ DOBEX stab1: first-integrator OTA loop gains in its integrator, real bias and se
 xbias vdd ib1 ib2 ready vdd 0 bias
 rinp vcm inp 100
 rinn vcm inn 100
-xcore inp inn 0 vcm vrefp vrefn ib1 0 vdd vdd 0 0 0 vdd vdd 0 ap an bp bn sp sn vdd 0 sump sumn core
+xcore inp inn 0 vcm vrefp vrefn ib1core 0 vdd vdd 0 0 0 vdd vdd 0 ap an bp bn sp sn vddcore 0 sump sumn core
+vbias ib1 ib1core 0
+vsupply vdd vddcore 0
 xload bp bn vcm vrefp vrefn ib2 0 vdd 0 vdd 0 vdd o2p o2n o2p o2n o2p o2n vdd 0 int2
 .ends
 
@@ -34,6 +36,20 @@ vprb4p s4p b4p dc 0
 vprb4n s4n b4n dc 0
 iinj4p 0 b4p dc 0 ac 1
 iinj4n 0 b4n dc 0 ac 1
+
+* operating point: the core's own supply carries only OTA1 while the DAC rests in phi1,
+* because no probe of a core device survives extraction
+.control
+op
+let ota1_out_cm_v = (v(a1p) + v(a1n))/2
+let ota1_tail_v = v(x1.xcore.xota.tail)
+let ota1_supply_ua = 1e6*i(v.x1.vsupply)
+let ota1_bias_ua = -1e6*i(v.x1.vbias)
+echo "ota1_out_cm_v = $&ota1_out_cm_v"
+echo "ota1_tail_v = $&ota1_tail_v"
+echo "ota1_supply_ua = $&ota1_supply_ua"
+echo "ota1_bias_ua = $&ota1_bias_ua"
+.endc
 
 .include $ROOT/benches/loopgain.inc
 .end

@@ -6,7 +6,9 @@ DOBEX stab2: second-integrator OTA loop gains in its integrator, real bias and c
 xbias vdd ib1 ib2 ready vdd 0 bias
 rinp vcm i1p 1k
 rinn vcm i1n 1k
-xint2 i1p i1n vcm vrefp vrefn ib2 0 vdd 0 vdd 0 vdd ap an bp bn sp sn vdd 0 int2
+xint2 i1p i1n vcm vrefp vrefn ib2core 0 vdd 0 vdd 0 vdd ap an bp bn sp sn vddint2 0 int2
+vbias ib2 ib2core 0
+vsupply vdd vddint2 0
 xcomp bp bn 0 d db valid vdd 0 comp
 .ends
 
@@ -34,6 +36,21 @@ vprb4p s4p b4p dc 0
 vprb4n s4n b4n dc 0
 iinj4p 0 b4p dc 0 ac 1
 iinj4n 0 b4n dc 0 ac 1
+
+* operating point; int2 stays a schematic, so its tail device can be probed
+.control
+op
+let ota2_out_cm_v = (v(a1p) + v(a1n))/2
+let ota2_tail_v = v(x1.xint2.xota.tail)
+let ota2_tail_ua = 1e6*@n.x1.xint2.xota.xmt.nsg13_lv_pmos[ids]
+let ota2_supply_ua = 1e6*i(v.x1.vsupply)
+let ota2_bias_ua = -1e6*i(v.x1.vbias)
+echo "ota2_out_cm_v = $&ota2_out_cm_v"
+echo "ota2_tail_v = $&ota2_tail_v"
+echo "ota2_tail_ua = $&ota2_tail_ua"
+echo "ota2_supply_ua = $&ota2_supply_ua"
+echo "ota2_bias_ua = $&ota2_bias_ua"
+.endc
 
 .include $ROOT/benches/loopgain.inc
 .end
