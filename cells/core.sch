@@ -177,7 +177,8 @@ C {devices/lab_pin.sym} 880 300 0 0 {name=l116 lab=VDD}
 C {devices/lab_pin.sym} 920 330 0 0 {name=l117 lab=NA}
 C {devices/lab_pin.sym} 920 300 0 0 {name=l118 lab=VSS}
 T {cascode, keeps 1.9 V off MBA4} 860 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 300 0 0 {name=MBA4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {gate pull-down, 2 um because its mismatch between the sides moves the turn-off} 1060 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 300 0 0 {name=MBA4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1120 270 0 0 {name=l119 lab=NA}
 C {devices/lab_pin.sym} 1080 300 0 0 {name=l120 lab=P1}
 C {devices/lab_pin.sym} 1120 330 0 0 {name=l121 lab=VSS}
@@ -232,7 +233,8 @@ C {devices/lab_pin.sym} 880 600 0 0 {name=l216 lab=VDD}
 C {devices/lab_pin.sym} 920 630 0 0 {name=l217 lab=NB}
 C {devices/lab_pin.sym} 920 600 0 0 {name=l218 lab=VSS}
 T {cascode, keeps 1.9 V off MBB4} 860 660 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 600 0 0 {name=MBB4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {gate pull-down, 2 um because its mismatch between the sides moves the turn-off} 1060 680 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 600 0 0 {name=MBB4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1120 570 0 0 {name=l219 lab=NB}
 C {devices/lab_pin.sym} 1080 600 0 0 {name=l220 lab=P1}
 C {devices/lab_pin.sym} 1120 630 0 0 {name=l221 lab=VSS}
