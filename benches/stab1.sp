@@ -37,8 +37,9 @@ vprb4n s4n b4n dc 0
 iinj4p 0 b4p dc 0 ac 1
 iinj4n 0 b4n dc 0 ac 1
 
-* operating point: the core's own supply carries only OTA1 while the DAC rests in phi1,
-* because no probe of a core device survives extraction
+* operating point
+* The core's own supply feeds only OTA1 while the DAC rests in phi1, so it stands for OTA1's current.
+* No device probe of the core survives extraction, and no resistor carries the tail current alone.
 .control
 op
 let ota1_out_cm_v = (v(a1p) + v(a1n))/2
