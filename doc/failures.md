@@ -35,3 +35,15 @@ At ff_hot with the supply at 1.08 V (a crossing of the specification's ranges) t
 ## Decks run twice in batch mode
 
 The first OTA and loop-gain decks held both `.ac` lines and a `.control` block with `run`. ngspice in batch mode ran the analyses twice, and the second pass stopped with "no data saved", which voids the run. The analyses are now commands inside `.control` only.
+
+## OTA1 load diodes at longer L
+
+To cut OTA1's offset, the common-mode load diodes M4 were first lengthened at the same W/L (14.4/1 µm and 21.6/1.5 µm). The kit's threshold falls with length at these sizes, so the longer M4 took more of the first stage's current at the fixed gate voltage that the second stage sets, and the CMFB-controlled load M3 was starved: 8 µA at ss_cold with L = 1 µm and none with 1.5 µm, which leaves the CMFB without authority. These were DC runs of OTA1 alone at the three corners. M4 is now 14.4/2 µm, half the W/L, which keeps M3 between 28 and 49 µA over the corners.
+
+## Bootstrap cascode widened with its switch
+
+Widening both devices of the discharge switch's gate pull-down (MBA3 and MBA4, and the B side) from 0.5 to 2 µm raised the switch's on-resistance to 9.8 % of R_DAC at ff_hot with 1.08 V (`ron`), against the 10 % row, because the cascode's drain is the boosted gate node and its larger junction takes charge from the boot capacitor. Only the switches MBA4 and MBB4 were widened, which gives 8.4 % there.
+
+## Operating point of stab1 at ss_cold
+
+At ss_cold, ngspice finds the operating point of `stab1` only through its transient fallback. The state is the right one: sweeping VDD up from 0 and down from 1.08 V gives the same solution at every supply above 0.95 V, and shunts of 10 or 100 GΩ on every node, which ngspice then solves without the fallback, move no node by more than 0.5 mV. Plain Newton starts with a NaN at the bias's ENB node, dynamic gmin stepping stalls at 3.6e-7 S and source stepping at 5.9 % of the supplies. Each of several unrelated changes (removing int2's reset switches, an ideal bias current for OTA1, keeping only the common-mode copies of the bench) lets one of the three converge, so no single node could be blamed and no fix is made yet. The bench now prints the operating point beside the margins, so a wrong fallback state would show.

@@ -1,0 +1,61 @@
+# Offset of the modulator
+
+The input-referred offset of DOBEX is the DC input at which the ones density is 0.5. It has three sources. OTA1's own offset reaches the input doubled, because the SCR DAC acts as a conductance C_DAC fs across the summing nodes that equals the input resistors' own (1 + 2 Rin C_DAC fs = 2.0 at tt). Any charge that the DAC delivers unevenly for the two decisions adds directly, 0.8 V for each 163 fC. Everything after the first integrator is divided by its gain and hardly counts.
+
+The specification allows ±8 mV for the mean ± 3 sigma of 30 samples. We aim at ±5 mV on the schematic, because extraction will add some of its own.
+
+## Breakdown by device group
+
+We switched mismatch on for one device group at a time and off everywhere else, with the kit's `mm_ok` instance parameter set to 0 on the other groups' instances. This was done in a copy of the project outside the repository, so the product netlists carry no switch. Each group was run with `signoff sim signoff/dobex.toml zero --corner tt --samples 10` from that copy, and stopped early where the answer was already clear. Note that an instance with `mm_ok=0` draws no random number, so a device keeps the same draw only between runs in which the same devices are on.
+
+OTA1 was also split by a DC run of the OTA alone at tt, inverting with a gain of 10 (64 kΩ in, 640 kΩ back), with the kit's mismatch on the same groups and seeds 1 to 50. Its input-referred offset times 2.0 reproduced the modulator's offset sample by sample (1.92 to 2.08 times the OTA figure over seeds 1 to 4 of the load group), so the OTA rows below use the 50 seeds.
+
+All runs are schematic runs at tt on 2026-12-22, on the netlists before the repair below.
+
+| Group | Devices | Sigma at the input (mV) | Runs |
+|---|---|---|---|
+| OTA1 input pair | M1P, M1N | 0.44 | OTA alone, 50 seeds (0.22 mV at the OTA) |
+| OTA1 common-mode load diodes | M4P, M4N (7.2/0.5 µm) | 1.6 | OTA alone, 50 seeds (0.81 mV at the OTA) |
+| OTA1 CMFB-controlled loads | M3P, M3N (20/1 µm) | 0.79 | OTA alone, 50 seeds (0.40 mV at the OTA) |
+| OTA1 load resistors | RMP, RMN | 0.00 | OTA alone, 50 seeds |
+| OTA1 loads together | M3, M4, RM | 3.6 | `zero`, 4 samples (seeds 1 to 4 happen to be large; 1.8 mV from 50 seeds of the OTA alone) |
+| OTA1, the rest | tail, second stage, CMFB, Miller, sense | 0.08 | OTA alone, 50 seeds |
+| SCR DAC | C_DAC, MQ*, R_DAC, MS*, boot capacitors, MB* | 1.28 | `zero`, 7 samples |
+| SCR discharge switches alone | MSA, MSB | 0.04 | `zero`, 3 samples |
+| SCR discharge switches with their bootstrap | MS*, MB*, boot capacitors | 1.05 | `zero`, 5 samples |
+| Everything else | Rin, C1, test and reset switches, int2 with OTA2 and DAC2, comparator, clkgen, bias | 0.10 | `zero`, 4 samples |
+
+The last row was run as one group because it was small. Taking the load diodes and CMFB loads from the 50 seeds, the groups add in squares to 2.3 mV, which agrees with the 2.2 mV sigma of the whole 30-sample run (-6.4 to +6.7 mV).
+
+Inside the bootstrap, each device on side A was made 20 mV weaker in turn (a source in series with its gate, in the copy) and the offset was measured without mismatch. The gate pull-down at the end of φ2 dominates: the cascode MBA3 and the switch MBA4, both minimum size, move the offset by 31 and 27 µV per mV of their threshold, which with the kit's 15 mV threshold sigma at 0.5/0.13 µm gives 0.47 and 0.41 mV a side. The refresh PMOS MBA2 (16 µV/mV) and the φ1 pull-up MBA7 (10 µV/mV) follow, and the rest are under 3 µV/mV. How fast the gate falls sets how the switch's channel charge divides between C_DAC and R_DAC, so a difference between the sides shows up as a charge error every cycle.
+
+## Repair
+
+Two terms were large for devices that were simply too small for their job, and layout cannot match random threshold errors:
+
+| Device | Old | New | Why |
+|---|---|---|---|
+| OTA1 M4P, M4N | 7.2/0.5 µm, ng=1 | 14.4/2 µm, ng=2 | 8 times the area at the same W/L. The current split between M3 and M4 stays close to the old one (at tt 40.8 and 38.9 µA against 39.9 and 39.7 µA), and M4's share of the offset falls from 0.81 to 0.19 mV at the OTA. |
+| SCR MBA4, MBB4 | 0.5/0.13 µm | 2/0.13 µm | 4 times the area and drive of the gate pull-down. |
+
+MBA3 and MBB3 were left at 0.5 µm, because their drain is the boosted gate node and a wider cascode lowered the boost (see the design failures). M3 is now OTA1's largest term (0.39 mV at the OTA) and the pair is next (0.22 mV).
+
+The other rows of the changed blocks, from schematic runs with `signoff sim` on 2026-12-22 and 23 (noise at 125 C, ron_low_supply at ff_hot with 1.08 V):
+
+| Row | Limit | Before | After, tt | After, ss_cold | After, ff_hot |
+|---|---|---|---|---|---|
+| ota1_pm | ≥ 55 deg | 75.2, 77.6, 71.6 deg | 74.9 deg | 77.3 deg | 71.4 deg |
+| ota1_cmfb_pm | ≥ 50 deg | 71.2, 72.1, 66.8 deg | 62.5 deg | 57.3 deg | 62.0 deg |
+| noise | ≤ 150 nV/rtHz | 102.5, 109.9, 95.6 | 95.8 | 101.9 | 89.9 |
+| power | ≤ 2.0 mW | 1.17 mW | 1.17 mW | | |
+| discharge_ron | ≤ 10 % | 5.7, 7.3, 6.1 % | 5.8 % | 7.4 % | 6.1 % |
+| scr_window | ≥ 6 | 8.0, 6.5, 9.7 | 7.99 | 6.47 | 9.72 |
+| ron_low_supply | ≤ 10 % | 9.1 % | | | 8.4 % |
+
+The "before" figures are at tt, ss_cold and ff_hot in that order. The stab1, noise and power runs were made with the new M4 and the old bootstrap, which neither bench exercises (stab1 holds the DAC in φ1 and the noise bench replaces it by a resistor), and the power run differs only by the gate load of the wider MBA4 and MBB4. The CMFB margin lost 9 to 15 degrees. The larger M4 gates load the common-mode node CMX behind RMP and RMN (100 kΩ in parallel), which moves the pole-zero pair of that local loop from about 20 MHz, near the CMFB's crossover, down to about 3 MHz. With the supply at 1.08 V at ff_hot it is 59.9 deg. OTA1 alone (`ota1_ac`) gains 1.4 to 1.9 dB of DC gain (55.6 dB at tt) and its own noise falls from 23.8 to 17.9 nV/rtHz at tt, since M4's flicker noise scales with its area.
+
+## Result
+
+With both changes, `signoff sim signoff/dobex.toml zero --corner tt --samples 30 -j 4` (schematic, 2026-12-23) gives a mean of +0.19 mV and a sigma of 1.21 mV, so the offset_3sigma row reads -3.45 to +3.83 mV against the ±8 mV limit and the ±5 mV aim. The same row read -6.4 to +6.7 mV in the last whole run before the repair. The zero-input density stays at 0.5.
+
+What is left is mostly OTA1's CMFB-controlled loads M3 (about 0.8 mV at the input), the input pair (0.44 mV) and what remains of the bootstrap, chiefly MBA3 and MBB3 (about 0.67 mV together before the repair). M3 cannot simply grow, because its gates sit on the CMFB's mirror node CF and its capacitance there would cost the CMFB margin that M4 already took.
