@@ -68,3 +68,14 @@ The whole run gave a 0.61 V differential peak of the second integrator at ff_hot
 ## Bias start-up under a 1 µs supply ramp
 
 The `startup` bench ramps VDD from zero over 1 µs and counts from the start of the ramp. After EN the bias settles in 0.09 to 0.20 µs, but in the ramp case its output current enters the 1 % band only at 93 to 97 % of the final supply, so the row reads 0.89 to 0.96 µs. Two things set this. The output current rises with the supply by 13 %/V at tt and 24 %/V at ss_cold, because the PMOS mirror device M3 sees the whole supply change on its drain and the cascode bias VCN sits high at ff_hot (MK3 is left with 60 mV across it at 1.08 V). The beta multiplier also needs about 0.85 V to run at ss_cold (PMOS diode, cascode, M2 and R1 in one branch). A count of 0.7 µs asks for the current within 1 % at 70 % of the supply, 0.76 V at 1.08 V, which this topology cannot reach at ss_cold. Three changes were tried in hand runs of the bench's deck with the bias netlist edited: a 6 µm PMOS mirror (0.59 µs after EN and 1.2 to 1.6 µs after the ramp), a stacked PMOS diode and mirror with cascodes gated by VPB (line slope halved, 0.84 µs at tt, 1.0 µs at ss_cold) and a mirror four times wider (no gain). None was kept, and the bias is unchanged.
+## OTA1 load diodes at longer L
+
+To cut OTA1's offset, the common-mode load diodes M4 were first lengthened at the same W/L (14.4/1 µm and 21.6/1.5 µm). The kit's threshold falls with length at these sizes, so the longer M4 took more of the first stage's current at the fixed gate voltage that the second stage sets, and the CMFB-controlled load M3 was starved: 8 µA at ss_cold with L = 1 µm and none with 1.5 µm, which leaves the CMFB without authority. These were DC runs of OTA1 alone at the three corners. M4 is now 14.4/2 µm, half the W/L, which keeps M3 between 28 and 49 µA over the corners.
+
+## Bootstrap cascode widened with its switch
+
+Widening both devices of the discharge switch's gate pull-down (MBA3 and MBA4, and the B side) from 0.5 to 2 µm raised the switch's on-resistance to 9.8 % of R_DAC at ff_hot with 1.08 V (`ron`), against the 10 % row, because the cascode's drain is the boosted gate node and its larger junction takes charge from the boot capacitor. Only the switches MBA4 and MBB4 were widened, which gives 8.4 % there.
+
+## Operating point of stab1 at ss_cold
+
+At ss_cold, ngspice finds the operating point of `stab1` only through its transient fallback. The state is the right one: sweeping VDD up from 0 and down from 1.08 V gives the same solution at every supply above 0.95 V, and shunts of 10 or 100 GΩ on every node, which ngspice then solves without the fallback, move no node by more than 0.5 mV. Plain Newton starts with a NaN at the bias's ENB node, dynamic gmin stepping stalls at 3.6e-7 S and source stepping at 5.9 % of the supplies. Each of several unrelated changes (removing int2's reset switches, an ideal bias current for OTA1, keeping only the common-mode copies of the bench) lets one of the three converge, so no single node could be blamed and no fix is made yet. The bench now prints the operating point beside the margins, so a wrong fallback state would show.
