@@ -45,11 +45,9 @@ iinj4n 0 b4n dc 0 ac 1
 .control
 op
 let ota1_out_cm_v = (v(a1p) + v(a1n))/2
-let ota1_tail_v = v(x1.xcore.xota.tail)
 let ota1_supply_ua = 1e6*i(v.x1.vsupply)
 let ota1_bias_ua = -1e6*i(v.x1.vbias)
 echo "ota1_out_cm_v = $&ota1_out_cm_v"
-echo "ota1_tail_v = $&ota1_tail_v"
 echo "ota1_supply_ua = $&ota1_supply_ua"
 echo "ota1_bias_ua = $&ota1_bias_ua"
 .endc

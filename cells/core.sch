@@ -174,21 +174,22 @@ C {devices/lab_pin.sym} 80 300 0 0 {name=l102 lab=GA}
 C {devices/lab_pin.sym} 120 330 0 0 {name=l103 lab=RA}
 C {devices/lab_pin.sym} 120 300 0 0 {name=l104 lab=VSS}
 T {R_on under 10% of R_DAC at ss_cold and at ff_hot with 1.08 V} 40 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 300 300 0 0 {name=CBA model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 300 0 0 {name=CBA model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 270 0 0 {name=l105 lab=BTA}
 C {devices/lab_pin.sym} 300 330 0 0 {name=l106 lab=BBA}
-T {96 fF, 15x the gate load} 260 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 300 0 0 {name=MBA1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {294 fF, 6x the gate and wiring load on BT and G} 260 360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 300 0 0 {name=MBA1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 520 270 0 0 {name=l107 lab=BBA}
 C {devices/lab_pin.sym} 480 300 0 0 {name=l108 lab=P1}
 C {devices/lab_pin.sym} 520 330 0 0 {name=l109 lab=VSS}
 C {devices/lab_pin.sym} 520 300 0 0 {name=l110 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 300 0 0 {name=MBA2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 300 0 0 {name=MBA2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 720 270 0 0 {name=l111 lab=BTA}
 C {devices/lab_pin.sym} 680 300 0 0 {name=l112 lab=GA}
 C {devices/lab_pin.sym} 720 330 0 0 {name=l113 lab=VDD}
 C {devices/lab_pin.sym} 720 300 0 0 {name=l114 lab=BTA}
-T {refresh, well on BT} 660 360 0 0 0.2 0.2 {}
+T {refresh, well on BT, 2 um to recharge 294 fF in phi1 at ss_cold} 660 360 0 0 0.2 0.2 {}
+T {bottom plate to ground in phi1, sized with the refresh} 460 360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 300 0 0 {name=MBA3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 920 270 0 0 {name=l115 lab=GA}
 C {devices/lab_pin.sym} 880 300 0 0 {name=l116 lab=VDD}
@@ -230,21 +231,22 @@ C {devices/lab_pin.sym} 80 600 0 0 {name=l202 lab=GB}
 C {devices/lab_pin.sym} 120 630 0 0 {name=l203 lab=RB}
 C {devices/lab_pin.sym} 120 600 0 0 {name=l204 lab=VSS}
 T {R_on under 10% of R_DAC at ss_cold and at ff_hot with 1.08 V} 40 660 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 300 600 0 0 {name=CBB model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 600 0 0 {name=CBB model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 570 0 0 {name=l205 lab=BTB}
 C {devices/lab_pin.sym} 300 630 0 0 {name=l206 lab=BBB}
-T {96 fF, 15x the gate load} 260 660 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 600 0 0 {name=MBB1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {294 fF, 6x the gate and wiring load on BT and G} 260 660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 600 0 0 {name=MBB1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 520 570 0 0 {name=l207 lab=BBB}
 C {devices/lab_pin.sym} 480 600 0 0 {name=l208 lab=P1}
 C {devices/lab_pin.sym} 520 630 0 0 {name=l209 lab=VSS}
 C {devices/lab_pin.sym} 520 600 0 0 {name=l210 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 600 0 0 {name=MBB2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 600 0 0 {name=MBB2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 720 570 0 0 {name=l211 lab=BTB}
 C {devices/lab_pin.sym} 680 600 0 0 {name=l212 lab=GB}
 C {devices/lab_pin.sym} 720 630 0 0 {name=l213 lab=VDD}
 C {devices/lab_pin.sym} 720 600 0 0 {name=l214 lab=BTB}
-T {refresh, well on BT} 660 660 0 0 0.2 0.2 {}
+T {refresh, well on BT, 2 um to recharge 294 fF in phi1 at ss_cold} 660 660 0 0 0.2 0.2 {}
+T {bottom plate to ground in phi1, sized with the refresh} 460 660 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 600 0 0 {name=MBB3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 920 570 0 0 {name=l215 lab=GB}
 C {devices/lab_pin.sym} 880 600 0 0 {name=l216 lab=VDD}

@@ -11,10 +11,10 @@ set size {
     MQP  {w 2     l 0.13  nf 1}
     MQN  {w 1     l 0.13  nf 1}
     MS   {w 5     l 0.13  nf 2}
-    MB1  {w 0.5   l 0.13  nf 1}
-    MB2  {w 1     l 0.13  nf 1}
+    MB1  {w 1     l 0.13  nf 1}
+    MB2  {w 2     l 0.13  nf 1}
     MB3  {w 0.5   l 0.13  nf 1}
-    MB4  {w 0.5   l 0.13  nf 1}
+    MB4  {w 2     l 0.13  nf 1}
     MB5  {w 1     l 0.13  nf 1}
     MB6  {w 1     l 0.13  nf 1}
     MB7  {w 0.5   l 0.13  nf 1}
@@ -23,7 +23,7 @@ set size {
     MT   {w 600   l 2     nf 30}
     M1   {w 300   l 0.5   nf 30}
     M3   {w 20    l 1     nf 5}
-    M4   {w 7.2   l 0.5   nf 1}
+    M4   {w 14.4  l 2     nf 2}
     M5   {w 48    l 0.5   nf 8}
     M6   {w 250   l 0.5   nf 50}
     MCT  {w 30    l 0.5   nf 6}
@@ -36,7 +36,7 @@ set size {
     RZ   {w 1     l 2.5}
     C1   {w 40.8  l 40.8}
     CD   {w 11.6  l 11.6}
-    CB   {w 8     l 8}
+    CB   {w 14    l 14}
     CC   {w 27    l 27}
     CS   {w 6     l 6}
 }
