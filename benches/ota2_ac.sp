@@ -97,6 +97,9 @@ meas ac a10meg find mag_ol at=10e6
 meas ac a0 find mag_ol at=10
 let pm_dm = 180+ph_dm_u
 let pm_cm = 180+ph_cm_u
+* the low-frequency phase of the common-mode loop can sit at the branch edge, so fold the margins
+let pm_dm = pm_dm-360*floor((pm_dm+180)/360)
+let pm_cm = pm_cm-360*floor((pm_cm+180)/360)
 let ugf_dm_mhz = ugf_dm/1e6
 let ugf_cm_mhz = ugf_cm/1e6
 let gbw_mhz = a10meg*10
