@@ -160,20 +160,20 @@ C {devices/lab_pin.sym} 920 -30 0 0 {name=l77 lab=CB}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l78 lab=Q0N}
 C {devices/lab_pin.sym} 920 30 0 0 {name=l79 lab=VREFN}
 C {devices/lab_pin.sym} 920 0 0 0 {name=l80 lab=VSS}
-C {sg13g2_pr/rppd.sym} 1100 0 0 0 {name=RDA w=1e-6 l=12.1e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1100 0 0 0 {name=RDA w=1e-6 l=9.8e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1100 -30 0 0 {name=l81 lab=RA}
 C {devices/lab_pin.sym} 1100 30 0 0 {name=l82 lab=SUMP}
-C {sg13g2_pr/rppd.sym} 1200 0 0 0 {name=RDB w=1e-6 l=12.1e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1200 0 0 0 {name=RDB w=1e-6 l=9.8e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1200 -30 0 0 {name=l83 lab=RB}
 C {devices/lab_pin.sym} 1200 30 0 0 {name=l84 lab=SUMN}
-T {R_DAC 3.2k, tau = 2 (R_DAC + R_on) C_DAC = 1.45 ns planned, 1.58 ns measured at tt} 1060 80 0 0 0.2 0.2 {}
+T {R_DAC 2.6k, so that W/tau stays over 6 with wcs parts at every temperature (tau from both sides of the pulse)} 1060 80 0 0 0.2 0.2 {}
 T {Bootstrapped discharge switch A, gate at VDD above its source in phi2} 80 160 0 0 0.35 0.35 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 300 0 0 {name=MSA l=0.13u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 300 0 0 {name=MSA l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 120 270 0 0 {name=l101 lab=CA}
 C {devices/lab_pin.sym} 80 300 0 0 {name=l102 lab=GA}
 C {devices/lab_pin.sym} 120 330 0 0 {name=l103 lab=RA}
 C {devices/lab_pin.sym} 120 300 0 0 {name=l104 lab=VSS}
-T {R_on under 10% of R_DAC at ss_cold and at ff_hot with 1.08 V} 40 360 0 0 0.2 0.2 {}
+T {R_on under 10% of R_DAC at 1.08 V with bcs R_DAC, 8 um} 40 360 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 300 300 0 0 {name=CBA model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 270 0 0 {name=l105 lab=BTA}
 C {devices/lab_pin.sym} 300 330 0 0 {name=l106 lab=BBA}
@@ -202,17 +202,18 @@ C {devices/lab_pin.sym} 1120 270 0 0 {name=l119 lab=NA}
 C {devices/lab_pin.sym} 1080 300 0 0 {name=l120 lab=P1}
 C {devices/lab_pin.sym} 1120 330 0 0 {name=l121 lab=VSS}
 C {devices/lab_pin.sym} 1120 300 0 0 {name=l122 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 300 0 0 {name=MBA5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 300 0 0 {name=MBA5 l=0.13u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1320 270 0 0 {name=l123 lab=BTA}
 C {devices/lab_pin.sym} 1280 300 0 0 {name=l124 lab=ZA}
 C {devices/lab_pin.sym} 1320 330 0 0 {name=l125 lab=GA}
 C {devices/lab_pin.sym} 1320 300 0 0 {name=l126 lab=BTA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 300 0 0 {name=MBA6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 300 0 0 {name=MBA6 l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1520 270 0 0 {name=l127 lab=BBA}
 C {devices/lab_pin.sym} 1480 300 0 0 {name=l128 lab=GA}
 C {devices/lab_pin.sym} 1520 330 0 0 {name=l129 lab=CA}
 C {devices/lab_pin.sym} 1520 300 0 0 {name=l130 lab=VSS}
-T {bottom plate follows the source} 1440 360 0 0 0.2 0.2 {}
+T {bottom plate follows the source, 3 um so the lift is quick with the source at VREFP at ss_cold} 1440 360 0 0 0.2 0.2 {}
+T {passes BT to the gate in phi2, 2 um for the 8 um switch} 1240 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1700 300 0 0 {name=MBA7 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1720 270 0 0 {name=l131 lab=VDD}
 C {devices/lab_pin.sym} 1680 300 0 0 {name=l132 lab=P1B}
@@ -225,12 +226,12 @@ C {devices/lab_pin.sym} 1880 300 0 0 {name=l136 lab=P2}
 C {devices/lab_pin.sym} 1920 330 0 0 {name=l137 lab=BBA}
 C {devices/lab_pin.sym} 1920 300 0 0 {name=l138 lab=VSS}
 T {Bootstrapped discharge switch B, gate at VDD above its source in phi2} 80 460 0 0 0.35 0.35 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 600 0 0 {name=MSB l=0.13u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 600 0 0 {name=MSB l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 120 570 0 0 {name=l201 lab=CB}
 C {devices/lab_pin.sym} 80 600 0 0 {name=l202 lab=GB}
 C {devices/lab_pin.sym} 120 630 0 0 {name=l203 lab=RB}
 C {devices/lab_pin.sym} 120 600 0 0 {name=l204 lab=VSS}
-T {R_on under 10% of R_DAC at ss_cold and at ff_hot with 1.08 V} 40 660 0 0 0.2 0.2 {}
+T {R_on under 10% of R_DAC at 1.08 V with bcs R_DAC, 8 um} 40 660 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 300 600 0 0 {name=CBB model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 570 0 0 {name=l205 lab=BTB}
 C {devices/lab_pin.sym} 300 630 0 0 {name=l206 lab=BBB}
@@ -259,17 +260,18 @@ C {devices/lab_pin.sym} 1120 570 0 0 {name=l219 lab=NB}
 C {devices/lab_pin.sym} 1080 600 0 0 {name=l220 lab=P1}
 C {devices/lab_pin.sym} 1120 630 0 0 {name=l221 lab=VSS}
 C {devices/lab_pin.sym} 1120 600 0 0 {name=l222 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 600 0 0 {name=MBB5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 600 0 0 {name=MBB5 l=0.13u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1320 570 0 0 {name=l223 lab=BTB}
 C {devices/lab_pin.sym} 1280 600 0 0 {name=l224 lab=ZB}
 C {devices/lab_pin.sym} 1320 630 0 0 {name=l225 lab=GB}
 C {devices/lab_pin.sym} 1320 600 0 0 {name=l226 lab=BTB}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 600 0 0 {name=MBB6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 600 0 0 {name=MBB6 l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1520 570 0 0 {name=l227 lab=BBB}
 C {devices/lab_pin.sym} 1480 600 0 0 {name=l228 lab=GB}
 C {devices/lab_pin.sym} 1520 630 0 0 {name=l229 lab=CB}
 C {devices/lab_pin.sym} 1520 600 0 0 {name=l230 lab=VSS}
-T {bottom plate follows the source} 1440 660 0 0 0.2 0.2 {}
+T {bottom plate follows the source, 3 um so the lift is quick with the source at VREFP at ss_cold} 1440 660 0 0 0.2 0.2 {}
+T {passes BT to the gate in phi2, 2 um for the 8 um switch} 1240 680 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1700 600 0 0 {name=MBB7 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1720 570 0 0 {name=l231 lab=VDD}
 C {devices/lab_pin.sym} 1680 600 0 0 {name=l232 lab=P1B}

@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed before design work by reading and hand calculation, and a second
-review of the plan followed with three more cases (9 to 11). The table keeps each failing
+review of the plan followed with three more cases (9 to 11). The first cut was reviewed
+in turn (12 to 18), and each of those cases was answered with its own run. The table keeps each failing
 case that held, how the design answers it, and the test or run that covers it. Figures
 named here come from schematic runs of ``signoff sim`` unless a row says otherwise.
 
@@ -90,7 +91,8 @@ named here come from schematic runs of ``signoff sim`` unless a row says otherwi
      - Not built yet. The model must take each OTA's measured nonlinearity and output
        limits at the corner. Meanwhile the modulator benches print both integrators'
        peak swings at every corner.
-     - listed as pending (model); row ``x2_swing``, pending at ff_hot
+     - listed as pending (model); rows ``x1_swing`` and ``x2_swing`` at every corner,
+       and the crossing notes
    * - 11
      - With OTA2 at 30 MHz, over a third of the DAC2 pulse arrives after the next
        sample, which adds a z^-3 term.
@@ -98,3 +100,62 @@ named here come from schematic runs of ``signoff sim`` unless a row says otherwi
      - OTA2 is a 150 MHz-class amplifier (loop crossing 154 MHz at tt). The loop script
        includes both OTA lags when it fits g, k2 and the peak swings.
      - ``stab2``; ``ota2_ac``; ``tests/test_loop.py``
+   * - 12
+     - The tone measurement counted only bins 8 to 10 of the ten in band as noise, and
+       its symmetric Hann window spread a coherent tone beyond its bin and the two beside
+       it. A second or third harmonic of the bin-5 tone fell out of band or into the
+       tone's own lobe and went unseen.
+     - high
+     - Periodic Hann window. DC takes bins 0 and 1 and the tone its bin and one either
+       side, and every other bin up to 192 kHz counts. The tone sits at bin 3 of 2,048,
+       so HD2 (bin 6) and HD3 (bin 9) fall in band, and both are printed.
+     - ``tests/test_measure.py`` (known SNR and HD3, both harmonic orders, a doubled
+       HD3, a harmonic out of band); ``convert_tt``
+   * - 13
+     - ``stab1`` at ss_cold reaches its operating point only through ngspice's transient
+       fallback, so its margins may describe a state the circuit is not in.
+     - medium
+     - Not fixed. The fallback state is the circuit's own: sweeping VDD up from zero and
+       down from 1.08 V gives the same solution above 0.95 V, and shunts of 10 GOhm on
+       every node converge without the fallback and move no node by more than 0.5 mV.
+       Newton fails at the bias's EN inverter and no floating node or second solution
+       was found. The bench now prints each OTA's output common mode, supply current
+       and bias current beside its margins, so a wrong state would show.
+     - ``stab1``, ``stab2`` printed operating points; design failures
+   * - 14
+     - The offset reached 6.7 mV of the 8 mV row at 3 sigma, while the OTA1 pair
+       explains only 0.44 mV sigma at the input.
+     - medium
+     - Broken down by device group with ``mm_ok`` (offset notes). OTA1's common-mode
+       load diodes M4 (7.2/0.5 um) gave 1.6 mV sigma and the bootstrap gate pull-downs
+       about 1 mV. M4 is now 14.4/2 um and MBA4, MBB4 2 um wide, which gives
+       -3.45 to +3.83 mV at 3 sigma on the schematic.
+     - ``offset_3sigma``
+   * - 15
+     - The bias start-up figure was 0.93 to 0.96 us against 1.0 us.
+     - medium
+     - The bias settles 0.09 to 0.20 us after EN. The figure came from the bench's
+       supply case, which counted from the start of a 1 us VDD ramp while the bias
+       current follows the supply (13 to 42 %/V). The ramp case now counts from the
+       end of the ramp, and the time from its start is printed beside it.
+     - ``bias_startup`` (``t_start_us``, ``t_ramp_us``)
+   * - 16
+     - The second integrator peaked at 0.61 V at ff_hot against its 0.5 V budget.
+     - medium
+     - R2 70.2 kOhm and R_D2 123.2 kOhm, refitted with ``scripts/loop.py`` to the
+       measured SCR time constant and sized for bcs passives on typical devices.
+     - ``x2_swing``; the crossing notes (0.44 V at ss devices with bcs passives)
+   * - 17
+     - Both OTAs give 50 to 56 dB against the plan's 60 dB.
+     - low
+     - Kept as the budget: ``scripts/loop.py --gains`` puts the in-band cost of the
+       measured gains at 0.01 dB or less at every corner (loop notes).
+     - ``tests/test_loop.py``; ``ota1_ac`` and ``ota2_ac``
+   * - 18
+     - On the drawn core the bootstrap nodes carry 15 to 19 fF of wiring each, so the
+       96 fF boot capacitor lifted the discharge switch's gate less, and R_on reached
+       13 % of R_DAC at tt with 1.08 V.
+     - high
+     - Boot capacitors of 14 um (294 fF), with the refresh PMOS and the bottom-plate
+       switch twice as wide so they still recharge in phi1 at ss_cold.
+     - ``discharge_ron``, ``ron_low_supply`` and ``scr_window`` on the extracted core

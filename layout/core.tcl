@@ -10,13 +10,13 @@ set size {
     MRP  {w 2     l 0.13  nf 1}
     MQP  {w 2     l 0.13  nf 1}
     MQN  {w 1     l 0.13  nf 1}
-    MS   {w 5     l 0.13  nf 2}
+    MS   {w 8     l 0.13  nf 4}
     MB1  {w 1     l 0.13  nf 1}
     MB2  {w 2     l 0.13  nf 1}
     MB3  {w 0.5   l 0.13  nf 1}
     MB4  {w 2     l 0.13  nf 1}
-    MB5  {w 1     l 0.13  nf 1}
-    MB6  {w 1     l 0.13  nf 1}
+    MB5  {w 2     l 0.13  nf 2}
+    MB6  {w 3     l 0.13  nf 2}
     MB7  {w 0.5   l 0.13  nf 1}
     MB8  {w 0.5   l 0.13  nf 1}
     MB   {w 10    l 0.5   nf 2}
@@ -30,7 +30,7 @@ set size {
     MCA  {w 30    l 0.3   nf 6}
     MCF  {w 8     l 1     nf 2}
     RI   {w 1     l 124.4}
-    RD   {w 1     l 12.1}
+    RD   {w 1     l 9.8}
     RM   {w 0.5   l 389}
     RS   {w 0.5   l 583}
     RZ   {w 1     l 2.5}

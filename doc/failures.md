@@ -60,7 +60,8 @@ The boot capacitor of each discharge switch is 96 fF, sized against the gate loa
 | extracted, wiring on the boot nodes removed | 5.4 | | 1.65 |
 | extracted, boot capacitor 14 µm square | 6.1 | 7.0 | 1.90 |
 
-The last two rows edit the extracted netlist by hand and are diagnostics only. The row `ron_low_supply` (ff_hot at 1.08 V) and `scr_window` at ss_cold are not yet run on the drawn core, and both had little margin on the schematic. A larger boot capacitor is the likely fix, and it belongs with the discharge switch sizing.
+The last two rows edit the extracted netlist by hand and are diagnostics only. The boot capacitors are now 14 µm square (294 fF), and the refresh PMOS and the bottom-plate switch were doubled to 2 µm and 1 µm so that the larger capacitor still recharges within φ1 at ss_cold. With the core simulated from its layout in `signoff/dobex.toml` (`signoff sim signoff/dobex.toml ron`, extracted, 23 December 2026), R_on is 5.5 %, 7.1 % and 6.2 % of R_DAC at tt, ss_cold and ff_hot, 8.9 % at ff_hot with 1.08 V, and W/tau is 6.24 at ss_cold.
+
 ## Second integrator swing with bcs parts
 
 The whole run gave a 0.61 V differential peak of the second integrator at ff_hot, over the 0.5 V of `x2_swing`. The peak scales with 1/(R2 C2), and bcs rppd and MIM are each 10 % low, while R2 had been sized for a 0.4 V model peak with typical parts. R2 and R_D2 were raised to 70.2 kΩ and 123.2 kΩ at the same C2, with R_D2 refitted to the SCR time constant measured at tt. The peak is now 0.43 V at ff_hot and 0.44 V at ss devices with bcs parts (`dc`, schematic, 2026-12-22).
