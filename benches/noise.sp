@@ -1,5 +1,7 @@
 DOBEX noise: input-referred noise of the front end, .noise estimate with the DAC as a resistor
 .include $ROOT/spice/dobex.spice
+* OTA1's own schematic for its white floor, since the drawn core arrives flat
+.include $ROOT/build/spice/ota1.spice
 
 * Estimate, not a measurement of the clocked circuit: ngspice has no periodic noise, so the
 * SCR DAC is replaced by its conductance C_DAC fs (203.7 fF at 38.4 MHz, 127.8k) across the
