@@ -67,6 +67,13 @@ proc pad {layers x y half} {
     }
 }
 
+# Metal2 from a pin up to its Metal3 track
+proc stub {x y ty} {
+    paintrect metal2 [expr {$x-0.1}] $y [expr {$x+0.1}] $ty
+    pad metal2 $x $ty 0.15
+    pad via2 $x $ty 0.1
+}
+
 proc sizeof {key field} {
     return [dict get [dict get $::size $key] $field]
 }
@@ -517,24 +524,18 @@ for {set r 0} {$r < $nrows} {incr r} {
             }
             switch $kind {
                 m2 {
-                    paintrect metal2 [expr {$px-0.1}] $py [expr {$px+0.1}] $ty
-                    pad metal2 $px $ty 0.15
-                    pad via2 $px $ty 0.1
+                    stub $px $py $ty
                 }
                 gate {
                     set py [expr {$py + 0.13}]
                     pad {metal1 metal2} $px $py 0.15
                     pad via1 $px $py 0.1
-                    paintrect metal2 [expr {$px-0.1}] $py [expr {$px+0.1}] $ty
-                    pad metal2 $px $ty 0.15
-                    pad via2 $px $ty 0.1
+                    stub $px $py $ty
                 }
                 ring {
                     pad {metal1 metal2} $px $py 0.15
                     pad via1 $px $py 0.1
-                    paintrect metal2 [expr {$px-0.1}] $py [expr {$px+0.1}] $ty
-                    pad metal2 $px $ty 0.15
-                    pad via2 $px $ty 0.1
+                    stub $px $py $ty
                 }
                 m6 {
                     paintrect metal6 [expr {$px-0.82}] $py [expr {$px+0.82}] [expr {$ty+0.82}]
