@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before design work by reading and hand calculation, and a second
 review of the plan followed with three more cases (9 to 11). The first cut was reviewed
-in turn (12 to 18), and each of those cases was answered with its own run. The table keeps each failing
+in turn (12 to 20), and each of those cases was answered with its own run. The table keeps each failing
 case that held, how the design answers it, and the test or run that covers it. Figures
 named here come from schematic runs of ``signoff sim`` unless a row says otherwise.
 
@@ -159,3 +159,22 @@ named here come from schematic runs of ``signoff sim`` unless a row says otherwi
      - Boot capacitors of 14 um (294 fF), with the refresh PMOS and the bottom-plate
        switch twice as wide so they still recharge in phi1 at ss_cold.
      - ``discharge_ron``, ``ron_low_supply`` and ``scr_window`` on the extracted core
+   * - 19
+     - The SCR time constant was read from one side of the pulse, whose common-mode charge
+       and polarity-dependent switch turn-on bend its exponential. Read from both sides,
+       W/tau was 5.67 at ss_cold and 5.7 with wcs passives at 27 C, under the window
+       budget of 6.
+     - high
+     - R_DAC 2.6 kOhm and 8 um discharge switches, with a 3 um bottom-plate follower so
+       that a pulse from VREFP turns on as fast as one from VREFN. The ``ron`` bench takes
+       tau from both R_DAC over four pulses and fails a run that misses a polarity.
+     - ``scr_window``, ``discharge_ron``, ``ron_low_supply``; the crossing notes
+   * - 20
+     - The drawn core adds +4.0 mV of systematic offset at tt (the schematic gives
+       -0.06 mV), and with mismatch 3 sigma reaches +9.3 mV against 8 mV.
+     - high
+     - Not fixed. The two bootstrapped discharge paths carry 1 to 4 fF more wiring on
+       side A than on side B. Balancing their capacitance to ground made it worse, so
+       the coupling that sets the charge error is still to be found (design failures).
+     - ``offset_3sigma``, listed as pending
+

@@ -1,6 +1,52 @@
 # Crossing runs
 
-Besides the three locked corners, each block's shortest bench was run once at fast devices and 125 C with the supply at its lowest, 1.08 V, where the kit's fast corner leaves the least gate drive. The tone bench was run once at ss_cold. These runs are outside CI. All are schematic runs with `signoff sim signoff/dobex.toml BENCH --corner ff_hot --at vdd=1.08` (or `--corner ss_cold` for the tone), on 2026-12-22.
+Besides the three locked corners, each block's shortest bench and `dc` were run once at the crossings that the specification's ranges allow, outside CI. Fast devices at 125 C with the supply at its lowest, 1.08 V, leave the kit's fast corner the least gate drive, and they run from `signoff/dobex.toml` with `--at vdd=1.08`. Passives against devices run from `crossings/crossings.toml`, which includes `signoff/dobex.toml` and adds four corners:
+
+| Corner | Devices | Resistors, capacitors | Supply | Temperature |
+|---|---|---|---|---|
+| tt_bcs | tt | bcs | 1.2 V | 27 C |
+| tt_wcs | tt | wcs | 1.2 V | 27 C |
+| ss_bcs | ss | bcs | 1.08 V | -40 C |
+| ff_wcs | ff | wcs | 1.32 V | 125 C |
+
+It lives outside `signoff/`, so CI does not run it. A crossing is run with, for example, `signoff sim crossings/crossings.toml dc --corner tt_bcs`.
+
+## Present design, extracted core
+
+Every figure in this table comes from `signoff sim` on 2026-12-23 with the core simulated from its extracted layout and the other blocks as schematics, with R_DAC = 2.6 kOhm, 8 um discharge switches, R2 = 70.2 kOhm and R_D2 = 123.2 kOhm. The `ron` figures at 1.08 V are those of the row `ron_low_supply`, which `signoff sim` runs at every corner it is given.
+
+| Bench | Figure (row limit) | ff_hot, 1.08 V | tt_bcs | tt_wcs | ss_bcs | ff_wcs |
+|---|---|---|---|---|---|---|
+| comp | decision for 1 mV (3 ns) | 0.88 ns | 0.88 ns | 0.88 ns | 2.00 ns | 0.59 ns |
+| comp | D held through phi2 | yes | yes | yes | yes | yes |
+| comp | kickback (10 mV) | 5.8 mV | 6.4 mV | 6.4 mV | 3.2 mV | 8.3 mV |
+| clkgen | non-overlap (0.2 ns) | 0.47 ns | 0.45 ns | 0.45 ns | 0.69 ns | 0.35 ns |
+| startup | bias settled (1 us) | 0.20 us | 0.10 us | 0.11 us | 0.09 us | 0.11 us |
+| stab1 | OTA1 margin, differential and CMFB (55, 50 deg) | 64.7, 65.6 deg | 65.0, 64.7 deg | 71.3, 68.7 deg | 64.2, 52.9 deg | 71.4, 72.1 deg |
+| stab2 | OTA2 margin, differential and CMFB (55, 50 deg) | 68.4, 61.4 deg | 69.0, 64.1 deg | 76.5, 70.9 deg | 68.4, 61.1 deg | 76.2, 70.0 deg |
+| ron | R_on / R_DAC at the corner's supply (10 %) | 7.4 % | 5.9 % | 4.6 % | **10.9 %** | 4.0 % |
+| ron | R_on / R_DAC at 1.08 V (10 %) | 7.4 % | 8.2 % | 6.2 % | **10.9 %** | 5.8 % |
+| ron | W/tau (6) | 9.7 | 9.9 | 6.9 | 9.7 | 6.9 |
+| pairs | worst pair skew (0.5 %) | 0.32 % | 0.32 % | 0.26 % | 0.32 % | 0.26 % |
+| dc | density at +0.5 FS (0.6 to 0.9) | | 0.778 | 0.690 | 0.780 | 0.687 |
+| dc | x1 peak (0.5 V) | | 0.446 V | 0.416 V | 0.457 V | 0.411 V |
+| dc | x2 peak (0.5 V) | | 0.416 V | 0.245 V | 0.413 V | 0.226 V |
+| dc | summing-node peak | | 57.6 mV | 61.0 mV | 57.6 mV | 58.0 mV |
+| dc | power | | 1.37 mW | 1.03 mW | 0.91 mW | 1.68 mW |
+
+At the locked corners the same `ron` runs give R_on of 7.8 % at ss_cold and 5.1 % at ff_hot, and W/tau of 6.79 at ss_cold. The SCR time constant is longest with wcs passives at any temperature, 1.82 to 1.84 ns, so W/tau is smallest there (6.8 to 6.9) and not only at ss_cold.
+
+One figure misses its budget. With ss devices at -40 C and 1.08 V and the bcs R_DAC, the discharge switch reaches 10.9 % of R_DAC. The budget is there to keep the SCR window, and W/tau is 9.7 at that crossing because the bcs parts shorten tau, so the conversion does not suffer. It is not mended yet and stands in `signoff/pending` as `crossing_discharge_ron`. The CMFB margin of OTA1 at the same crossing, 52.9 deg, is the smallest of all cases, 2.9 deg over its row.
+
+The tone bench was started once at ss_cold and once at ss_bcs on this design (`signoff sim signoff/dobex.toml tone --corner ss_cold` and `signoff sim crossings/crossings.toml tone --corner ss_bcs`, 2026-12-23). Both ran beside the whole CI run on the same 8 cores and stopped at the bench's 60-minute limit before the end of the record, so no SNDR, HD2 or HD3 is recorded for them yet.
+
+## Earlier runs
+
+The tables below were taken on the schematic before the core was drawn, and are kept because the sizing choices above rest on them.
+
+### Fast devices at 1.08 V, first cut
+
+Schematic runs with `signoff sim signoff/dobex.toml BENCH --corner ff_hot --at vdd=1.08` on 2026-12-22, with the first-cut R_DAC of 3.2 kOhm and the `ron` bench's earlier one-sided reading of a single pulse.
 
 | Bench | Figure | ff_hot, 1.32 V (CI corner) | ff_hot, 1.08 V |
 |---|---|---|---|
@@ -20,18 +66,9 @@ Only the discharge switch missed its budget at the crossing. It was widened and 
 
 The tone bench at ss_cold gave 73.8 dB SNDR for the -6 dBFS tone (2,048 clocks, bin 5), against 73.4 dB at tt from the same design. Both runs used `reltol=1e-3`; the benches have since moved to `reltol=5e-4`.
 
-## Process against passives
+### Second integrator against passives
 
-Since the second integrator's swing follows its RC product more than its devices, the crossings of device corners with the opposite resistor and capacitor corners are run from `crossings/crossings.toml`. That configuration includes `signoff/dobex.toml`, so it has the same kit, kind, rows and benches, and adds four corners:
-
-| Corner | Devices | Resistors, capacitors | Supply | Temperature |
-|---|---|---|---|---|
-| tt_bcs | tt | bcs | 1.2 V | 27 C |
-| tt_wcs | tt | wcs | 1.2 V | 27 C |
-| ss_bcs | ss | bcs | 1.08 V | -40 C |
-| ff_wcs | ff | wcs | 1.32 V | 125 C |
-
-It lives outside `signoff/`, so CI does not run it. A locked corner is run from `signoff/dobex.toml` and a crossing with `signoff sim crossings/crossings.toml dc --corner tt_bcs`. Every figure below is from the schematic on 2026-12-22, with R2 = 70.2 kΩ and R_D2 = 123.2 kΩ.
+Since the second integrator's swing follows its RC product more than its devices, it was sized at the crossings of device corners with the opposite passive corners. Every figure below is from the schematic on 2026-12-22, with R2 = 70.2 kΩ and R_D2 = 123.2 kΩ.
 
 | Bench | Figure | Corner or crossing | Value | Run |
 |---|---|---|---|---|

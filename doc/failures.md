@@ -80,3 +80,21 @@ Widening both devices of the discharge switch's gate pull-down (MBA3 and MBA4, a
 ## Operating point of stab1 at ss_cold
 
 At ss_cold, ngspice finds the operating point of `stab1` only through its transient fallback. The state is the right one: sweeping VDD up from 0 and down from 1.08 V gives the same solution at every supply above 0.95 V, and shunts of 10 or 100 GΩ on every node, which ngspice then solves without the fallback, move no node by more than 0.5 mV. Plain Newton starts with a NaN at the bias's ENB node, dynamic gmin stepping stalls at 3.6e-7 S and source stepping at 5.9 % of the supplies. Each of several unrelated changes (removing int2's reset switches, an ideal bias current for OTA1, keeping only the common-mode copies of the bench) lets one of the three converge, so no single node could be blamed and no fix is made yet. The bench now prints the operating point beside the margins, so a wrong fallback state would show.
+
+## SCR time constant seen from one side
+
+The `ron` bench took the SCR time constant from the voltage across one R_DAC at 1 ns and 6 ns into the first φ2 pulse after 1 µs. That side also carries the common-mode charge of its switch and capacitor plate, and its switch turns on later when its source sits at VREFP than at VREFN, so the figure depended on the polarity of the pulse that happened to be sampled. At tt_wcs (typical devices with wcs passives) it read W/tau = 6.23 at 1.08 V and 5.28 at 1.2 V. Taken from the difference of both R_DAC voltages, it read 5.70 and 5.77, and 5.67 at ss_cold, under the 6 of `scr_window` (`signoff sim`, extracted core, 23 December 2026). The bench now takes tau from both sides and looks at four pulses, and fails a run that does not see both polarities.
+
+R_DAC was then lowered from 3.2 kΩ to 2.6 kΩ and the discharge switches widened from 5 µm to 8 µm to hold R_on against the smaller resistor. The first try of that change gave R_on of 184 % of R_DAC at ss_cold 1 ns into a pulse from VREFP, because the bottom plate of the boot capacitor follows the source through a 1 µm NMOS whose gate is the boosted node itself. With that device at 3 µm and the gate pass PMOS at 2 µm, W/tau is 6.79 at ss_cold, 6.92 at tt_wcs and 6.90 at ff_wcs, and R_on is 7.8 % at ss_cold.
+
+## Noise bench on the drawn core
+
+The `noise` bench takes OTA1's white floor from a copy of `ota1` beside the front end. With the core simulated from its layout, which arrives as one flat subcircuit, `ota1` was no longer defined and the run stopped with "unknown subckt". The bench now includes OTA1's own schematic netlist for that term, so the folded white floor comes from the schematic while the front end is extracted.
+
+## Planted SCR fault on the drawn core
+
+The planted fault that wires the SCR discharge resistors to the opposite summing nodes edited only `core.sch`. Once the core is simulated from its layout, such an edit no longer reaches the simulation. The patch now makes the same slip in the schematic and in `layout/core.tcl`, as a designer drawing to a wrong schematic would, and `convert_corners` still catches it (density 1.0 at ff_hot).
+
+## Offset of the drawn core
+
+The whole run of 2026-12-23 (`make test` on a clean clone, extracted core) gave offset_3sigma of -2.2 to +9.3 mV over 30 samples, against ±8 mV, with a mean of +3.5 mV. Without mismatch the schematic gives -0.06 mV and the extracted core +4.0 mV at tt (`signoff sim signoff/dobex.toml zero --corner tt --samples 0`, with and without `--schematic`), so the drawn core adds a systematic offset. The two bootstrapped discharge paths are drawn as mirror images but their wiring is not equal: every node of side A carries 1 to 4 fF more than its twin (gate 24.0 against 21.8 fF, boot capacitor bottom plate 26.6 against 22.7 fF). A trial that added the difference to side B as capacitance to ground, from a bench copy outside the project, moved the offset to +13 mV instead of towards zero, so total capacitance to ground is not the term that matters and the charge path is not found yet. The row stands in `signoff/pending` with its figure.
