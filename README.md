@@ -15,7 +15,7 @@ DOBEX is a second-order continuous-time delta-sigma modulator on IHP SG13G2, the
 
 ## Results
 
-The core (SCR DAC, first integrator and OTA1) is drawn and simulated from its extracted layout, and the other blocks are schematics with estimated wire loads. Figures are from the whole `make test` of 2026-12-23 on a clean clone with an empty HOME (`signoff run signoff/core.toml`, then `signoff run signoff/dobex.toml`: three locked corners, 30 mismatch samples at tt, noise at 125 C), except where a row names another run. Each figure is the worst over the corners that its row is judged at.
+The core (SCR DAC, first integrator and OTA1) is drawn and simulated from its extracted layout, and the other blocks are schematics with estimated wire loads. Figures are from the whole `make test` of 2026-12-23 on a clean clone of commit 0ad2ed6 with an empty HOME, whose circuits, layout and benches are those of this version apart from the tone bench's time-out (`signoff run signoff/core.toml`, then `signoff run signoff/dobex.toml`: three locked corners, 30 mismatch samples at tt, noise at 125 C), except where a row names another run. Each figure is the worst over the corners that its row is judged at.
 
 | Row | Limit | Result | Worst at | Bench |
 |---|---|---|---|---|

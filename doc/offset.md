@@ -59,3 +59,7 @@ The "before" figures are at tt, ss_cold and ff_hot in that order. The stab1, noi
 With both changes, `signoff sim signoff/dobex.toml zero --corner tt --samples 30 -j 4` (schematic, 2026-12-23) gives a mean of +0.19 mV and a sigma of 1.21 mV, so the offset_3sigma row reads -3.45 to +3.83 mV against the ±8 mV limit and the ±5 mV aim. The same row read -6.4 to +6.7 mV in the last whole run before the repair. The zero-input density stays at 0.5.
 
 What is left is mostly OTA1's CMFB-controlled loads M3 (about 0.8 mV at the input), the input pair (0.44 mV) and what remains of the bootstrap, chiefly MBA3 and MBB3 (about 0.67 mV together before the repair). M3 cannot simply grow, because its gates sit on the CMFB's mirror node CF and its capacitance there would cost the CMFB margin that M4 already took.
+
+## On the drawn core
+
+The figures above are schematic runs made before the SCR DAC was resized for its window (R_DAC 2.6 kOhm, 8 um discharge switches, larger bootstrap devices). With the core simulated from its layout, the whole run of 2026-12-23 gave -2.2 to +9.3 mV at 3 sigma over 30 samples, with +4.0 mV of systematic offset at tt without mismatch against -0.06 mV on the schematic of the same version. The systematic part comes from the drawn core and is not located yet (design failures), so `offset_3sigma` stands in the pending list.
