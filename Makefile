@@ -7,7 +7,7 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists layout png test tone clean
+.PHONY: all netlists layout png test tone logic flow clean
 
 all: netlists
 
@@ -42,6 +42,12 @@ test: netlists layout
 
 tone: netlists
 	signoff sim signoff/dobex.toml tone --corner tt
+
+logic:
+	$(PYTHON) scripts/logic_bench.py
+
+flow:
+	flow/run.sh
 
 clean:
 	rm -rf build

@@ -86,7 +86,7 @@ Matched devices are placed in common centroid with dummies at the ends. The Rin 
 
 These come from `signoff run signoff/core.toml` in the same `make test`, extracted. `make png` draws the picture from the GDS with `scripts/layout_png.py`.
 
-The offset row is missed on the extracted core: the schematic gives -0.06 mV without mismatch, the drawn core +4.0 mV, from unequal wiring of the two bootstrapped discharge paths that is not located yet (`doc/failures.md`). It stands in `signoff/pending` with its figure. The model rows (SNDR and jitter loss over the corners, dynamic range, gain), the agreement rows and the test logic are not built yet. They stand there too, with the reason for each, together with one crossing that misses a block budget.
+The offset row is missed on the extracted core: the schematic gives -0.06 mV without mismatch, the drawn core +4.0 mV, from unequal wiring of the two bootstrapped discharge paths that is not located yet (`doc/failures.md`). It stands in `signoff/pending` with its figure. The model rows (SNDR and jitter loss over the corners, dynamic range, gain) and the agreement rows are not built yet. They stand there too, with the reason for each, together with one crossing that misses a block budget.
 
 ## Pins
 
@@ -100,8 +100,22 @@ The offset row is missed on the extracted core: the schematic gives -0.06 mV wit
 | EN | in | enable; low powers the modulator down and clears the integrators |
 | TEST | in | production test mode, ties the input resistors' mid-points to VCM |
 | BS | out | bitstream, changes after the falling CLK edge, stable at the rising edge |
+| TEST_DONE | out | production test finished, held until TEST falls |
+| TEST_FAIL | out | with TEST_DONE: the count of ones over 1,024 clocks lies outside 500 to 524 |
 
-TEST_DONE and TEST_FAIL come with the test logic, which is not built yet.
+## Test logic
+
+The production test logic (`rtl/dobex_test.sv`) counts the ones of BS over 1,024 clocks after 128 clocks of settling, once RUN and the synchronised TEST are both high, and flags a count outside 512 ± 12. RUN low clears it, so EN is its reset. `doc/test_logic.md` describes its sequence, testbench and flow.
+
+| Row | Limit | Result | Bench |
+|---|---|---|---|
+| logic_bench: failed cases of the testbench | 0 | 0, with a stand-in for the model | logic |
+| logic_reset: outputs unknown after reset, Icarus | 0 | 0, with a stand-in for the model | logic |
+| logic_setup: worst setup slack, slow and fast, 5 % derate, routed | ≥ 0 | 6.758 ns (slow) | flow |
+| logic_hold: worst hold slack, slow and fast, 5 % derate, routed | ≥ 0 | 0.105 ns (fast) | flow |
+| logic_route: detailed-route and antenna violations | 0 | 0 | flow |
+
+These come from `signoff sim signoff/dobex.toml logic --corner tt` and `signoff sim signoff/dobex.toml flow --corner tt` on 2026-12-23, not from the whole run above. The logic bench ran around a stand-in for the model, because the model's source was not in the project yet, so its two rows stay in `signoff/pending` until it runs around the model.
 
 ## Layout of the repository
 
@@ -109,17 +123,19 @@ TEST_DONE and TEST_FAIL come with the test logic, which is not built yet.
 |---|---|
 | `cells/` | xschem schematics of the leaf cells `bias`, `core`, `int2`, `comp`, `clkgen` and of the OTAs |
 | `layout/core.tcl` | Magic script that draws the core |
+| `rtl/` | SystemVerilog of the production test logic |
+| `flow/` | configuration, constraints and script of the test logic's OpenROAD flow |
 | `spice/dobex.spice` | top level |
-| `benches/` | ngspice decks, one a bench |
-| `scripts/` | loop coefficients (`loop.py`), bitstream densities (`bitstream.py`), SNDR (`spectrum.py`), pair skew (`pairs.py`), EXTBlock over the resistors (`extblock.py`), layout picture (`layout_png.py`) |
+| `benches/` | ngspice decks, one a bench, and the test logic's Icarus testbench |
+| `scripts/` | loop coefficients (`loop.py`), bitstream densities (`bitstream.py`), SNDR (`spectrum.py`), pair skew (`pairs.py`), the logic bench (`logic_bench.py`), EXTBlock over the resistors (`extblock.py`), layout picture (`layout_png.py`) |
 | `signoff/` | sign-off configurations of the modulator and of the drawn core, the locked limits and the pending list |
 | `crossings/` | configuration of the crossing runs, outside CI |
-| `doc/` | design review, design failures, offset, loop, crossing, device and speed notes |
+| `doc/` | design review, design failures, offset, loop, crossing, device, speed and test logic notes |
 | `tests/` | tests of the scripts, their input cases and the planted faults |
 
 ## Running
 
-The project needs ngspice 45, xschem, Magic, the IHP SG13G2 kit under `$PDK_ROOT`, KLayout's Python module (`$PYTHON_EXE`), Python 3.11 with the packages of `requirements.txt`, and `signoff`, the sign-off tool of this workplace. Only a `signoff` run whose last line is SIGNOFF PASS is signed off. While rows stand in `signoff/pending` its verdict is SIGNOFF OPEN.
+The project needs ngspice 45, xschem, Magic, Icarus Verilog 13, the OpenROAD flow scripts under `$FLOW_HOME`, the IHP SG13G2 kit under `$PDK_ROOT`, KLayout's Python module (`$PYTHON_EXE`), Python 3.11 with the packages of `requirements.txt`, and `signoff`, the sign-off tool of this workplace. Only a `signoff` run whose last line is SIGNOFF PASS is signed off. While rows stand in `signoff/pending` its verdict is SIGNOFF OPEN.
 
 The schematics give no junction areas: the kit's device subcircuits compute them from `w` and `ng` when none are given. The drawn core is built by `make layout` into `build/layout/core.gds`, and `signoff/dobex.toml` simulates it from that layout with its extracted capacitance.
 
@@ -133,6 +149,11 @@ It gives R2 = 70.2 kΩ and R_D2 = 123.2 kΩ for C2 = 1 pF, which `int2` holds. T
 The main job runs the tone bench at tt and prints its SNDR, HD2 and HD3; the spectrum is written to `build/signoff/dobex.sim.tone/spec/tone/tt/spectrum.png`:
 
     make tone
+
+The logic bench and the flow of the test logic run on their own, in `build/logic` and `build/flow`:
+
+    make logic
+    make flow
 
 The tests run the scripts' own tests, then the core's sign-off and then the modulator's, which together took about 75 minutes with other runs sharing the cores (the tone run then timed out) on 8 cores:
 
