@@ -73,17 +73,16 @@ named here come from schematic runs of ``signoff sim`` unless a row says otherwi
      - The test counter may start before the loop has settled, or count a frozen
        bitstream.
      - medium
-     - Not built yet. The test logic is cleared while RUN is low and waits 128 clocks
-       after RUN.
-     - listed as pending (test logic)
+     - RUN low clears the test logic asynchronously, and the count starts 128 clocks
+       after RUN and the synchronised TEST are both high.
+     - ``logic`` (cases test_before_en, en_dropped_while_counting, restart_after_en)
    * - 9
      - The test logic ignores TEST. A count taken in normal conversion before TEST rose
        is reported, so a good part can fail and a bad one pass.
      - high
-     - Not built yet. The logic must be held cleared unless RUN and a synchronised
-       TEST are both high, and settle 128 clocks from there. Its bench raises TEST
-       during conversion, and again after a finished test.
-     - listed as pending (test logic)
+     - The logic is held cleared unless RUN and the synchronised TEST are both high,
+       so every count starts from a rise of TEST.
+     - ``logic`` (cases conversion_only, test_during_conversion, second_of_two)
    * - 10
      - The model has no OTA nonlinearity or output limits, so the worst-corner SNDR row
        cannot fail on distortion or clipping, and the transistor tone runs only at tt.
