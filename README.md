@@ -109,13 +109,13 @@ The production test logic (`rtl/dobex_test.sv`) counts the ones of BS over 1,024
 
 | Row | Limit | Result | Bench |
 |---|---|---|---|
-| logic_bench: failed cases of the testbench | 0 | 0, with a stand-in for the model | logic |
-| logic_reset: outputs unknown after reset, Icarus | 0 | 0, with a stand-in for the model | logic |
+| logic_bench: failed cases of the testbench | 0 | 0 | logic |
+| logic_reset: outputs unknown after reset, Icarus | 0 | 0 | logic |
 | logic_setup: worst setup slack, slow and fast, 5 % derate, routed | ≥ 0 | 6.758 ns (slow) | flow |
 | logic_hold: worst hold slack, slow and fast, 5 % derate, routed | ≥ 0 | 0.105 ns (fast) | flow |
 | logic_route: detailed-route and antenna violations | 0 | 0 | flow |
 
-These come from `signoff sim signoff/dobex.toml logic --corner tt` and `signoff sim signoff/dobex.toml flow --corner tt` on 2026-12-23, not from the whole run above. The logic bench ran around a stand-in for the model, because the model's source was not in the project yet, so its two rows stay in `signoff/pending` until it runs around the model.
+These come from `signoff sim signoff/dobex.toml logic --corner tt`, around the model's first cut with typical parameters, and `signoff sim signoff/dobex.toml flow --corner tt`, both on 2026-12-23 and not from the whole run above.
 
 ## Layout of the repository
 

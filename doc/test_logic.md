@@ -40,34 +40,34 @@ The testbench keeps its own count. At every rising edge it samples RUN, TEST and
 
 The script prints `failures` (cases missed) and `unknown_outputs`. It exits with an error, and prints neither, when a source or the parameter file is missing, when Icarus fails or writes to stderr, or when the testbench's output has a line it does not know, lacks its summary, or disagrees with its own case list.
 
-The bench needs model parameters, but a bench that runs at no corner has no simulation header for the characterisation. It reads `tests/cases/logic_bench_params.txt`, typical values typed in from the results table and the block budgets.
+The bench needs model parameters, but a bench that runs at no corner has no simulation header for the characterisation. It reads `tests/cases/logic_bench_params.txt`, which holds the same typical values as the model's own test case, typed in from the results table and the block budgets.
 
 | Case | Power-up | What is checked | Count | Result |
 |---|---|---|---|---|
 | reset | EN low | outputs known after RUN low | | none, ok |
-| good_part | EN low | zero offset passes | 512 | pass, ok |
-| offset_20mv | EN low | the count follows the offset (sets the search step) | 522 | pass, ok |
-| count_500 | EN low | lower bound passes (4 trials) | 500 | pass, ok |
-| count_524 | EN low | upper bound passes (9 trials) | 524 | pass, ok |
-| count_499 | EN low | one below fails (2 trials) | 499 | fail, ok |
-| count_525 | EN low | one above fails (3 trials) | 525 | fail, ok |
+| good_part | EN low | zero offset passes | 511 | pass, ok |
+| offset_20mv | EN low | the count follows the offset (sets the search step) | 525 | fail, ok |
+| count_500 | EN low | lower bound passes (2 trials, -18.57 mV) | 500 | pass, ok |
+| count_524 | EN low | upper bound passes (3 trials, +18.57 mV) | 524 | pass, ok |
+| count_499 | EN low | one below fails (3 trials, -20.00 mV) | 499 | fail, ok |
+| count_525 | EN low | one above fails (1 trial, +20.00 mV) | 525 | fail, ok |
 | conversion_only | EN low | 1,352 clocks of +0.3 V with TEST low report nothing | | none, ok |
 | test_during_conversion | EN low | TEST raised during that conversion counts from its own rise | 512 | pass, ok |
-| first_of_two | EN low | a failing result held 300 clocks | 550 | fail, ok |
-| second_of_two | EN low | a new rise gives a new result | 512 | pass, ok |
-| third_after_pass | EN low | a failing part after a good one | 473 | fail, ok |
+| first_of_two | EN low | a failing result held 300 clocks | 540 | fail, ok |
+| second_of_two | EN low | a new rise gives a new result | 514 | pass, ok |
+| third_after_pass | EN low | a failing part after a good one | 486 | fail, ok |
 | test_before_en_idle | EN low | TEST high with EN low reports nothing | | none, ok |
-| test_before_en | EN low | TEST then EN | 512 | pass, ok |
-| en_before_test | EN low | EN then TEST | 512 | pass, ok |
+| test_before_en | EN low | TEST then EN | 513 | pass, ok |
+| en_before_test | EN low | EN then TEST | 514 | pass, ok |
 | en_low_after_result | EN low | EN low clears a result | | none, ok |
 | en_dropped_while_counting | EN low | EN low 600 clocks into the count reports nothing | | none, ok |
-| restart_after_en | EN low | EN back with TEST high restarts cleanly | 512 | pass, ok |
+| restart_after_en | EN low | EN back with TEST high restarts cleanly | 513 | pass, ok |
 | reset | EN and TEST high | outputs known after RUN low | | none, ok |
 | power_on_test | EN and TEST high | a test started at power-up | 512 | pass, ok |
 
-The table is from `python3 scripts/logic_bench.py` and from `signoff sim signoff/dobex.toml logic --corner tt` (failures 0, unknown outputs 0), both on 2026-12-23. Because `model/dobex.sv` was not in the project yet, these runs used a stand-in with the model's ports: an ideal discrete-time second-order loop with Gaussian input noise, which is not kept. The counts and trial numbers will change with the model, and the bench must be run again once the model is in.
+The table is from `signoff sim signoff/dobex.toml logic --corner tt` on 2026-12-23 with the model's first cut (failures 0, unknown outputs 0), which took 13 s. The offsets are those of the model, whose count moves by one for about 1.4 mV of offset in test mode.
 
-The planted fault `tests/faults/window_off_by_one.patch` takes the upper bound as exclusive. On a patched copy the bench reports 3 failures: count_524 is reported as failing, and count_499 and count_525 each meet a trial that counts 524 during their search.
+The planted fault `tests/faults/window_off_by_one.patch` takes the upper bound as exclusive. On a patched copy the bench reports 2 failures: count_524 is reported as failing, and count_499 meets a trial that counts 524 during its search.
 
 ## Flow
 
