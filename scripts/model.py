@@ -1,0 +1,189 @@
+#!/usr/bin/env python3
+"""Runs of the DOBEX real-number model in Icarus, and the figures of the model bench."""
+import argparse
+import math
+import os
+import subprocess
+import sys
+import tempfile
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(__file__))
+from bitstream import BenchError  # noqa: E402
+from spectrum import BAND, spectrum, tone_figures  # noqa: E402
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+SOURCES = [os.path.join(ROOT, "model", name) for name in ("dobex.sv", "tb_dobex.sv")]
+FULL_SCALE = 0.8
+RECORD = 65536
+SETTLE = 512
+TONE_DBFS = -6.0
+TONE_BIN = 53
+JITTER_PS = 40.0
+DR_LEVELS = (-70.0, -60.0, -50.0, -40.0)
+GAIN_LEVEL = 0.5
+GAIN_CLOCKS = 16384
+WORKERS = 3
+
+
+def read_params(path):
+    """The name value lines of a parameter file, as a dict."""
+    if not os.path.isfile(path):
+        raise BenchError(f"{path}: missing")
+    values = {}
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != 2:
+                raise BenchError(f"{path} line {number}: expected 'name value'")
+            try:
+                value = float(fields[1])
+            except ValueError:
+                raise BenchError(f"{path} line {number}: {fields[1]!r} is not a number")
+            if not math.isfinite(value):
+                raise BenchError(f"{path} line {number}: {fields[0]} is not finite")
+            values[fields[0]] = value
+    if "fs" not in values:
+        raise BenchError(f"{path}: no fs")
+    return values
+
+
+def build(folder):
+    """The compiled testbench, rebuilt when a source is newer."""
+    os.makedirs(folder, exist_ok=True)
+    image = os.path.join(folder, "tb_dobex.vvp")
+    if not os.path.isfile(image) or any(os.path.getmtime(s) > os.path.getmtime(image) for s in SOURCES):
+        done = subprocess.run(["iverilog", "-g2012", "-o", image] + SOURCES, capture_output=True, text=True)
+        if done.returncode != 0:
+            raise BenchError(f"iverilog failed:\n{done.stderr}")
+    return image
+
+
+def run(image, params, clocks, seed=1, dc=0.0, tone=None, jitter_ps=0.0, dac="scr", noise=True,
+        test=False, out=None):
+    """Decisions of one model run from the first clock after EN; tone is (dBFS, bin, record)."""
+    fs = read_params(params)["fs"]
+    with tempfile.TemporaryDirectory() as scratch:
+        path = out or os.path.join(scratch, "bits.txt")
+        command = ["vvp", "-n", image, f"+params={params}", f"+clocks={clocks}", f"+out={path}",
+                   f"+seed={seed}", f"+jitter_ps={jitter_ps}", f"+dac={dac}", f"+fs={fs}",
+                   f"+full_scale={FULL_SCALE}", f"+dc={dc}"]
+        if tone is not None:
+            level, tone_bin, record = tone
+            command += [f"+tone_dbfs={level}", f"+tone_bin={tone_bin}", f"+record={record}"]
+        if not noise:
+            command.append("+no_noise")
+        if test:
+            command.append("+test")
+        done = subprocess.run(command, capture_output=True, text=True)
+        if done.returncode != 0 or "FATAL" in done.stdout or "ERROR" in done.stdout:
+            raise BenchError(f"model run failed:\n{done.stdout}{done.stderr}")
+        bits = read_bits(path)
+    if len(bits) != clocks:
+        raise BenchError(f"model wrote {len(bits)} decisions, expected {clocks}")
+    return bits
+
+
+def read_bits(path):
+    if not os.path.isfile(path):
+        raise BenchError(f"{path}: missing")
+    with open(path) as handle:
+        text = handle.read().split()
+    if not text or any(word not in ("0", "1") for word in text):
+        raise BenchError(f"{path}: not one 0 or 1 a line")
+    return np.array([int(word) for word in text])
+
+
+# figures
+
+def tone_sndr(bits, tone_bin):
+    return tone_figures(2.0 * bits - 1.0, tone_bin=tone_bin)["sndr_db"]
+
+
+def dynamic_range(levels, sndrs):
+    """Full scale over the level of 0 dB SNDR, from the low levels where SNDR follows the input."""
+    levels = np.asarray(levels, dtype=float)
+    sndrs = np.asarray(sndrs, dtype=float)
+    if len(levels) < 2 or len(levels) != len(sndrs) or not np.all(np.isfinite(sndrs)):
+        raise BenchError("dynamic range needs two or more finite SNDR figures")
+    slope, offset = np.polyfit(levels, sndrs, 1)
+    if not 0.8 < slope < 1.2:
+        raise BenchError(f"SNDR grows {slope:.2f} dB a dB over {levels.min()} to {levels.max()} dBFS")
+    return float(np.median(sndrs - levels))
+
+
+def modulator_gain(level, density_high, density_low):
+    """Ones-density slope against input, relative to the 0.5 a full scale of unity gain."""
+    if not level > 0:
+        raise BenchError("gain needs a positive level")
+    return (density_high - density_low) / level
+
+
+def bench(params, folder, seed):
+    image = build(folder)
+    tone = lambda level: (level, TONE_BIN, RECORD)  # noqa: E731
+    clocks = SETTLE + RECORD
+    jobs = {
+        "sndr": dict(clocks=clocks, seed=seed, tone=tone(TONE_DBFS)),
+        "jitter": dict(clocks=clocks, seed=seed, tone=tone(TONE_DBFS), jitter_ps=JITTER_PS),
+        "high": dict(clocks=SETTLE + GAIN_CLOCKS, seed=seed, dc=GAIN_LEVEL),
+        "low": dict(clocks=SETTLE + GAIN_CLOCKS, seed=seed, dc=-GAIN_LEVEL),
+    }
+    for level in DR_LEVELS:
+        jobs[f"dr{level:g}"] = dict(clocks=clocks, seed=seed, tone=tone(level))
+    with ThreadPoolExecutor(WORKERS) as pool:
+        futures = {name: pool.submit(run, image, params, **job) for name, job in jobs.items()}
+        bits = {name: future.result()[SETTLE:] for name, future in futures.items()}
+
+    sndr = tone_sndr(bits["sndr"], TONE_BIN)
+    jittered = tone_sndr(bits["jitter"], TONE_BIN)
+    dr = dynamic_range(DR_LEVELS, [tone_sndr(bits[f"dr{level:g}"], TONE_BIN) for level in DR_LEVELS])
+    gain = modulator_gain(GAIN_LEVEL, bits["high"].mean(), bits["low"].mean())
+    return {"sndr_db": sndr, "jitter_loss_db": sndr - jittered, "dr_db": dr, "gain": gain,
+            "density_high": bits["high"].mean(), "density_low": bits["low"].mean()}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    commands = parser.add_subparsers(dest="command", required=True)
+    one = commands.add_parser("run", help="one run, one decision a line")
+    one.add_argument("--params", required=True)
+    one.add_argument("--dc", type=float, default=0.0, help="input as a fraction of full scale")
+    one.add_argument("--clocks", type=int, required=True)
+    one.add_argument("--seed", type=int, default=1)
+    one.add_argument("--out", required=True)
+    one.add_argument("--no-noise", action="store_true")
+    one.add_argument("--jitter-ps", type=float, default=0.0)
+    one.add_argument("--dac", choices=("scr", "nrz", "rz"), default="scr")
+    one.add_argument("--test", action="store_true", help="inputs tied to VCM")
+    figures = commands.add_parser("bench", help="the model bench's figures")
+    figures.add_argument("--params", required=True)
+    figures.add_argument("--seed", type=int, default=1)
+    parser.add_argument("--build", default=os.path.join(ROOT, "build", "model"))
+    args = parser.parse_args(argv)
+
+    try:
+        if args.command == "run":
+            if args.clocks < 1:
+                raise BenchError("--clocks must be positive")
+            run(build(args.build), os.path.abspath(args.params), args.clocks, seed=args.seed, dc=args.dc,
+                jitter_ps=args.jitter_ps, dac=args.dac, noise=not args.no_noise, test=args.test,
+                out=os.path.abspath(args.out))
+        else:
+            result = bench(os.path.abspath(args.params), args.build, args.seed)
+            for name in ("sndr_db", "jitter_loss_db", "dr_db", "gain"):
+                print(f"{name} = {result[name]:.3f}")
+            print(f"density_high = {result['density_high']:.5f}")
+            print(f"density_low = {result['density_low']:.5f}")
+    except BenchError as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
