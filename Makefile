@@ -7,7 +7,7 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists layout png test tone clean
+.PHONY: all netlists layout png test tone model-speed clean
 
 all: netlists
 
@@ -42,6 +42,10 @@ test: netlists layout
 
 tone: netlists
 	signoff sim signoff/dobex.toml tone --corner tt
+
+# one model run of 65,536 clocks, tone and noise on
+model-speed:
+	$(PYTHON) scripts/model.py speed --params tests/cases/model_params.txt --clocks 65536
 
 clean:
 	rm -rf build

@@ -40,8 +40,15 @@ module dobex_model (
 
   // loop state: charge states y and OTA outputs x, differential volts
   real y1, x1, y2, x2;
+
+  // feedback within the period
+  real charge1 [0:1023];
+  real on_time [0:1023];
+
+  // phi2 can end just after the comparator edge; that part is carried into the next period
+  real spill_charge, spill_time, spill_i_d2;
+
   integer decision;
-  integer previous_decision;
   real previous_nrz;
   integer edges;
   bit decided_one;
@@ -186,7 +193,7 @@ module dobex_model (
     if (!$value$plusargs("dac=%s", dac_shape)) dac_shape = "scr";
     noise_on = !$test$plusargs("no_noise");
     read_parameters();
-    if (!$value$plusargs("steps=%d", steps)) steps = (steps_value == UNSET) ? 64 : $rtoi(steps_value);
+    if (!$value$plusargs("steps=%d", steps)) steps = (steps_value == UNSET) ? 32 : $rtoi(steps_value);
     if (dac_shape == "scr") shape = 0;
     else if (dac_shape == "rz") shape = 1;
     else if (dac_shape == "nrz") shape = 2;
@@ -224,8 +231,10 @@ module dobex_model (
   task automatic clear;
     y1 = 0.0; x1 = 0.0; y2 = 0.0; x2 = 0.0;
     decision = 1;
-    previous_decision = 0;
     previous_nrz = 0.0;
+    spill_charge = 0.0;
+    spill_time = 0.0;
+    spill_i_d2 = 0.0;
     decided_one = 0;
     edges = 0;
   endtask
@@ -261,11 +270,10 @@ module dobex_model (
   endfunction
 
   // one clock period from the rising edge, decision already taken
-  real charge1 [0:1023];
-  real on_time [0:1023];
 
   task automatic step_period;
     real start, stop, u, extra, s, s_nominal, i_d2, a, b, p, q, remaining, remaining_next, vs1, vs2, x1_old, drive, target;
+    real spill_time_now, spill_i_d2_now;
     integer k, first, last;
 
     start = period / 2.0 + t2_delay + sigma_jitter * gaussian(1);
@@ -303,9 +311,16 @@ module dobex_model (
         end
       end
     end
+    charge1[0] = charge1[0] + spill_charge;
+    spill_time_now = spill_time;
+    spill_i_d2_now = spill_i_d2;
+    spill_time = stop > period ? stop - period : 0.0;
+    spill_i_d2 = i_d2;
+    if (shape == 0 && stop > period) spill_charge = s * ($exp(-(period - start) / tau) - $exp(-(stop - start) / tau));
+    else if (shape == 1) spill_charge = s_nominal * spill_time / w_nominal;
+    else spill_charge = 0.0;
+
     if (shape == 2) begin
-      first = start > 0.0 ? $rtoi(start / h) : 0;
-      if (first >= steps) first = steps - 1;
       for (k = 0; k < steps; k = k + 1) begin
         a = k * h;
         b = a + h;
@@ -330,6 +345,7 @@ module dobex_model (
       vs2 = y2 - x2;
       y2 = y2 + k2 * (0.5 * (x1_old + x1) - vs2) * h;
       if (on_time[k] > 0.0) y2 = y2 - (2.0 * i_d2 + (vs2 - offset2) / r_d2) * on_time[k] / c2;
+      if (k == 0 && spill_time_now > 0.0) y2 = y2 - (2.0 * spill_i_d2_now + (vs2 - offset2) / r_d2) * spill_time_now / c2;
       target = (y2 - offset2 - a2_2 * x2 * x2 - a3_2 * x2 * x2 * x2) * gain2_share;
       x2 = target + (x2 - target) * decay2;
       if (x2 > x2_max) x2 = x2_max;
@@ -337,7 +353,6 @@ module dobex_model (
     end
 
     previous_nrz = s_nominal / period;
-    previous_decision = decision;
   endtask
 
   // decision, then the period that follows it

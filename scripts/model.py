@@ -22,6 +22,7 @@ SETTLE = 512
 TONE_DBFS = -6.0
 TONE_BIN = 53
 JITTER_PS = 40.0
+SEED_PAIRS = 8          # the loss is a fraction of a dB, under the scatter of one record
 DR_LEVELS = (-70.0, -60.0, -50.0, -40.0)
 GAIN_LEVEL = 0.5
 GAIN_CLOCKS = 16384
@@ -123,27 +124,36 @@ def modulator_gain(level, density_high, density_low):
     return (density_high - density_low) / level
 
 
+def mean_sndr(values):
+    """SNDR of the mean noise-to-signal ratio over runs that differ only in their seeds."""
+    values = np.asarray(values, dtype=float)
+    if len(values) == 0 or not np.all(np.isfinite(values)):
+        raise BenchError("no finite SNDR figures to average")
+    return float(-10 * np.log10(np.mean(10 ** (-values / 10))))
+
+
 def bench(params, folder, seed):
     image = build(folder)
     tone = lambda level: (level, TONE_BIN, RECORD)  # noqa: E731
     clocks = SETTLE + RECORD
-    jobs = {
-        "sndr": dict(clocks=clocks, seed=seed, tone=tone(TONE_DBFS)),
-        "jitter": dict(clocks=clocks, seed=seed, tone=tone(TONE_DBFS), jitter_ps=JITTER_PS),
-        "high": dict(clocks=SETTLE + GAIN_CLOCKS, seed=seed, dc=GAIN_LEVEL),
-        "low": dict(clocks=SETTLE + GAIN_CLOCKS, seed=seed, dc=-GAIN_LEVEL),
-    }
+    seeds = [seed + k for k in range(SEED_PAIRS)]
+    jobs = {}
+    for k in seeds:
+        jobs[f"clean{k}"] = dict(clocks=clocks, seed=k, tone=tone(TONE_DBFS))
+        jobs[f"jitter{k}"] = dict(clocks=clocks, seed=k, tone=tone(TONE_DBFS), jitter_ps=JITTER_PS)
+    jobs["high"] = dict(clocks=SETTLE + GAIN_CLOCKS, seed=seed, dc=GAIN_LEVEL)
+    jobs["low"] = dict(clocks=SETTLE + GAIN_CLOCKS, seed=seed, dc=-GAIN_LEVEL)
     for level in DR_LEVELS:
         jobs[f"dr{level:g}"] = dict(clocks=clocks, seed=seed, tone=tone(level))
     with ThreadPoolExecutor(WORKERS) as pool:
         futures = {name: pool.submit(run, image, params, **job) for name, job in jobs.items()}
         bits = {name: future.result()[SETTLE:] for name, future in futures.items()}
 
-    sndr = tone_sndr(bits["sndr"], TONE_BIN)
-    jittered = tone_sndr(bits["jitter"], TONE_BIN)
+    clean = mean_sndr([tone_sndr(bits[f"clean{k}"], TONE_BIN) for k in seeds])
+    jittered = mean_sndr([tone_sndr(bits[f"jitter{k}"], TONE_BIN) for k in seeds])
     dr = dynamic_range(DR_LEVELS, [tone_sndr(bits[f"dr{level:g}"], TONE_BIN) for level in DR_LEVELS])
     gain = modulator_gain(GAIN_LEVEL, bits["high"].mean(), bits["low"].mean())
-    return {"sndr_db": sndr, "jitter_loss_db": sndr - jittered, "dr_db": dr, "gain": gain,
+    return {"sndr_db": clean, "jitter_loss_db": clean - jittered, "dr_db": dr, "gain": gain,
             "density_high": bits["high"].mean(), "density_low": bits["low"].mean()}
 
 
@@ -163,6 +173,9 @@ def main(argv=None):
     figures = commands.add_parser("bench", help="the model bench's figures")
     figures.add_argument("--params", required=True)
     figures.add_argument("--seed", type=int, default=1)
+    speed = commands.add_parser("speed", help="time one run")
+    speed.add_argument("--params", required=True)
+    speed.add_argument("--clocks", type=int, default=RECORD)
     parser.add_argument("--build", default=os.path.join(ROOT, "build", "model"))
     args = parser.parse_args(argv)
 
@@ -173,6 +186,12 @@ def main(argv=None):
             run(build(args.build), os.path.abspath(args.params), args.clocks, seed=args.seed, dc=args.dc,
                 jitter_ps=args.jitter_ps, dac=args.dac, noise=not args.no_noise, test=args.test,
                 out=os.path.abspath(args.out))
+        elif args.command == "speed":
+            image = build(args.build)
+            child = os.times()
+            run(image, os.path.abspath(args.params), args.clocks, tone=(TONE_DBFS, TONE_BIN, args.clocks))
+            spent = os.times().children_user - child.children_user + os.times().children_system - child.children_system
+            print(f"{args.clocks} clocks in {spent:.1f} s of CPU, {args.clocks / spent:.0f} clocks per second")
         else:
             result = bench(os.path.abspath(args.params), args.build, args.seed)
             for name in ("sndr_db", "jitter_loss_db", "dr_db", "gain"):

@@ -1,0 +1,397 @@
+#!/usr/bin/env python3
+"""Block characterisation at one sign-off corner, written as the model's parameter file."""
+import argparse
+import math
+import os
+import shutil
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(__file__))
+from bitstream import BenchError, read_wrdata  # noqa: E402
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+FS = 38.4e6
+WORKERS = 3
+LOOP_STOP = 2.0e-6
+LOOP_FROM = 0.8e-6      # the loop runs steadily at every corner by then
+LOOP_INPUT = 0.4        # differential volts, +0.5 FS
+RAMP_INPUT = 0.1        # differential volts on the second integrator's input
+RAMPS = {"input": (1.043e-6, 1.0695e-6), "one": (1.113e-6, 1.1245e-6), "zero": (1.168e-6, 1.1795e-6)}
+FIT_GAIN = 0.5          # an OTA is fitted where its incremental gain holds this share
+LIMIT_GAIN = 0.2        # and is limited where it falls to this share
+ORDER = ["fs", "rin", "c1", "c_dac", "q_pos", "q_neg", "tau", "t2_delay", "t2_advance",
+         "r2", "c2", "r_d2", "i_d2_pos", "i_d2_neg",
+         "gain1", "gbw1", "offset1", "a2_1", "a3_1", "x1_min", "x1_max",
+         "gain2", "gbw2", "offset2", "a2_2", "a3_2", "x2_min", "x2_max",
+         "comp_offset", "vn"]
+
+
+# measurements
+
+def crossings(time, wave, level, rising=True):
+    """Interpolated instants where wave crosses level in one direction."""
+    above = wave > level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    index = index[above[index + 1] == rising]
+    return time[index] + (level - wave[index]) * (time[index + 1] - time[index]) / (wave[index + 1] - wave[index])
+
+
+def integral(time, wave, start, stop):
+    """Trapezoidal integral of wave from start to stop, ends interpolated."""
+    inside = (time > start) & (time < stop)
+    t = np.concatenate([[start], time[inside], [stop]])
+    w = np.concatenate([[np.interp(start, time, wave)], wave[inside], [np.interp(stop, time, wave)]])
+    return float(np.sum(0.5 * (w[1:] + w[:-1]) * np.diff(t)))
+
+
+def orientation(values):
+    """+1 or -1 for a quantity whose sign must be the same in every period."""
+    values = np.asarray(values, dtype=float)
+    if len(values) == 0 or not np.all(np.isfinite(values)):
+        raise BenchError("no finite values to orient")
+    if np.all(values > 0):
+        return 1
+    if np.all(values < 0):
+        return -1
+    raise BenchError(f"sign changes between periods ({np.sum(values > 0)} up, {np.sum(values < 0)} down)")
+
+
+def ota_fit(vin, vout):
+    """Gain, offset, second- and third-order terms and output limits of an OTA from a DC sweep.
+
+    The fit is the input as a cubic of the output, v = offset + x/A + a2 x^2 + a3 x^3, over the
+    outputs where the incremental gain is at least FIT_GAIN of its value at zero. The output
+    limits are where it has fallen to LIMIT_GAIN, past which the OTA barely moves.
+    """
+    vin = np.asarray(vin, dtype=float)
+    vout = np.asarray(vout, dtype=float)
+    if len(vin) < 20 or len(vin) != len(vout) or not np.all(np.isfinite(vout)) or not np.all(np.isfinite(vin)):
+        raise BenchError("DC sweep too short or not finite")
+    order = np.argsort(vin)
+    vin, vout = vin[order], vout[order]
+    if np.any(np.diff(vin) <= 0):
+        raise BenchError("DC sweep repeats an input")
+    sign = 1 if vout[-1] > vout[0] else -1
+    x = sign * vout
+    if not (x.min() < 0 < x.max()):
+        raise BenchError(f"output {x.min():.3f} to {x.max():.3f} V does not cross zero")
+    slope = np.gradient(x, vin)
+    centre = int(np.argmin(np.abs(x)))
+    small = slope[centre]
+    if not small > 0:
+        raise BenchError("output falls with input at zero output")
+
+    def reach(share):
+        above = slope >= share * small
+        low = centre
+        while low > 0 and above[low - 1]:
+            low -= 1
+        high = centre
+        while high < len(x) - 1 and above[high + 1]:
+            high += 1
+        return low, high
+
+    low, high = reach(FIT_GAIN)
+    if high - low < 8:
+        raise BenchError(f"only {high - low + 1} sweep points where the gain holds")
+    a3, a2, linear, offset = np.polyfit(x[low:high + 1], vin[low:high + 1], 3)
+    if not linear > 0:
+        raise BenchError("fitted gain is not positive")
+    low, high = reach(LIMIT_GAIN)
+    if low == 0 or high == len(x) - 1:
+        raise BenchError("the sweep ends before the output limits")
+    return {"sign": sign, "gain": 1.0 / linear, "offset": offset, "a2": a2, "a3": a3,
+            "x_min": float(x[low]), "x_max": float(x[high])}
+
+
+def loop_figures(time, clock, p2, bits, x1, vs1, u, current, vpulse, vdd, c_dac_scale):
+    """SCR pulse, first integrator and phi2 window from the modulator running at a DC input.
+
+    x1 and vs1 are differential OTA output and summing node voltages in the model's orientation,
+    u the differential input at the pins, current the differential input current (i_p - i_n).
+    c_dac_scale is the reference difference over which C_DAC is charged.
+    """
+    half = vdd / 2
+    rises = crossings(time, clock, half, True)
+    falls = crossings(time, clock, half, False)
+    p2_rises = crossings(time, p2, half, True)
+    p2_falls = crossings(time, p2, half, False)
+    rises = rises[rises > time[0] + LOOP_FROM]
+    # phi2 may end just after the next comparator edge, so each fall is found from its rise
+    periods = []
+    for start, stop in zip(rises[:-1], rises[1:]):
+        fall = falls[(falls > start) & (falls < stop)]
+        on = p2_rises[(p2_rises > start) & (p2_rises < stop)]
+        if len(fall) != 1 or len(on) != 1:
+            raise BenchError(f"period at {start:.4e} s lacks one falling clock edge or one phi2 pulse")
+        off = p2_falls[p2_falls > on[0]]
+        if len(off) == 0 or off[0] > stop + 0.25 * (stop - start):
+            raise BenchError(f"phi2 pulse at {on[0]:.4e} s does not end near the next edge")
+        periods.append((start, fall[0], on[0], off[0], stop))
+    if len(periods) < 16:
+        raise BenchError(f"only {len(periods)} periods after {LOOP_FROM:.2e} s")
+
+    period = np.mean([p[4] - p[0] for p in periods])
+    t2_delay = np.mean([p[2] - p[0] - (p[4] - p[0]) / 2 for p in periods])
+    t2_advance = np.mean([p[4] - p[3] for p in periods])
+    width = np.mean([p[3] - p[2] for p in periods])
+
+    # input resistor and integration rate from whole periods and late phi1
+    span = (periods[0][0], periods[-1][4])
+    drive = u - vs1
+    rin = integral(time, drive, *span) / integral(time, current, *span)
+    rates = []
+    for start, fall, _, _, _ in periods:
+        a, b = start + 5e-9, fall - 1e-9
+        rise = np.interp(b, time, x1 + vs1) - np.interp(a, time, x1 + vs1)
+        rates.append(rise / integral(time, drive, a, b))
+    k1 = float(np.mean(rates))
+    if not (rin > 0 and k1 > 0):
+        raise BenchError(f"Rin {rin:.4g} or 1/(Rin C1) {k1:.4g} not positive")
+    c1 = 1.0 / (rin * k1)
+
+    # time constant of every pulse from both R_DAC, 1 to 6 ns into phi2
+    taus = []
+    for _, _, on, off, _ in periods:
+        a, b = on + 1e-9, min(on + 6e-9, off)
+        inside = (time >= a) & (time <= b)
+        magnitude = np.abs(vpulse[inside])
+        if np.sum(inside) < 4 or np.any(magnitude <= 0):
+            raise BenchError(f"SCR pulse at {on:.4e} s not resolved")
+        taus.append(-1.0 / np.polyfit(time[inside], np.log(magnitude), 1)[0])
+    tau = float(np.mean(taus))
+    if not 0 < tau < width:
+        raise BenchError(f"SCR time constant {tau:.3e} s against a window of {width:.3e} s")
+    delivered = 1.0 - math.exp(-width / tau)
+
+    # charge of each pulse from the first integrator's charge state, less the input's part
+    charges = {1: [], 0: []}
+    summing = []
+    for start, fall, on, off, stop in periods:
+        end = max(stop, off + 0.2e-9)
+        state = np.interp(end, time, x1 + vs1) - np.interp(fall, time, x1 + vs1)
+        signed = -(state - k1 * integral(time, drive, fall, end)) * c1 / 2
+        decision = int(np.interp(start + 0.8 * period, time, bits) > half)
+        charges[decision].append(signed)
+        summing.append((decision, np.interp(on, time, vs1)))
+    if len(charges[1]) < 4 or len(charges[0]) < 4:
+        raise BenchError(f"pulses of both polarities needed, got {len(charges[1])} and {len(charges[0])}")
+    q_pos = float(np.mean(charges[1]))
+    q_neg = -float(np.mean(charges[0]))
+    if not (q_pos > 0 and q_neg > 0):
+        raise BenchError(f"SCR charges {q_pos:.3e} and {q_neg:.3e} C are not negative feedback")
+    c_dac = 0.5 * (q_pos + q_neg) / delivered / c_dac_scale
+    mean_vs = {d: np.mean([v for dd, v in summing if dd == d]) for d in (0, 1)}
+    return {
+        "fs": 1.0 / period, "rin": rin, "c1": c1, "tau": tau, "t2_delay": t2_delay,
+        "t2_advance": t2_advance, "width": width, "c_dac": c_dac,
+        "q_pos_window": q_pos, "q_neg_window": q_neg,
+        "vs_one": float(mean_vs[1]), "vs_zero": float(mean_vs[0]), "pulses": len(periods),
+    }
+
+
+def mean_between(time, wave, start, stop):
+    inside = (time >= start) & (time <= stop)
+    if np.sum(inside) < 4:
+        raise BenchError(f"no samples between {start:.3e} and {stop:.3e} s")
+    return float(np.mean(wave[inside]))
+
+
+def ramp_rate(time, wave, start, stop):
+    inside = (time >= start) & (time <= stop)
+    if np.sum(inside) < 4:
+        raise BenchError(f"no samples between {start:.3e} and {stop:.3e} s")
+    return float(np.polyfit(time[inside], wave[inside], 1)[0])
+
+
+def comparator_offset(time, clock, inputs, decision, vdd):
+    """Input at which the decisions of a slow input ramp change, from the latched decisions."""
+    rises = crossings(time, clock, vdd / 2, True)
+    if len(rises) < 8:
+        raise BenchError("fewer than 8 comparator clocks")
+    levels = np.interp(rises, time, inputs)
+    later = np.interp(rises + 0.4 / FS, time, decision) > vdd / 2
+    changes = np.nonzero(later[1:] != later[:-1])[0]
+    if len(changes) != 1:
+        raise BenchError(f"decision changed {len(changes)} times over the ramp, expected once")
+    k = changes[0]
+    return float(0.5 * (levels[k] + levels[k + 1])), bool(later[-1])
+
+
+# decks
+
+def include_lines():
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist or not os.path.isfile(header) or not os.path.isfile(netlist):
+        raise BenchError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name files")
+    return f".include {header}\n.include {netlist}\n.include {ROOT}/spice/dobex.spice\n"
+
+
+def deck_text(name):
+    with open(os.path.join(ROOT, "benches", "characterise", name)) as handle:
+        text = handle.read()
+    title, body = text.split("\n", 1)
+    return f"{title}\n{include_lines()}{body.replace('$ROOT', ROOT)}"
+
+
+def simulate(folder, name, text):
+    """One batch ngspice run in its own folder; the echoed figures as a dict."""
+    os.makedirs(folder, exist_ok=True)
+    shutil.copy(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit"), folder)
+    deck = os.path.join(folder, name + ".sp")
+    with open(deck, "w") as handle:
+        handle.write(text)
+    environment = dict(os.environ, PDK="ihp-sg13g2")
+    with open(os.path.join(folder, name + ".log"), "w") as log:
+        done = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                              env=environment)
+    with open(os.path.join(folder, name + ".log")) as log:
+        lines = log.read().splitlines()
+    failed = [line for line in lines if "rror" in line or "failed" in line.lower()]
+    if done.returncode != 0 or failed:
+        raise BenchError(f"{name}: ngspice failed ({done.returncode}): {' / '.join(failed[:3])}")
+    figures = {}
+    for line in lines:
+        if " = " in line:
+            key, value = line.split(" = ", 1)
+            try:
+                figures[key.strip()] = float(value.split()[0])
+            except (ValueError, IndexError):
+                pass
+    return figures
+
+
+def corner_value(name):
+    value = os.environ.get(f"SIGNOFF_{name.upper()}")
+    if value is None:
+        raise BenchError(f"SIGNOFF_{name.upper()} not set")
+    return float(value)
+
+
+def characterise(folder):
+    vdd = corner_value("vdd")
+    reference = corner_value("vrefp") - corner_value("vrefn")
+    decks = ("loop", "ota1", "int2", "comp", "noise")
+    texts = {name: deck_text(name + ".sp") for name in decks[:-1]}
+    with open(os.path.join(ROOT, "benches", "noise.sp")) as handle:
+        title, body = handle.read().split("\n", 1)
+    texts["noise"] = f"{title}\n{include_lines()}{body.replace('$ROOT', ROOT)}"
+    with ThreadPoolExecutor(WORKERS) as pool:
+        futures = {name: pool.submit(simulate, os.path.join(folder, name), name, texts[name]) for name in decks}
+        figures = {name: future.result() for name, future in futures.items()}
+
+    # first integrator and the SCR pulse, in the model's orientation
+    time, waves = read_wrdata(os.path.join(folder, "loop", "loop.dat"))
+    clock, p2, bits, o1, s1, u, current, vpulse, o2 = waves
+    first = crossings(time, clock, vdd / 2, True)
+    first = first[first > time[0] + LOOP_FROM]
+    falls = crossings(time, clock, vdd / 2, False)
+    rises = [np.interp(f - 1e-9, time, o1) - np.interp(r + 5e-9, time, o1)
+             for r, f in zip(first[:-1], [falls[falls > r][0] for r in first[:-1]])]
+    sign1 = orientation(rises)
+    loop = loop_figures(time, clock, p2, bits, sign1 * o1, s1, u, current, vpulse, vdd, reference)
+
+    # comparator sense: a one means OTA2's output above the comparator's threshold
+    at_edges = np.interp(first, time, o2)
+    ones = np.interp(first + 0.8 / FS, time, bits) > vdd / 2
+    sign2 = 1 if np.mean(at_edges[ones]) > np.mean(at_edges[~ones]) else -1
+
+    ota1 = ota_fit(*load_sweep(folder, "ota1"))
+    if ota1["sign"] != sign1:
+        raise BenchError("OTA1's DC sweep and the running loop disagree on its output's sense")
+    ota2 = ota_fit(*load_sweep(folder, "int2", sense=sign1))
+    if ota2["sign"] != sign2:
+        raise BenchError("OTA2's DC sweep and the comparator disagree on its output's sense")
+
+    # second integrator and DAC2 from their ramps, each 3 ns after the reset opens
+    time2, waves2 = read_wrdata(os.path.join(folder, "int2", "ramps.dat"))
+    out2, vs2_raw, r2_drop, r2_current, d2_drop, d2_drop_n = waves2
+    state2 = sign2 * out2 + sign1 * vs2_raw
+    window = RAMPS["input"]
+    k2 = ramp_rate(time2, state2, *window) / (sign1 * RAMP_INPUT)
+    r2 = mean_between(time2, r2_drop, *window) / mean_between(time2, r2_current, *window)
+    c2 = 1.0 / (r2 * k2)
+    i_d2_pos = -ramp_rate(time2, state2, *RAMPS["one"]) * c2 / 2
+    i_d2_neg = ramp_rate(time2, state2, *RAMPS["zero"]) * c2 / 2
+    if not (k2 > 0 and r2 > 0 and i_d2_pos > 0 and i_d2_neg > 0):
+        raise BenchError(f"second integrator rate {k2:.3g}, R2 {r2:.3g} or DAC2 currents "
+                         f"{i_d2_pos:.3g}, {i_d2_neg:.3g} are not negative feedback")
+    r_d2 = 0.5 * (abs(mean_between(time2, d2_drop, *RAMPS["one"])) / i_d2_pos
+                  + abs(mean_between(time2, d2_drop_n, *RAMPS["zero"])) / i_d2_neg)
+
+    # a one must mean OTA2's output above the comparator's threshold
+    flip, rises_with_input = comparator_offset(*load_comp(folder), vdd)
+    if (1 if rises_with_input else -1) != sign2:
+        raise BenchError("the comparator's sense disagrees with the loop's")
+
+    noise = figures["noise"]
+    if "vn_avg_nv" not in noise:
+        raise BenchError("noise bench printed no vn_avg_nv")
+
+    # full pulse charge, with C_DAC's end at the summing node taken back out
+    delivered = 1.0 - math.exp(-loop["width"] / loop["tau"])
+    q_pos = loop["q_pos_window"] / delivered + loop["c_dac"] * (loop["vs_one"] - ota1["offset"])
+    q_neg = loop["q_neg_window"] / delivered - loop["c_dac"] * (loop["vs_zero"] - ota1["offset"])
+
+    params = {
+        "fs": loop["fs"], "rin": loop["rin"], "c1": loop["c1"], "c_dac": loop["c_dac"],
+        "q_pos": q_pos, "q_neg": q_neg, "tau": loop["tau"],
+        "t2_delay": loop["t2_delay"], "t2_advance": loop["t2_advance"],
+        "r2": r2, "c2": c2, "r_d2": r_d2, "i_d2_pos": i_d2_pos, "i_d2_neg": i_d2_neg,
+        "gain1": ota1["gain"], "gbw1": figures["ota1"]["gbw_hz"], "offset1": ota1["offset"],
+        "a2_1": ota1["a2"], "a3_1": ota1["a3"], "x1_min": ota1["x_min"], "x1_max": ota1["x_max"],
+        "gain2": ota2["gain"], "gbw2": figures["int2"]["gbw_hz"], "offset2": ota2["offset"],
+        "a2_2": ota2["a2"], "a3_2": ota2["a3"], "x2_min": ota2["x_min"], "x2_max": ota2["x_max"],
+        "comp_offset": sign2 * flip,
+        "vn": 1e-9 * noise["vn_avg_nv"],
+    }
+    extra = {"width": loop["width"], "q_pos_window": loop["q_pos_window"],
+             "q_neg_window": loop["q_neg_window"], "pulses": loop["pulses"]}
+    return params, extra
+
+
+def load_sweep(folder, name, sense=1):
+    """Differential input and output of an OTA's DC sweep, input in the model's orientation."""
+    _, waves = read_wrdata(os.path.join(folder, name, "sweep.dat"))
+    return sense * waves[0], waves[1]
+
+
+def load_comp(folder):
+    time, waves = read_wrdata(os.path.join(folder, "comp", "comp.dat"))
+    return time, waves[0], waves[1], waves[2]
+
+
+def write_params(path, params):
+    missing = [name for name in ORDER if name not in params or not math.isfinite(params[name])]
+    if missing:
+        raise BenchError(f"parameters missing or not finite: {', '.join(missing)}")
+    with open(path, "w") as handle:
+        for name in ORDER:
+            handle.write(f"{name} {params[name]:.9g}\n")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", required=True, help="parameter file to write")
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", os.path.join(ROOT, "build", "characterise")))
+    args = parser.parse_args(argv)
+    try:
+        params, extra = characterise(os.path.abspath(args.folder))
+        write_params(args.out, params)
+        for name in ORDER:
+            print(f"{name}: {params[name]:.6g}", file=sys.stderr)
+        for name, value in extra.items():
+            print(f"{name}: {value:.6g}", file=sys.stderr)
+    except (BenchError, KeyError, OSError) as error:
+        print(f"characterise: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
