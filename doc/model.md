@@ -1,0 +1,66 @@
+# Real-number model
+
+The model in `model/dobex.sv` is the loop of the modulator written as its equations, in real-number SystemVerilog for Icarus. It carries the conversion rows that need long records (SNDR, jitter loss, dynamic range and gain) at every corner, and it stands in for the analog blocks on the test-logic bench. Its numbers are never typed in. `scripts/characterise.py` simulates the blocks at the corner and writes them into a parameter file, which the model reads at start-up.
+
+## Loop equations
+
+The state is kept as differential voltages. For each integrator, y is the charge on its capacitor expressed as a voltage and x is the OTA output, so the summing-node voltage is v = y - x. Every clock period is stepped at the rising CLK edge, after the comparator has decided d = +1 (BS = 1) when x2 > comp_offset and d = -1 otherwise. The period is cut into `steps` equal parts (32 by default), and in each part we apply:
+
+    dy1/dt = (u - v1) / (Rin C1) - 2 i_scr(t) / C1
+    dy2/dt = (x1 - v2) / (R2 C2) - [2 i_d2 + v2 / R_D2] / C2      (the bracket only in phi2)
+    dx/dt  = 2 pi GBW (v - g(x)),   g(x) = offset + x/A + a2 x^2 + a3 x^3
+
+The OTA step is taken exactly for the linear part, and x is clipped at its output limits. When x is clipped, v grows and the input current drops, as it does in the circuit. In test mode the input is u = 0 and the mid-points see VCM through Rin/2, so the first term becomes -2 v1 / (Rin C1).
+
+The SCR pulse carries the charge q_pos or q_neg for d = +1 or -1, less C_DAC times the summing-node voltage at its start, because C_DAC ends the pulse at that voltage. It flows as q exp(-(t - t_on)/tau)/tau between the φ2 edges t_on and t_off, and what has not flowed by t_off is lost. DAC2 conducts i_d2_pos or i_d2_neg in the same window. Because φ2 ends just after the comparator edge on the drawn core, the part of both pulses after the period end is applied at the start of the next period, after that period's decision.
+
+The input u is the testbench's `vin` plus `vos` plus white noise. The noise is drawn once a period with a standard deviation of vn sqrt(fs/2), which gives a density vn up to fs/2, and vn is the `noise` bench's input-referred figure at the same corner. Jitter moves t_on and t_off by independent Gaussian draws of `+jitter_ps` rms. The noise and the jitter have their own random streams from `+seed`, so a run with jitter has exactly the noise sequence of the run without it.
+
+With `+dac=rz` the same charge per clock flows as a constant current within the φ2 window, and with `+dac=nrz` as a constant current from one φ2 start to the next. The loop is not refitted for those shapes.
+
+## Parameters
+
+| Name | Meaning | Source |
+|---|---|---|
+| fs | clock, from the comparator clock's period | `loop` |
+| rin, c1 | input resistor and C1 a side, as seen at the summing node | `loop`: input current, and the rise of y1 late in φ1 |
+| q_pos, q_neg | SCR charge a side for BS = 1 and 0, extrapolated past the window | `loop`: change of y1 over φ2, less the input's part |
+| c_dac | C_DAC, from the mean charge over VREFP - VREFN | `loop` |
+| tau | SCR time constant, from both R_DAC | `loop` |
+| t2_delay, t2_advance | φ2 start after the falling edge, and φ2 end before the next rising edge (negative when it ends after) | `loop`: P2 against CKC |
+| r2, c2 | second integrator resistor and capacitor | `int2`: input ramp |
+| r_d2, i_d2_pos, i_d2_neg | DAC2 resistor and current a side | `int2`: DAC2 ramps |
+| gain1, offset1, a2_1, a3_1, x1_min, x1_max | OTA1 DC transfer | `ota1`: DC sweep of the core |
+| gbw1 | OTA1 gain-bandwidth | `ota1`: output over summing node at 10 MHz |
+| gain2 ... x2_max, gbw2 | the same for OTA2 | `int2` |
+| comp_offset | comparator threshold at its input | `comp`: slow input ramp |
+| vn | input-referred noise density, .noise estimate | `benches/noise.sp` |
+
+The decks are in `benches/characterise/`. `loop` runs the whole modulator at +0.5 FS for 2 µs from EN and reads the 45 periods after 0.8 µs. The OTA sweeps hold the DAC in its φ1 state and the reset open, and the OTA1 sweep holds the second integrator in reset so that R2 loads OTA1 into a virtual ground, as in the loop. An OTA is fitted where its incremental gain is at least half its value at zero output, and its output limit is where that gain has fallen to a fifth. The script checks the orientations it finds against each other (the φ1 slope of x1, the sweeps, the comparator sense and the signs of both feedback charges) and stops if any disagree.
+
+## Figures of the bench
+
+The `model` bench characterises, then runs the model:
+
+| Figure | Runs |
+|---|---|
+| sndr_db | -6 dBFS tone at bin 53 of 65,536 (31.1 kHz), after 512 settling clocks, noise on, Hann window, 192 kHz band; mean noise-to-signal ratio over seeds 1 to 8 |
+| jitter_loss_db | the same eight runs with 40 ps rms on both φ2 edges, against those without |
+| dr_db | tones at -70, -60, -50 and -40 dBFS, seed 1; median of SNDR less the level |
+| gain | ones density at +0.5 FS less that at -0.5 FS, over 0.5 (1 at unity gain), 16,384 clocks each |
+
+We average over eight seeds because one 65,536-point record scatters by about 0.2 dB, which is as large as the loss to be measured.
+
+## Characterisation and results
+
+The table is the parameter file of each corner, from `signoff sim signoff/dobex.toml model --corner CORNER` on the drawn core simulated from its extracted layout, with the other blocks as schematics.
+
+CHARTABLE
+
+## Speed
+
+`make model-speed` runs 65,536 clocks with the tone and noise on. SPEEDLINE
+
+## Agreement runs
+
+`scripts/model.py run --params FILE --dc X --clocks N --seed S --out BITS` writes one decision a line from the first rising edge after EN, with X the input as a fraction of full scale (±0.8 V differential). EN rises 100 ps after t = 0 with the integrators cleared, RUN rises at the second rising edge after it, and the bits before RUN are 0. `--no-noise` switches the noise off.
