@@ -86,7 +86,7 @@ Matched devices are placed in common centroid with dummies at the ends. The Rin 
 
 These come from `signoff run signoff/core.toml` in the same `make test`, extracted. `make png` draws the picture from the GDS with `scripts/layout_png.py`.
 
-The offset row is missed on the extracted core: the schematic gives -0.06 mV without mismatch, the drawn core +4.0 mV, from unequal wiring of the two bootstrapped discharge paths that is not located yet (`doc/failures.md`). It stands in `signoff/pending` with its figure. The model rows (SNDR and jitter loss over the corners, dynamic range, gain), the agreement rows and the test logic are not built yet. They stand there too, with the reason for each, together with one crossing that misses a block budget.
+The offset row is missed on the extracted core: the schematic gives -0.06 mV without mismatch, the drawn core +4.0 mV, from unequal wiring of the two bootstrapped discharge paths that is not located yet (`doc/failures.md`). It stands in `signoff/pending` with its figure. The real-number model and its bench are built (`doc/model.md`). At tt the model gives 75.11 dB SNDR, 0.45 dB jitter loss, 81.3 dB dynamic range and a gain of 0.926 (`signoff sim signoff/dobex.toml model --corner tt`, model with parameters from the extracted core and the schematics). Its characterisation stops at ss_cold and ff_hot is not run yet, so the model rows stay pending. The agreement rows and the test logic are not built yet. They stand there too, with the reason for each, together with one crossing that misses a block budget.
 
 ## Pins
 
@@ -110,8 +110,9 @@ TEST_DONE and TEST_FAIL come with the test logic, which is not built yet.
 | `cells/` | xschem schematics of the leaf cells `bias`, `core`, `int2`, `comp`, `clkgen` and of the OTAs |
 | `layout/core.tcl` | Magic script that draws the core |
 | `spice/dobex.spice` | top level |
-| `benches/` | ngspice decks, one a bench |
-| `scripts/` | loop coefficients (`loop.py`), bitstream densities (`bitstream.py`), SNDR (`spectrum.py`), pair skew (`pairs.py`), EXTBlock over the resistors (`extblock.py`), layout picture (`layout_png.py`) |
+| `benches/` | ngspice decks, one a bench; `benches/characterise/` holds the model's characterisation decks |
+| `model/` | real-number model of the loop (`dobex.sv`) and its testbench (`tb_dobex.sv`) |
+| `scripts/` | loop coefficients (`loop.py`), bitstream densities (`bitstream.py`), SNDR (`spectrum.py`), pair skew (`pairs.py`), EXTBlock over the resistors (`extblock.py`), layout picture (`layout_png.py`), block characterisation for the model (`characterise.py`), model runs and the model bench's figures (`model.py`) |
 | `signoff/` | sign-off configurations of the modulator and of the drawn core, the locked limits and the pending list |
 | `crossings/` | configuration of the crossing runs, outside CI |
 | `doc/` | design review, design failures, offset, loop, crossing, device and speed notes |
@@ -133,6 +134,10 @@ It gives R2 = 70.2 kΩ and R_D2 = 123.2 kΩ for C2 = 1 pF, which `int2` holds. T
 The main job runs the tone bench at tt and prints its SNDR, HD2 and HD3; the spectrum is written to `build/signoff/dobex.sim.tone/spec/tone/tt/spectrum.png`:
 
     make tone
+
+The real-number model runs 65,536 clocks in 21 s of CPU, about 3,100 clocks a second (`make model-speed`, Icarus, on this machine with other runs sharing it). `doc/model.md` gives its equations and the characterisation at each corner:
+
+    make model-speed
 
 The tests run the scripts' own tests, then the core's sign-off and then the modulator's, which together took about 75 minutes with other runs sharing the cores (the tone run then timed out) on 8 cores:
 

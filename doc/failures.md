@@ -98,3 +98,15 @@ The planted fault that wires the SCR discharge resistors to the opposite summing
 ## Offset of the drawn core
 
 The whole run of 2026-12-23 (`make test` on a clean clone, extracted core) gave offset_3sigma of -2.2 to +9.3 mV over 30 samples, against ±8 mV, with a mean of +3.5 mV. Without mismatch the schematic gives -0.06 mV and the extracted core +4.0 mV at tt (`signoff sim signoff/dobex.toml zero --corner tt --samples 0`, with and without `--schematic`), so the drawn core adds a systematic offset. The two bootstrapped discharge paths are drawn as mirror images but their wiring is not equal: every node of side A carries 1 to 4 fF more than its twin (gate 24.0 against 21.8 fF, boot capacitor bottom plate 26.6 against 22.7 fF). A trial that added the difference to side B as capacitance to ground, from a bench copy outside the project, moved the offset to +13 mV instead of towards zero, so total capacitance to ground is not the term that matters and the charge path is not found yet. The row stands in `signoff/pending` with its figure.
+
+## Bias left off in a characterisation transient
+
+The first `int2` characterisation deck ran its transient from its own operating point. That point landed in the bias cell's zero-current state, so OTA2 did nothing, the summing nodes sat near VDD and the script read C2 as 1.44 pF and R_D2 as 289 kΩ. The DC sweep of the same deck had found the right state. The transient now starts from the zero state with EN rising at 100 ps and releases the reset only after 1 µs, which gives 1.01 pF and 121 kΩ at tt.
+
+## OTA1 gain read without its load
+
+The first OTA1 sweep left the second integrator's OTA open at DC, so R2 carried no current and OTA1 showed 75 dB of gain. In the loop OTA2 holds its summing nodes, so R2 loads OTA1. The sweep now holds the second integrator in reset, which gives 55.6 dB at tt, as `ota1_ac` does. The first fit also spanned the whole output range up to the rails, where the gain falls to a few percent, and its cubic term then hid the small-signal gain. The fit now stops where the incremental gain falls to half.
+
+## φ2 past the comparator edge
+
+On the drawn core P2 falls 0.16 ns after the comparator clock rises at tt, so the characterisation first found no end of φ2 within the period. The script now takes each fall after its own rise, and the model carries the part of both pulses after the period end into the next period.

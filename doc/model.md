@@ -55,11 +55,50 @@ We average over eight seeds because one 65,536-point record scatters by about 0.
 
 The table is the parameter file of each corner, from `signoff sim signoff/dobex.toml model --corner CORNER` on the drawn core simulated from its extracted layout, with the other blocks as schematics.
 
-CHARTABLE
+| Parameter | Unit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| fs | MHz | 38.4001 | | |
+| rin | kΩ | 64.06 | | |
+| c1 | pF | 2.533 | | |
+| c_dac | fF | 220.2 | | |
+| q_pos | fC | 176.31 | | |
+| q_neg | fC | 175.98 | | |
+| tau | ns | 1.493 | | |
+| t2_delay | ns | 0.513 | | |
+| t2_advance | ns | -0.156 | | |
+| r2 | kΩ | 69.38 | | |
+| c2 | pF | 1.010 | | |
+| r_d2 | kΩ | 121.2 | | |
+| i_d2_pos | µA | 3.190 | | |
+| i_d2_neg | µA | 3.190 | | |
+| gain1 | V/V | 606 | | |
+| gbw1 | MHz | 217 | | |
+| offset1 | µV | -0.05 | | |
+| a3_1 | V⁻² | 5.08e-04 | | |
+| x1_min | V | -0.754 | | |
+| x1_max | V | 0.753 | | |
+| gain2 | V/V | 459 | | |
+| gbw2 | MHz | 186 | | |
+| a3_2 | V⁻² | 7.03e-04 | | |
+| x2_min | V | -0.760 | | |
+| x2_max | V | 0.761 | | |
+| comp_offset | µV | 46 | | |
+| vn | nV/rtHz | 80.7 | | |
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| sndr_db | 75.11 dB | | |
+| jitter_loss_db | 0.45 dB | | |
+| dr_db | 81.32 dB | | |
+| gain | 0.926 | | |
+
+The tt column is from `signoff sim signoff/dobex.toml model --corner tt` on 2026-12-23 (model, with parameters from the extracted core and the schematics). The SCR window is 12.66 ns, so W/tau is 8.5 there. At ss_cold the characterisation stopped: the DC operating point of the OTA1 sweep deck failed through gmin and source stepping and fell back to a transient operating point, which the script counts as a failed simulation. ff_hot has not been run yet.
+
+The jitter loss at tt is larger than the SCR pulse alone would give. With W/tau at 8.5, the SCR charge moved by 40 ps of jitter is about 5e-6 of a pulse. DAC2 is a return-to-zero current gated by the same φ2 edges, and its charge moves by 40 ps over 12.66 ns, about 0.3 %. Entering at the second integrator, this error is shaped by one integration only, and it comes to about 89 dB below the -6 dBFS tone against the thermal floor near 75 dB. The start edge also moves the SCR pulse within the period, which the second integrator sees in the same way. A run with 400 ps on the end edge alone gave 70.0 dB and on the start edge alone 67.6 dB, against 74.95 dB without jitter (seed 1, tt parameters, same record).
 
 ## Speed
 
-`make model-speed` runs 65,536 clocks with the tone and noise on. SPEEDLINE
+`make model-speed` runs 65,536 clocks with the tone and noise on. On this machine, shared with other runs, it took 21.0 s of CPU at 32 steps a period, or 3,100 clocks a second (`make model-speed` with the parameters of `tests/cases/model_params.txt`). The bench's 22 runs take about 3 minutes on three cores.
 
 ## Agreement runs
 
