@@ -7,7 +7,7 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists layout png test tone logic flow clean
+.PHONY: all netlists layout png test tone logic flow model-speed clean
 
 all: netlists
 
@@ -48,6 +48,10 @@ logic:
 
 flow:
 	flow/run.sh
+
+# one model run of 65,536 clocks, tone and noise on
+model-speed:
+	$(PYTHON) scripts/model.py speed --params tests/cases/model_params.txt --clocks 65536
 
 clean:
 	rm -rf build
