@@ -20,6 +20,10 @@ FIRST_CLOCK = 78
 SINC2 = 128
 CLOCKS = 2 * SINC2 - 1
 
+# the transistor record is read from the clock edge at t = 0, while the model's first line is
+# the decision of the edge one period later
+MODEL_FIRST_EDGE = 1
+
 
 def deck_text(level, header, netlist):
     """A transistor deck for one DC level, with the corner's models and cells."""
@@ -64,13 +68,14 @@ def run_transistors(name, level, header, netlist, work):
 
 def run_model(level, params, work, name, seed):
     path = os.path.join(work, f"model_{name}.txt")
-    command = [sys.executable, os.path.join(ROOT, "scripts", "model.py"), "run",
-               "--params", params, "--dc", str(level), "--clocks", str(FIRST_CLOCK + CLOCKS),
+    command = [sys.executable, os.path.join(ROOT, "scripts", "model.py"),
+               "--build", os.path.join(work, "model"), "run",
+               "--params", params, "--dc", str(level), "--clocks", str(FIRST_CLOCK + CLOCKS - MODEL_FIRST_EDGE),
                "--seed", str(seed), "--no-noise", "--out", path]
     result = subprocess.run(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     if result.returncode != 0:
         raise BenchError(f"model failed at {level:+.2f} FS:\n{result.stdout}")
-    return read_bits(path)
+    return np.concatenate([np.zeros(MODEL_FIRST_EDGE, dtype=int), read_bits(path)])
 
 
 def read_bits(path):
@@ -112,7 +117,7 @@ def main(argv=None):
         if params is None:
             params = os.path.join(work, "model.params")
             command = [sys.executable, os.path.join(ROOT, "scripts", "characterise.py"),
-                       "--work", os.path.join(work, "characterise"), "--out", params]
+                       "--folder", os.path.join(work, "characterise"), "--out", params]
             if subprocess.run(command).returncode != 0:
                 raise BenchError("characterisation failed")
 

@@ -52,3 +52,4 @@ def test_deck_sets_the_level_and_includes_the_corner():
     assert ".include /run/cells.spice" in lines
     assert ".param level = -0.5" in lines
     assert lines.index(".include /run/header.spice") < lines.index(".param level = -0.5")
+
