@@ -80,7 +80,11 @@ def run(image, params, clocks, seed=1, dc=0.0, tone=None, jitter_ps=0.0, dac="sc
             command.append("+no_noise")
         if test:
             command.append("+test")
-        done = subprocess.run(command, capture_output=True, text=True)
+        # Icarus can keep running after a $fatal at time zero, so every run has a time-out
+        try:
+            done = subprocess.run(command, capture_output=True, text=True, timeout=60 + clocks / 200)
+        except subprocess.TimeoutExpired as expired:
+            raise BenchError(f"model run did not end: {(expired.stdout or b'')[-500:]!r}")
         if done.returncode != 0 or "FATAL" in done.stdout or "ERROR" in done.stdout:
             raise BenchError(f"model run failed:\n{done.stdout}{done.stderr}")
         bits = read_bits(path)
