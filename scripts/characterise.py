@@ -23,6 +23,10 @@ RAMP_INPUT = 0.1        # differential volts on the second integrator's input
 RAMPS = {"input": (1.043e-6, 1.0695e-6), "one": (1.113e-6, 1.1245e-6), "zero": (1.168e-6, 1.1795e-6)}
 FIT_GAIN = 0.5          # an OTA is fitted where its incremental gain holds this share
 LIMIT_GAIN = 0.2        # and is limited where it falls to this share
+SWEEP_STEP = 1e-3       # output grid of the ramped sweeps
+TONE_HZ = 10e6          # both OTA decks share the times of their tone and ramps
+OTA_TONE = (1.5e-6, 2.0e-6)
+OTA_RAMPS = ((6.05e-6, 14e-6), (14.05e-6, 22e-6))
 ORDER = ["fs", "rin", "c1", "c_dac", "q_pos", "q_neg", "tau", "t2_delay", "t2_advance",
          "r2", "c2", "r_d2", "i_d2_pos", "i_d2_neg",
          "gain1", "gbw1", "offset1", "a2_1", "a3_1", "x1_min", "x1_max",
@@ -106,6 +110,40 @@ def ota_fit(vin, vout):
         raise BenchError("the sweep ends before the output limits")
     return {"sign": sign, "gain": 1.0 / linear, "offset": offset, "a2": a2, "a3": a3,
             "x_min": float(x[low]), "x_max": float(x[high])}
+
+
+def ramp_sweep(time, vs, out, ramps):
+    """DC transfer from an integrator ramped down and up through its range, on a uniform output grid.
+
+    The summing nodes lag the DC transfer by the ramp rate over the gain-bandwidth, with opposite
+    signs for the two directions, so both ramps' summing-node voltages are averaged at each output.
+    """
+    curves = []
+    for start, stop in ramps:
+        inside = (time >= start) & (time <= stop)
+        if np.sum(inside) < 100:
+            raise BenchError(f"ramp from {start:.3e} s has too few samples")
+        order = np.argsort(out[inside])
+        curves.append((out[inside][order], vs[inside][order]))
+    low = max(c[0][0] for c in curves)
+    high = min(c[0][-1] for c in curves)
+    grid = np.arange(math.ceil(low / SWEEP_STEP), math.floor(high / SWEEP_STEP) + 1) * SWEEP_STEP
+    if len(grid) < 20:
+        raise BenchError(f"ramps share only {low:.3f} to {high:.3f} V at the output")
+    return np.mean([np.interp(grid, x, v) for x, v in curves], axis=0), grid
+
+
+def tone_gain(time, vs, out, start, stop, frequency):
+    """Magnitude of out over vs at one frequency, from a whole number of its periods."""
+    cycles = math.floor((stop - start) * frequency)
+    if cycles < 3:
+        raise BenchError(f"fewer than 3 periods of {frequency:.3g} Hz between {start:.3e} and {stop:.3e} s")
+    inside = (time >= start) & (time < start + cycles / frequency)
+    phasor = np.exp(-2j * np.pi * frequency * time[inside])
+    drive = np.sum((vs[inside] - vs[inside].mean()) * phasor)
+    if not abs(drive) > 0:
+        raise BenchError(f"no {frequency:.3g} Hz tone at the summing nodes")
+    return float(abs(np.sum((out[inside] - out[inside].mean()) * phasor) / drive))
 
 
 def loop_figures(time, clock, p2, bits, x1, vs1, u, current, vpulse, vdd, c_dac_scale):
@@ -301,10 +339,14 @@ def characterise(folder):
     ones = np.interp(first + 0.8 / FS, time, bits) > vdd / 2
     sign2 = 1 if np.mean(at_edges[ones]) > np.mean(at_edges[~ones]) else -1
 
-    ota1 = ota_fit(*load_sweep(folder, "ota1"))
+    ramp_time, (ramp_vs, ramp_out) = read_wrdata(os.path.join(folder, "ota1", "ota1.dat"))
+    ota1 = ota_fit(*ramp_sweep(ramp_time, ramp_vs, ramp_out, OTA_RAMPS))
+    gbw1 = TONE_HZ * tone_gain(ramp_time, ramp_vs, ramp_out, *OTA_TONE, TONE_HZ)
     if ota1["sign"] != sign1:
         raise BenchError("OTA1's DC sweep and the running loop disagree on its output's sense")
-    ota2 = ota_fit(*load_sweep(folder, "int2", sense=sign1))
+    ramp_time, (ramp_vs, ramp_out) = read_wrdata(os.path.join(folder, "int2", "sweep.dat"))
+    ota2 = ota_fit(*ramp_sweep(ramp_time, sign1 * ramp_vs, ramp_out, OTA_RAMPS))
+    gbw2 = TONE_HZ * tone_gain(ramp_time, ramp_vs, ramp_out, *OTA_TONE, TONE_HZ)
     if ota2["sign"] != sign2:
         raise BenchError("OTA2's DC sweep and the comparator disagree on its output's sense")
 
@@ -343,9 +385,9 @@ def characterise(folder):
         "q_pos": q_pos, "q_neg": q_neg, "tau": loop["tau"],
         "t2_delay": loop["t2_delay"], "t2_advance": loop["t2_advance"],
         "r2": r2, "c2": c2, "r_d2": r_d2, "i_d2_pos": i_d2_pos, "i_d2_neg": i_d2_neg,
-        "gain1": ota1["gain"], "gbw1": figures["ota1"]["gbw_hz"], "offset1": ota1["offset"],
+        "gain1": ota1["gain"], "gbw1": gbw1, "offset1": ota1["offset"],
         "a2_1": ota1["a2"], "a3_1": ota1["a3"], "x1_min": ota1["x_min"], "x1_max": ota1["x_max"],
-        "gain2": ota2["gain"], "gbw2": figures["int2"]["gbw_hz"], "offset2": ota2["offset"],
+        "gain2": ota2["gain"], "gbw2": gbw2, "offset2": ota2["offset"],
         "a2_2": ota2["a2"], "a3_2": ota2["a3"], "x2_min": ota2["x_min"], "x2_max": ota2["x_max"],
         "comp_offset": sign2 * flip,
         "vn": 1e-9 * noise["vn_avg_nv"],
@@ -353,12 +395,6 @@ def characterise(folder):
     extra = {"width": loop["width"], "q_pos_window": loop["q_pos_window"],
              "q_neg_window": loop["q_neg_window"], "pulses": loop["pulses"]}
     return params, extra
-
-
-def load_sweep(folder, name, sense=1):
-    """Differential input and output of an OTA's DC sweep, input in the model's orientation."""
-    _, waves = read_wrdata(os.path.join(folder, name, "sweep.dat"))
-    return sense * waves[0], waves[1]
 
 
 def load_comp(folder):

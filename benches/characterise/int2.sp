@@ -1,22 +1,27 @@
-DOBEX characterisation: second integrator and DAC2, DC sweep, gain-bandwidth and ramps
+DOBEX characterisation: second integrator and DAC2, transfer by a slow ramp, gain-bandwidth and ramps
 vdd vdd 0 {vdd}
 vcm vcm 0 {vcm}
 vrefp vrefp 0 {vrefp}
 vrefn vrefn 0 {vrefn}
 
-* The transient starts from the zero state with EN rising, because its own operating point
-* can land in the bias cell's zero-current state. The reset is released for three ramps once
-* the bias has settled: input step, DAC2 for a one, DAC2 for a zero.
+* Both transients start from the zero state with EN rising, because the operating point can
+* land in the bias cell's zero-current state, and at ss_cold gmin stepping fails. The reset is
+* released for three ramps once the bias has settled: input step, DAC2 for a one, DAC2 for a
+* zero. It opens again at 1.2 us for the same tone and slow ramps down and up as the OTA1 deck,
+* here at 25 mV because R2 C2 is shorter than Rin C1.
 ven en 0 dc {vdd} pwl(0 0 100p {vdd})
 xbias en ib1 ib2 ready vdd 0 bias
 xint i1p i1n vcm vrefp vrefn ib2 rst rstb t1n t1pb t0n t0pb o2p o2n o2p o2n o2p o2n vdd 0 int2
 xcomp o2p o2n 0 d db valid vdd 0 comp
-vneg i1n 0 dc {vcm}
-vdif i1p i1n dc 0 ac 1 pwl(0 0 1040n 0 1040.1n 0.1 1070n 0.1 1070.1n 0)
+btone tone 0 v = 0.05*sin(2*pi*10meg*(time-1.2u))*u(time-1.2u)*u(2u-time)
+vstep sweep tone pwl(0 0 2u 0 2.01u 25m 6u 25m 6.01u -25m 14u -25m 14.01u 25m)
+eneg i1n vcm sweep 0 -0.5
+esweep dif i1n sweep 0 1
+vdif i1p dif dc 0 pwl(0 0 1040n 0 1040.1n 0.1 1070n 0.1 1070.1n 0)
 vrst rst 0 dc 0 pwl(0 {vdd} 1040n {vdd} 1040.1n 0 1070n 0 1070.1n {vdd} 1110n {vdd} 1110.1n 0 1125n 0 1125.1n {vdd}
-+ 1165n {vdd} 1165.1n 0 1180n 0 1180.1n {vdd})
++ 1165n {vdd} 1165.1n 0 1180n 0 1180.1n {vdd} 1200n {vdd} 1200.1n 0)
 vrstb rstb 0 dc {vdd} pwl(0 0 1040n 0 1040.1n {vdd} 1070n {vdd} 1070.1n 0 1110n 0 1110.1n {vdd} 1125n {vdd} 1125.1n 0
-+ 1165n 0 1165.1n {vdd} 1180n {vdd} 1180.1n 0)
++ 1165n 0 1165.1n {vdd} 1180n {vdd} 1180.1n 0 1200n 0 1200.1n {vdd})
 vt1n t1n 0 dc 0 pwl(0 0 1110n 0 1110.1n {vdd} 1125n {vdd} 1125.1n 0)
 vt1pb t1pb 0 dc {vdd} pwl(0 {vdd} 1110n {vdd} 1110.1n 0 1125n 0 1125.1n {vdd})
 vt0n t0n 0 dc 0 pwl(0 0 1165n 0 1165.1n {vdd} 1180n {vdd} 1180.1n 0)
@@ -24,18 +29,6 @@ vt0pb t0pb 0 dc {vdd} pwl(0 {vdd} 1165n {vdd} 1165.1n 0 1180n 0 1180.1n {vdd})
 
 .control
 set num_threads=1
-dc vdif -8m 8m 10u
-let vs = v(xint.s2p) - v(xint.s2n)
-let out = v(o2p) - v(o2n)
-wrdata sweep.dat vs out
-meas dc balance when out=0 cross=1
-alter vdif dc = $&balance
-ac dec 10 1meg 100meg
-let gain_ol = mag((v(o2p) - v(o2n))/(v(xint.s2p) - v(xint.s2n)))
-meas ac a10meg find gain_ol at=10e6
-let gbw_hz = a10meg*10e6
-echo "gbw_hz = $&gbw_hz"
-alter vdif dc = 0
 tran 0.05n 1.19u 0 0.1n uic
 linearize
 let out = v(o2p) - v(o2n)
@@ -45,5 +38,10 @@ let r2_current = -i(vdif)
 let d2_drop = v(xint.s2p) - v(xint.fa)
 let d2_drop_n = v(xint.s2n) - v(xint.fb)
 wrdata ramps.dat out vs r2_drop r2_current d2_drop d2_drop_n
+tran 0.5n 22u 0 1n uic
+linearize
+let vs = v(xint.s2p) - v(xint.s2n)
+let out = v(o2p) - v(o2n)
+wrdata sweep.dat vs out
 .endc
 .end
