@@ -110,3 +110,11 @@ The first OTA1 sweep left the second integrator's OTA open at DC, so R2 carried 
 ## φ2 past the comparator edge
 
 On the drawn core P2 falls 0.16 ns after the comparator clock rises at tt, so the characterisation first found no end of φ2 within the period. The script now takes each fall after its own rise, and the model carries the part of both pulses after the period end into the next period.
+
+## OTA sweeps from a failed operating point
+
+At ss_cold the DC operating point of the OTA1 characterisation deck failed through gmin and source stepping and fell back to a transient operating point, and the sweep from it gave output limits of -0.41 and +0.89 V. The int2 deck's sweep converged there only by source stepping. A `.nodeset` on the bias nodes at their ss_cold values did not help. At tt the same DC point of the OTA1 deck had put the second integrator, held in reset, at summing nodes of 1.18 V, which is not the state it reaches from start-up. Both decks now run a transient from the zero state with EN rising and read the transfer from slow ramps of their own integrator, down and up. The ramps lag the DC transfer by 0.2 mV at the summing nodes, so a single ramp read the offset as ±0.23 mV. Averaging the outputs of both ramps at equal summing-node voltages bent the curve and read a3_1 as 7.3e-4 V⁻² at tt, so the script averages the summing-node voltages at equal outputs instead. The averaged curves give gain1 597, a3_1 4.8e-4 V⁻² and limits of ±0.749 V at tt, against 606, 5.1e-4 V⁻² and ±0.754 V from the old DC sweep. The 10 MHz tone read gbw1 as 210 MHz with a 5 ns maximum step and 216.6 MHz with 1 ns, against 217 MHz from the AC analysis.
+
+## Noise deck's operating point at ss_cold
+
+With the OTA decks mended, the characterisation at ss_cold stops at the `noise` deck (`benches/noise.sp`, shared with the `noise` bench). Its `.noise` analysis needs a DC operating point, which fails through gmin and source stepping and falls back to a transient one. Finer stepping (200 and 1000 steps) ended in "timestep too small" at the bias's ENB node, and a `.nodeset` on ENB and the bias nodes changed nothing. No fix is made yet, so vn has no ss_cold figure and the model bench fails there.

@@ -30,13 +30,13 @@ With `+dac=rz` the same charge per clock flows as a constant current within the 
 | t2_delay, t2_advance | φ2 start after the falling edge, and φ2 end before the next rising edge (negative when it ends after) | `loop`: P2 against CKC |
 | r2, c2 | second integrator resistor and capacitor | `int2`: input ramp |
 | r_d2, i_d2_pos, i_d2_neg | DAC2 resistor and current a side | `int2`: DAC2 ramps |
-| gain1, offset1, a2_1, a3_1, x1_min, x1_max | OTA1 DC transfer | `ota1`: DC sweep of the core |
-| gbw1 | OTA1 gain-bandwidth | `ota1`: output over summing node at 10 MHz |
+| gain1, offset1, a2_1, a3_1, x1_min, x1_max | OTA1 DC transfer | `ota1`: slow ramps of the core's integrator |
+| gbw1 | OTA1 gain-bandwidth | `ota1`: output over summing node for a 10 MHz tone |
 | gain2 ... x2_max, gbw2 | the same for OTA2 | `int2` |
 | comp_offset | comparator threshold at its input | `comp`: slow input ramp |
 | vn | input-referred noise density, .noise estimate | `benches/noise.sp` |
 
-The decks are in `benches/characterise/`. `loop` runs the whole modulator at +0.5 FS for 2 µs from EN and reads the 45 periods after 0.8 µs. The OTA sweeps hold the DAC in its φ1 state and the reset open, and the OTA1 sweep holds the second integrator in reset so that R2 loads OTA1 into a virtual ground, as in the loop. An OTA is fitted where its incremental gain is at least half its value at zero output, and its output limit is where that gain has fallen to a fifth. The script checks the orientations it finds against each other (the φ1 slope of x1, the sweeps, the comparator sense and the signs of both feedback charges) and stops if any disagree.
+The decks are in `benches/characterise/`. `loop` runs the whole modulator at +0.5 FS for 2 µs from EN and reads the 45 periods after 0.8 µs. Both OTA decks run transients from the zero state with EN rising at 100 ps, as the chip starts, because at ss_cold the DC operating point of the front end fails through gmin and source stepping. After the bias has settled and the reset opens, a 10 MHz tone at the input gives the gain-bandwidth, and the input then steps to ±50 mV (±25 mV for the second integrator, whose R2 C2 is shorter), so that the integrating capacitor ramps the output slowly through its whole range, once down and once up. The summing nodes follow the DC transfer but lag it by the ramp rate over the gain-bandwidth, about 0.2 mV at 0.3 V/µs, with opposite signs in the two directions, so the script averages the summing-node voltages of both ramps at each output voltage. The OTA1 deck holds the DAC in its φ1 state and the second integrator in reset, so that R2 loads OTA1 into a virtual ground, as in the loop, and drives the input symmetrically about VCM. An OTA is fitted where its incremental gain is at least half its value at zero output, and its output limit is where that gain has fallen to a fifth. The script checks the orientations it finds against each other (the φ1 slope of x1, the sweeps, the comparator sense and the signs of both feedback charges) and stops if any disagree.
 
 ## Figures of the bench
 
@@ -57,44 +57,46 @@ The table is the parameter file of each corner, from `signoff sim signoff/dobex.
 
 | Parameter | Unit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| fs | MHz | 38.4001 | | |
-| rin | kΩ | 64.06 | | |
-| c1 | pF | 2.533 | | |
-| c_dac | fF | 220.2 | | |
-| q_pos | fC | 176.31 | | |
-| q_neg | fC | 175.98 | | |
-| tau | ns | 1.493 | | |
-| t2_delay | ns | 0.513 | | |
-| t2_advance | ns | -0.156 | | |
-| r2 | kΩ | 69.38 | | |
-| c2 | pF | 1.010 | | |
-| r_d2 | kΩ | 121.2 | | |
-| i_d2_pos | µA | 3.190 | | |
-| i_d2_neg | µA | 3.190 | | |
-| gain1 | V/V | 606 | | |
-| gbw1 | MHz | 217 | | |
-| offset1 | µV | -0.05 | | |
-| a3_1 | V⁻² | 5.08e-04 | | |
-| x1_min | V | -0.754 | | |
-| x1_max | V | 0.753 | | |
-| gain2 | V/V | 459 | | |
-| gbw2 | MHz | 186 | | |
-| a3_2 | V⁻² | 7.03e-04 | | |
-| x2_min | V | -0.760 | | |
-| x2_max | V | 0.761 | | |
-| comp_offset | µV | 46 | | |
-| vn | nV/rtHz | 80.7 | | |
+| fs | MHz | 38.4001 | | 38.4000 |
+| rin | kΩ | 64.06 | | 58.83 |
+| c1 | pF | 2.533 | | 2.288 |
+| c_dac | fF | 220.2 | | 198.6 |
+| q_pos | fC | 176.31 | | 158.75 |
+| q_neg | fC | 175.98 | | 159.14 |
+| tau | ns | 1.493 | | 1.185 |
+| t2_delay | ns | 0.513 | | 0.395 |
+| t2_advance | ns | -0.156 | | -0.113 |
+| r2 | kΩ | 69.38 | | 63.72 |
+| c2 | pF | 1.010 | | 0.910 |
+| r_d2 | kΩ | 121.2 | | 116.5 |
+| i_d2_pos | µA | 3.190 | | 3.481 |
+| i_d2_neg | µA | 3.190 | | 3.481 |
+| gain1 | V/V | 597 | | 456 |
+| gbw1 | MHz | 217 | | 279 |
+| offset1 | µV | 0.02 | | 2.21 |
+| a3_1 | V⁻² | 4.82e-04 | | 2.40e-03 |
+| x1_min | V | -0.749 | | -0.595 |
+| x1_max | V | 0.749 | | 0.595 |
+| gain2 | V/V | 462 | | 382 |
+| gbw2 | MHz | 185 | | 240 |
+| a3_2 | V⁻² | 6.43e-04 | | 1.67e-03 |
+| x2_min | V | -0.762 | | -0.744 |
+| x2_max | V | 0.762 | | 0.744 |
+| comp_offset | µV | 46 | | 46 |
+| vn | nV/rtHz | 80.7 | | 89.9 |
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| sndr_db | 75.11 dB | | |
-| jitter_loss_db | 0.45 dB | | |
-| dr_db | 81.32 dB | | |
-| gain | 0.926 | | |
+| sndr_db | 75.02 dB | | 74.93 dB |
+| jitter_loss_db | 0.27 dB | | 0.15 dB |
+| dr_db | 81.43 dB | | 81.25 dB |
+| gain | 0.926 | | 1.116 |
 
-The tt column is from `signoff sim signoff/dobex.toml model --corner tt` on 2026-12-23 (model, with parameters from the extracted core and the schematics). The SCR window is 12.66 ns, so W/tau is 8.5 there. At ss_cold the characterisation stopped: the DC operating point of the OTA1 sweep deck failed through gmin and source stepping and fell back to a transient operating point, which the script counts as a failed simulation. ff_hot has not been run yet.
+The tt and ff_hot columns are from `signoff sim signoff/dobex.toml model --corner tt --out build/sim_model_tt` and `--corner ff_hot --out build/sim_model_ff_hot` on 2026-12-23, after the OTA decks moved to slow ramps (model, with parameters from the extracted core and the schematics). The SCR window is 12.66 ns at tt, so W/tau is 8.5 there, and 12.74 ns at ff_hot, where W/tau is 10.8.
 
-The jitter loss at tt is larger than the SCR pulse alone would give. With W/tau at 8.5, the SCR charge moved by 40 ps of jitter is about 5e-6 of a pulse. DAC2 is a return-to-zero current gated by the same φ2 edges, and its charge moves by 40 ps over 12.66 ns, about 0.3 %. Entering at the second integrator, this error is shaped by one integration only, and it comes to about 89 dB below the -6 dBFS tone against the thermal floor near 75 dB. The start edge also moves the SCR pulse within the period, which the second integrator sees in the same way. A run with 400 ps on the end edge alone gave 70.0 dB and on the start edge alone 67.6 dB, against 74.95 dB without jitter (seed 1, tt parameters, same record).
+At ss_cold (`--corner ss_cold --out build/sim_model_ss_cold`, same day) the characterisation stops at the `noise` deck, whose DC operating point fails through gmin and source stepping and falls back to a transient one, so no parameter file is written and the ss_cold column stays empty. The OTA decks of that run converge, and their ramps give gain1 756, gbw1 179 MHz, a3_1 2.10e-04 V⁻² and x1 limits of ±0.877 V, and gain2 543, gbw2 153 MHz, a3_2 3.53e-04 V⁻² and x2 limits of ±0.766 V.
+
+The jitter loss at tt (0.27 dB, and 0.45 dB in an earlier run with the DC-swept OTA parameters) is larger than the SCR pulse alone would give. With W/tau at 8.5, the SCR charge moved by 40 ps of jitter is about 5e-6 of a pulse. DAC2 is a return-to-zero current gated by the same φ2 edges, and its charge moves by 40 ps over 12.66 ns, about 0.3 %. Entering at the second integrator, this error is shaped by one integration only, and it comes to about 89 dB below the -6 dBFS tone against the thermal floor near 75 dB. The start edge also moves the SCR pulse within the period, which the second integrator sees in the same way. A run with 400 ps on the end edge alone gave 70.0 dB and on the start edge alone 67.6 dB, against 74.95 dB without jitter (seed 1, tt parameters, same record).
 
 ## Speed
 
