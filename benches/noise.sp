@@ -36,6 +36,18 @@ vwhite gn gn_s dc 0 ac 1
 
 .control
 set num_threads=1
+
+* operating point printed, because at ss_cold ngspice reaches it only through its transient fallback
+op
+let ota1_cm_mv = 1e3*((v(o1p) + v(o1n))/2 - v(vcm))
+let ota1_dm_mv = 1e3*(v(o1p) - v(o1n))
+let ota2_cm_mv = 1e3*((v(o2p) + v(o2n))/2 - v(vcm))
+let ota2_dm_mv = 1e3*(v(o2p) - v(o2n))
+echo "ota1_cm_mv = $&ota1_cm_mv"
+echo "ota1_dm_mv = $&ota1_dm_mv"
+echo "ota2_cm_mv = $&ota2_cm_mv"
+echo "ota2_dm_mv = $&ota2_dm_mv"
+
 noise v(o1p,o1n) vin dec 50 1k 192k
 setplot noise1
 let npts = length(frequency)

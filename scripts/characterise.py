@@ -150,7 +150,7 @@ def loop_figures(time, clock, p2, bits, x1, vs1, u, current, vpulse, vdd, c_dac_
     """SCR pulse, first integrator and phi2 window from the modulator running at a DC input.
 
     x1 and vs1 are differential OTA output and summing node voltages in the model's orientation,
-    u the differential input at the pins, current the differential input current (i_p - i_n).
+    u the differential input (at the source, with its resistance), current the differential input current (i_p - i_n).
     c_dac_scale is the reference difference over which C_DAC is charged.
     """
     half = vdd / 2
@@ -206,13 +206,16 @@ def loop_figures(time, clock, p2, bits, x1, vs1, u, current, vpulse, vdd, c_dac_
         raise BenchError(f"SCR time constant {tau:.3e} s against a window of {width:.3e} s")
     delivered = 1.0 - math.exp(-width / tau)
 
-    # charge of each pulse from the first integrator's charge state, less the input's part
+    # charge of each decision from the first integrator's charge state, less the input's part.
+    # The windows join end to end, so the charge that the φ1 charging step couples into the
+    # summing nodes counts with its own decision, as it does in the loop.
+    ends = [max(stop, off + 0.2e-9) for _, _, _, off, stop in periods]
+    begins = [periods[0][0] + ends[0] - periods[0][4]] + ends[:-1]
     charges = {1: [], 0: []}
     summing = []
-    for start, fall, on, off, stop in periods:
-        end = max(stop, off + 0.2e-9)
-        state = np.interp(end, time, x1 + vs1) - np.interp(fall, time, x1 + vs1)
-        signed = -(state - k1 * integral(time, drive, fall, end)) * c1 / 2
+    for (start, fall, on, off, stop), begin, end in zip(periods, begins, ends):
+        state = np.interp(end, time, x1 + vs1) - np.interp(begin, time, x1 + vs1)
+        signed = -(state - k1 * integral(time, drive, begin, end)) * c1 / 2
         decision = int(np.interp(start + 0.8 * period, time, bits) > half)
         charges[decision].append(signed)
         summing.append((decision, np.interp(on, time, vs1)))
@@ -277,7 +280,28 @@ def deck_text(name):
     return f"{title}\n{include_lines()}{body.replace('$ROOT', ROOT)}"
 
 
-def simulate(folder, name, text):
+# ngspice's own words when it falls back to a transient operating point
+STEPPING_FAILED = ("gmin stepping failed", "source stepping failed")
+FALLBACK_DONE = "Transient op finished successfully"
+STATE_LIMIT_MV = 50.0
+
+
+def operating_state(figures):
+    """A fallback operating point is kept only where both OTAs sit at their working state.
+
+    OTA2 has no DC feedback in the noise deck, so its differential output (about 0.2 V at tt)
+    is not part of that state.
+    """
+    names = ("ota1_cm_mv", "ota1_dm_mv", "ota2_cm_mv")
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise BenchError(f"operating point not printed: {', '.join(missing)}")
+    wrong = [f"{name} {figures[name]:.1f}" for name in names if abs(figures[name]) > STATE_LIMIT_MV]
+    if wrong:
+        raise BenchError(f"transient operating point is not the working state: {', '.join(wrong)} mV")
+
+
+def simulate(folder, name, text, check_fallback=None):
     """One batch ngspice run in its own folder; the echoed figures as a dict."""
     os.makedirs(folder, exist_ok=True)
     shutil.copy(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit"), folder)
@@ -291,6 +315,10 @@ def simulate(folder, name, text):
     with open(os.path.join(folder, name + ".log")) as log:
         lines = log.read().splitlines()
     failed = [line for line in lines if "rror" in line or "failed" in line.lower()]
+    stepping = [line for line in failed if any(words in line.lower() for words in STEPPING_FAILED)]
+    fell_back = bool(stepping) and check_fallback is not None and any(FALLBACK_DONE in line for line in lines)
+    if fell_back:
+        failed = [line for line in failed if line not in stepping]
     if done.returncode != 0 or failed:
         raise BenchError(f"{name}: ngspice failed ({done.returncode}): {' / '.join(failed[:3])}")
     figures = {}
@@ -301,6 +329,8 @@ def simulate(folder, name, text):
                 figures[key.strip()] = float(value.split()[0])
             except (ValueError, IndexError):
                 pass
+    if fell_back:
+        check_fallback(figures)
     return figures
 
 
@@ -320,19 +350,24 @@ def characterise(folder):
         title, body = handle.read().split("\n", 1)
     texts["noise"] = f"{title}\n{include_lines()}{body.replace('$ROOT', ROOT)}"
     with ThreadPoolExecutor(WORKERS) as pool:
-        futures = {name: pool.submit(simulate, os.path.join(folder, name), name, texts[name]) for name in decks}
+        # the noise deck has no latch, so its operating point can be checked where ngspice falls back
+        checks = {"noise": operating_state}
+        futures = {name: pool.submit(simulate, os.path.join(folder, name), name, texts[name], checks.get(name))
+                   for name in decks}
         figures = {name: future.result() for name, future in futures.items()}
 
     # first integrator and the SCR pulse, in the model's orientation
     time, waves = read_wrdata(os.path.join(folder, "loop", "loop.dat"))
-    clock, p2, bits, o1, s1, u, current, vpulse, o2 = waves
+    clock, p2, bits, o1, s1, u, current, vpulse, o2, source = waves
     first = crossings(time, clock, vdd / 2, True)
     first = first[first > time[0] + LOOP_FROM]
     falls = crossings(time, clock, vdd / 2, False)
     rises = [np.interp(f - 1e-9, time, o1) - np.interp(r + 5e-9, time, o1)
              for r, f in zip(first[:-1], [falls[falls > r][0] for r in first[:-1]])]
     sign1 = orientation(rises)
-    loop = loop_figures(time, clock, p2, bits, sign1 * o1, s1, u, current, vpulse, vdd, reference)
+    # Rin is read from the bench's source, so that it holds the 100 ohm a side that every
+    # modulator bench and the model's input see
+    loop = loop_figures(time, clock, p2, bits, sign1 * o1, s1, source, current, vpulse, vdd, reference)
 
     # comparator sense: a one means OTA2's output above the comparator's threshold
     at_edges = np.interp(first, time, o2)

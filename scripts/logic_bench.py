@@ -75,7 +75,7 @@ def run(command, log, timeout=TIMEOUT_S):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--params", default="tests/cases/logic_bench_params.txt", help="model parameters")
+    parser.add_argument("--params", default="tests/cases/params_tt.txt", help="model parameters")
     parser.add_argument("--seed", type=int, default=1, help="model seed")
     args = parser.parse_args(argv)
 

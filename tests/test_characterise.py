@@ -161,3 +161,21 @@ def test_write_params_round_trip(tmp_path):
     path = tmp_path / "params.txt"
     characterise.write_params(path, values)
     assert model.read_params(str(path)) == pytest.approx(values)
+
+
+def test_fallback_state_at_the_working_point_is_kept():
+    characterise.operating_state({"ota1_cm_mv": 3.0, "ota1_dm_mv": -0.4, "ota2_cm_mv": -12.0, "ota2_dm_mv": 210.0})
+
+
+@pytest.mark.parametrize("name", ["ota1_cm_mv", "ota1_dm_mv", "ota2_cm_mv"])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_fallback_state_off_the_working_point_fails(name, sign):
+    figures = {"ota1_cm_mv": 3.0, "ota1_dm_mv": -0.4, "ota2_cm_mv": -12.0, "ota2_dm_mv": 0.1}
+    figures[name] = sign * 400.0
+    with pytest.raises(BenchError, match=name):
+        characterise.operating_state(figures)
+
+
+def test_fallback_state_not_printed_fails():
+    with pytest.raises(BenchError, match="ota2_cm_mv"):
+        characterise.operating_state({"ota1_cm_mv": 3.0, "ota1_dm_mv": -0.4, "ota2_dm_mv": 210.0})

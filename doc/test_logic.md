@@ -40,7 +40,7 @@ The testbench keeps its own count. At every rising edge it samples RUN, TEST and
 
 The script prints `failures` (cases missed) and `unknown_outputs`. It exits with an error, and prints neither, when a source or the parameter file is missing, when Icarus fails or writes to stderr, or when the testbench's output has a line it does not know, lacks its summary, or disagrees with its own case list.
 
-The bench needs model parameters, but a bench that runs at no corner has no simulation header for the characterisation. It reads `tests/cases/logic_bench_params.txt`, which holds the same typical values as the model's own test case, typed in from the results table and the block budgets.
+The bench needs model parameters, but a bench that runs at no corner has no simulation header for the characterisation. It reads `tests/cases/params_tt.txt`, which `make params-tt` writes from the model bench's characterisation at tt (extracted core, other blocks as schematics). The file is committed with that generator and says so in its first lines.
 
 | Case | Power-up | What is checked | Count | Result |
 |---|---|---|---|---|
