@@ -22,7 +22,7 @@ module dobex_model (
   localparam real UNSET = -1.0e300;
 
   // parameters of the corner
-  real fs, rin, c1, c_dac, q_pos, q_neg, tau, t2_delay, t2_advance;
+  real fs, rin, c1, c_dac, c_sum, q_pos, q_neg, tau, t2_delay, t2_advance;
   real r2, c2, r_d2, i_d2_pos, i_d2_neg;
   real gain1, gbw1, offset1, a2_1, a3_1, x1_min, x1_max;
   real gain2, gbw2, offset2, a2_2, a3_2, x2_min, x2_max;
@@ -92,6 +92,7 @@ module dobex_model (
     else if (name == "rin") rin = value;
     else if (name == "c1") c1 = value;
     else if (name == "c_dac") c_dac = value;
+    else if (name == "c_sum") c_sum = value;
     else if (name == "q_pos") q_pos = value;
     else if (name == "q_neg") q_neg = value;
     else if (name == "tau") tau = value;
@@ -149,6 +150,7 @@ module dobex_model (
     require_positive("rin", rin);
     require_positive("c1", c1);
     require_positive("c_dac", c_dac);
+    require("c_sum", c_sum);
     require_positive("q_pos", q_pos);
     require_positive("q_neg", q_neg);
     require_positive("tau", tau);
@@ -180,7 +182,7 @@ module dobex_model (
   endtask
 
   initial begin
-    fs = UNSET; rin = UNSET; c1 = UNSET; c_dac = UNSET; q_pos = UNSET; q_neg = UNSET;
+    fs = UNSET; rin = UNSET; c1 = UNSET; c_dac = UNSET; c_sum = UNSET; q_pos = UNSET; q_neg = UNSET;
     tau = UNSET; t2_delay = UNSET; t2_advance = UNSET;
     r2 = UNSET; c2 = UNSET; r_d2 = UNSET; i_d2_pos = UNSET; i_d2_neg = UNSET;
     gain1 = UNSET; gbw1 = UNSET; offset1 = UNSET; a2_1 = UNSET; a3_1 = UNSET; x1_min = UNSET; x1_max = UNSET;
@@ -281,8 +283,8 @@ module dobex_model (
     u = test ? 0.0 : vin;
     extra = vos + (noise_on ? sigma_noise * gaussian(0) : 0.0);
 
-    // signed SCR charge a side; C_DAC ends at the summing-node voltage
-    s = (decision > 0 ? q_pos : -q_neg) - c_dac * ((y1 - x1) - offset1);
+    // signed SCR charge a side, less its measured slope against the summing-node voltage
+    s = (decision > 0 ? q_pos : -q_neg) - c_sum * ((y1 - x1) - offset1);
     s_nominal = s * delivered;
     i_d2 = decision > 0 ? i_d2_pos : -i_d2_neg;
 

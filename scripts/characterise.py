@@ -27,7 +27,7 @@ SWEEP_STEP = 1e-3       # output grid of the ramped sweeps
 TONE_HZ = 10e6          # both OTA decks share the times of their tone and ramps
 OTA_TONE = (1.5e-6, 2.0e-6)
 OTA_RAMPS = ((6.05e-6, 14e-6), (14.05e-6, 22e-6))
-ORDER = ["fs", "rin", "c1", "c_dac", "q_pos", "q_neg", "tau", "t2_delay", "t2_advance",
+ORDER = ["fs", "rin", "c1", "c_dac", "c_sum", "q_pos", "q_neg", "tau", "t2_delay", "t2_advance",
          "r2", "c2", "r_d2", "i_d2_pos", "i_d2_neg",
          "gain1", "gbw1", "offset1", "a2_1", "a3_1", "x1_min", "x1_max",
          "gain2", "gbw2", "offset2", "a2_2", "a3_2", "x2_min", "x2_max",
@@ -235,6 +235,26 @@ def loop_figures(time, clock, p2, bits, x1, vs1, u, current, vpulse, vdd, c_dac_
     }
 
 
+def charge_fit(runs):
+    """Window charges of both decisions against the summing-node voltage, fitted over the runs.
+
+    A one delivers one - slope vs and a zero zero + slope vs (magnitudes, C a side).
+    """
+    rows, values = [], []
+    for run in runs:
+        vs = 0.5 * (run["vs_one"] + run["vs_zero"])
+        rows += [[1.0, 0.0, -vs], [0.0, 1.0, vs]]
+        values += [run["q_pos_window"], run["q_neg_window"]]
+    rows = np.array(rows)
+    if len(runs) < 2 or np.linalg.matrix_rank(rows) < 3:
+        raise BenchError("the charge fit needs runs at two summing-node voltages")
+    solution, *_ = np.linalg.lstsq(rows, np.array(values), rcond=None)
+    one, zero, slope = (float(value) for value in solution)
+    if not (one > 0 and zero > 0 and math.isfinite(slope)):
+        raise BenchError(f"charge fit gives {one:.3e} and {zero:.3e} C, slope {slope:.3e} F")
+    return one, zero, slope
+
+
 def mean_between(time, wave, start, stop):
     inside = (time >= start) & (time <= stop)
     if np.sum(inside) < 4:
@@ -344,8 +364,11 @@ def corner_value(name):
 def characterise(folder):
     vdd = corner_value("vdd")
     reference = corner_value("vrefp") - corner_value("vrefn")
-    decks = ("loop", "ota1", "int2", "comp", "noise")
-    texts = {name: deck_text(name + ".sp") for name in decks[:-1]}
+    decks = ("loop", "loop_negative", "ota1", "int2", "comp", "noise")
+    texts = {name: deck_text(name + ".sp") for name in ("loop", "ota1", "int2", "comp")}
+    texts["loop_negative"] = texts["loop"].replace(".param level = 0.5", ".param level = -0.5")
+    if texts["loop_negative"] == texts["loop"]:
+        raise BenchError("loop deck has no level to mirror")
     with open(os.path.join(ROOT, "benches", "noise.sp")) as handle:
         title, body = handle.read().split("\n", 1)
     texts["noise"] = f"{title}\n{include_lines()}{body.replace('$ROOT', ROOT)}"
@@ -368,6 +391,12 @@ def characterise(folder):
     # Rin is read from the bench's source, so that it holds the 100 ohm a side that every
     # modulator bench and the model's input see
     loop = loop_figures(time, clock, p2, bits, sign1 * o1, s1, source, current, vpulse, vdd, reference)
+
+    # the mirrored run, in the orientation found at +0.5 FS
+    time_n, waves_n = read_wrdata(os.path.join(folder, "loop_negative", "loop.dat"))
+    clock_n, p2_n, bits_n, o1_n, s1_n, _, current_n, vpulse_n, _, source_n = waves_n
+    mirrored = loop_figures(time_n, clock_n, p2_n, bits_n, sign1 * o1_n, s1_n, source_n, current_n, vpulse_n,
+                            vdd, reference)
 
     # comparator sense: a one means OTA2's output above the comparator's threshold
     at_edges = np.interp(first, time, o2)
@@ -410,13 +439,16 @@ def characterise(folder):
     if "vn_avg_nv" not in noise:
         raise BenchError("noise bench printed no vn_avg_nv")
 
-    # full pulse charge, with C_DAC's end at the summing node taken back out
+    # full pulse charge at zero summing-node voltage, and its slope against that voltage, from
+    # the charges at +0.5 and -0.5 FS, where the summing nodes sit a few mV either side
     delivered = 1.0 - math.exp(-loop["width"] / loop["tau"])
-    q_pos = loop["q_pos_window"] / delivered + loop["c_dac"] * (loop["vs_one"] - ota1["offset"])
-    q_neg = loop["q_neg_window"] / delivered - loop["c_dac"] * (loop["vs_zero"] - ota1["offset"])
+    one, zero, slope = charge_fit([loop, mirrored])
+    c_sum = slope / delivered
+    q_pos = one / delivered - c_sum * ota1["offset"]
+    q_neg = zero / delivered + c_sum * ota1["offset"]
 
     params = {
-        "fs": loop["fs"], "rin": loop["rin"], "c1": loop["c1"], "c_dac": loop["c_dac"],
+        "fs": loop["fs"], "rin": loop["rin"], "c1": loop["c1"], "c_dac": loop["c_dac"], "c_sum": c_sum,
         "q_pos": q_pos, "q_neg": q_neg, "tau": loop["tau"],
         "t2_delay": loop["t2_delay"], "t2_advance": loop["t2_advance"],
         "r2": r2, "c2": c2, "r_d2": r_d2, "i_d2_pos": i_d2_pos, "i_d2_neg": i_d2_neg,

@@ -179,3 +179,29 @@ def test_fallback_state_off_the_working_point_fails(name, sign):
 def test_fallback_state_not_printed_fails():
     with pytest.raises(BenchError, match="ota2_cm_mv"):
         characterise.operating_state({"ota1_cm_mv": 3.0, "ota1_dm_mv": -0.4, "ota2_dm_mv": 210.0})
+
+
+def fit_run(one, zero, slope, vs):
+    return {"q_pos_window": one - slope * vs, "q_neg_window": zero + slope * vs, "vs_one": vs, "vs_zero": vs}
+
+
+def test_charge_fit_recovers_both_charges_and_the_slope():
+    runs = [fit_run(178e-15, 176e-15, 100e-15, 2e-3), fit_run(178e-15, 176e-15, 100e-15, -2e-3)]
+    one, zero, slope = characterise.charge_fit(runs)
+    assert one == pytest.approx(178e-15, rel=1e-9)
+    assert zero == pytest.approx(176e-15, rel=1e-9)
+    assert slope == pytest.approx(100e-15, rel=1e-6)
+    # the same runs in the other order
+    assert characterise.charge_fit(runs[::-1]) == pytest.approx((one, zero, slope))
+
+
+def test_charge_fit_sign_of_the_slope():
+    runs = [fit_run(178e-15, 176e-15, -50e-15, 2e-3), fit_run(178e-15, 176e-15, -50e-15, -3e-3)]
+    assert characterise.charge_fit(runs)[2] == pytest.approx(-50e-15, rel=1e-6)
+
+
+def test_charge_fit_needs_two_voltages():
+    with pytest.raises(BenchError):
+        characterise.charge_fit([fit_run(178e-15, 176e-15, 100e-15, 2e-3)])
+    with pytest.raises(BenchError):
+        characterise.charge_fit([fit_run(178e-15, 176e-15, 100e-15, 2e-3)] * 2)

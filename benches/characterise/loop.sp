@@ -1,9 +1,10 @@
-DOBEX characterisation: modulator at +0.5 FS for the SCR pulse, the first integrator and phi2 against the comparator clock
+DOBEX characterisation: modulator at +0.5 or -0.5 FS for the SCR pulse, the first integrator and phi2 against the comparator clock
 .include $ROOT/benches/modulator.inc
 .param test_v = 0
+.param level = 0.5
 
-vinp inp_src 0 {vcm + 0.2}
-vinn inn_src 0 {vcm - 0.2}
+vinp inp_src 0 {vcm + 0.4*level}
+vinn inn_src 0 {vcm - 0.4*level}
 
 .control
 set num_threads=1
