@@ -305,6 +305,16 @@ set qa [list [mos XMQ2 nmos MQN {CA Q1N VREFN VSS}] [mos XMQ1 pmos MQP {CA Q0PB 
 set qb [list [mos XMQ3 pmos MQP {CB Q1PB VREFP VDD}] [mos XMQ4 nmos MQN {CB Q0N VREFN VSS}]]
 set scrrow [concat $path(A) $qa [list [cap XCD CD CA CB]] $qb [lreverse $path(B)]]
 
+# The B path is drawn flipped, as the mirror image of the A path about the axis of CD, and so is its
+# wiring: twins share a track where their spans stay apart, a B twin takes its trunk on the right, and
+# the other tracks beside the row run symmetric about the axis. Both plates of CD leave downwards on
+# either side of the axis. A few fF of coupling more on one side from its gate node to the clocks and
+# supplies is enough for millivolts of offset (see the offset notes).
+set flipped [concat $qb $path(B)]
+set twins {CA CB GA GB BTA BTB BBA BBB NA NB ZA ZB RA RB Q1N Q0N Q0PB Q1PB}
+set pinmoves {XCD {C1 {-1.0 down} C2 {1.0 down}}}
+set scrbands {{0 upper} {1 lower}}
+
 # Input resistors (ABBA on the two paths) and R_DAC halves, dummies at the ends
 set rin [resarray XRI RI [sizeof RI w] [sizeof RI l] {{VSS VSS} {INP MIDP} {INN MIDN} {SUMN MIDN} {SUMP MIDP} {VSS VSS}}]
 set rdw [expr {double([sizeof RD w]) / [unitcount RD]}]
@@ -394,8 +404,24 @@ set prow3 [list \
     [mos XMCA pmos MCA {CF CMS CT CT}] [mos XMCB pmos MCA {CD VCM CT CT}]]
 
 # Rows from the bottom: the summing nodes run from Rin over C1 to the input pair in a short span
-set rows [list $scrrow [concat [list $rin $rdac] $tests] [lindex $c1rows 0] [concat [lindex $c1rows 1] $resets] \
+set rows [list $scrrow [concat [list $rin] $tests [list $rdac]] [lindex $c1rows 0] [concat [lindex $c1rows 1] $resets] \
     $prow1 $prow2 $prow3 $nrow [list $rm $rs $rz] $crow]
+
+proc pins {inst} {
+    lassign [dict get $::instances $inst] cell nets
+    set list [lindex $::cells($cell) 1]
+    set moved {}
+    foreach pin $list {
+        lassign $pin term x y dir kind
+        if {$inst in $::flipped} {set x [expr {-$x}]}
+        if {[dict exists $::pinmoves $inst $term]} {
+            lassign [dict get $::pinmoves $inst $term] dx dir
+            set x [expr {$x + $dx}]
+        }
+        lappend moved [list $term $x $y $dir $kind]
+    }
+    return $moved
+}
 
 # Top cell: place the rows, then the tracks
 load $top
@@ -422,18 +448,24 @@ for {set r 0} {$r < $nrows} {incr r} {
     foreach inst [lindex $rows $r] {
         lassign [dict get $instances $inst] cell nets
         lassign [lindex $cells($cell) 0] a b c d
-        set originx($inst) [snap [expr {$x - $a}]]
+        set originx($inst) [snap [expr {$inst in $flipped ? $x + $c : $x - $a}]]
         set x [expr {$x + ($c - $a) + $gap}]
     }
     set rowright($r) [expr {$x - $gap}]
 }
+
+# R_DAC sits on the axis of CD, so that RA and RB reach their paths alike
+lassign [dict get $instances $rdac] cell nets
+lassign [lindex $cells($cell) 0] a b c d
+set originx($rdac) [snap [expr {$originx(XCD) - ($a + $c)/2.0}]]
+set rowright(1) [expr {max($rowright(1), $originx($rdac) + $c)}]
 
 # Nets reaching each channel: below row r is channel r, above it channel r+1
 set spans [dict create]
 for {set r 0} {$r < $nrows} {incr r} {
     foreach inst [lindex $rows $r] {
         lassign [dict get $instances $inst] cell nets
-        foreach pin [lindex $cells($cell) 1] {
+        foreach pin [pins $inst] {
             lassign $pin term x y dir kind
             if {$dir eq "none"} continue
             set net [dict get $nets $term]
@@ -451,9 +483,20 @@ for {set r 0} {$r < $nrows} {incr r} {
 
 # Short nets get the tracks next to their row, so their stubs stay short
 for {set c 0} {$c <= $nrows} {incr c} {set lower($c) {}; set upper($c) {}}
+set sharing [dict create]
+foreach {left right} $twins {
+    dict for {key span} $spans {
+        lassign $key c band net
+        if {$net ne $left || ![dict exists $spans [list $c $band $right]]} continue
+        if {[lindex $span 1] + 1.0 < [lindex [dict get $spans [list $c $band $right]] 0]} {
+            dict set sharing [list $c $band $right] $left
+        }
+    }
+}
 dict for {key span} $spans {
     lassign $key c band net
     lassign $span a b
+    if {[dict exists $sharing $key]} continue
     lappend $band\($c\) [list $net [expr {$b - $a}]]
 }
 for {set c 0} {$c <= $nrows} {incr c} {
@@ -479,6 +522,10 @@ for {set r 0} {$r <= $nrows} {incr r} {
         incr i
     }
     set y [expr {$y + $nu*$trackpitch + $margin}]
+    dict for {key left} $sharing {
+        lassign $key c band net
+        if {$c == $r} {set track($r,$band,$net) $track($r,$band,$left)}
+    }
     if {$r < $nrows} {
         set rowy($r) $y
         puts "ROW $r at $y height [lindex $rowheight $r] lower [llength $lower($r)] upper [llength $upper($r)]"
@@ -504,9 +551,13 @@ for {set r 0} {$r < $nrows} {incr r} {
         set ox $originx($inst)
         set oy [snap [expr {$rowy($r) - $b}]]
         box values 0 0 0 0
-        getcell $cell child 0 0 parent $ox $oy
+        if {$inst in $flipped} {
+            getcell $cell h child 0 0 parent $ox $oy
+        } else {
+            getcell $cell child 0 0 parent $ox $oy
+        }
         identify $inst
-        foreach pin [lindex $cells($cell) 1] {
+        foreach pin [pins $inst] {
             lassign $pin term px py dir kind
             if {$kind eq "plate"} {
                 paintrect metal1 [expr {$ox+$px-0.3}] [expr {$oy+$py-0.105}] [expr {$ox+$px+0.3}] [expr {$oy+$py+0.105}]
@@ -538,7 +589,8 @@ for {set r 0} {$r < $nrows} {incr r} {
                     stub $px $py $ty
                 }
                 m6 {
-                    paintrect metal6 [expr {$px-0.82}] $py [expr {$px+0.82}] [expr {$ty+0.82}]
+                    set end [expr {$ty > $py ? $ty + 0.82 : $ty - 0.82}]
+                    paintrect metal6 [expr {$px-0.82}] $py [expr {$px+0.82}] $end
                     pad via5 $px $ty 0.31
                     pad via4 $px $ty 0.1
                     pad metal4 $px $ty 0.2
@@ -558,11 +610,22 @@ for {set r 0} {$r < $nrows} {incr r} {
     }
 }
 
-# Nets with tracks in more than one channel get a metal 4 trunk, left of their leftmost pin
+# Nets with tracks in more than one channel get a metal 4 trunk, left of their leftmost pin (B twins:
+# right of their rightmost)
 set tracks [dict create]
 dict for {key span} $segments {
     lassign $key c band net
-    dict lappend tracks $net [list $track($c,$band,$net) {*}$span]
+    dict lappend tracks $net [list $track($c,$band,$net) {*}$span [expr {[list $c $band] in $scrbands}]]
+}
+set axis $originx(XCD)
+set scrlow 1e9
+set scrhigh -1e9
+foreach band $scrbands {
+    lassign $band c side
+    foreach net [set ${side}($c)] {
+        set scrlow [expr {min($scrlow, $track($c,$side,$net))}]
+        set scrhigh [expr {max($scrhigh, $track($c,$side,$net))}]
+    }
 }
 set trunks {}
 proc trunk_free {x y0 y1} {
@@ -579,30 +642,54 @@ proc trunk_free {x y0 y1} {
 dict for {net list} $tracks {
     set ys {}
     set xmin 1e9
+    set xmax -1e9
     foreach t $list {
         lassign $t ty a b
         lappend ys $ty
         set xmin [expr {min($xmin, $a)}]
+        set xmax [expr {max($xmax, $b)}]
     }
+    set step -0.7
     set x0 [expr {$xmin - 0.8}]
+    set twin [lsearch -exact $twins $net]
+    if {$twin >= 0 && $twin % 2} {
+        set step 0.7
+        set x0 [expr {$xmax + 0.8}]
+    }
     set y0 [tcl::mathfunc::min {*}$ys]
     set y1 [tcl::mathfunc::max {*}$ys]
     set trunkx ""
     if {[llength $list] > 1} {
         set trunkx [snap $x0]
-        while {![trunk_free $trunkx $y0 $y1]} {set trunkx [snap [expr {$trunkx - 0.7}]]}
+        while {![trunk_free $trunkx $y0 $y1]} {set trunkx [snap [expr {$trunkx + $step}]]}
         lappend trunks [list $trunkx $y0 $y1 $net]
         paintrect metal4 [expr {$trunkx-0.15}] $y0 [expr {$trunkx+0.15}] $y1
     }
+    set mirrorx [expr {$trunkx ne "" && $twin < 0 ? [snap [expr {2*$axis - $trunkx}]] : ""}]
+    set mirrored 0
     foreach t $list {
-        lassign $t ty a b
+        lassign $t ty a b scr
         if {$trunkx ne ""} {
             set a [expr {min($a, $trunkx)}]
+            set b [expr {max($b, $trunkx)}]
             pad via3 $trunkx $ty 0.1
             pad metal4 $trunkx $ty 0.2
         }
+        if {$scr && $twin < 0} {
+            lassign [list [expr {min($a, 2*$axis - $b)}] [expr {max($b, 2*$axis - $a)}]] a b
+            if {$mirrorx ne ""} {
+                pad via3 $mirrorx $ty 0.1
+                pad metal4 $mirrorx $ty 0.2
+                set mirrored 1
+            }
+        }
         set b [expr {max($b, $a + 0.3)}]
         paintrect metal3 [expr {$a-0.15}] [expr {$ty-0.15}] [expr {$b+0.15}] [expr {$ty+0.15}]
+    }
+
+    # the part of the trunk beside the SCR row gets its mirror image
+    if {$mirrored} {
+        paintrect metal4 [expr {$mirrorx-0.15}] [expr {max($y0, $scrlow)}] [expr {$mirrorx+0.15}] [expr {min($y1, $scrhigh)}]
     }
     set where($net) [lindex $list 0]
 }
