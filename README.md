@@ -25,7 +25,7 @@ The core (SCR DAC, first integrator and OTA1) is drawn and simulated from its ex
 | noise: 1 to 192 kHz at 125 C, .noise estimate | ≤ 150 nV/rtHz | 101.9 nV/rtHz | ss_cold | noise |
 | settle_density: every 64 clocks from 2 µs | 0.48 to 0.52 | 0.484 to 0.516 | | settle |
 | zero_density: sinc2 over 128 | 0.495 to 0.505 | 0.5018 to 0.5026 | | zero |
-| offset_3sigma: mean ± 3 sigma, 30 samples | ±8 mV | **-2.2 to +9.3 mV, missed** | tt | zero |
+| offset_3sigma: mean ± 3 sigma, 30 samples | ±8 mV | -6.6 to +5.2 mV (on the mirrored SCR layout, `signoff sim` of 2026-12-23; -2.2 to +9.3 mV in the whole run) | tt | zero |
 | ota1_pm, extracted | ≥ 55 deg | 65.0 deg | ff_hot | stab1 |
 | ota1_cmfb_pm, extracted | ≥ 50 deg | 58.0 deg | ss_cold | stab1 |
 | ota2_pm | ≥ 55 deg | 68.5 deg | ff_hot | stab2 |
@@ -54,7 +54,9 @@ The project adds rows of its own for the plan's block budgets, all in the same r
 | x1_swing: first integrator peak at +0.5 FS, differential | ≤ 0.5 V | 0.45 V | 0.46 V | 0.46 V | dc |
 | x2_swing: second integrator peak at +0.5 FS, differential | ≤ 0.5 V | 0.33 V | 0.28 V | 0.41 V | dc |
 
-Other block figures from the same run: the SCR time constant is 1.54 ns at tt and 1.83 ns at ss_cold, the test switch is 0.8 % of Rin/2 at tt and 4.1 % at ss_cold, and the summing nodes move by at most 61 mV differential during a DAC pulse.
+On the present core layout, with the SCR paths wired as mirror images, `signoff sim signoff/dobex.toml ron` (extracted, 2026-12-23) gives discharge_ron of 5.0, 7.2 and 5.0 %, scr_window of 8.67, 7.11 and 10.59 at tt, ss_cold and ff_hot, and ron_low_supply of 7.2 %. `signoff sim signoff/dobex.toml pairs --corner tt` gives core_pairs of 0.29 %.
+
+Other block figures from the whole run: the SCR time constant is 1.54 ns at tt and 1.83 ns at ss_cold, the test switch is 0.8 % of Rin/2 at tt and 4.1 % at ss_cold, and the summing nodes move by at most 61 mV differential during a DAC pulse.
 
 The characterisation benches `ota1_ac`, `ota2_ac` and `devices` carry no row, so `signoff run` does not run them. Their figures come from `signoff sim signoff/dobex.toml BENCH` (schematic, OTA1 on 2026-12-23 with its present load diodes, OTA2 on 2026-12-22):
 
@@ -71,7 +73,9 @@ Both OTAs stay under the plan's 60 dB. `scripts/loop.py` puts the in-band cost o
 
 ## Core layout
 
-The core is drawn by `layout/core.tcl` with the kit's Magic generators and wired on fixed tracks: Metal2 stubs from the pins, Metal3 tracks between the rows, and Metal4 trunks for nets that reach more than one channel. From the bottom, the rows hold the SCR DAC (the two bootstrapped discharge paths as mirror images about the DAC capacitor), the Rin and R_DAC arrays with the test switches, the two rows of the C1 array with the reset switches, and then OTA1: two rows of the input quad, its output and CMFB PMOS, the NMOS loads and second stage, its resistors, and its Miller and sense capacitors. A substrate ring surrounds the OTA rows.
+The core is drawn by `layout/core.tcl` with the kit's Magic generators and wired on fixed tracks: Metal2 stubs from the pins, Metal3 tracks between the rows, and Metal4 trunks for nets that reach more than one channel. From the bottom, the rows hold the SCR DAC (the two bootstrapped discharge paths as mirror images about the DAC capacitor), the Rin array with the test switches and the R_DAC array on the DAC capacitor's axis, the two rows of the C1 array with the reset switches, and then OTA1: two rows of the input quad, its output and CMFB PMOS, the NMOS loads and second stage, its resistors, and its Miller and sense capacitors. A substrate ring surrounds the OTA rows.
+
+The B path of the SCR DAC is drawn with flipped cells, and its wiring is the mirror image of the A path's: each pair of twin nets shares one track, a B net's trunk stands on the right, and the other tracks beside the row are symmetric about the axis. An unequal coupling of one switch's gate node is worth millivolts of offset (offset notes, section On the drawn core).
 
 Matched devices are placed in common centroid with dummies at the ends. The Rin halves are in the order RI1 RI3 RI4 RI2, and C1A and C1B are four units each in A B B A / B A A B. The input pair is a cross-coupled quad, and the M3, M4, RZ, CC and CS pairs and the R_DAC halves are A B B A rows. RM and RS are interleaved series units.
 
@@ -79,14 +83,14 @@ Matched devices are placed in common centroid with dummies at the ends. The Rin 
 
 | Figure | Value |
 |---|---|
-| Size | 155.5 × 507.6 µm (78,949 µm²) |
-| Wiring capacitance | 2,403 fF in all |
+| Size | 155.5 × 495.9 µm (77,129 µm²) |
+| Wiring capacitance | 2,367 fF in all |
 | drc, lvs, pex | pass |
 | ota1_pm on the core alone, tt / ss_cold / ff_hot | 68.2 / 70.4 / 65.0 deg |
 
-These come from `signoff run signoff/core.toml` in the same `make test`, extracted. `make png` draws the picture from the GDS with `scripts/layout_png.py`.
+These come from `signoff run signoff/core.toml` on commit 7fbe1d6 (2026-12-23), extracted. The whole run above was made on the earlier layout, 155.5 × 507.6 µm with 2,403 fF of wiring and the same phase margins. `make png` draws the picture from the GDS with `scripts/layout_png.py`.
 
-The offset row is missed on the extracted core: the schematic gives -0.06 mV without mismatch, the drawn core +4.0 mV, from unequal wiring of the two bootstrapped discharge paths that is not located yet (`doc/failures.md`). It stands in `signoff/pending` with its figure. The model rows (SNDR and jitter loss over the corners, dynamic range, gain), the agreement rows and the test logic are not built yet. They stand there too, with the reason for each, together with one crossing that misses a block budget.
+The offset row was missed on the first drawn core, which gave +4.0 mV without mismatch against -0.06 mV on the schematic, because the two bootstrapped discharge paths were wired unequally. With the paths wired as mirror images the extracted core gives -0.83 mV, and -6.6 to +5.2 mV at 3 sigma over 30 samples (offset notes, section On the drawn core). The model rows (SNDR and jitter loss over the corners, dynamic range, gain), the agreement rows and the test logic are not built yet. They stand in the pending list, with the reason for each, together with one crossing that misses a block budget.
 
 ## Pins
 

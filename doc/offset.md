@@ -62,4 +62,51 @@ What is left is mostly OTA1's CMFB-controlled loads M3 (about 0.8 mV at the inpu
 
 ## On the drawn core
 
-The figures above are schematic runs made before the SCR DAC was resized for its window (R_DAC 2.6 kOhm, 8 um discharge switches, larger bootstrap devices). With the core simulated from its layout, the whole run of 2026-12-23 gave -2.2 to +9.3 mV at 3 sigma over 30 samples, with +4.0 mV of systematic offset at tt without mismatch against -0.06 mV on the schematic of the same version. The systematic part comes from the drawn core and is not located yet (design failures), so `offset_3sigma` stands in the pending list.
+The figures above are schematic runs made before the SCR DAC was resized for its window (R_DAC 2.6 kΩ, 8 µm discharge switches, larger bootstrap devices). The first drawn core gave the modulator +4.0 mV of offset at tt without mismatch, against -0.06 mV on the schematic of the same version, and -2.2 to +9.3 mV at 3 sigma over 30 samples in the whole run of 2026-12-23.
+
+### Charge bench
+
+The `charge` bench finds this term without the loop, in under two minutes. It runs clkgen and the core with alternating decisions and holds the summing nodes, OTA1's outputs and the C1 plates at VCM, so the charge of every clock can be read from the holding sources. The mean differential charge over pairs of opposite decisions, divided by half their difference, times the 0.8 V reference, is the offset the DAC gives the modulator. For example, the first drawn core delivered -353.3 and +356.6 fC for the two decisions, a mean of +1.65 fC per clock against a step of 354.9 fC, which reads +3.7 mV against the +4.0 mV of the loop. The schematic reads -0.01 mV.
+
+We traced the term by making the capacitances of a group of nets equal on the two sides (each pair and its mirror set to their mean) in a copy of the extracted netlist, and running the bench again. These were hand runs of the bench's first version on 2026-12-23, on `signoff extract signoff/core.toml core` of the first drawn core:
+
+| Made equal on both sides | Offset (mV) |
+|---|---|
+| nothing | +3.7 |
+| every capacitance of the SCR nodes (C_DAC plates, gates, boot plates, Z, cascode nodes, R_DAC ends) | +0.1 |
+| summing nodes, C1 plates, OTA1 and input nodes | +3.7 |
+| Q lines | +3.6 |
+| gate node GA/GB alone | -2.5 |
+| R_DAC end RA/RB alone | +7.6 |
+| boot capacitor bottom plate BBA/BBB alone | +5.7 |
+
+So the whole term sits on the SCR nodes, and it is a sum of large terms of both signs. The gate node is the most sensitive. It is boosted to VDD above CA in φ2 and pulled to ground at its end, and its charge and the speed of its fall decide how much of the switch's channel charge and coupled gate charge stays on C_DAC, where the next φ1 removes it, rather than reaching the summing node. A femtofarad of coupling from GA to the clocks or to the supply that GB lacks therefore moves a fixed charge into one summing node every clock, which is an offset. Adding the capacitance difference to side B as capacitance to ground made the offset worse (+13 mV), because it is the coupling to each particular neighbour that matters, not the total.
+
+### Cause in the layout
+
+The paths were placed as mirror images, but their cells were not flipped and their wiring was not mirrored:
+
+- The top plate of C_DAC (CA) was taken up into the gate channel and back down by a Metal4 trunk, so CA ran for 40 µm beside GA, ZA and the Q lines, while the bottom plate CB stayed in the channel below (CA to GA 3.2 fF against 0.9 fF for CB to GB).
+- The router ordered tracks of equal span by their order of insertion, so GA and GB, and the other twins, had different neighbours.
+- Both R_DAC trunks stood left of the R_DAC array, so the RB track ran under the whole A path.
+- The B cells were in reversed order but not flipped, so a single-finger device had its drain on the same side as its A twin instead of the mirrored one.
+
+### Fix
+
+The B path is now drawn with flipped cells, as the true mirror image of the A path about the axis of C_DAC. Twin nets (CA/CB, GA/GB, BTA/BTB, BBA/BBB, NA/NB, ZA/ZB, RA/RB and the Q lines) share one track in each channel beside the row, a B twin takes its trunk on the right, and the other tracks there (supplies, references, clocks) are drawn symmetric about the axis, with a mirror image of the VDD and VSS trunks beside the row. Both plates of C_DAC leave downwards, 1 µm either side of the axis, and the R_DAC array sits on the axis. The two channels beside the row need 13 tracks fewer, so the core is 11.7 µm shorter. The wiring capacitance of each node, summed over its neighbours, from `signoff extract signoff/core.toml core` before and after:
+
+| Node, A / B | First drawn core (fF) | Mirrored (fF) |
+|---|---|---|
+| switch gate GA / GB | 24.0 / 21.8 | 18.8 / 18.8 |
+| boot capacitor top plate BTA / BTB | 20.7 / 18.4 | 17.1 / 17.1 |
+| boot capacitor bottom plate BBA / BBB | 26.6 / 22.7 | 19.4 / 19.4 |
+| C_DAC plate CA / CB | 37.4 / 35.9 | 27.8 / 28.6 |
+| R_DAC end RA / RB | 17.3 / 19.7 | 10.3 / 9.8 |
+| refresh gate ZA / ZB | 11.9 / 10.6 | 9.6 / 9.6 |
+| summing node SUMP / SUMN | 159.9 / 144.8 | 166.4 / 153.4 |
+
+The summing nodes stay unequal, through the Rin and C1 arrays and OTA1, but the loop (-0.83 mV) and the charge bench (-0.87 mV), whose summing nodes are held, agree, so that difference costs no offset.
+
+With the fix, the extracted core gives -0.83 mV at tt without mismatch (`signoff sim signoff/dobex.toml zero --corner tt --samples 0`, 2026-12-23), and the charge bench -0.87 mV (a mean of -0.37 fC per clock against a step of 344.9 fC) against -0.01 mV on the schematic (`signoff sim signoff/dobex.toml charge --corner tt`, with and without `--schematic`, 2026-12-23). Over 30 samples, `signoff sim signoff/dobex.toml zero --corner tt --samples 30 -j 3` (extracted, 2026-12-23) gives a mean of -0.69 mV and a sigma of 1.96 mV, so offset_3sigma reads -6.6 to +5.2 mV against the ±8 mV limit.
+
+What is left on the SCR nodes is CA against CB to ground (11.0 against 11.7 fF, because CB is the bottom plate of C_DAC) and RA against RB to ground (4.4 against 3.8 fF, because RA holds the outer units of the R_DAC array). Each is worth about 0.25 mV in the charge bench, and with every SCR capacitance made equal in a copy the bench still reads -0.35 mV, so the rest lies in the devices' extracted geometry or outside these nets. The bootstrap also gained drive, because the gate node carries 5 fF less. `signoff sim signoff/dobex.toml ron` gives R_on of 5.0, 7.2 and 5.0 % of R_DAC and W/tau of 8.67, 7.11 and 10.59 at tt, ss_cold and ff_hot, and 7.2 % at ff_hot with 1.08 V (extracted, 2026-12-23).
