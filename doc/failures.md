@@ -97,7 +97,9 @@ The planted fault that wires the SCR discharge resistors to the opposite summing
 
 ## Offset of the drawn core
 
-The whole run of 2026-12-23 (`make test` on a clean clone, extracted core) gave offset_3sigma of -2.2 to +9.3 mV over 30 samples, against ±8 mV, with a mean of +3.5 mV. Without mismatch the schematic gives -0.06 mV and the extracted core +4.0 mV at tt (`signoff sim signoff/dobex.toml zero --corner tt --samples 0`, with and without `--schematic`), so the drawn core adds a systematic offset. The two bootstrapped discharge paths are drawn as mirror images but their wiring is not equal: every node of side A carries 1 to 4 fF more than its twin (gate 24.0 against 21.8 fF, boot capacitor bottom plate 26.6 against 22.7 fF). A trial that added the difference to side B as capacitance to ground, from a bench copy outside the project, moved the offset to +13 mV instead of towards zero, so total capacitance to ground is not the term that matters and the charge path is not found yet. The row stands in `signoff/pending` with its figure.
+The whole run of 2026-12-23 (`make test` on a clean clone, extracted core) gave offset_3sigma of -2.2 to +9.3 mV over 30 samples, against ±8 mV, with a mean of +3.5 mV. Without mismatch the schematic gave -0.06 mV and the extracted core +4.0 mV at tt (`signoff sim signoff/dobex.toml zero --corner tt --samples 0`, with and without `--schematic`). The two bootstrapped discharge paths were placed as mirror images, but every node of side A carried 1 to 4 fF more than its twin. Adding the difference to side B as capacitance to ground, in a bench copy outside the project, moved the offset to +13 mV instead of towards zero.
+
+The `charge` bench, which holds the summing nodes and reads the DAC's charge per decision, reproduced the term (+3.7 mV) in under two minutes. Making the capacitances of the SCR nodes equal on both sides in a copy of the extracted netlist removed it (+0.1 mV), while the summing nodes, OTA1 and the Q lines had no part in it. The gate node of the discharge switch was the most sensitive. The cause was the wiring. The top plate of C_DAC was taken up past the gate tracks of side A, the router gave twin nets different neighbours, both R_DAC trunks stood on the left, and the B cells were not flipped. The B path is now the flipped mirror image of the A path, with shared tracks for twin nets and symmetric tracks beside the row (offset notes, section On the drawn core). The extracted core gives -0.83 mV at tt without mismatch (`signoff sim`, 2026-12-23), and offset_3sigma reads -6.6 to +5.2 mV over 30 samples (mean -0.69 mV, `signoff sim`, extracted, 2026-12-23), within the ±8 mV limit.
 
 ## Bias left off in a characterisation transient
 
@@ -117,4 +119,4 @@ At ss_cold the DC operating point of the OTA1 characterisation deck failed throu
 
 ## Noise deck's operating point at ss_cold
 
-With the OTA decks mended, the characterisation at ss_cold stops at the `noise` deck (`benches/noise.sp`, shared with the `noise` bench). Its `.noise` analysis needs a DC operating point, which fails through gmin and source stepping and falls back to a transient one. Finer stepping (200 and 1000 steps) ended in "timestep too small" at the bias's ENB node, and a `.nodeset` on ENB and the bias nodes changed nothing. No fix is made yet, so vn has no ss_cold figure and the model bench fails there.
+With the OTA decks mended, the characterisation at ss_cold stops at the `noise` deck (`benches/noise.sp`, shared with the `noise` bench). Its `.noise` analysis needs a DC operating point, which fails through gmin and source stepping and falls back to a transient one. Finer stepping (200 and 1000 steps) ended in "timestep too small" at the bias's ENB node, and a `.nodeset` on ENB and the bias nodes changed nothing. The printed operating point of that fallback state is the working one: OTA1's output common mode is 28 mV from VCM at ss_cold against -2 mV at tt, and its differential output 2.9 mV against 0.5 mV. The deck now prints both OTAs' output common mode and OTA1's differential output before its `.noise` runs, and the characterisation keeps a fallback point only where each lies within 50 mV of its working value (OTA2's differential output is left out, because OTA2 has no DC feedback in this deck and sits at about 0.2 V at tt, where the point converges). The model bench then runs at ss_cold.
