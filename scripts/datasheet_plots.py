@@ -94,13 +94,14 @@ def plot_jitter(plt, jitters, curves, path):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--params", required=True, help="model parameters characterised at one corner")
-    parser.add_argument("--tone", required=True, help="bs.dat of a transistor tone run")
+    parser.add_argument("--tone", help="bs.dat of a transistor tone run, for the spectrum")
     parser.add_argument("--tone-clocks", type=int, default=2048)
     parser.add_argument("--vdd", type=float, default=1.2)
     parser.add_argument("--out", default="doc")
     parser.add_argument("--build", default=os.path.join(model.ROOT, "build", "datasheet"))
     parser.add_argument("--workers", type=int, default=3)
     parser.add_argument("--seeds", type=int, default=4, help="records averaged at each jitter")
+    parser.add_argument("--only", choices=("spectrum", "amplitude", "jitter"), help="draw one curve")
     args = parser.parse_args(argv)
 
     import matplotlib
@@ -108,37 +109,44 @@ def main(argv=None):
     import matplotlib.pyplot as plt
 
     try:
+        if "spectrum" in ([args.only] if args.only else ["spectrum"]) and not args.tone:
+            raise BenchError("the spectrum needs --tone")
         params = os.path.abspath(args.params)
         image = model.build(args.build)
         clocks = model.SETTLE + model.RECORD
         tone = lambda level: (level, model.TONE_BIN, model.RECORD)  # noqa: E731
 
-        jobs = {"spectrum": dict(clocks=clocks, tone=tone(model.TONE_DBFS))}
-        for level in AMPLITUDES:
+        wanted = [args.only] if args.only else ["spectrum", "amplitude", "jitter"]
+        jobs = {}
+        if "spectrum" in wanted:
+            jobs["spectrum"] = dict(clocks=clocks, tone=tone(model.TONE_DBFS))
+        for level in AMPLITUDES if "amplitude" in wanted else ():
             jobs[f"level{level}"] = dict(clocks=clocks, tone=tone(level))
         # one record scatters by about 0.2 dB, so each jitter point averages its seeds
-        for shape in SHAPES:
+        for shape in SHAPES if "jitter" in wanted else ():
             for jitter in JITTERS_PS:
                 for seed in range(1, args.seeds + 1):
                     jobs[f"{shape}{jitter}s{seed}"] = dict(clocks=clocks, seed=seed, tone=tone(model.TONE_DBFS),
                                                           dac=shape, jitter_ps=float(jitter))
         bits = model_runs(image, params, jobs, args.workers)
 
-        time, waves = read_wrdata(args.tone)
-        transistors = bits_at(time, waves[0], args.vdd, TRANSISTOR_START, args.tone_clocks)
-
         os.makedirs(args.out, exist_ok=True)
-        plot_spectrum(plt, bits["spectrum"], transistors, os.path.join(args.out, "spectrum_tt.png"))
-        amplitude = [sndr(bits[f"level{level}"]) for level in AMPLITUDES]
-        plot_amplitude(plt, AMPLITUDES, amplitude, os.path.join(args.out, "sndr_amplitude.png"))
-        curves = {shape: [model.mean_sndr([sndr(bits[f"{shape}{jitter}s{seed}"]) for seed in range(1, args.seeds + 1)])
-                          for jitter in JITTERS_PS] for shape in SHAPES}
-        plot_jitter(plt, np.array(JITTERS_PS), curves, os.path.join(args.out, "sndr_jitter.png"))
-
-        for level, value in zip(AMPLITUDES, amplitude):
-            print(f"sndr at {level} dBFS = {value:.2f} dB")
-        for shape, values in curves.items():
-            print(shape, " ".join(f"{jitter} ps: {value:.2f}" for jitter, value in zip(JITTERS_PS, values)))
+        if "spectrum" in wanted:
+            time, waves = read_wrdata(args.tone)
+            transistors = bits_at(time, waves[0], args.vdd, TRANSISTOR_START, args.tone_clocks)
+            plot_spectrum(plt, bits["spectrum"], transistors, os.path.join(args.out, "spectrum_tt.png"))
+        if "amplitude" in wanted:
+            amplitude = [sndr(bits[f"level{level}"]) for level in AMPLITUDES]
+            plot_amplitude(plt, AMPLITUDES, amplitude, os.path.join(args.out, "sndr_amplitude.png"))
+            for level, value in zip(AMPLITUDES, amplitude):
+                print(f"sndr at {level} dBFS = {value:.2f} dB")
+        if "jitter" in wanted:
+            curves = {shape: [model.mean_sndr([sndr(bits[f"{shape}{jitter}s{seed}"])
+                                               for seed in range(1, args.seeds + 1)])
+                              for jitter in JITTERS_PS] for shape in SHAPES}
+            plot_jitter(plt, np.array(JITTERS_PS), curves, os.path.join(args.out, "sndr_jitter.png"))
+            for shape, values in curves.items():
+                print(shape, " ".join(f"{jitter} ps: {value:.2f}" for jitter, value in zip(JITTERS_PS, values)))
     except BenchError as error:
         print(f"datasheet_plots: {error}", file=sys.stderr)
         return 1
