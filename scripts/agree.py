@@ -11,6 +11,7 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import bitstream  # noqa: E402
 from bitstream import BenchError  # noqa: E402
+from model import read_bits  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 LEVELS = {"m05": -0.5, "zero": 0.0, "p05": 0.5}
@@ -76,19 +77,6 @@ def run_model(level, params, work, name, seed):
     if result.returncode != 0:
         raise BenchError(f"model failed at {level:+.2f} FS:\n{result.stdout}")
     return np.concatenate([np.zeros(MODEL_FIRST_EDGE, dtype=int), read_bits(path)])
-
-
-def read_bits(path):
-    """One decision a line, 0 or 1."""
-    if not os.path.isfile(path):
-        raise BenchError(f"{path}: missing")
-    with open(path) as handle:
-        words = handle.read().split()
-    if not words:
-        raise BenchError(f"{path}: empty")
-    if any(word not in ("0", "1") for word in words):
-        raise BenchError(f"{path}: not a bitstream")
-    return np.array([int(word) for word in words])
 
 
 def counted_density(bits):

@@ -1,0 +1,49 @@
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
+import datasheet_table as dt  # noqa: E402
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+def write(path, text):
+    path.write_text(text)
+    return str(path)
+
+
+def test_each_corner_lands_in_its_own_column(tmp_path):
+    limits = write(tmp_path / "limits.toml", '[[spec]]\nname = "gain"\nfigure = "model.gain"\nmin = 1\nunit = "dB"\n'
+                   'about = "a gain"\n[[spec]]\nname = "noise"\nfigure = "noise.vn"\nmax = 150\n')
+    values = write(tmp_path / "values.csv", "row,where,value,unit,netlist\n"
+                   "gain,ff_hot,3,dB,configured\ngain,tt,1,dB,configured\ngain,ss_cold,2,dB,configured\n"
+                   "noise,tt temp=125,101,,configured\n")
+    text = dt.table(dt.read_rows(limits), dt.read_values(values))
+    lines = text.splitlines()
+    assert lines[2] == "| gain: a gain | ≥ 1 dB | 1 | 2 | 3 | model |"
+    assert lines[3] == "| noise:  | ≤ 150 | 101 |  |  | extracted core, schematics |"
+
+
+def test_row_without_a_value_fails(tmp_path):
+    limits = write(tmp_path / "limits.toml", '[[spec]]\nname = "gain"\nfigure = "model.gain"\nmin = 1\n')
+    values = write(tmp_path / "values.csv", "row,where,value,unit,netlist\nother,tt,1,,configured\n")
+    with pytest.raises(dt.TableError):
+        dt.table(dt.read_rows(limits), dt.read_values(values))
+
+
+@pytest.mark.parametrize("name", ["garbled.dat", "empty.dat", "absent.csv"])
+def test_bad_values_file_fails(name):
+    with pytest.raises(dt.TableError):
+        dt.read_values(os.path.join(CASES, name))
+
+
+def test_spread_row_gives_both_ends(tmp_path):
+    limits = write(tmp_path / "limits.toml", '[[spec]]\nname = "offset"\nfigure = "zero.offset_mv"\nmin = -8\n'
+                   'max = 8\nunit = "mV"\nabout = "|offset|"\n')
+    values = write(tmp_path / "values.csv", 'row,where,value,unit,netlist\n'
+                   'offset,"tt, 3sigma of 30 samples",-6.5797,mV,configured\n'
+                   'offset,"tt, 3sigma of 30 samples",5.2009,mV,configured\n')
+    line = dt.table(dt.read_rows(limits), dt.read_values(values)).splitlines()[2]
+    assert line == "| offset: \\|offset\\| | -8 to 8 mV | -6.58 to 5.201 |  |  | extracted core, schematics |"

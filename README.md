@@ -15,48 +15,32 @@ DOBEX is a second-order continuous-time delta-sigma modulator on IHP SG13G2, the
 
 ## Results
 
-The core (SCR DAC, first integrator and OTA1) is drawn and simulated from its extracted layout, and the other blocks are schematics with estimated wire loads. Figures are from the whole `make test` of 2026-12-23 on a clean clone of commit 0ad2ed6 with an empty HOME, whose circuits, layout and benches are those of this version apart from the tone bench's time-out (`signoff run signoff/core.toml`, then `signoff run signoff/dobex.toml`: three locked corners, 30 mismatch samples at tt, noise at 125 C), except where a row names another run. Each figure is the worst over the corners that its row is judged at.
+The core (SCR DAC, first integrator and OTA1) is drawn and simulated from its extracted layout, and the other blocks are schematics with estimated wire loads. Figures are from the whole `make test` of 2026-12-23 on a clean clone of commit ef8fb6c with an empty HOME (`.ci/run`), whose circuits, layout, model and benches are those of this version. It ended SIGNOFF PASS for `signoff/core.toml` and for `signoff/dobex.toml`, with every planted fault caught, and `signoff/pending` is empty. Each figure is the worst over the corners that its row is judged at.
 
-| Row | Limit | Result | Worst at | Bench |
-|---|---|---|---|---|
-| convert_tt: SNDR, -6 dBFS tone, 2,048 clocks | ≥ 68 dB | not measured (timed out, see below) | tt (only) | tone |
-| convert_corners: density at +0.5 FS | 0.6 to 0.9 | 0.692 to 0.772 (ss_cold, ff_hot) | | dc |
-| power: supply and references at +0.5 FS | ≤ 2.0 mW | 1.18 mW | tt (only) | dc |
-| noise: 1 to 192 kHz at 125 C, .noise estimate | ≤ 150 nV/rtHz | 101.9 nV/rtHz | ss_cold | noise |
-| settle_density: every 64 clocks from 2 µs | 0.48 to 0.52 | 0.484 to 0.516 | | settle |
-| zero_density: sinc2 over 128 | 0.495 to 0.505 | 0.5018 to 0.5026 | | zero |
-| offset_3sigma: mean ± 3 sigma, 30 samples | ±8 mV | -6.6 to +5.2 mV (on the mirrored SCR layout, `signoff sim` of 2026-12-23; -2.2 to +9.3 mV in the whole run) | tt | zero |
-| ota1_pm, extracted | ≥ 55 deg | 65.0 deg | ff_hot | stab1 |
-| ota1_cmfb_pm, extracted | ≥ 50 deg | 58.0 deg | ss_cold | stab1 |
-| ota2_pm | ≥ 55 deg | 68.5 deg | ff_hot | stab2 |
-| ota2_cmfb_pm | ≥ 50 deg | 63.2 deg | ff_hot | stab2 |
-| bias_startup: after EN, and after a VDD ramp ends | ≤ 1 µs | 0.11 µs | ss_cold | startup |
-| core_pairs: worst skew of the core's pairs, extracted | ≤ 0.5 % | 0.32 % | ff_hot | pairs |
+| Row | Limit | Worst over the corners | Source |
+|---|---|---|---|
+| convert_tt: SNDR of a -6 dBFS tone, 2,048 clocks | ≥ 68 dB | 73.15 dB (tt only; HD2 -74.1, HD3 -80.1 dBc) | transistors |
+| sndr: SNDR of a -6 dBFS tone, 65,536 clocks, noise on | ≥ 68 dB | 75.04 dB (tt) | model |
+| jitter_loss: 40 ps rms on the DAC edges | ≤ 1 dB | 0.73 dB (ss_cold) | model |
+| dynamic_range (stretch) | ≥ 74 dB | 81.2 dB (ss_cold) | model |
+| gain (reported) | | 0.770 to 1.106 | model |
+| agree_m05, agree_zero, agree_p05: model against transistors | ≤ 0.005 | 0.0020, 0.0004, 0.0020 (ff_hot) | model and transistors |
+| offset_3sigma: mean ± 3 sigma, 30 samples | ±8 mV | -6.58 to +5.20 mV (tt) | transistors |
+| zero_density: sinc2 over 128 | 0.495 to 0.505 | 0.4996 to 0.5000 | transistors |
+| settle_density: every 64 clocks from 2 µs | 0.48 to 0.52 | 0.484 to 0.516 | transistors |
+| convert_corners: density at +0.5 FS | 0.6 to 0.9 | 0.692 to 0.774 | transistors |
+| power at +0.5 FS | ≤ 2.0 mW | 1.18 mW (tt only) | transistors |
+| noise, 1 to 192 kHz at 125 C, .noise estimate | ≤ 150 nV/rtHz | 101.9 nV/rtHz (ss_cold) | transistors |
+| ota1_pm, ota1_cmfb_pm | ≥ 55, 50 deg | 65.0 deg (ff_hot), 58.0 deg (ss_cold) | transistors, core extracted |
+| ota2_pm, ota2_cmfb_pm | ≥ 55, 50 deg | 68.5, 63.2 deg (ff_hot) | transistors, OTA2 schematic |
+| bias_startup | ≤ 1 µs | 0.11 µs (ss_cold) | transistors |
+| core_pairs | ≤ 0.5 % | 0.32 % (ff_hot) | extracted core |
+| logic_bench, logic_reset | 0, 0 | 0, 0 | RTL in Icarus |
+| logic_setup, logic_hold, logic_route | ≥ 0, ≥ 0 ns, 0 | 6.758 ns, 0.105 ns, 0 | routed, OpenROAD |
 
-The tone bench puts the tone at bin 3 of 2,048, so that HD2 and HD3 fall in band. In the same run it printed no spectrum, because the tone run of that CI pass stopped at its 60-minute time-out while other runs shared the machine (its time-out is now 100 minutes). The corrected measurement on the first-cut schematic gave 74.25 dB SNDR, HD2 -79.3 dBc and HD3 -75.9 dBc at tt (`signoff sim signoff/dobex.toml tone --corner tt`, 2026-12-22), and the plot below is still from the first cut at tt.
+The planted faults are caught in the same run: the swapped SCR resistors and the swapped DAC2 resistors (circuits), R_DAC drawn four times too long (circuit, caught by the model's jitter loss), a C1 unit in the wrong slot (layout, caught by lvs) and an off-by-one window bound (logic).
 
-![Spectrum of the -6 dBFS tone at tt](doc/tone_tt.png)
-
-The spectrum above is the tone bench's own plot from the first cut's whole run of 2026-12-22 (tone at bin 5, schematic), written by `scripts/spectrum.py` in the bench's post step. `make tone` writes it again for the present design.
-
-The project adds rows of its own for the plan's block budgets, all in the same run:
-
-| Row | Limit | tt | ss_cold | ff_hot | Bench |
-|---|---|---|---|---|---|
-| discharge_ron: discharge switch R_on / R_DAC, both pulse polarities | ≤ 10 % | 5.2 % | 7.8 % | 5.1 % | ron |
-| ron_low_supply: the same at ff_hot with 1.08 V | ≤ 10 % | | | 7.4 % | ron |
-| scr_window: W/tau of the SCR pulse, tau from both sides | ≥ 6 | 8.21 | 6.79 | 9.94 | ron |
-| comp_decision: decision for 1 mV | ≤ 3 ns | 0.88 ns | 2.0 ns | 0.59 ns | comp |
-| comp_hold: D held through φ2 | held | held | held | held | comp |
-| comp_kickback: differential, at the OTA2 output | ≤ 10 mV | 6.4 mV | 3.2 mV | 8.3 mV | comp |
-| clock_gap: φ1/φ2 non-overlap | ≥ 0.2 ns | 0.45 ns | 0.69 ns | 0.35 ns | clkgen |
-| clock_logic: D gating and BS for both decisions | right | right | right | right | clkgen |
-| x1_swing: first integrator peak at +0.5 FS, differential | ≤ 0.5 V | 0.45 V | 0.46 V | 0.46 V | dc |
-| x2_swing: second integrator peak at +0.5 FS, differential | ≤ 0.5 V | 0.33 V | 0.28 V | 0.41 V | dc |
-
-On the present core layout, with the SCR paths wired as mirror images, `signoff sim signoff/dobex.toml ron` (extracted, 2026-12-23) gives discharge_ron of 5.0, 7.2 and 5.0 %, scr_window of 8.67, 7.11 and 10.59 at tt, ss_cold and ff_hot, and ron_low_supply of 7.2 %. `signoff sim signoff/dobex.toml pairs --corner tt` gives core_pairs of 0.29 %.
-
-Other block figures from the whole run: the SCR time constant is 1.54 ns at tt and 1.83 ns at ss_cold, the test switch is 0.8 % of Rin/2 at tt and 4.1 % at ss_cold, and the summing nodes move by at most 61 mV differential during a DAC pulse.
+The datasheet (`doc/datasheet.md`) gives every row at each corner, the pins and operating conditions, and the main curves: the model's spectrum with the transistor tone, SNDR against input amplitude, and SNDR against DAC clock jitter for SCR, RZ and NRZ feedback.
 
 The characterisation benches `ota1_ac`, `ota2_ac` and `devices` carry no row, so `signoff run` does not run them. Their figures come from `signoff sim signoff/dobex.toml BENCH` (schematic, OTA1 on 2026-12-23 with its present load diodes, OTA2 on 2026-12-22):
 
@@ -69,7 +53,7 @@ The characterisation benches `ota1_ac`, `ota2_ac` and `devices` carry no row, so
 
 Both OTAs stay under the plan's 60 dB. `scripts/loop.py` puts the in-band cost of these gains at 0.01 dB or less, so 50 dB at every corner is the budget (`doc/loop.md`).
 
-`doc/offset.md` breaks the offset down by device group, `doc/crossings.md` holds the runs at the crossings of the specification's ranges (fast devices with 1.08 V, and passives against devices), `doc/loop.md` the loop refit and the OTA gain budget, and `doc/devices.md` the device thresholds and the simulation speed.
+`doc/model.md` describes the real-number model and its characterisation, `doc/offset.md` breaks the offset down by device group, `doc/crossings.md` holds the runs at the crossings of the specification's ranges (fast devices with 1.08 V, and passives against devices), `doc/loop.md` the loop refit and the OTA gain budget, `doc/test_logic.md` the production test logic, and `doc/devices.md` the device thresholds and the simulation speed.
 
 ## Core layout
 
@@ -88,7 +72,7 @@ Matched devices are placed in common centroid with dummies at the ends. The Rin 
 | drc, lvs, pex | pass |
 | ota1_pm on the core alone, tt / ss_cold / ff_hot | 68.2 / 70.4 / 65.0 deg |
 
-These come from `signoff run signoff/core.toml` on commit 7fbe1d6 (2026-12-23), extracted. The whole run above was made on the earlier layout, 155.5 × 507.6 µm with 2,403 fF of wiring and the same phase margins. `make png` draws the picture from the GDS with `scripts/layout_png.py`.
+These come from `signoff run signoff/core.toml` in the whole run named above, extracted. `make png` draws the picture from the GDS with `scripts/layout_png.py`.
 
 The offset row was missed on the first drawn core, which gave +4.0 mV without mismatch against -0.06 mV on the schematic, because the two bootstrapped discharge paths were wired unequally. With the paths wired as mirror images the extracted core gives -0.83 mV, and -6.6 to +5.2 mV at 3 sigma over 30 samples (offset notes, section On the drawn core).
 
@@ -119,7 +103,7 @@ The production test logic (`rtl/dobex_test.sv`) counts the ones of BS over 1,024
 | logic_hold: worst hold slack, slow and fast, 5 % derate, routed | ≥ 0 | 0.105 ns (fast) | flow |
 | logic_route: detailed-route and antenna violations | 0 | 0 | flow |
 
-These come from `signoff sim signoff/dobex.toml logic --corner tt`, around the model's first cut with typical parameters, and `signoff sim signoff/dobex.toml flow --corner tt`, both on 2026-12-23 and not from the whole run above.
+These come from the whole run named under Results: the logic bench around the model with the typical parameters of `tests/cases/params_tt.txt`, and the flow.
 
 ## Layout of the repository
 
@@ -132,10 +116,10 @@ These come from `signoff sim signoff/dobex.toml logic --corner tt`, around the m
 | `spice/dobex.spice` | top level |
 | `benches/` | ngspice decks, one a bench, `benches/characterise/` with the model's characterisation decks, and the test logic's Icarus testbench |
 | `model/` | real-number model of the loop (`dobex.sv`) and its testbench (`tb_dobex.sv`) |
-| `scripts/` | loop coefficients (`loop.py`), bitstream densities (`bitstream.py`), SNDR (`spectrum.py`), pair skew (`pairs.py`), the logic bench (`logic_bench.py`), EXTBlock over the resistors (`extblock.py`), layout picture (`layout_png.py`), block characterisation for the model (`characterise.py`), model runs and the model bench's figures (`model.py`), the agreement bench (`agree.py`), the datasheet's curves (`datasheet_plots.py`) |
+| `scripts/` | loop coefficients (`loop.py`), bitstream densities (`bitstream.py`), SNDR (`spectrum.py`), pair skew (`pairs.py`), the logic bench (`logic_bench.py`), EXTBlock over the resistors (`extblock.py`), layout picture (`layout_png.py`), block characterisation for the model (`characterise.py`), model runs and the model bench's figures (`model.py`), the agreement bench (`agree.py`), the datasheet's curves and table (`datasheet_plots.py`, `datasheet_table.py`) |
 | `signoff/` | sign-off configurations of the modulator and of the drawn core, the locked limits and the pending list |
 | `crossings/` | configuration of the crossing runs, outside CI |
-| `doc/` | design review, design failures, offset, loop, crossing, device, speed and test logic notes |
+| `doc/` | datasheet, design review, design failures, model, offset, loop, crossing, device, speed and test logic notes |
 | `tests/` | tests of the scripts, their input cases and the planted faults |
 
 ## Running
@@ -160,10 +144,10 @@ The logic bench and the flow of the test logic run on their own, in `build/logic
     make logic
     make flow
 
-The real-number model runs 65,536 clocks in 21 s of CPU, about 3,100 clocks a second (`make model-speed`, Icarus, on this machine with other runs sharing it). `doc/model.md` gives its equations and the characterisation at each corner:
+The real-number model runs 65,536 clocks in 21.6 s of CPU, about 3,000 clocks a second (`make model-speed`, Icarus, 2026-12-23, on this machine with the whole CI run sharing it). `doc/model.md` gives its equations and the characterisation at each corner:
 
     make model-speed
 
-The tests run the scripts' own tests, then the core's sign-off and then the modulator's, which together took about 75 minutes with other runs sharing the cores (the tone run then timed out) on 8 cores:
+The tests run the scripts' own tests, then the core's sign-off and then the modulator's, which together took 97 minutes on 8 cores in the run named under Results (the 30 offset samples, the tone and the agreement records are the longest parts):
 
     make test

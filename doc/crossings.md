@@ -36,9 +36,17 @@ Every figure in this table comes from `signoff sim` on 2026-12-23 with the core 
 
 At the locked corners the same `ron` runs give R_on of 7.8 % at ss_cold and 5.1 % at ff_hot, and W/tau of 6.79 at ss_cold. The SCR time constant is longest with wcs passives at any temperature, 1.82 to 1.84 ns, so W/tau is smallest there (6.8 to 6.9) and not only at ss_cold.
 
-One figure misses its budget. With ss devices at -40 C and 1.08 V and the bcs R_DAC, the discharge switch reaches 10.9 % of R_DAC. The budget is there to keep the SCR window, and W/tau is 9.7 at that crossing because the bcs parts shorten tau, so the conversion does not suffer. It is not mended yet and stands in `signoff/pending` as `crossing_discharge_ron`. The CMFB margin of OTA1 at the same crossing, 52.9 deg, is the smallest of all cases, 2.9 deg over its row.
+On the first drawn layout one figure missed its budget. With ss devices at -40 C and 1.08 V and the bcs R_DAC, the discharge switch reached 10.9 % of R_DAC. The budget is there to keep the SCR window, and W/tau was 9.7 at that crossing because the bcs parts shorten tau. The layout with the two discharge paths wired as mirror images (offset notes, section On the drawn core) took about 5 fF off each switch's gate node, and the same crossing now gives 9.69 % and W/tau of 10.27 (`signoff sim crossings/crossings.toml ron --corner ss_bcs`, extracted, 2026-12-23). The CMFB margin of OTA1 at the same crossing, 52.9 deg on the first layout, is the smallest of all cases, 2.9 deg over its row.
 
-The tone bench was started once at ss_cold and once at ss_bcs on this design (`signoff sim signoff/dobex.toml tone --corner ss_cold` and `signoff sim crossings/crossings.toml tone --corner ss_bcs`, 2026-12-23). Both ran beside the whole CI run on the same 8 cores and stopped at the bench's 60-minute limit before the end of the record, so no SNDR, HD2 or HD3 is recorded for them yet.
+The tone bench was run once at ss_cold and once at ss_bcs on the first drawn layout, and at tt for comparison, each alone on a core (`signoff sim signoff/dobex.toml tone --corner tt` and `--corner ss_cold`, `signoff sim crossings/crossings.toml tone --corner ss_bcs`, extracted, 2026-12-23):
+
+| Corner | SNDR | HD2 | HD3 |
+|---|---|---|---|
+| tt | 69.29 dB | -70.7 dBc | -74.8 dBc |
+| ss_cold | 73.00 dB | -78.2 dBc | -74.6 dBc |
+| ss_bcs | 66.52 dB | -67.0 dBc | -76.2 dBc |
+
+Second harmonics of -67 to -71 dBc in a differential loop come from an asymmetry, and the first drawn layout had one: the unequal wiring of the two discharge paths that also gave its +4 mV offset. The case under 71 dB was mended at that cause by the mirrored layout: the same crossing now gives 75.35 dB SNDR, HD2 -77.2 dBc and HD3 -80.0 dBc (`signoff sim crossings/crossings.toml tone --corner ss_bcs`, extracted, 2026-12-23, commit 7a12e6a). The tone at tt on the mirrored layout is that of the whole run named in the README.
 
 ## Earlier runs
 

@@ -120,3 +120,7 @@ At ss_cold the DC operating point of the OTA1 characterisation deck failed throu
 ## Noise deck's operating point at ss_cold
 
 With the OTA decks mended, the characterisation at ss_cold stops at the `noise` deck (`benches/noise.sp`, shared with the `noise` bench). Its `.noise` analysis needs a DC operating point, which fails through gmin and source stepping and falls back to a transient one. Finer stepping (200 and 1000 steps) ended in "timestep too small" at the bias's ENB node, and a `.nodeset` on ENB and the bias nodes changed nothing. The printed operating point of that fallback state is the working one: OTA1's output common mode is 28 mV from VCM at ss_cold against -2 mV at tt, and its differential output 2.9 mV against 0.5 mV. The deck now prints both OTAs' output common mode and OTA1's differential output before its `.noise` runs, and the characterisation keeps a fallback point only where each lies within 50 mV of its working value (OTA2's differential output is left out, because OTA2 has no DC feedback in this deck and sits at about 0.2 V at tt, where the point converges). The model bench then runs at ss_cold.
+
+## Model gain against the transistors
+
+The first agreement run at tt (`signoff sim signoff/dobex.toml agree --corner tt`, first drawn layout) gave the model a modulator gain of 0.926 against 0.900 for the transistors, and agree_m05 read 0.0089 against 0.005. Three terms were found. The characterisation counted each SCR charge over φ2 only, and so missed the charge that the φ1 charging step couples into the summing nodes with the same decision (1.2 %). Its Rin was read at the pins, while every bench and the model's input see the 100 Ω a side of the source as well (0.3 %). The model took the pulse's dependence on the summing-node voltage as C_DAC, and the +0.5 FS run alone could not tell that slope from a difference between the two charges, so the model converted with an offset and a gain that differed between the two signs of input. The charge of each decision is now counted over its whole period, Rin from the source, and the loop deck runs at +0.5 and -0.5 FS so that both charges and their slope are fitted together. With the mirrored layout the rows read at most 0.0020 at every corner (`signoff sim signoff/dobex.toml agree`, 2026-12-23).

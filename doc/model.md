@@ -12,7 +12,7 @@ The state is kept as differential voltages. For each integrator, y is the charge
 
 The OTA step is taken exactly for the linear part, and x is clipped at its output limits. When x is clipped, v grows and the input current drops, as it does in the circuit. In test mode the input is u = 0 and the mid-points see VCM through Rin/2, so the first term becomes -2 v1 / (Rin C1).
 
-The SCR pulse carries the charge q_pos or q_neg for d = +1 or -1, less C_DAC times the summing-node voltage at its start, because C_DAC ends the pulse at that voltage. It flows as q exp(-(t - t_on)/tau)/tau between the φ2 edges t_on and t_off, and what has not flowed by t_off is lost. DAC2 conducts i_d2_pos or i_d2_neg in the same window. Because φ2 ends just after the comparator edge on the drawn core, the part of both pulses after the period end is applied at the start of the next period, after that period's decision.
+The SCR pulse carries the charge q_pos or q_neg for d = +1 or -1, less c_sum times the summing-node voltage at the start of the period. It flows as q exp(-(t - t_on)/tau)/tau between the φ2 edges t_on and t_off, and what has not flowed by t_off is lost. DAC2 conducts i_d2_pos or i_d2_neg in the same window. Because φ2 ends just after the comparator edge on the drawn core, the part of both pulses after the period end is applied at the start of the next period, after that period's decision.
 
 The input u is the testbench's `vin` plus `vos` plus white noise. The noise is drawn once a period with a standard deviation of vn sqrt(fs/2), which gives a density vn up to fs/2, and vn is the `noise` bench's input-referred figure at the same corner. Jitter moves t_on and t_off by independent Gaussian draws of `+jitter_ps` rms. The noise and the jitter have their own random streams from `+seed`, so a run with jitter has exactly the noise sequence of the run without it.
 
@@ -23,8 +23,9 @@ With `+dac=rz` the same charge per clock flows as a constant current within the 
 | Name | Meaning | Source |
 |---|---|---|
 | fs | clock, from the comparator clock's period | `loop` |
-| rin, c1 | input resistor and C1 a side, as seen at the summing node | `loop`: input current, and the rise of y1 late in φ1 |
-| q_pos, q_neg | SCR charge a side for BS = 1 and 0, extrapolated past the window | `loop`: change of y1 over φ2, less the input's part |
+| rin, c1 | input resistor a side from the bench's source (100 Ω of it is the source), and C1 a side | `loop`: input current, and the rise of y1 late in φ1 |
+| q_pos, q_neg | SCR charge a side for BS = 1 and 0 at zero summing-node voltage, extrapolated past the window | `loop` at +0.5 and -0.5 FS: change of y1 over each whole period, less the input's part |
+| c_sum | slope of that charge against the summing-node voltage | the same two runs, fitted with q_pos and q_neg |
 | c_dac | C_DAC, from the mean charge over VREFP - VREFN | `loop` |
 | tau | SCR time constant, from both R_DAC | `loop` |
 | t2_delay, t2_advance | φ2 start after the falling edge, and φ2 end before the next rising edge (negative when it ends after) | `loop`: P2 against CKC |
@@ -36,7 +37,7 @@ With `+dac=rz` the same charge per clock flows as a constant current within the 
 | comp_offset | comparator threshold at its input | `comp`: slow input ramp |
 | vn | input-referred noise density, .noise estimate | `benches/noise.sp` |
 
-The decks are in `benches/characterise/`. `loop` runs the whole modulator at +0.5 FS for 2 µs from EN and reads the 45 periods after 0.8 µs. Both OTA decks run transients from the zero state with EN rising at 100 ps, as the chip starts, because at ss_cold the DC operating point of the front end fails through gmin and source stepping. After the bias has settled and the reset opens, a 10 MHz tone at the input gives the gain-bandwidth, and the input then steps to ±50 mV (±25 mV for the second integrator, whose R2 C2 is shorter), so that the integrating capacitor ramps the output slowly through its whole range, once down and once up. The summing nodes follow the DC transfer but lag it by the ramp rate over the gain-bandwidth, about 0.2 mV at 0.3 V/µs, with opposite signs in the two directions, so the script averages the summing-node voltages of both ramps at each output voltage. The OTA1 deck holds the DAC in its φ1 state and the second integrator in reset, so that R2 loads OTA1 into a virtual ground, as in the loop, and drives the input symmetrically about VCM. An OTA is fitted where its incremental gain is at least half its value at zero output, and its output limit is where that gain has fallen to a fifth. The script checks the orientations it finds against each other (the φ1 slope of x1, the sweeps, the comparator sense and the signs of both feedback charges) and stops if any disagree.
+The decks are in `benches/characterise/`. `loop` runs the whole modulator at +0.5 FS and again at -0.5 FS for 2 µs from EN and reads the 45 periods after 0.8 µs. The charge of each decision is the change of C1's charge over its whole period less the input's part, with the periods joined end to end, so the charge that the φ1 charging step couples into the summing nodes counts too. At ±0.5 FS the summing nodes sit about ±2 mV off, because OTA1's finite gain-bandwidth needs that to carry the input current, and the charges of both runs give q_pos, q_neg and their common slope c_sum. The slope comes out negative (for example -411 fF at tt), not the +C_DAC that a capacitor ending the pulse at the summing-node voltage would give, so we take it as measured. Both OTA decks run transients from the zero state with EN rising at 100 ps, as the chip starts, because at ss_cold the DC operating point of the front end fails through gmin and source stepping. After the bias has settled and the reset opens, a 10 MHz tone at the input gives the gain-bandwidth, and the input then steps to ±50 mV (±25 mV for the second integrator, whose R2 C2 is shorter), so that the integrating capacitor ramps the output slowly through its whole range, once down and once up. The summing nodes follow the DC transfer but lag it by the ramp rate over the gain-bandwidth, about 0.2 mV at 0.3 V/µs, with opposite signs in the two directions, so the script averages the summing-node voltages of both ramps at each output voltage. The OTA1 deck holds the DAC in its φ1 state and the second integrator in reset, so that R2 loads OTA1 into a virtual ground, as in the loop, and drives the input symmetrically about VCM. An OTA is fitted where its incremental gain is at least half its value at zero output, and its output limit is where that gain has fallen to a fifth. The script checks the orientations it finds against each other (the φ1 slope of x1, the sweeps, the comparator sense and the signs of both feedback charges) and stops if any disagree.
 
 ## Figures of the bench
 
@@ -53,54 +54,55 @@ We average over eight seeds because one 65,536-point record scatters by about 0.
 
 ## Characterisation and results
 
-The table is the parameter file of each corner, from `signoff sim signoff/dobex.toml model --corner CORNER` on the drawn core simulated from its extracted layout, with the other blocks as schematics.
+The table is the parameter file of each corner, written by the characterisation of `signoff sim signoff/dobex.toml agree --corner CORNER` on 2026-12-23 (commit 7a12e6a), on the drawn core simulated from its extracted layout, with the other blocks as schematics.
 
 | Parameter | Unit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| fs | MHz | 38.4001 | | 38.4000 |
-| rin | kΩ | 64.06 | | 58.83 |
-| c1 | pF | 2.533 | | 2.288 |
-| c_dac | fF | 220.2 | | 198.6 |
-| q_pos | fC | 176.31 | | 158.75 |
-| q_neg | fC | 175.98 | | 159.14 |
-| tau | ns | 1.493 | | 1.185 |
-| t2_delay | ns | 0.513 | | 0.395 |
-| t2_advance | ns | -0.156 | | -0.113 |
-| r2 | kΩ | 69.38 | | 63.72 |
-| c2 | pF | 1.010 | | 0.910 |
-| r_d2 | kΩ | 121.2 | | 116.5 |
-| i_d2_pos | µA | 3.190 | | 3.481 |
-| i_d2_neg | µA | 3.190 | | 3.481 |
-| gain1 | V/V | 597 | | 456 |
-| gbw1 | MHz | 217 | | 279 |
-| offset1 | µV | 0.02 | | 2.21 |
-| a3_1 | V⁻² | 4.82e-04 | | 2.40e-03 |
-| x1_min | V | -0.749 | | -0.595 |
-| x1_max | V | 0.749 | | 0.595 |
-| gain2 | V/V | 462 | | 382 |
-| gbw2 | MHz | 185 | | 240 |
-| a3_2 | V⁻² | 6.43e-04 | | 1.67e-03 |
-| x2_min | V | -0.762 | | -0.744 |
-| x2_max | V | 0.762 | | 0.744 |
-| comp_offset | µV | 46 | | 46 |
-| vn | nV/rtHz | 80.7 | | 89.9 |
+| fs | MHz | 38.3996 | 38.3995 | 38.4001 |
+| rin | kΩ | 64.16 | 69.88 | 58.93 |
+| c1 | pF | 2.533 | 2.795 | 2.288 |
+| c_dac | fF | 219.7 | 241.7 | 198.4 |
+| c_sum | fF | -411 | -154 | -549 |
+| q_pos | fC | 175.74 | 193.29 | 158.88 |
+| q_neg | fC | 175.59 | 193.13 | 158.68 |
+| tau | ns | 1.403 | 1.756 | 1.097 |
+| t2_delay | ns | 0.509 | 0.783 | 0.393 |
+| t2_advance | ns | -0.154 | -0.237 | -0.112 |
+| r2 | kΩ | 69.38 | 75.58 | 63.72 |
+| c2 | pF | 1.010 | 1.110 | 0.910 |
+| r_d2 | kΩ | 121.2 | 129.5 | 116.5 |
+| i_d2_pos | µA | 3.190 | 2.917 | 3.481 |
+| i_d2_neg | µA | 3.190 | 2.917 | 3.481 |
+| gain1 | V/V | 597 | 756 | 456 |
+| gbw1 | MHz | 217 | 179 | 279 |
+| offset1 | µV | 0.02 | 0.01 | 2.21 |
+| a3_1 | V⁻² | 4.82e-04 | 2.10e-04 | 2.40e-03 |
+| x1_min | V | -0.749 | -0.877 | -0.595 |
+| x1_max | V | 0.749 | 0.877 | 0.595 |
+| gain2 | V/V | 462 | 543 | 382 |
+| gbw2 | MHz | 185 | 153 | 240 |
+| a3_2 | V⁻² | 6.43e-04 | 3.53e-04 | 1.67e-03 |
+| x2_min | V | -0.762 | -0.766 | -0.744 |
+| x2_max | V | 0.762 | 0.766 | 0.744 |
+| comp_offset | µV | 46 | -40 | 46 |
+| vn | nV/rtHz | 80.7 | 73.8 | 89.9 |
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| sndr_db | 75.02 dB | | 74.93 dB |
-| jitter_loss_db | 0.27 dB | | 0.15 dB |
-| dr_db | 81.43 dB | | 81.25 dB |
-| gain | 0.926 | | 1.116 |
+| sndr_db | 75.04 dB | 75.18 dB | 75.16 dB |
+| jitter_loss_db | 0.44 dB | 0.73 dB | 0.06 dB |
+| dr_db | 81.38 dB | 81.21 dB | 81.73 dB |
+| gain | 0.919 | 0.770 | 1.106 |
 
-The tt and ff_hot columns are from `signoff sim signoff/dobex.toml model --corner tt --out build/sim_model_tt` and `--corner ff_hot --out build/sim_model_ff_hot` on 2026-12-23, after the OTA decks moved to slow ramps (model, with parameters from the extracted core and the schematics). The SCR window is 12.66 ns at tt, so W/tau is 8.5 there, and 12.74 ns at ff_hot, where W/tau is 10.8.
+These figures are from the model bench of the whole run of 2026-12-23 named in the README (model, with parameters from the extracted core and the schematics). The SCR window is 12.6 ns at tt, so W/tau is 8.7 there, 7.1 at ss_cold and 10.6 at ff_hot (`ron` in the same run). The jitter loss is largest at ss_cold, where tau is longest and the thermal noise lowest.
 
-At ss_cold (`--corner ss_cold --out build/sim_model_ss_cold`, same day) the characterisation stops at the `noise` deck, whose DC operating point fails through gmin and source stepping and falls back to a transient one, so no parameter file is written and the ss_cold column stays empty. The OTA decks of that run converge, and their ramps give gain1 756, gbw1 179 MHz, a3_1 2.10e-04 V⁻² and x1 limits of ±0.877 V, and gain2 543, gbw2 153 MHz, a3_2 3.53e-04 V⁻² and x2 limits of ±0.766 V.
+At ss_cold the `noise` deck's DC operating point fails through gmin and source stepping and ngspice falls back to a transient one. The deck prints the operating point first, and the characterisation keeps a fallback point only where OTA1's output common mode and differential output and OTA2's output common mode lie within 50 mV of their working values. At ss_cold they are 28, 2.9 and -16 mV, against -2, 0.5 and -6 mV at tt, where the point converges.
 
-The jitter loss at tt (0.27 dB, and 0.45 dB in an earlier run with the DC-swept OTA parameters) is larger than the SCR pulse alone would give. With W/tau at 8.5, the SCR charge moved by 40 ps of jitter is about 5e-6 of a pulse. DAC2 is a return-to-zero current gated by the same φ2 edges, and its charge moves by 40 ps over 12.66 ns, about 0.3 %. Entering at the second integrator, this error is shaped by one integration only, and it comes to about 89 dB below the -6 dBFS tone against the thermal floor near 75 dB. The start edge also moves the SCR pulse within the period, which the second integrator sees in the same way. A run with 400 ps on the end edge alone gave 70.0 dB and on the start edge alone 67.6 dB, against 74.95 dB without jitter (seed 1, tt parameters, same record).
+The jitter loss at tt (0.44 dB) is larger than the SCR pulse alone would give. With W/tau at 8.7, the SCR charge moved by 40 ps of jitter is about 5e-6 of a pulse. DAC2 is a return-to-zero current gated by the same φ2 edges, and its charge moves by 40 ps over 12.66 ns, about 0.3 %. Entering at the second integrator, this error is shaped by one integration only, and it comes to about 89 dB below the -6 dBFS tone against the thermal floor near 75 dB. The start edge also moves the SCR pulse within the period, which the second integrator sees in the same way. A run with 400 ps on the end edge alone gave 70.0 dB and on the start edge alone 67.6 dB, against 74.95 dB without jitter (seed 1, tt parameters, same record).
 
 ## Speed
 
-`make model-speed` runs 65,536 clocks with the tone and noise on. On this machine, shared with other runs, it took 21.0 s of CPU at 32 steps a period, or 3,100 clocks a second (`make model-speed` with the parameters of `tests/cases/model_params.txt`). The bench's 22 runs take about 3 minutes on three cores.
+`make model-speed` runs 65,536 clocks with the tone and noise on. On this machine, shared with other runs, it took 21.6 s of CPU at 32 steps a period, or 3,038 clocks a second (`make model-speed` on 2026-12-23, with the typical parameters of `tests/cases/params_tt.txt`). The bench's 22 runs take about 3 minutes on three cores.
 
 ## Agreement runs
 

@@ -65,7 +65,7 @@ The bench needs model parameters, but a bench that runs at no corner has no simu
 | reset | EN and TEST high | outputs known after RUN low | | none, ok |
 | power_on_test | EN and TEST high | a test started at power-up | 512 | pass, ok |
 
-The table is from `signoff sim signoff/dobex.toml logic --corner tt` on 2026-12-23 with the model's first cut (failures 0, unknown outputs 0), which took 13 s. The offsets are those of the model, whose count moves by one for about 1.4 mV of offset in test mode.
+The table is from `signoff sim signoff/dobex.toml logic --corner tt` on 2026-12-23 with the model's first cut (failures 0, unknown outputs 0), which took 13 s. The counts and offsets are those of that run. With the parameters characterised at tt (`tests/cases/params_tt.txt`), the whole run named in the README gave failures 0 and unknown outputs 0 again. The offsets are those of the model, whose count moves by one for about 1.4 mV of offset in test mode.
 
 The planted fault `tests/faults/window_off_by_one.patch` takes the upper bound as exclusive. On a patched copy the bench reports 2 failures: count_524 is reported as failing, and count_499 meets a trial that counts 524 during its search.
 
