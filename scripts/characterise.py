@@ -11,14 +11,11 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(__file__))
-from bitstream import BenchError, read_wrdata  # noqa: E402
+from bitstream import FS, BenchError, read_wrdata  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-FS = 38.4e6
 WORKERS = 3
-LOOP_STOP = 2.0e-6
 LOOP_FROM = 0.8e-6      # the loop runs steadily at every corner by then
-LOOP_INPUT = 0.4        # differential volts, +0.5 FS
 RAMP_INPUT = 0.1        # differential volts on the second integrator's input
 RAMPS = {"input": (1.043e-6, 1.0695e-6), "one": (1.113e-6, 1.1245e-6), "zero": (1.168e-6, 1.1795e-6)}
 FIT_GAIN = 0.5          # an OTA is fitted where its incremental gain holds this share
@@ -255,17 +252,19 @@ def charge_fit(runs):
     return one, zero, slope
 
 
-def mean_between(time, wave, start, stop):
+def between(time, start, stop):
     inside = (time >= start) & (time <= stop)
     if np.sum(inside) < 4:
         raise BenchError(f"no samples between {start:.3e} and {stop:.3e} s")
-    return float(np.mean(wave[inside]))
+    return inside
+
+
+def mean_between(time, wave, start, stop):
+    return float(np.mean(wave[between(time, start, stop)]))
 
 
 def ramp_rate(time, wave, start, stop):
-    inside = (time >= start) & (time <= stop)
-    if np.sum(inside) < 4:
-        raise BenchError(f"no samples between {start:.3e} and {stop:.3e} s")
+    inside = between(time, start, stop)
     return float(np.polyfit(time[inside], wave[inside], 1)[0])
 
 
@@ -293,8 +292,9 @@ def include_lines():
     return f".include {header}\n.include {netlist}\n.include {ROOT}/spice/dobex.spice\n"
 
 
-def deck_text(name):
-    with open(os.path.join(ROOT, "benches", "characterise", name)) as handle:
+def deck_text(path):
+    """A deck of the project with the corner's models and cells included after its title."""
+    with open(os.path.join(ROOT, path)) as handle:
         text = handle.read()
     title, body = text.split("\n", 1)
     return f"{title}\n{include_lines()}{body.replace('$ROOT', ROOT)}"
@@ -365,13 +365,11 @@ def characterise(folder):
     vdd = corner_value("vdd")
     reference = corner_value("vrefp") - corner_value("vrefn")
     decks = ("loop", "loop_negative", "ota1", "int2", "comp", "noise")
-    texts = {name: deck_text(name + ".sp") for name in ("loop", "ota1", "int2", "comp")}
+    texts = {name: deck_text(f"benches/characterise/{name}.sp") for name in ("loop", "ota1", "int2", "comp")}
     texts["loop_negative"] = texts["loop"].replace(".param level = 0.5", ".param level = -0.5")
     if texts["loop_negative"] == texts["loop"]:
         raise BenchError("loop deck has no level to mirror")
-    with open(os.path.join(ROOT, "benches", "noise.sp")) as handle:
-        title, body = handle.read().split("\n", 1)
-    texts["noise"] = f"{title}\n{include_lines()}{body.replace('$ROOT', ROOT)}"
+    texts["noise"] = deck_text("benches/noise.sp")
     with ThreadPoolExecutor(WORKERS) as pool:
         # the noise deck has no latch, so its operating point can be checked where ngspice falls back
         checks = {"noise": operating_state}
