@@ -99,7 +99,7 @@ The planted fault that wires the SCR discharge resistors to the opposite summing
 
 The whole run of 2026-12-23 (`make test` on a clean clone, extracted core) gave offset_3sigma of -2.2 to +9.3 mV over 30 samples, against ±8 mV, with a mean of +3.5 mV. Without mismatch the schematic gave -0.06 mV and the extracted core +4.0 mV at tt (`signoff sim signoff/dobex.toml zero --corner tt --samples 0`, with and without `--schematic`). The two bootstrapped discharge paths were placed as mirror images, but every node of side A carried 1 to 4 fF more than its twin. Adding the difference to side B as capacitance to ground, in a bench copy outside the project, moved the offset to +13 mV instead of towards zero.
 
-The `charge` bench, which holds the summing nodes and reads the DAC's charge per decision, reproduced the term (+3.7 mV) in under two minutes. Making the capacitances of the SCR nodes equal on both sides in a copy of the extracted netlist removed it (+0.1 mV), while the summing nodes, OTA1 and the Q lines had no part in it. The gate node of the discharge switch was the most sensitive. The cause was the wiring. The top plate of C_DAC was taken up past the gate tracks of side A, the router gave twin nets different neighbours, both R_DAC trunks stood on the left, and the B cells were not flipped. The B path is now the flipped mirror image of the A path, with shared tracks for twin nets and symmetric tracks beside the row (offset notes, section On the drawn core). The extracted core gives -0.83 mV at tt without mismatch (`signoff sim`, 2026-12-23), and offset_3sigma reads -6.6 to +5.2 mV over 30 samples (mean -0.69 mV, `signoff sim`, extracted, 2026-12-23), within the ±8 mV limit.
+The `charge` bench, which holds the summing nodes and reads the DAC's charge per decision, reproduced the term (+3.7 mV) in under two minutes. Making the capacitances of the SCR nodes equal on both sides in a copy of the extracted netlist removed it (+0.1 mV), while the summing nodes, OTA1 and the Q lines had no part in it. The gate node of the discharge switch was the most sensitive. The cause was the wiring. The top plate of C_DAC was taken up past the gate tracks of side A, the router gave twin nets different neighbours, both R_DAC trunks stood on the left, and the B cells were not flipped. The B path is now the flipped mirror image of the A path, with shared tracks for twin nets and symmetric tracks beside the row (offset notes, section On the drawn core). The extracted core gives -0.83 mV at tt without mismatch (`signoff sim`, 2026-12-23), and offset_3sigma reads -6.6 to +5.2 mV over 30 samples (mean -0.69 mV, `signoff sim`, extracted, 2026-12-23), within the ±8 mV limit. The same unequal wiring set a second harmonic of -67 to -71 dBc in the transistor tone of the first drawn layout (66.5 dB SNDR at ss devices with bcs passives), and the mirrored layout gives 75.35 dB there (crossing notes).
 
 ## Bias left off in a characterisation transient
 
