@@ -4,8 +4,9 @@
 // comparator's decision of that edge steering the SCR pulse and DAC2 in the following phi2 window.
 // Each OTA is a single-pole amplifier with its measured gain, bandwidth, offset, second- and
 // third-order terms and output limits, and the summing-node voltage follows from the charge on
-// the integrating capacitor and the OTA output. Every value comes from the parameter file that
-// scripts/characterise.py writes for one corner.
+// the integrating capacitor and the OTA output. The SCR charge of a decision depends on the
+// decision before it and grows with the summing-node voltage, which C_DAC discharges to. Every
+// value comes from the parameter file that scripts/characterise.py writes for one corner.
 
 `timescale 1ps/1fs
 
@@ -22,7 +23,7 @@ module dobex_model (
   localparam real UNSET = -1.0e300;
 
   // parameters of the corner
-  real fs, rin, c1, c_dac, c_sum, q_pos, q_neg, tau, t2_delay, t2_advance;
+  real fs, rin, c1, c_dac, c_sum, q_pos_pos, q_pos_neg, q_neg_pos, q_neg_neg, tau, t2_delay, t2_advance;
   real r2, c2, r_d2, i_d2_pos, i_d2_neg;
   real gain1, gbw1, offset1, a2_1, a3_1, x1_min, x1_max;
   real gain2, gbw2, offset2, a2_2, a3_2, x2_min, x2_max;
@@ -48,7 +49,7 @@ module dobex_model (
   // phi2 can end just after the comparator edge; that part is carried into the next period
   real spill_charge, spill_time, spill_i_d2;
 
-  integer decision;
+  integer decision, previous;
   real previous_nrz;
   integer edges;
   bit decided_one;
@@ -93,8 +94,10 @@ module dobex_model (
     else if (name == "c1") c1 = value;
     else if (name == "c_dac") c_dac = value;
     else if (name == "c_sum") c_sum = value;
-    else if (name == "q_pos") q_pos = value;
-    else if (name == "q_neg") q_neg = value;
+    else if (name == "q_pos_pos") q_pos_pos = value;
+    else if (name == "q_pos_neg") q_pos_neg = value;
+    else if (name == "q_neg_pos") q_neg_pos = value;
+    else if (name == "q_neg_neg") q_neg_neg = value;
     else if (name == "tau") tau = value;
     else if (name == "t2_delay") t2_delay = value;
     else if (name == "t2_advance") t2_advance = value;
@@ -151,8 +154,10 @@ module dobex_model (
     require_positive("c1", c1);
     require_positive("c_dac", c_dac);
     require("c_sum", c_sum);
-    require_positive("q_pos", q_pos);
-    require_positive("q_neg", q_neg);
+    require_positive("q_pos_pos", q_pos_pos);
+    require_positive("q_pos_neg", q_pos_neg);
+    require_positive("q_neg_pos", q_neg_pos);
+    require_positive("q_neg_neg", q_neg_neg);
     require_positive("tau", tau);
     require("t2_delay", t2_delay);
     require("t2_advance", t2_advance);
@@ -182,7 +187,8 @@ module dobex_model (
   endtask
 
   initial begin
-    fs = UNSET; rin = UNSET; c1 = UNSET; c_dac = UNSET; c_sum = UNSET; q_pos = UNSET; q_neg = UNSET;
+    fs = UNSET; rin = UNSET; c1 = UNSET; c_dac = UNSET; c_sum = UNSET;
+    q_pos_pos = UNSET; q_pos_neg = UNSET; q_neg_pos = UNSET; q_neg_neg = UNSET;
     tau = UNSET; t2_delay = UNSET; t2_advance = UNSET;
     r2 = UNSET; c2 = UNSET; r_d2 = UNSET; i_d2_pos = UNSET; i_d2_neg = UNSET;
     gain1 = UNSET; gbw1 = UNSET; offset1 = UNSET; a2_1 = UNSET; a3_1 = UNSET; x1_min = UNSET; x1_max = UNSET;
@@ -233,6 +239,7 @@ module dobex_model (
   task automatic clear;
     y1 = 0.0; x1 = 0.0; y2 = 0.0; x2 = 0.0;
     decision = 1;
+    previous = 1;
     previous_nrz = 0.0;
     spill_charge = 0.0;
     spill_time = 0.0;
@@ -283,8 +290,10 @@ module dobex_model (
     u = test ? 0.0 : vin;
     extra = vos + (noise_on ? sigma_noise * gaussian(0) : 0.0);
 
-    // signed SCR charge a side, less its measured slope against the summing-node voltage
-    s = (decision > 0 ? q_pos : -q_neg) - c_sum * ((y1 - x1) - offset1);
+    // signed SCR charge a side, by this decision and the one before, and its slope
+    if (decision > 0) s = previous > 0 ? q_pos_pos : q_pos_neg;
+    else s = previous > 0 ? -q_neg_pos : -q_neg_neg;
+    s = s + c_sum * (y1 - x1);
     s_nominal = s * delivered;
     i_d2 = decision > 0 ? i_d2_pos : -i_d2_neg;
 
@@ -368,6 +377,7 @@ module dobex_model (
         if (edges >= 2) run = 1;
       end
       if (run) begin
+        previous = decision;
         decision = (x2 > comp_offset) ? 1 : -1;
         decided_one = decision > 0;
         step_period();

@@ -15,7 +15,8 @@ from bitstream import FS, BenchError, read_wrdata  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 WORKERS = 3
-LOOP_FROM = 0.8e-6      # the loop runs steadily at every corner by then
+CHARGE_FROM = 4         # clock edges of the charge deck before its first counted window
+C1_SPAN = 0.2           # OTA1 output, V, inside which C1 is read from its ramp
 RAMP_INPUT = 0.1        # differential volts on the second integrator's input
 RAMPS = {"input": (1.043e-6, 1.0695e-6), "one": (1.113e-6, 1.1245e-6), "zero": (1.168e-6, 1.1795e-6)}
 FIT_GAIN = 0.5          # an OTA is fitted where its incremental gain holds this share
@@ -24,7 +25,7 @@ SWEEP_STEP = 1e-3       # output grid of the ramped sweeps
 TONE_HZ = 10e6          # both OTA decks share the times of their tone and ramps
 OTA_TONE = (1.5e-6, 2.0e-6)
 OTA_RAMPS = ((6.05e-6, 14e-6), (14.05e-6, 22e-6))
-ORDER = ["fs", "rin", "c1", "c_dac", "c_sum", "q_pos", "q_neg", "tau", "t2_delay", "t2_advance",
+ORDER = ["fs", "rin", "c1", "c_dac", "c_sum", "q_pos_pos", "q_pos_neg", "q_neg_pos", "q_neg_neg", "tau", "t2_delay", "t2_advance",
          "r2", "c2", "r_d2", "i_d2_pos", "i_d2_neg",
          "gain1", "gbw1", "offset1", "a2_1", "a3_1", "x1_min", "x1_max",
          "gain2", "gbw2", "offset2", "a2_2", "a3_2", "x2_min", "x2_max",
@@ -143,113 +144,145 @@ def tone_gain(time, vs, out, start, stop, frequency):
     return float(abs(np.sum((out[inside] - out[inside].mean()) * phasor) / drive))
 
 
-def loop_figures(time, clock, p2, bits, x1, vs1, u, current, vpulse, vdd, c_dac_scale):
-    """SCR pulse, first integrator and phi2 window from the modulator running at a DC input.
+def clock_windows(time, clock, vdd, first, lag=2e-9):
+    """Periods from each rising CLK edge, lag late, to the next, from the first-th edge on."""
+    rises = crossings(time, clock, vdd / 2, True)
+    if len(rises) < first + 4:
+        raise BenchError(f"{len(rises)} rising clock edges, more than {first + 3} needed")
+    rises = rises[first:]
+    return list(zip(rises[:-1] + lag, rises[1:] + lag)), rises
 
-    x1 and vs1 are differential OTA output and summing node voltages in the model's orientation,
-    u the differential input (at the source, with its resistance), current the differential input current (i_p - i_n).
-    c_dac_scale is the reference difference over which C_DAC is charged.
+
+def window_charges(time, decision, current_p, current_n, windows, vdd):
+    """Charge a side of each window in the model's sense, with its decision and the previous one.
+
+    The holding sources take what the DAC drives into the summing nodes, so the model's charge,
+    which a one takes out of the first integrator, is minus half their difference.
+    """
+    half = 0.5 * (np.asarray(current_p) - np.asarray(current_n))
+    charges, decisions = [], []
+    for start, stop in windows:
+        charges.append(-integral(time, half, start, stop))
+        decisions.append(int(np.interp(start + 0.25 / FS, time, decision) > vdd / 2))
+    return np.array(charges), np.array(decisions)
+
+
+def charge_table(charges, decisions):
+    """Mean signed charge for each decision after each previous one, from the second window on."""
+    table = {}
+    for one in (1, 0):
+        for before in (1, 0):
+            picked = charges[1:][(decisions[1:] == one) & (decisions[:-1] == before)]
+            if len(picked) < 2:
+                raise BenchError(f"fewer than two clocks of decision {one} after {before}")
+            table[one, before] = float(np.mean(picked))
+    if not all(table[1, b] > 0 and table[0, b] < 0 for b in (1, 0)):
+        raise BenchError("SCR charges are not negative feedback: "
+                         + ", ".join(f"{k}: {v:.3e} C" for k, v in table.items()))
+    return table
+
+
+def pulse_timing(time, clock, p2, vpulse, vdd, rises):
+    """Clock period, phi2 against the rising edges, and the SCR time constant, period by period.
+
+    phi2 starts t2_delay after the middle of the period and ends t2_advance before the next
+    rising edge, as the model counts them. The time constant is fitted to the pulse across both
+    R_DAC from 1 to 6 ns into phi2.
     """
     half = vdd / 2
-    rises = crossings(time, clock, half, True)
-    falls = crossings(time, clock, half, False)
     p2_rises = crossings(time, p2, half, True)
     p2_falls = crossings(time, p2, half, False)
-    rises = rises[rises > time[0] + LOOP_FROM]
-    # phi2 may end just after the next comparator edge, so each fall is found from its rise
-    periods = []
+    period = float(np.mean(np.diff(rises)))
+    delays, advances, widths, taus = [], [], [], []
     for start, stop in zip(rises[:-1], rises[1:]):
-        fall = falls[(falls > start) & (falls < stop)]
         on = p2_rises[(p2_rises > start) & (p2_rises < stop)]
-        if len(fall) != 1 or len(on) != 1:
-            raise BenchError(f"period at {start:.4e} s lacks one falling clock edge or one phi2 pulse")
+        if len(on) != 1:
+            raise BenchError(f"period at {start:.4e} s holds {len(on)} phi2 pulses")
         off = p2_falls[p2_falls > on[0]]
-        if len(off) == 0 or off[0] > stop + 0.25 * (stop - start):
+        if len(off) == 0 or off[0] > stop + 0.25 * period:
             raise BenchError(f"phi2 pulse at {on[0]:.4e} s does not end near the next edge")
-        periods.append((start, fall[0], on[0], off[0], stop))
-    if len(periods) < 16:
-        raise BenchError(f"only {len(periods)} periods after {LOOP_FROM:.2e} s")
-
-    period = np.mean([p[4] - p[0] for p in periods])
-    t2_delay = np.mean([p[2] - p[0] - (p[4] - p[0]) / 2 for p in periods])
-    t2_advance = np.mean([p[4] - p[3] for p in periods])
-    width = np.mean([p[3] - p[2] for p in periods])
-
-    # input resistor and integration rate from whole periods and late phi1
-    span = (periods[0][0], periods[-1][4])
-    drive = u - vs1
-    rin = integral(time, drive, *span) / integral(time, current, *span)
-    rates = []
-    for start, fall, _, _, _ in periods:
-        a, b = start + 5e-9, fall - 1e-9
-        rise = np.interp(b, time, x1 + vs1) - np.interp(a, time, x1 + vs1)
-        rates.append(rise / integral(time, drive, a, b))
-    k1 = float(np.mean(rates))
-    if not (rin > 0 and k1 > 0):
-        raise BenchError(f"Rin {rin:.4g} or 1/(Rin C1) {k1:.4g} not positive")
-    c1 = 1.0 / (rin * k1)
-
-    # time constant of every pulse from both R_DAC, 1 to 6 ns into phi2
-    taus = []
-    for _, _, on, off, _ in periods:
-        a, b = on + 1e-9, min(on + 6e-9, off)
+        delays.append(on[0] - start - (stop - start) / 2)
+        advances.append(stop - off[0])
+        widths.append(off[0] - on[0])
+        a, b = on[0] + 1e-9, min(on[0] + 6e-9, off[0])
         inside = (time >= a) & (time <= b)
         magnitude = np.abs(vpulse[inside])
         if np.sum(inside) < 4 or np.any(magnitude <= 0):
-            raise BenchError(f"SCR pulse at {on:.4e} s not resolved")
+            raise BenchError(f"SCR pulse at {on[0]:.4e} s not resolved")
         taus.append(-1.0 / np.polyfit(time[inside], np.log(magnitude), 1)[0])
     tau = float(np.mean(taus))
+    width = float(np.mean(widths))
     if not 0 < tau < width:
         raise BenchError(f"SCR time constant {tau:.3e} s against a window of {width:.3e} s")
-    delivered = 1.0 - math.exp(-width / tau)
-
-    # charge of each decision from the first integrator's charge state, less the input's part.
-    # The windows join end to end, so the charge that the φ1 charging step couples into the
-    # summing nodes counts with its own decision, as it does in the loop.
-    ends = [max(stop, off + 0.2e-9) for _, _, _, off, stop in periods]
-    begins = [periods[0][0] + ends[0] - periods[0][4]] + ends[:-1]
-    charges = {1: [], 0: []}
-    summing = []
-    for (start, fall, on, off, stop), begin, end in zip(periods, begins, ends):
-        state = np.interp(end, time, x1 + vs1) - np.interp(begin, time, x1 + vs1)
-        signed = -(state - k1 * integral(time, drive, begin, end)) * c1 / 2
-        decision = int(np.interp(start + 0.8 * period, time, bits) > half)
-        charges[decision].append(signed)
-        summing.append((decision, np.interp(on, time, vs1)))
-    if len(charges[1]) < 4 or len(charges[0]) < 4:
-        raise BenchError(f"pulses of both polarities needed, got {len(charges[1])} and {len(charges[0])}")
-    q_pos = float(np.mean(charges[1]))
-    q_neg = -float(np.mean(charges[0]))
-    if not (q_pos > 0 and q_neg > 0):
-        raise BenchError(f"SCR charges {q_pos:.3e} and {q_neg:.3e} C are not negative feedback")
-    c_dac = 0.5 * (q_pos + q_neg) / delivered / c_dac_scale
-    mean_vs = {d: np.mean([v for dd, v in summing if dd == d]) for d in (0, 1)}
-    return {
-        "fs": 1.0 / period, "rin": rin, "c1": c1, "tau": tau, "t2_delay": t2_delay,
-        "t2_advance": t2_advance, "width": width, "c_dac": c_dac,
-        "q_pos_window": q_pos, "q_neg_window": q_neg,
-        "vs_one": float(mean_vs[1]), "vs_zero": float(mean_vs[0]), "pulses": len(periods),
-    }
+    return {"fs": 1.0 / period, "tau": tau, "width": width,
+            "t2_delay": float(np.mean(delays)), "t2_advance": float(np.mean(advances))}
 
 
-def charge_fit(runs):
-    """Window charges of both decisions against the summing-node voltage, fitted over the runs.
+def dac_figures(records, vdd, first):
+    """SCR DAC of the model from the held-node runs: charges, their slope, Rin and timing.
 
-    A one delivers one - slope vs and a zero zero + slope vs (magnitudes, C a side).
+    records maps base, plus, minus and input to (time, waves) of the charge deck. The charge of a
+    window is the pulse's whole charge times the share that the phi2 window delivers, and grows
+    with the summing-node voltage because C_DAC discharges to it.
     """
-    rows, values = [], []
-    for run in runs:
-        vs = 0.5 * (run["vs_one"] + run["vs_zero"])
-        rows += [[1.0, 0.0, -vs], [0.0, 1.0, vs]]
-        values += [run["q_pos_window"], run["q_neg_window"]]
-    rows = np.array(rows)
-    if len(runs) < 2 or np.linalg.matrix_rank(rows) < 3:
-        raise BenchError("the charge fit needs runs at two summing-node voltages")
-    solution, *_ = np.linalg.lstsq(rows, np.array(values), rcond=None)
-    one, zero, slope = (float(value) for value in solution)
-    if not (one > 0 and zero > 0 and math.isfinite(slope)):
-        raise BenchError(f"charge fit gives {one:.3e} and {zero:.3e} C, slope {slope:.3e} F")
-    return one, zero, slope
+    found = {}
+    for name in ("base", "plus", "minus", "input"):
+        time, waves = records[name]
+        if len(waves) != 11:
+            raise BenchError(f"charge record {name} has {len(waves)} columns, 11 expected")
+        clock, decision, p2, current_p, current_n, ra, rb, sump, sumn, source_p, source_n = waves
+        windows, rises = clock_windows(time, clock, vdd, first)
+        charges, decisions = window_charges(time, decision, current_p, current_n, windows, vdd)
+        span = (windows[0][0], windows[-1][1])
+        found[name] = {
+            "time": time, "charges": charges, "decisions": decisions, "span": span[1] - span[0],
+            "vs": integral(time, sump - sumn, *span) / (span[1] - span[0]),
+            "u": integral(time, source_p - source_n, *span) / (span[1] - span[0]),
+        }
+        if name == "base":
+            timing = pulse_timing(time, clock, p2, (ra - sump) - (rb - sumn), vdd, rises)
+    base = found["base"]
+    for name in ("plus", "minus", "input"):
+        if not np.array_equal(found[name]["decisions"], base["decisions"]):
+            raise BenchError(f"charge record {name} holds other decisions than the base record")
+    delivered = 1.0 - math.exp(-timing["width"] / timing["tau"])
+    table = charge_table(base["charges"], base["decisions"])
+
+    # slope against the summing-node voltage, the inputs beside the nodes so Rin carries nothing
+    swing = found["plus"]["vs"] - found["minus"]["vs"]
+    if not abs(swing) > 1e-3:
+        raise BenchError(f"summing nodes moved {swing * 1e3:.2f} mV between the slope runs")
+    slope = float(np.mean(found["plus"]["charges"] - found["minus"]["charges"])) / swing
+
+    # Rin a side from the input run's extra charge, which the model counts as input, not DAC
+    extra = float(np.sum(base["charges"] - found["input"]["charges"]))
+    drive = found["input"]["u"] - found["input"]["vs"]
+    if not (extra > 0 and drive > 0):
+        raise BenchError(f"input run drove {extra:.3e} C for {drive:.3f} V")
+    rin = 0.5 * drive * found["input"]["span"] / extra
+
+    figures = dict(timing)
+    figures.update({
+        "rin": rin, "c_sum": slope / delivered, "delivered": delivered,
+        "q_pos_pos": table[1, 1] / delivered, "q_pos_neg": table[1, 0] / delivered,
+        "q_neg_pos": -table[0, 1] / delivered, "q_neg_neg": -table[0, 0] / delivered,
+    })
+    return figures
+
+
+def integrator_capacitance(time, vs, out, current, sign, start, stop):
+    """C1 a side from a ramp of the first integrator: twice the input current over the charge state's rate.
+
+    current is half the difference of the two input currents into the summing nodes, and out is
+    turned by sign into the model's orientation, where out plus vs is the charge state.
+    """
+    inside = between(time, start, stop)
+    state = sign * np.asarray(out) + np.asarray(vs)
+    rate = float(np.polyfit(time[inside], state[inside], 1)[0])
+    mean = float(np.mean(np.asarray(current)[inside]))
+    if not (rate != 0 and mean / rate > 0):
+        raise BenchError(f"integrator rate {rate:.3e} V/s against a current of {mean:.3e} A")
+    return 2.0 * mean / rate
 
 
 def between(time, start, stop):
@@ -335,6 +368,9 @@ def simulate(folder, name, text, check_fallback=None):
     with open(os.path.join(folder, name + ".log")) as log:
         lines = log.read().splitlines()
     failed = [line for line in lines if "rror" in line or "failed" in line.lower()]
+    # gmin stepping may fail where source stepping then finds the operating point
+    if not any("source stepping failed" in line.lower() for line in lines):
+        failed = [line for line in failed if "gmin stepping failed" not in line.lower()]
     stepping = [line for line in failed if any(words in line.lower() for words in STEPPING_FAILED)]
     fell_back = bool(stepping) and check_fallback is not None and any(FALLBACK_DONE in line for line in lines)
     if fell_back:
@@ -364,11 +400,8 @@ def corner_value(name):
 def characterise(folder):
     vdd = corner_value("vdd")
     reference = corner_value("vrefp") - corner_value("vrefn")
-    decks = ("loop", "loop_negative", "ota1", "int2", "comp", "noise")
-    texts = {name: deck_text(f"benches/characterise/{name}.sp") for name in ("loop", "ota1", "int2", "comp")}
-    texts["loop_negative"] = texts["loop"].replace(".param level = 0.5", ".param level = -0.5")
-    if texts["loop_negative"] == texts["loop"]:
-        raise BenchError("loop deck has no level to mirror")
+    decks = ("charge", "ota1", "int2", "comp", "noise")
+    texts = {name: deck_text(f"benches/characterise/{name}.sp") for name in ("charge", "ota1", "int2", "comp")}
     texts["noise"] = deck_text("benches/noise.sp")
     with ThreadPoolExecutor(WORKERS) as pool:
         # the noise deck has no latch, so its operating point can be checked where ngspice falls back
@@ -377,35 +410,29 @@ def characterise(folder):
                    for name in decks}
         figures = {name: future.result() for name, future in futures.items()}
 
-    # first integrator and the SCR pulse, in the model's orientation
-    time, waves = read_wrdata(os.path.join(folder, "loop", "loop.dat"))
-    clock, p2, bits, o1, s1, u, current, vpulse, o2, source = waves
-    first = crossings(time, clock, vdd / 2, True)
-    first = first[first > time[0] + LOOP_FROM]
-    falls = crossings(time, clock, vdd / 2, False)
-    rises = [np.interp(f - 1e-9, time, o1) - np.interp(r + 5e-9, time, o1)
-             for r, f in zip(first[:-1], [falls[falls > r][0] for r in first[:-1]])]
-    sign1 = orientation(rises)
-    # Rin is read from the bench's source, so that it holds the 100 ohm a side that every
-    # modulator bench and the model's input see
-    loop = loop_figures(time, clock, p2, bits, sign1 * o1, s1, source, current, vpulse, vdd, reference)
+    # SCR DAC, Rin and phi2 from the held summing nodes
+    records = {name: read_wrdata(os.path.join(folder, "charge", f"{name}.dat"))
+               for name in ("base", "plus", "minus", "input")}
+    dac = dac_figures(records, vdd, CHARGE_FROM)
 
-    # the mirrored run, in the orientation found at +0.5 FS
-    time_n, waves_n = read_wrdata(os.path.join(folder, "loop_negative", "loop.dat"))
-    clock_n, p2_n, bits_n, o1_n, s1_n, _, current_n, vpulse_n, _, source_n = waves_n
-    mirrored = loop_figures(time_n, clock_n, p2_n, bits_n, sign1 * o1_n, s1_n, source_n, current_n, vpulse_n,
-                            vdd, reference)
-
-    # comparator sense: a one means OTA2's output above the comparator's threshold
-    at_edges = np.interp(first, time, o2)
-    ones = np.interp(first + 0.8 / FS, time, bits) > vdd / 2
-    sign2 = 1 if np.mean(at_edges[ones]) > np.mean(at_edges[~ones]) else -1
-
-    ramp_time, (ramp_vs, ramp_out) = read_wrdata(os.path.join(folder, "ota1", "ota1.dat"))
+    # OTA1, in the model's orientation: the charge state rises while the input is positive
+    ramp_time, (ramp_vs, ramp_out, ramp_current) = read_wrdata(os.path.join(folder, "ota1", "ota1.dat"))
+    rising = OTA_RAMPS[1]
+    inside = between(ramp_time, *rising) & (np.abs(ramp_out) < C1_SPAN)
+    if np.sum(inside) < 20:
+        raise BenchError("OTA1's rising ramp does not pass through its linear range")
+    span = ramp_time[inside]
+    sign1 = orientation([np.polyfit(span, ramp_out[inside], 1)[0]])
     ota1 = ota_fit(*ramp_sweep(ramp_time, ramp_vs, ramp_out, OTA_RAMPS))
-    gbw1 = TONE_HZ * tone_gain(ramp_time, ramp_vs, ramp_out, *OTA_TONE, TONE_HZ)
     if ota1["sign"] != sign1:
-        raise BenchError("OTA1's DC sweep and the running loop disagree on its output's sense")
+        raise BenchError("OTA1's DC sweep and its integrating ramp disagree on its output's sense")
+    gbw1 = TONE_HZ * tone_gain(ramp_time, ramp_vs, ramp_out, *OTA_TONE, TONE_HZ)
+    c1 = integrator_capacitance(ramp_time, ramp_vs, ramp_out, ramp_current, sign1, span[0], span[-1])
+
+    # a one means OTA2's output above the comparator's threshold
+    flip, rises_with_input = comparator_offset(*load_comp(folder), vdd)
+    sign2 = 1 if rises_with_input else -1
+
     ramp_time, (ramp_vs, ramp_out) = read_wrdata(os.path.join(folder, "int2", "sweep.dat"))
     ota2 = ota_fit(*ramp_sweep(ramp_time, sign1 * ramp_vs, ramp_out, OTA_RAMPS))
     gbw2 = TONE_HZ * tone_gain(ramp_time, ramp_vs, ramp_out, *OTA_TONE, TONE_HZ)
@@ -428,27 +455,16 @@ def characterise(folder):
     r_d2 = 0.5 * (abs(mean_between(time2, d2_drop, *RAMPS["one"])) / i_d2_pos
                   + abs(mean_between(time2, d2_drop_n, *RAMPS["zero"])) / i_d2_neg)
 
-    # a one must mean OTA2's output above the comparator's threshold
-    flip, rises_with_input = comparator_offset(*load_comp(folder), vdd)
-    if (1 if rises_with_input else -1) != sign2:
-        raise BenchError("the comparator's sense disagrees with the loop's")
-
     noise = figures["noise"]
     if "vn_avg_nv" not in noise:
         raise BenchError("noise bench printed no vn_avg_nv")
 
-    # full pulse charge at zero summing-node voltage, and its slope against that voltage, from
-    # the charges at +0.5 and -0.5 FS, where the summing nodes sit a few mV either side
-    delivered = 1.0 - math.exp(-loop["width"] / loop["tau"])
-    one, zero, slope = charge_fit([loop, mirrored])
-    c_sum = slope / delivered
-    q_pos = one / delivered - c_sum * ota1["offset"]
-    q_neg = zero / delivered + c_sum * ota1["offset"]
-
+    charges = [dac[name] for name in ("q_pos_pos", "q_pos_neg", "q_neg_pos", "q_neg_neg")]
     params = {
-        "fs": loop["fs"], "rin": loop["rin"], "c1": loop["c1"], "c_dac": loop["c_dac"], "c_sum": c_sum,
-        "q_pos": q_pos, "q_neg": q_neg, "tau": loop["tau"],
-        "t2_delay": loop["t2_delay"], "t2_advance": loop["t2_advance"],
+        "fs": dac["fs"], "rin": dac["rin"], "c1": c1, "c_dac": float(np.mean(charges)) / reference,
+        "c_sum": dac["c_sum"], "q_pos_pos": dac["q_pos_pos"], "q_pos_neg": dac["q_pos_neg"],
+        "q_neg_pos": dac["q_neg_pos"], "q_neg_neg": dac["q_neg_neg"], "tau": dac["tau"],
+        "t2_delay": dac["t2_delay"], "t2_advance": dac["t2_advance"],
         "r2": r2, "c2": c2, "r_d2": r_d2, "i_d2_pos": i_d2_pos, "i_d2_neg": i_d2_neg,
         "gain1": ota1["gain"], "gbw1": gbw1, "offset1": ota1["offset"],
         "a2_1": ota1["a2"], "a3_1": ota1["a3"], "x1_min": ota1["x_min"], "x1_max": ota1["x_max"],
@@ -457,8 +473,7 @@ def characterise(folder):
         "comp_offset": sign2 * flip,
         "vn": 1e-9 * noise["vn_avg_nv"],
     }
-    extra = {"width": loop["width"], "q_pos_window": loop["q_pos_window"],
-             "q_neg_window": loop["q_neg_window"], "pulses": loop["pulses"]}
+    extra = {"width": dac["width"], "delivered": dac["delivered"]}
     return params, extra
 
 

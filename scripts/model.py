@@ -28,6 +28,13 @@ GAIN_LEVEL = 0.5
 GAIN_CLOCKS = 16384
 WORKERS = 3
 
+# the tone bench's own stimulus: 0.4 V peak at bin 3 of 2,048 clocks, counted from clock 78
+# (2.03125 us); the model's first line is the decision of the first clock edge after t = 0
+BENCH_TONE_DBFS = 20 * math.log10(0.4 / FULL_SCALE)
+BENCH_TONE_BIN = 3
+BENCH_RECORD = 2048
+BENCH_FIRST = 78 - 1
+
 
 def read_params(path):
     """The name value lines of a parameter file, as a dict."""
@@ -149,16 +156,22 @@ def bench(params, folder, seed):
     jobs["low"] = dict(clocks=SETTLE + GAIN_CLOCKS, seed=seed, dc=-GAIN_LEVEL)
     for level in DR_LEVELS:
         jobs[f"dr{level:g}"] = dict(clocks=clocks, seed=seed, tone=tone(level))
+    jobs["bench_tone"] = dict(clocks=BENCH_FIRST + BENCH_RECORD, seed=seed, noise=False,
+                              tone=(BENCH_TONE_DBFS, BENCH_TONE_BIN, BENCH_RECORD))
     with ThreadPoolExecutor(WORKERS) as pool:
         futures = {name: pool.submit(run, image, params, **job) for name, job in jobs.items()}
-        bits = {name: future.result()[SETTLE:] for name, future in futures.items()}
+        every = {name: future.result() for name, future in futures.items()}
+    bench_tone = tone_figures(2.0 * every.pop("bench_tone")[BENCH_FIRST:] - 1.0, tone_bin=BENCH_TONE_BIN)
+    bits = {name: values[SETTLE:] for name, values in every.items()}
 
     clean = mean_sndr([tone_sndr(bits[f"clean{k}"], TONE_BIN) for k in seeds])
     jittered = mean_sndr([tone_sndr(bits[f"jitter{k}"], TONE_BIN) for k in seeds])
     dr = dynamic_range(DR_LEVELS, [tone_sndr(bits[f"dr{level:g}"], TONE_BIN) for level in DR_LEVELS])
     gain = modulator_gain(GAIN_LEVEL, bits["high"].mean(), bits["low"].mean())
     return {"sndr_db": clean, "jitter_loss_db": clean - jittered, "dr_db": dr, "gain": gain,
-            "density_high": bits["high"].mean(), "density_low": bits["low"].mean()}
+            "density_high": bits["high"].mean(), "density_low": bits["low"].mean(),
+            "tone_sndr_db": bench_tone["sndr_db"], "tone_hd2_dbc": bench_tone["hd2_dbc"],
+            "tone_hd3_dbc": bench_tone["hd3_dbc"]}
 
 
 def main(argv=None):
@@ -198,7 +211,7 @@ def main(argv=None):
             print(f"{args.clocks} clocks in {spent:.1f} s of CPU, {args.clocks / spent:.0f} clocks per second")
         else:
             result = bench(os.path.abspath(args.params), args.build, args.seed)
-            for name in ("sndr_db", "jitter_loss_db", "dr_db", "gain"):
+            for name in ("sndr_db", "jitter_loss_db", "dr_db", "gain", "tone_sndr_db", "tone_hd2_dbc", "tone_hd3_dbc"):
                 print(f"{name} = {result[name]:.3f}")
             print(f"density_high = {result['density_high']:.5f}")
             print(f"density_low = {result['density_low']:.5f}")

@@ -59,64 +59,7 @@ def test_ota_fit_rejects_unsaturated_or_garbled_sweep():
         characterise.ota_fit(vin[:5], out[:5])
 
 
-# SCR pulse, first integrator and window from a synthetic loop record
-
 PERIOD = 1 / 38.4e6
-
-
-def synthetic_loop(q_one=163e-15, q_zero=160e-15, tau=1.5e-9, rin=64e3, c1=2.5e-12, u=0.4,
-                   delay=0.4e-9, advance=0.45e-9, periods=60, step=0.02e-9):
-    """A loop record built from the model's own equations with an ideal OTA."""
-    time = np.arange(0, periods * PERIOD, step)
-    phase = np.mod(time, PERIOD)
-    clock = np.where(phase < PERIOD / 2, 1.2, 0.0)
-    start = PERIOD / 2 + delay
-    stop = PERIOD - advance
-    p2 = np.where((phase >= start) & (phase < stop), 1.2, 0.0)
-    index = np.floor(time / PERIOD).astype(int)
-    decisions = (np.arange(periods) % 4 != 0).astype(int)
-    charge = np.where(decisions[index] == 1, q_one, -q_zero)
-    inside = (phase >= start) & (phase < stop)
-    current_dac = np.where(inside, charge / tau * np.exp(-(phase - start) / tau), 0.0)
-    vpulse = 2.6e3 * current_dac
-    drive = np.full_like(time, u)
-    rate = drive / (rin * c1) - 2 * current_dac / c1
-    x1 = np.concatenate([[0.0], np.cumsum(0.5 * (rate[1:] + rate[:-1]) * np.diff(time))])
-    bits = np.where(np.mod(time, PERIOD) > 0.1 * PERIOD, 1.2 * decisions[index], 1.2 * decisions[index - 1])
-    current = drive / rin
-    return time, clock, p2, bits, x1, np.zeros_like(time), drive, current, vpulse
-
-
-def test_loop_figures_known_answer():
-    record = synthetic_loop()
-    figures = characterise.loop_figures(*record, vdd=1.2, c_dac_scale=0.8)
-    assert figures["rin"] == pytest.approx(64e3, rel=1e-3)
-    assert figures["c1"] == pytest.approx(2.5e-12, rel=5e-3)
-    assert figures["tau"] == pytest.approx(1.5e-9, rel=0.02)
-    assert figures["t2_delay"] == pytest.approx(0.4e-9, abs=0.05e-9)
-    assert figures["t2_advance"] == pytest.approx(0.45e-9, abs=0.05e-9)
-    delivered = 1 - math.exp(-figures["width"] / 1.5e-9)
-    assert figures["q_pos_window"] == pytest.approx(163e-15 * delivered, rel=5e-3)
-    assert figures["q_neg_window"] == pytest.approx(160e-15 * delivered, rel=5e-3)
-
-
-def test_loop_figures_keep_the_polarities_apart_both_ways():
-    high = characterise.loop_figures(*synthetic_loop(q_one=170e-15, q_zero=160e-15), vdd=1.2, c_dac_scale=0.8)
-    low = characterise.loop_figures(*synthetic_loop(q_one=160e-15, q_zero=170e-15), vdd=1.2, c_dac_scale=0.8)
-    assert high["q_pos_window"] > high["q_neg_window"]
-    assert low["q_pos_window"] < low["q_neg_window"]
-
-
-def test_loop_figures_reject_positive_feedback():
-    record = list(synthetic_loop(q_one=-163e-15, q_zero=-163e-15))
-    with pytest.raises(BenchError):
-        characterise.loop_figures(*record, vdd=1.2, c_dac_scale=0.8)
-
-
-def test_loop_figures_reject_a_short_record():
-    record = synthetic_loop(periods=20)
-    with pytest.raises(BenchError):
-        characterise.loop_figures(*record, vdd=1.2, c_dac_scale=0.8)
 
 
 # comparator threshold
@@ -181,27 +124,103 @@ def test_fallback_state_not_printed_fails():
         characterise.operating_state({"ota1_cm_mv": 3.0, "ota1_dm_mv": -0.4, "ota2_dm_mv": 210.0})
 
 
-def fit_run(one, zero, slope, vs):
-    return {"q_pos_window": one - slope * vs, "q_neg_window": zero + slope * vs, "vs_one": vs, "vs_zero": vs}
+# SCR DAC from held summing nodes
+
+PATTERN = [1, 0, 1, 0, 1, 1] + [0, 0, 0, 1, 0, 1, 1, 1]
+CHARGES = {(1, 1): 176.2e-15, (1, 0): 176.3e-15, (0, 1): -176.0e-15, (0, 0): -175.9e-15}
 
 
-def test_charge_fit_recovers_both_charges_and_the_slope():
-    runs = [fit_run(178e-15, 176e-15, 100e-15, 2e-3), fit_run(178e-15, 176e-15, 100e-15, -2e-3)]
-    one, zero, slope = characterise.charge_fit(runs)
-    assert one == pytest.approx(178e-15, rel=1e-9)
-    assert zero == pytest.approx(176e-15, rel=1e-9)
-    assert slope == pytest.approx(100e-15, rel=1e-6)
-    # the same runs in the other order
-    assert characterise.charge_fit(runs[::-1]) == pytest.approx((one, zero, slope))
+def charge_record(vs=0.0, u=0.0, slope=230e-15, rin=64.1e3, tau=1.5e-9, delay=0.4e-9, advance=0.45e-9,
+                  charges=CHARGES, step=PERIOD / 1300, start=5e-9):
+    """A charge-deck record built from known charges: decision at 2.5 ns, phi2 late in the period.
+
+    The time step divides the period, so that every pulse is sampled alike.
+    """
+    periods = len(PATTERN) + 1
+    time = np.arange(0, start + periods * PERIOD, step)
+    local = time - start
+    index = np.clip(np.floor(local / PERIOD).astype(int), 0, len(PATTERN) - 1)
+    phase = np.mod(local, PERIOD)
+    clock = np.where((local >= 0) & (phase < PERIOD / 2), 1.2, 0.0)
+    bits = np.array(PATTERN)
+    decided = np.where(phase > 2.5e-9, bits[index], bits[np.maximum(index - 1, 0)])
+    decided = np.where(local < 2.5e-9, 0, decided)
+    on = PERIOD / 2 + delay
+    off = PERIOD - advance
+    p2 = np.where((local >= 0) & (phase >= on) & (phase < off), 1.2, 0.0)
+    table = np.array([[charges[0, 0], charges[0, 1]], [charges[1, 0], charges[1, 1]]])
+    previous = bits[np.maximum(index - 1, 0)]
+    pulse = table[bits[index], previous] + slope * vs
+    dac = np.where(p2 > 0, pulse / tau * np.exp(-(phase - on) / tau), 0.0)
+    dac = np.where(local > 2 * PERIOD, dac, 0.0)
+    source = 0.5 * (u - vs) / rin
+    # the holding sources take what flows into the nodes: the input's current less the model's charge
+    current_p = source - dac
+    current_n = -source + dac
+    vpulse = 2.6e3 * dac
+    ones = np.ones_like(time)
+    return time, [clock, 1.2 * decided, p2, current_p, current_n, 0.45 + vpulse / 2 + vs / 2, 0.45 - vpulse / 2 - vs / 2,
+                  (0.45 + vs / 2) * ones, (0.45 - vs / 2) * ones, (0.45 + u / 2) * ones, (0.45 - u / 2) * ones]
 
 
-def test_charge_fit_sign_of_the_slope():
-    runs = [fit_run(178e-15, 176e-15, -50e-15, 2e-3), fit_run(178e-15, 176e-15, -50e-15, -3e-3)]
-    assert characterise.charge_fit(runs)[2] == pytest.approx(-50e-15, rel=1e-6)
+def charge_records(**kwargs):
+    return {"base": charge_record(**kwargs), "plus": charge_record(vs=0.02, u=0.02, **kwargs),
+            "minus": charge_record(vs=-0.02, u=-0.02, **kwargs), "input": charge_record(u=0.1, **kwargs)}
 
 
-def test_charge_fit_needs_two_voltages():
+def test_dac_figures_known_answer():
+    figures = characterise.dac_figures(charge_records(), vdd=1.2, first=4)
+    delivered = figures["delivered"]
+    assert figures["fs"] == pytest.approx(38.4e6, rel=1e-4)
+    assert figures["tau"] == pytest.approx(1.5e-9, rel=0.02, abs=0)
+    assert figures["t2_delay"] == pytest.approx(0.4e-9, abs=0.05e-9)
+    assert figures["t2_advance"] == pytest.approx(0.45e-9, abs=0.05e-9)
+    assert figures["rin"] == pytest.approx(64.1e3, rel=2e-3)
+    assert figures["c_sum"] * delivered == pytest.approx(230e-15, rel=0.01, abs=0)
+    assert figures["q_pos_pos"] * delivered == pytest.approx(176.2e-15 * delivered, rel=1e-3, abs=0)
+    assert figures["q_pos_neg"] * delivered == pytest.approx(176.3e-15 * delivered, rel=1e-3, abs=0)
+    assert figures["q_neg_pos"] * delivered == pytest.approx(176.0e-15 * delivered, rel=1e-3, abs=0)
+    assert figures["q_neg_neg"] * delivered == pytest.approx(175.9e-15 * delivered, rel=1e-3, abs=0)
+
+
+def test_dac_figures_keep_the_previous_decision_apart_both_ways():
+    swapped = {(1, 1): 176.3e-15, (1, 0): 176.2e-15, (0, 1): -175.9e-15, (0, 0): -176.0e-15}
+    first = characterise.dac_figures(charge_records(), vdd=1.2, first=4)
+    second = characterise.dac_figures(charge_records(charges=swapped), vdd=1.2, first=4)
+    assert first["q_pos_neg"] > first["q_pos_pos"] and first["q_neg_pos"] > first["q_neg_neg"]
+    assert second["q_pos_neg"] < second["q_pos_pos"] and second["q_neg_pos"] < second["q_neg_neg"]
+
+
+def test_dac_figures_slope_sign():
+    figures = characterise.dac_figures(charge_records(slope=-100e-15), vdd=1.2, first=4)
+    assert figures["c_sum"] * figures["delivered"] == pytest.approx(-100e-15, rel=0.02, abs=0)
+
+
+def test_dac_figures_reject_positive_feedback():
+    flipped = {key: -value for key, value in CHARGES.items()}
     with pytest.raises(BenchError):
-        characterise.charge_fit([fit_run(178e-15, 176e-15, 100e-15, 2e-3)])
+        characterise.dac_figures(charge_records(charges=flipped), vdd=1.2, first=4)
+
+
+def test_dac_figures_reject_a_short_or_missing_record():
+    records = charge_records()
+    time, waves = records["base"]
+    records["base"] = (time[:len(time) // 4], [wave[:len(time) // 4] for wave in waves])
     with pytest.raises(BenchError):
-        characterise.charge_fit([fit_run(178e-15, 176e-15, 100e-15, 2e-3)] * 2)
+        characterise.dac_figures(records, vdd=1.2, first=4)
+    records = charge_records()
+    records["input"] = (records["input"][0], records["input"][1][:9])
+    with pytest.raises(BenchError):
+        characterise.dac_figures(records, vdd=1.2, first=4)
+
+
+def test_integrator_capacitance_known_answer_and_sign():
+    time = np.linspace(0, 1e-6, 1001)
+    current = np.full_like(time, 0.5e-6)
+    state = 2 * 0.5e-6 / 2.5e-12 * time
+    vs = np.full_like(time, 1e-4)
+    for sign in (1, -1):
+        out = sign * (state - vs)
+        assert characterise.integrator_capacitance(time, vs, out, current, sign, 0, 1e-6) == pytest.approx(2.5e-12, rel=1e-6, abs=0)
+    with pytest.raises(BenchError):
+        characterise.integrator_capacitance(time, vs, -(state - vs), current, 1, 0, 1e-6)

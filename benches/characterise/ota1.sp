@@ -26,11 +26,13 @@ einn inn vcm step 0 -1
 
 .control
 set num_threads=1
-save sump sumn o1p o1n
+save sump sumn o1p o1n i(einp) i(einn)
 tran 0.5n 22u 0 1n uic
 linearize
 let vs = v(sump) - v(sumn)
 let out = v(o1p) - v(o1n)
-wrdata ota1.dat vs out
+* half the difference of the currents into the summing nodes, for C1
+let current = (i(einn) - i(einp))/2
+wrdata ota1.dat vs out current
 .endc
 .end
