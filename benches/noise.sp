@@ -4,9 +4,11 @@ DOBEX noise: input-referred noise of the front end, .noise estimate with the DAC
 .include $ROOT/build/spice/ota1.spice
 
 * Estimate, not a measurement of the clocked circuit: ngspice has no periodic noise, so the
-* SCR DAC is replaced by its conductance C_DAC fs (203.7 fF at 38.4 MHz, 127.8k) across the
-* summing nodes, whose thermal noise equals its two kT/C events a clock in band. The OTA1 white
-* floor that C_DAC samples and folds into the band (3.4 times its power) is added afterwards.
+* SCR DAC is replaced by its conductance C_DAC fs across the summing nodes, whose thermal noise
+* equals its two kT/C events a clock in band. C_DAC is read from a copy of the core's capacitor
+* at the corner (204 fF at tt, 224 fF with wcs and 184 fF with bcs) before the resistor is set.
+* The OTA1 white floor that C_DAC samples and folds into the band (3.4 times its power) is added
+* afterwards.
 
 vdd vdd 0 {vdd}
 vcm vcm 0 {vcm}
@@ -17,7 +19,12 @@ vrefn vrefn 0 {vrefn}
 xbias vdd ib1 ib2 ready vdd 0 bias
 xcore inp inn 0 vcm vrefp vrefn ib1 0 vdd vdd 0 0 0 vdd vdd 0 o1p o1n o1p o1n o1p o1n vdd 0 sump sumn core
 xload o1p o1n vcm vrefp vrefn ib2 0 vdd 0 vdd 0 vdd o2p o2n o2p o2n o2p o2n vdd 0 int2
+* nominal value, set again from the measured C_DAC before the noise runs
 rdac sump sumn {1/(203.7f*38.4meg)}
+
+* copy of the core's C_DAC
+xcdac cdac 0 cap_cmim w=11.6u l=11.6u
+vcdac cdac 0 dc 0 ac 1
 
 * differential source through 100 ohm a side
 vin srcp srcn dc 0 ac 1
@@ -25,9 +32,9 @@ rtie srcn vcm 1
 rsrcp srcp inp 100
 rsrcn srcn inn 100
 
-* OTA1 alone for its white floor, noiseless network around it
+* OTA1 alone for its white floor, noiseless network around it, fed by a bias cell of its own
 xota gp gn ap an ap an vcm ibw vdd 0 ota1
-ibw ibw 0 10u
+xbiasw vdd ibw vdd readyw vdd 0 bias
 rgp vcm gp 100k noisy=0
 rfbp gp an 100k noisy=0
 rgn vcm gn_s 100k noisy=0
@@ -36,6 +43,14 @@ vwhite gn gn_s dc 0 ac 1
 
 .control
 set num_threads=1
+
+* DAC conductance at the corner's C_DAC
+ac lin 1 1meg 1meg
+let c_dac = -imag(i(vcdac))/(2*pi*frequency)
+let r_dac = 1/(c_dac*38.4e6)
+let c_dac_ff = 1e15*c_dac
+echo "c_dac_ff = $&c_dac_ff"
+alter rdac = $&r_dac
 
 * operating point printed, because at ss_cold ngspice reaches it only through its transient fallback
 op
