@@ -30,7 +30,7 @@ The core (SCR DAC, first integrator and OTA1) is drawn and simulated from its ex
 | settle_density: every 64 clocks from 2 µs | 0.48 to 0.52 | 0.484 to 0.516 | transistors |
 | convert_corners: density at +0.5 FS | 0.6 to 0.9 | 0.692 to 0.774 | transistors |
 | power at +0.5 FS | ≤ 2.0 mW | 1.18 mW (tt only) | transistors |
-| noise, 1 to 192 kHz at 125 C, .noise estimate | ≤ 150 nV/rtHz | 101.9 nV/rtHz (ss_cold) | transistors |
+| noise, 1 to 192 kHz at 125 C, .noise estimate | ≤ 150 nV/rtHz | 104.0 nV/rtHz (ss_cold; C_DAC at the corner, `signoff sim` of 2026-12-23, noise notes) | transistors |
 | ota1_pm, ota1_cmfb_pm | ≥ 55, 50 deg | 65.0 deg (ff_hot), 58.0 deg (ss_cold) | transistors, core extracted |
 | ota2_pm, ota2_cmfb_pm | ≥ 55, 50 deg | 68.5, 63.2 deg (ff_hot) | transistors, OTA2 schematic |
 | bias_startup | ≤ 1 µs | 0.11 µs (ss_cold) | transistors |
@@ -42,18 +42,19 @@ The planted faults are caught in the same run: the swapped SCR resistors and the
 
 The datasheet (`doc/datasheet.md`) gives every row at each corner, the pins and operating conditions, and the main curves: the model's spectrum with the transistor tone, SNDR against input amplitude, and SNDR against DAC clock jitter for SCR, RZ and NRZ feedback.
 
-The characterisation benches `ota1_ac`, `ota2_ac` and `devices` carry no row, so `signoff run` does not run them. Their figures come from `signoff sim signoff/dobex.toml BENCH` (schematic, OTA1 on 2026-12-23 with its present load diodes, OTA2 on 2026-12-22):
+The characterisation benches `ota1_ac`, `ota2_ac` and `devices` carry no row, so `signoff run` does not run them. The OTA figures come from `signoff sim signoff/dobex.toml ota1_ac --corner CORNER` and the same for `ota2_ac` on 2026-12-23 (schematic), with each OTA fed from its own copy of the bias cell. The bias cell's current moves with the corner, which sets the trend of the gain-bandwidth and power:
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| OTA1 DC gain, GBW | 55.6 dB, 221 MHz | 57.4 dB, 243 MHz | 53.0 dB, 190 MHz |
-| OTA1 own noise, 1 to 192 kHz | 17.9 nV/rtHz | 15.2 nV/rtHz | 21.0 nV/rtHz |
-| OTA1 power | 0.86 mW | 0.76 mW | 0.96 mW |
-| OTA2 DC gain, GBW | 52.9 dB, 186 MHz | 54.6 dB, 205 MHz | 50.4 dB, 159 MHz |
+| Bias current into each OTA | 10.4 µA | 6.8 µA | 18.3 µA |
+| OTA1 DC gain, GBW | 55.6 dB, 227 MHz | 57.7 dB, 186 MHz | 53.1 dB, 295 MHz |
+| OTA1 own noise, 1 to 192 kHz | 17.8 nV/rtHz | 15.3 nV/rtHz | 20.5 nV/rtHz |
+| OTA1 power | 0.89 mW | 0.52 mW | 1.74 mW |
+| OTA2 DC gain, GBW | 53.0 dB, 191 MHz | 54.5 dB, 157 MHz | 51.3 dB, 250 MHz |
 
-Both OTAs stay under the plan's 60 dB. `scripts/loop.py` puts the in-band cost of these gains at 0.01 dB or less, so 50 dB at every corner is the budget (`doc/loop.md`).
+The gain-bandwidths follow those that the characterisation reads in the running loop within 5 % (OTA1 217, 179 and 279 MHz, OTA2 185, 153 and 240 MHz; model notes, section Characterisation and results). Both OTAs stay under the plan's 60 dB. `scripts/loop.py` puts the in-band cost of these gains at 0.01 dB or less, so 50 dB at every corner is the budget (`doc/loop.md`).
 
-`doc/model.md` describes the real-number model and its characterisation, `doc/offset.md` breaks the offset down by device group, `doc/crossings.md` holds the runs at the crossings of the specification's ranges (fast devices with 1.08 V, and passives against devices), `doc/loop.md` the loop refit and the OTA gain budget, `doc/test_logic.md` the production test logic, and `doc/devices.md` the device thresholds and the simulation speed.
+`doc/model.md` describes the real-number model and its characterisation, `doc/offset.md` breaks the offset down by device group, `doc/crossings.md` holds the runs at the crossings of the specification's ranges (fast devices with 1.08 V, and passives against devices), `doc/loop.md` the loop refit and the OTA gain budget, `doc/noise.md` the noise estimate and its C_DAC at each corner, `doc/test_logic.md` the production test logic, and `doc/devices.md` the device thresholds and the simulation speed.
 
 ## Core layout
 
@@ -119,7 +120,7 @@ These come from the whole run named under Results: the logic bench around the mo
 | `scripts/` | loop coefficients (`loop.py`), bitstream densities (`bitstream.py`), SNDR (`spectrum.py`), pair skew (`pairs.py`), the logic bench (`logic_bench.py`), EXTBlock over the resistors (`extblock.py`), layout picture (`layout_png.py`), block characterisation for the model (`characterise.py`), model runs and the model bench's figures (`model.py`), the agreement bench (`agree.py`), the datasheet's curves and table (`datasheet_plots.py`, `datasheet_table.py`) |
 | `signoff/` | sign-off configurations of the modulator and of the drawn core, the locked limits and the pending list |
 | `crossings/` | configuration of the crossing runs, outside CI |
-| `doc/` | datasheet, design review, design failures, model, offset, loop, crossing, device, speed and test logic notes |
+| `doc/` | datasheet, design review, design failures, model, offset, loop, noise, crossing, device, speed and test logic notes |
 | `tests/` | tests of the scripts, their input cases and the planted faults |
 
 ## Running

@@ -124,3 +124,7 @@ With the OTA decks mended, the characterisation at ss_cold stops at the `noise` 
 ## Model gain against the transistors
 
 The first agreement run at tt (`signoff sim signoff/dobex.toml agree --corner tt`, first drawn layout) gave the model a modulator gain of 0.926 against 0.900 for the transistors, and agree_m05 read 0.0089 against 0.005. Three terms were found. The characterisation counted each SCR charge over φ2 only, and so missed the charge that the φ1 charging step couples into the summing nodes with the same decision (1.2 %). Its Rin was read at the pins, while every bench and the model's input see the 100 Ω a side of the source as well (0.3 %). The model took the pulse's dependence on the summing-node voltage as C_DAC, and the +0.5 FS run alone could not tell that slope from a difference between the two charges, so the model converted with an offset and a gain that differed between the two signs of input. The charge of each decision is now counted over its whole period, Rin from the source, and the loop deck runs at +0.5 and -0.5 FS so that both charges and their slope are fitted together. With the mirrored layout the rows read at most 0.0020 at every corner (`signoff sim signoff/dobex.toml agree`, 2026-12-23).
+
+## OTA benches on an ideal bias current
+
+`ota1_ac` and `ota2_ac` fed their OTA from an ideal 10 µA source, and the `noise` bench fed its copy of OTA1 the same way, while the bias cell gives 10.4 µA at tt, 6.8 µA at ss_cold and 18.3 µA at ff_hot. The OTA table therefore had the wrong corner trend (OTA1 at 243 MHz at ss_cold, where the characterisation in the loop reads 179 MHz). Each OTA is now fed from its own copy of the bias cell. With the bias cell the DC operating point of `ota1_ac` at ss_cold fails through gmin and source stepping and falls back to a transient one, in which the 1 F drive capacitors of the open-loop copy start empty and held OTA1's inputs near ground (31 dB instead of 58 dB). The drives now sit at VCM, so the fallback point is the working one.
