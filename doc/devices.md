@@ -17,11 +17,35 @@ The whole modulator netlist (about 400 transistors with the OTAs, `method=gear`,
 
 That is three times slower than the 4 clocks/s of the plan, so every record is held at the shortest length that its row allows:
 
-| Bench | Clocks | Reason |
-|---|---|---|
-| settle | 591 | 2 µs after EN plus 512 clocks |
-| zero | 334 | 2 µs plus sinc2 over 128 (255 bits) |
-| dc | 334 | as zero |
-| tone | 2,127 | 2 µs plus 2,048 clocks for the spectrum |
+| Bench | Clocks | Reason | Resolution of the figure |
+|---|---|---|---|
+| settle | 591 | 2 µs after EN plus 512 clocks | 1/64 for each 64-clock window |
+| zero | 334 | 2 µs plus sinc2 over 128 (255 bits) | sinc2 over 128 |
+| dc | 334 | as zero | sinc2 over 128 |
+| tone | 2,127 | 2 µs plus 2,048 clocks for the spectrum | 18.75 kHz bins |
+| agree | 875 | 2 µs, then three levels of 255 counted clocks with 16 settling clocks after each step | sinc2 over 128 at each level |
+
+The sinc2 output over 128 moves in steps of 1/16384 (6.1e-5), with each decision weighted from 1/16384 at the ends of the 255-clock window to 1/128 at its centre. At a steady level the density scatters by a few of these steps with the clock at which the window starts (0.49951 to 0.49982 at 0 FS at tt, below), far inside the 0.005 that the agreement rows allow between model and transistors.
 
 At 1.3 clocks/s the modulator benches of one CI run take about 220 CPU minutes, most of it the 33 runs of `zero` (three corners and 30 mismatch samples at tt), or about 30 minutes on 8 cores. The tone run alone takes about 27 minutes and has its own time-out.
+
+## Agreement record
+
+The `agree` bench runs one transistor record. The input starts at -0.5 FS with EN and is counted from clock 78 as in `zero` and `dc`. It then steps to 0 and to +0.5 FS, half a period before a clock edge, and each level is counted over 255 clocks after a settling gap. The script reads the input sources from the record and finds each level's stretch there, so it stops on a level order other than -0.5, 0, +0.5 FS, on an input at no level and on a stretch too short for its window. The model still runs once per level from EN and is counted from clock 78, since it takes a DC input only.
+
+The gap was measured at tt on a record with 128 clocks after each step (`scripts/agree.py --gap 128 --sweep`, run by hand on 2026-12-23 with the corner's header and the extracted core). The density of the counted window shows no recovery at any gap, and from the first clock after the step it lies within the scatter that later starts give:
+
+| Level after the step | Gap 0 | Gap 4 | Gap 8 | Gap 16 | Gaps 64 to 128 | From EN, own record |
+|---|---|---|---|---|---|---|
+| 0 FS | 0.49963 | 0.49957 | 0.49963 | 0.49957 | 0.49957 to 0.49976 | 0.49957 |
+| +0.5 FS | 0.72784 | 0.72784 | 0.72809 | 0.72791 | 0.72778 to 0.72815 | 0.72797 |
+
+The bench keeps 16 clocks as a margin, because the decisions of the first 16 clocks would weigh 0.0083 together if they were still disturbed. The record then holds 875 clocks against 3 × 334 for three records from EN.
+
+| Run at tt, 2026-12-23 | Clocks | CPU | m05 | zero | p05 | \|model - transistors\| |
+|---|---|---|---|---|---|---|
+| Three records from EN (commit 7daafe5) | 1,002 | 2,272 s | 0.27118 | 0.49957 | 0.72797 | 0.00098, 0.00019, 0.00152 |
+| One record, 16-clock gaps | 875 | 1,385 s | 0.27118 | 0.49957 | 0.72778 | 0.00098, 0.00018, 0.00171 |
+
+Both are transistor runs of the extracted core with the other blocks as schematics, made by hand with the tt header of `signoff sim` and the model on the typical parameters of `tests/cases/params_tt.txt` without its comment lines, which `model.py` does not read (model densities 0.27020, 0.49976 and 0.72949). The CPU times are the user and system time of ngspice on this machine while other runs shared it. The three older records ran at a load of about 13 on 8 cores and the new one at about 7, so part of the 39 % saving is the load, and the clock count alone gives 13 %. The wall time of the bench falls with its CPU time, since its records always ran one after the other.
+
