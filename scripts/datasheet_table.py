@@ -38,32 +38,39 @@ def read_rows(*paths):
             limit = f"≤ {spec['max']} {unit}"
         else:
             limit = "reported"
-        if spec.get("stretch"):
+        if spec.get("stretch") and limit != "reported":
             limit += " (stretch)"
         rows.append((spec["name"], spec["figure"], limit.strip(), spec.get("about", "")))
     return rows
 
 
 def read_values(values_path):
-    """Row name to {corner: value text}; a corner is the first word of the run's place."""
-    values = {}
+    """Row name to {corner: value text}; a corner is the first word of the run's place.
+
+    A row can hold several values at one corner: both ends of a spread (mean +- 3 sigma) or
+    every window of a bench that prints one figure many times. Its cell is their range.
+    """
+    found = {}
     try:
         with open(values_path, newline="") as handle:
             reader = csv.DictReader(handle)
             if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
                 raise TableError(f"{values_path}: not a signoff values file")
             for line in reader:
-                if not line["row"] or not line["where"]:
+                if not line["row"] or not line["where"] or line["value"] is None:
                     raise TableError(f"{values_path}: incomplete line {line}")
                 corner = line["where"].replace(",", " ").split()[0]
-                cells = values.setdefault(line["row"], {})
-                text = f"{float(line['value']):.4g}"
-                # a row judged on its spread (mean +- 3 sigma) gives two values at one corner
-                cells[corner] = f"{cells[corner]} to {text}" if corner in cells else text
+                found.setdefault(line["row"], {}).setdefault(corner, []).append(float(line["value"]))
     except FileNotFoundError:
         raise TableError(f"{values_path}: missing")
     except ValueError as error:
         raise TableError(f"{values_path}: {error}")
+    values = {}
+    for row, corners in found.items():
+        values[row] = {}
+        for corner, numbers in corners.items():
+            low, high = f"{min(numbers):.4g}", f"{max(numbers):.4g}"
+            values[row][corner] = low if low == high else f"{low} to {high}"
     return values
 
 

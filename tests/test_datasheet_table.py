@@ -47,3 +47,30 @@ def test_spread_row_gives_both_ends(tmp_path):
                    'offset,"tt, 3sigma of 30 samples",5.2009,mV,configured\n')
     line = dt.table(dt.read_rows(limits), dt.read_values(values)).splitlines()[2]
     assert line == "| offset: \\|offset\\| | -8 to 8 mV | -6.58 to 5.201 |  |  | extracted core, schematics |"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_row_printed_many_times_gives_its_range_in_either_order(tmp_path, order):
+    # eight 64-clock windows, as the settle bench prints them
+    windows = [0.5, 0.48438, 0.5, 0.51562, 0.5, 0.5, 0.48438, 0.5][::order]
+    limits = write(tmp_path / "limits.toml", '[[spec]]\nname = "settle"\nfigure = "settle.density64"\nmin = 0.48\n'
+                   'max = 0.52\nabout = "windows"\n')
+    values = write(tmp_path / "values.csv", "row,where,value,unit,netlist\n"
+                   + "".join(f"settle,{corner},{value},,configured\n" for corner in ("tt", "ff_hot") for value in windows)
+                   + "settle,ss_cold,0.49,,configured\nsettle,ss_cold,0.49,,configured\n")
+    line = dt.table(dt.read_rows(limits), dt.read_values(values)).splitlines()[2]
+    assert line == ("| settle: windows | 0.48 to 0.52 | 0.4844 to 0.5156 | 0.49 | 0.4844 to 0.5156 "
+                    "| extracted core, schematics |")
+
+
+def test_unbound_row_is_reported_and_a_bound_stretch_row_says_so(tmp_path):
+    limits = write(tmp_path / "limits.toml", '[[spec]]\nname = "gain"\nfigure = "model.gain"\nstretch = true\n'
+                   '[[spec]]\nname = "dr"\nfigure = "model.dr_db"\nmin = 74\nunit = "dB"\nstretch = true\n')
+    rows = dt.read_rows(limits)
+    assert [row[2] for row in rows] == ["reported", "≥ 74 dB (stretch)"]
+
+
+def test_values_line_without_a_value_fails(tmp_path):
+    values = write(tmp_path / "values.csv", "row,where,value\ngain,tt\n")
+    with pytest.raises(dt.TableError):
+        dt.read_values(values)
