@@ -93,9 +93,17 @@ def main(argv=None):
     parser.add_argument("values", help="spec/values.csv of a signoff run")
     parser.add_argument("--limits", default="signoff/dobex.limits.toml")
     parser.add_argument("--config", default="signoff/dobex.toml", help="the project's own rows")
+    parser.add_argument("--rows", help="only these rows, comma-separated, from a run of their benches alone")
     args = parser.parse_args(argv)
     try:
-        sys.stdout.write(table(read_rows(args.limits, args.config), read_values(args.values)))
+        rows = read_rows(args.limits, args.config)
+        if args.rows:
+            wanted = args.rows.split(",")
+            unknown = set(wanted) - {row[0] for row in rows}
+            if unknown:
+                raise TableError(f"no such rows: {', '.join(sorted(unknown))}")
+            rows = [row for row in rows if row[0] in wanted]
+        sys.stdout.write(table(rows, read_values(args.values)))
     except TableError as error:
         print(f"datasheet_table: {error}", file=sys.stderr)
         return 1

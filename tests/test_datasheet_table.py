@@ -74,3 +74,14 @@ def test_values_line_without_a_value_fails(tmp_path):
     values = write(tmp_path / "values.csv", "row,where,value\ngain,tt\n")
     with pytest.raises(dt.TableError):
         dt.read_values(values)
+
+
+def test_chosen_rows_only_and_an_unknown_row_fails(tmp_path, capsys):
+    limits = write(tmp_path / "limits.toml", '[[spec]]\nname = "gain"\nfigure = "model.gain"\nmin = 1\n'
+                   '[[spec]]\nname = "noise"\nfigure = "noise.vn"\nmax = 150\n')
+    config = write(tmp_path / "config.toml", "")
+    values = write(tmp_path / "values.csv", "row,where,value\nnoise,tt,101\n")
+    assert dt.main([values, "--limits", limits, "--config", config, "--rows", "noise"]) == 0
+    assert capsys.readouterr().out.splitlines()[2] == "| noise:  | ≤ 150 | 101 |  |  | extracted core, schematics |"
+    assert dt.main([values, "--limits", limits, "--config", config]) == 1
+    assert dt.main([values, "--limits", limits, "--config", config, "--rows", "nois"]) == 1
