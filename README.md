@@ -148,6 +148,10 @@ The real-number model runs 65,536 clocks in 21.6 s of CPU, about 3,000 clocks a 
 
     make model-speed
 
+The datasheet's idle tone map runs the model at 45 DC inputs and three corners, two runs at a time, in about 25 minutes while the machine is shared:
+
+    make idle-tones
+
 The tests run the scripts' own tests, then the core's sign-off and then the modulator's, which together took 97 minutes on 8 cores in the run named under Results (the 30 offset samples, the tone and the agreement records are the longest parts):
 
     make test
