@@ -43,7 +43,7 @@ For a production test, the tester leaves INP and INN undriven or at VCM and rais
 
 ## Performance
 
-Every figure below is from the whole `make test` of 2026-12-23 on a clean clone of commit ef8fb6c with an empty HOME (`.ci/run`: `signoff run signoff/core.toml`, then `signoff run signoff/dobex.toml`, both SIGNOFF PASS), whose circuits, layout, model and benches are those of this version. Transistor rows are simulated with the core extracted and the other blocks as schematics, the noise row at 125 C at each corner, the offset row over 30 mismatch samples at tt, and ron_low_supply at ff_hot with 1.08 V. The model rows come from the real-number model, characterised at the same corner on the same netlists. The table was written by `python3 scripts/datasheet_table.py build/signoff/dobex/spec/values.csv` from that run.
+Every figure below is from the whole `make test` of 2026-12-23 on a clean clone of commit ef8fb6c with an empty HOME (`.ci/run`: `signoff run signoff/core.toml`, then `signoff run signoff/dobex.toml`, both SIGNOFF PASS), whose circuits, layout, model and benches are those of this version. Transistor rows are simulated with the core extracted and the other blocks as schematics, the noise row at 125 C at each corner, the offset row over 30 mismatch samples at tt, and ron_low_supply at ff_hot with 1.08 V. The model rows come from the real-number model, characterised at the same corner on the same netlists. The table was written by `python3 scripts/datasheet_table.py build/signoff/dobex/spec/values.csv` from that run. The settle_density row was rewritten on 2026-12-23 by `python3 scripts/datasheet_table.py VALUES --rows settle_density` from the `settle` bench run alone at each corner (`signoff sim signoff/dobex.toml settle --corner CORNER`, on this version), because the table script had joined its three distinct window densities, and those runs gave the same three values as the whole run. The gain row's limit was corrected by hand from the same script fix.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
@@ -51,13 +51,13 @@ Every figure below is from the whole `make test` of 2026-12-23 on a clean clone 
 | sndr: SNDR, -6 dBFS tone, model with thermal noise, worst corner | ≥ 68 dB | 75.04 | 75.18 | 75.16 | model |
 | jitter_loss: SNDR loss with 40 ps rms DAC clock jitter against none, model | ≤ 1.0 dB | 0.444 | 0.733 | 0.061 | model |
 | dynamic_range: dynamic range, model | ≥ 74 dB (stretch) | 81.38 | 81.21 | 81.73 | model |
-| gain: modulator gain, set by the input resistors and the DAC capacitor, model (reported, not bound) | reported (stretch) | 0.919 | 0.77 | 1.106 | model |
+| gain: modulator gain, set by the input resistors and the DAC capacitor, model (reported, not bound) | reported | 0.919 | 0.77 | 1.106 | model |
 | agree_m05: \|model - transistors\| ones density at -0.5 FS, sinc2 over 256 clocks | ≤ 0.005 | 0.00098 | 0.00018 | 0.00195 | model against extracted |
 | agree_zero: \|model - transistors\| ones density at 0 FS, sinc2 over 256 clocks | ≤ 0.005 | 0.00018 | 6e-05 | 0.00037 | model against extracted |
 | agree_p05: \|model - transistors\| ones density at +0.5 FS, sinc2 over 256 clocks | ≤ 0.005 | 0.00153 | 0.00031 | 0.00201 | model against extracted |
 | offset_3sigma: input-referred offset under mismatch, mean +/- 3 sigma of 30 samples, transistors | -8 to 8 mV | -6.58 to 5.201 |  |  | extracted core, schematics |
 | zero_density: untrimmed ones density at zero input, sinc2 average, transistors | 0.495 to 0.505 | 0.4996 | 0.4997 | 0.5 | extracted core, schematics |
-| settle_density: every 64-clock ones density at zero input from 2 us after EN rises, transistors | 0.48 to 0.52 | 0.5 to 0.4844 to 0.5156 | 0.5 to 0.4844 to 0.5156 | 0.5 to 0.4844 to 0.5156 | extracted core, schematics |
+| settle_density: every 64-clock ones density at zero input from 2 us after EN rises, transistors | 0.48 to 0.52 | 0.4844 to 0.5156 | 0.4844 to 0.5156 | 0.4844 to 0.5156 | extracted core, schematics |
 | convert_corners: main function at every corner: ones density at +0.5 FS DC, transistors (0.75 at unity gain) | 0.6 to 0.9 | 0.728 | 0.6919 | 0.7741 | extracted core, schematics |
 | power: supply and reference power at +0.5 FS, transistors | ≤ 2.0 mW | 1.176 |  |  | extracted core, schematics |
 | noise: input-referred noise averaged over 1 to 192 kHz, .noise estimate, transistors, 125 C | ≤ 150 nV/rtHz | 95.82 | 101.9 | 89.87 | extracted core, schematics |
