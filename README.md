@@ -117,7 +117,7 @@ These come from the whole run named under Results: the logic bench around the mo
 | `spice/dobex.spice` | top level |
 | `benches/` | ngspice decks, one a bench, `benches/characterise/` with the model's characterisation decks, and the test logic's Icarus testbench |
 | `model/` | real-number model of the loop (`dobex.sv`) and its testbench (`tb_dobex.sv`) |
-| `scripts/` | loop coefficients (`loop.py`), bitstream densities (`bitstream.py`), SNDR (`spectrum.py`), pair skew (`pairs.py`), the logic bench (`logic_bench.py`), EXTBlock over the resistors (`extblock.py`), layout picture (`layout_png.py`), block characterisation for the model (`characterise.py`), model runs and the model bench's figures (`model.py`), the agreement bench (`agree.py`), the datasheet's curves and table (`datasheet_plots.py`, `datasheet_table.py`) |
+| `scripts/` | loop coefficients (`loop.py`), bitstream densities (`bitstream.py`), SNDR (`spectrum.py`), pair skew (`pairs.py`), the logic bench (`logic_bench.py`), EXTBlock over the resistors (`extblock.py`), layout picture (`layout_png.py`), block characterisation for the model (`characterise.py`), model runs and the model bench's figures (`model.py`), the agreement bench (`agree.py`), the datasheet's curves and table (`datasheet_plots.py`, `datasheet_table.py`), the model's idle tones against DC input (`idle_tones.py`) |
 | `signoff/` | sign-off configurations of the modulator and of the drawn core, the locked limits and the pending list |
 | `crossings/` | configuration of the crossing runs, outside CI |
 | `doc/` | datasheet, design review, design failures, model, offset, loop, noise, crossing, device, speed and test logic notes |
@@ -148,6 +148,10 @@ The logic bench and the flow of the test logic run on their own, in `build/logic
 The real-number model runs 65,536 clocks in 21.6 s of CPU, about 3,000 clocks a second (`make model-speed`, Icarus, 2026-12-23, on this machine with the whole CI run sharing it). `doc/model.md` gives its equations and the characterisation at each corner:
 
     make model-speed
+
+The datasheet's idle tone map runs the model at 45 DC inputs and three corners, two runs at a time, in about 25 minutes while the machine is shared:
+
+    make idle-tones
 
 The tests run the scripts' own tests, then the core's sign-off and then the modulator's, which together took 97 minutes on 8 cores in the run named under Results (the 30 offset samples, the tone and the agreement records are the longest parts):
 
