@@ -15,8 +15,9 @@ from bitstream import FS, BenchError, read_wrdata  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 WORKERS = 3
-CHARGE_FROM = 4         # clock edges of the charge deck before its first counted window
+CHARGE_FROM = 11        # clock edges of the charge deck before its first counted window
 C1_SPAN = 0.2           # OTA1 output, V, inside which C1 is read from its ramp
+SLOPE_SPREAD = 0.02     # share by which the charge deck's clocks may disagree on the slope
 RAMP_INPUT = 0.1        # differential volts on the second integrator's input
 RAMPS = {"input": (1.043e-6, 1.0695e-6), "one": (1.113e-6, 1.1245e-6), "zero": (1.168e-6, 1.1795e-6)}
 FIT_GAIN = 0.5          # an OTA is fitted where its incremental gain holds this share
@@ -252,7 +253,10 @@ def dac_figures(records, vdd, first):
     swing = found["plus"]["vs"] - found["minus"]["vs"]
     if not abs(swing) > 1e-3:
         raise BenchError(f"summing nodes moved {swing * 1e3:.2f} mV between the slope runs")
-    slope = float(np.mean(found["plus"]["charges"] - found["minus"]["charges"])) / swing
+    slopes = (found["plus"]["charges"] - found["minus"]["charges"]) / swing
+    slope = float(np.mean(slopes))
+    if np.ptp(slopes) > SLOPE_SPREAD * abs(slope):
+        raise BenchError(f"slope against the summing nodes not settled: {np.min(slopes):.3e} to {np.max(slopes):.3e} F")
 
     # Rin a side from the input run's extra charge, which the model counts as input, not DAC
     extra = float(np.sum(base["charges"] - found["input"]["charges"]))

@@ -12,7 +12,7 @@ The state is kept as differential voltages. For each integrator, y is the charge
 
 The OTA step is taken exactly for the linear part, and x is clipped at its output limits. When x is clipped, v grows and the input current drops, as it does in the circuit. In test mode the input is u = 0 and the mid-points see VCM through Rin/2, so the first term becomes -2 v1 / (Rin C1).
 
-The SCR pulse carries the charge q_pos or q_neg for d = +1 or -1, less c_sum times the summing-node voltage at the start of the period. It flows as q exp(-(t - t_on)/tau)/tau between the φ2 edges t_on and t_off, and what has not flowed by t_off is lost. DAC2 conducts i_d2_pos or i_d2_neg in the same window. Because φ2 ends just after the comparator edge on the drawn core, the part of both pulses after the period end is applied at the start of the next period, after that period's decision.
+The SCR pulse of a decision d after the decision before it carries one of four charges (q_pos_pos, q_pos_neg for d = +1 after +1 or -1, and q_neg_pos, q_neg_neg for d = -1), plus c_sum times the summing-node voltage at the start of the period. C_DAC discharges to that voltage, so the charge grows with it, and c_sum comes out near C_DAC plus the switches' and wiring's share. It flows as q exp(-(t - t_on)/tau)/tau between the φ2 edges t_on and t_off, and what has not flowed by t_off is lost. DAC2 conducts i_d2_pos or i_d2_neg in the same window. Because φ2 ends just after the comparator edge on the drawn core, the part of both pulses after the period end is applied at the start of the next period, after that period's decision.
 
 The input u is the testbench's `vin` plus `vos` plus white noise. The noise is drawn once a period with a standard deviation of vn sqrt(fs/2), which gives a density vn up to fs/2, and vn is the `noise` bench's input-referred figure at the same corner. Jitter moves t_on and t_off by independent Gaussian draws of `+jitter_ps` rms. The noise and the jitter have their own random streams from `+seed`, so a run with jitter has exactly the noise sequence of the run without it.
 
@@ -22,13 +22,14 @@ With `+dac=rz` the same charge per clock flows as a constant current within the 
 
 | Name | Meaning | Source |
 |---|---|---|
-| fs | clock, from the comparator clock's period | `loop` |
-| rin, c1 | input resistor a side from the bench's source (100 Ω of it is the source), and C1 a side | `loop`: input current, and the rise of y1 late in φ1 |
-| q_pos, q_neg | SCR charge a side for BS = 1 and 0 at zero summing-node voltage, extrapolated past the window | `loop` at +0.5 and -0.5 FS: change of y1 over each whole period, less the input's part |
-| c_sum | slope of that charge against the summing-node voltage | the same two runs, fitted with q_pos and q_neg |
-| c_dac | C_DAC, from the mean charge over VREFP - VREFN | `loop` |
-| tau | SCR time constant, from both R_DAC | `loop` |
-| t2_delay, t2_advance | φ2 start after the falling edge, and φ2 end before the next rising edge (negative when it ends after) | `loop`: P2 against CKC |
+| fs | clock, from the bench clock's period | `charge` |
+| rin | input resistor a side from the bench's source (100 Ω of it is the source) | `charge`: extra charge with 0.1 V at the inputs |
+| c1 | C1 a side | `ota1`: input current over the rate of the charge state on the rising ramp, output within ±0.2 V |
+| q_pos_pos, q_pos_neg, q_neg_pos, q_neg_neg | SCR charge a side for BS = 1 or 0 after a 1 or a 0, at zero summing-node voltage, extrapolated past the window | `charge`: holding sources' charge between rising edges |
+| c_sum | growth of that charge with the summing-node voltage | `charge` at +20 and -20 mV |
+| c_dac | mean of the four charges over VREFP - VREFN | `charge` |
+| tau | SCR time constant, from both R_DAC | `charge` |
+| t2_delay, t2_advance | φ2 start after the middle of the period, and φ2 end before the next rising edge (negative when it ends after) | `charge`: P2 against CLK |
 | r2, c2 | second integrator resistor and capacitor | `int2`: input ramp |
 | r_d2, i_d2_pos, i_d2_neg | DAC2 resistor and current a side | `int2`: DAC2 ramps |
 | gain1, offset1, a2_1, a3_1, x1_min, x1_max | OTA1 DC transfer | `ota1`: slow ramps of the core's integrator |
@@ -37,7 +38,9 @@ With `+dac=rz` the same charge per clock flows as a constant current within the 
 | comp_offset | comparator threshold at its input | `comp`: slow input ramp |
 | vn | input-referred noise density, .noise estimate | `benches/noise.sp` |
 
-The decks are in `benches/characterise/`. `loop` runs the whole modulator at +0.5 FS and again at -0.5 FS for 2 µs from EN and reads the 45 periods after 0.8 µs. The charge of each decision is the change of C1's charge over its whole period less the input's part, with the periods joined end to end, so the charge that the φ1 charging step couples into the summing nodes counts too. At ±0.5 FS the summing nodes sit about ±2 mV off, because OTA1's finite gain-bandwidth needs that to carry the input current, and the charges of both runs give q_pos, q_neg and their common slope c_sum. The slope comes out negative (for example -411 fF at tt), not the +C_DAC that a capacitor ending the pulse at the summing-node voltage would give, so we take it as measured. Both OTA decks run transients from the zero state with EN rising at 100 ps, as the chip starts, because at ss_cold the DC operating point of the front end fails through gmin and source stepping. After the bias has settled and the reset opens, a 10 MHz tone at the input gives the gain-bandwidth, and the input then steps to ±50 mV (±25 mV for the second integrator, whose R2 C2 is shorter), so that the integrating capacitor ramps the output slowly through its whole range, once down and once up. The summing nodes follow the DC transfer but lag it by the ramp rate over the gain-bandwidth, about 0.2 mV at 0.3 V/µs, with opposite signs in the two directions, so the script averages the summing-node voltages of both ramps at each output voltage. The OTA1 deck holds the DAC in its φ1 state and the second integrator in reset, so that R2 loads OTA1 into a virtual ground, as in the loop, and drives the input symmetrically about VCM. An OTA is fitted where its incremental gain is at least half its value at zero output, and its output limit is where that gain has fallen to a fifth. The script checks the orientations it finds against each other (the φ1 slope of x1, the sweeps, the comparator sense and the signs of both feedback charges) and stops if any disagree.
+The decks are in `benches/characterise/`, and none of them closes the loop, so the agreement rows judge a model whose every number comes from a block. `charge` holds the summing nodes, OTA1's outputs, the C1 plates and the CMFB sense at VCM and lets the comparator decide from a 10 mV input set half a period before each rising edge, so that D, DB and VALID reach the clock generator as they do in the loop. The decisions run 1 0 1 0 1 1 and then 0 0 0 1 0 1 1 1, which gives every pair of a decision and the one before it twice, and the charge of a clock is what the holding sources take between rising CLK edges 2 ns late, so the charge that the φ1 charging step couples into the summing nodes counts with its own decision. The deck runs four times: at VCM, at +20 and -20 mV differential with the inputs beside the summing nodes so that Rin carries nothing, and at VCM with 0.1 V at the inputs for Rin. The script checks that every counted clock of the two slope runs gives the same slope, because at ss_cold the operating point falls back to a transient one. The time constant is fitted to the voltage across both R_DAC from 1 to 6 ns into φ2.
+
+Both OTA decks run transients from the zero state with EN rising at 100 ps, as the chip starts, because at ss_cold the DC operating point of the front end fails through gmin and source stepping. After the bias has settled and the reset opens, a 10 MHz tone at the input gives the gain-bandwidth, and the input then steps to ±50 mV (±25 mV for the second integrator, whose R2 C2 is shorter), so that the integrating capacitor ramps the output slowly through its whole range, once down and once up. The summing nodes follow the DC transfer but lag it by the ramp rate over the gain-bandwidth, about 0.2 mV at 0.3 V/µs, with opposite signs in the two directions, so the script averages the summing-node voltages of both ramps at each output voltage. The OTA1 deck holds the DAC in its φ1 state and the second integrator in reset, so that R2 loads OTA1 into a virtual ground, as in the loop, and drives the input symmetrically about VCM. An OTA is fitted where its incremental gain is at least half its value at zero output, and its output limit is where that gain has fallen to a fifth. The OTA1 deck also records half the difference of the two input currents, and C1 a side is twice that current over the rate of the charge state (x1 plus the summing-node voltage) where the output lies within ±0.2 V on the rising ramp. The script checks the orientations it finds against each other (the ramp of x1, the sweeps, the comparator sense and the signs of all four feedback charges) and stops if any disagree.
 
 ## Figures of the bench
 
