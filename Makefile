@@ -21,7 +21,7 @@ build/spice/%.spice: cells/%.sch $(wildcard cells/*.sym) cells/xschemrc
 build/spice/core.spice: cells/ota1.sch
 build/spice/int2.spice: cells/ota2.sch
 
-layout: build/layout/core.gds
+layout: build/layout/core.gds build/merged/core.spice
 
 # Magic writes rppd without EXTBlock, so the layer is added afterwards
 build/layout/core.gds: layout/core.tcl scripts/extblock.py
@@ -29,6 +29,12 @@ build/layout/core.gds: layout/core.tcl scripts/extblock.py
 	$(MAGIC) layout/core.tcl > build/layout.log 2>&1 || (tail -20 build/layout.log >&2; exit 1)
 	@test -s $@ || (tail -20 build/layout.log >&2; echo "$@ was not written" >&2; exit 1)
 	$(KLAYOUT_PYTHON) scripts/extblock.py $@
+
+# Magic's netlist with each device's fingers merged, which the modulator benches simulate
+build/merged/core.spice: build/layout/core.gds build/spice/core.spice build/spice/ota1.spice scripts/merge_fingers.py
+	@mkdir -p build/merged
+	signoff extract signoff/core.toml core > build/merged/extract.log 2>&1 || (tail -20 build/merged/extract.log >&2; exit 1)
+	$(PYTHON) scripts/merge_fingers.py build/extracted/core.spice -o $@
 
 png: doc/core_layout.png
 
