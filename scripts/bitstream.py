@@ -71,8 +71,8 @@ def window_densities(bits, size):
     return bits[:count * size].reshape(count, size).mean(axis=1)
 
 
-def offset_mv(bits, x1_start, x1_stop, step, vref=0.8):
-    """Input-referred offset from the ones count and the first integrator's change.
+def output_mv(bits, x1_start, x1_stop, step, vref=0.8):
+    """Mean modulator output over a record, in mV of the differential input scale.
 
     Each one removes one DAC step of x1 (differential). The integrator's net change is
     added back as a fraction of a step, so the figure resolves far below one bit.
@@ -80,6 +80,24 @@ def offset_mv(bits, x1_start, x1_stop, step, vref=0.8):
     count = len(bits)
     ones = bits.sum() + 0.5 * (x1_stop - x1_start) / step
     return 1e3 * vref * (2 * ones / count - 1)
+
+
+def offset_mv(zero_mv, stepped_mv, input_mv):
+    """Input-referred offset and modulator gain from the outputs at zero and at a known input."""
+    if input_mv == 0:
+        raise BenchError("the gain record needs a non-zero input")
+    gain = (stepped_mv - zero_mv) / input_mv
+    if not 0.25 < gain < 4:
+        raise BenchError(f"modulator gain {gain:.3f} is implausible")
+    return zero_mv / gain, gain
+
+
+def record_output(time, waves, vdd, start, clocks, step):
+    """Corrected output of one record of the bench."""
+    bits = bits_at(time, waves[0], vdd, start, clocks)
+    edges = start + np.arange(clocks + 1) / FS
+    x1 = sample(time, waves[1], edges)
+    return output_mv(bits, x1[0], x1[-1], step)
 
 
 def record_arguments(parser, data_help):
@@ -105,6 +123,9 @@ def main(argv=None):
     parser.add_argument("--sinc2", type=int, help="print the sinc2 density over this length")
     parser.add_argument("--mean-name", help="print the plain density under this name")
     parser.add_argument("--offset-step", type=float, help="x1 change per bit (V), prints offset_mv")
+    parser.add_argument("--gain-start", type=float, help="first counted clock of the gain record, s")
+    parser.add_argument("--gain-clocks", type=int, default=64)
+    parser.add_argument("--gain-input", type=float, help="differential input of the gain record, V")
     parser.add_argument("--swings", action="store_true", help="print peak x1 and x2 over the record")
     args = parser.parse_args(argv)
 
@@ -123,7 +144,14 @@ def main(argv=None):
             edges = args.start + np.arange(args.clocks + 1) / FS
             x1 = sample(time, waves[1], edges)
         if args.offset_step is not None:
-            print(f"offset_mv = {offset_mv(bits, x1[0], x1[-1], args.offset_step):.3f}")
+            if args.gain_start is None or not args.gain_input:
+                raise BenchError("the offset needs a gain record: give --gain-start and --gain-input")
+            zero = output_mv(bits, x1[0], x1[-1], args.offset_step)
+            stepped = record_output(time, waves, args.vdd, args.gain_start, args.gain_clocks, args.offset_step)
+            offset, gain = offset_mv(zero, stepped, 1e3 * args.gain_input)
+            print(f"output_mv = {zero:.3f}")
+            print(f"gain = {gain:.4f}")
+            print(f"offset_mv = {offset:.3f}")
         if args.swings:
             inside = (time >= args.start) & (time <= edges[-1])
             print(f"x1_peak_v = {np.max(np.abs(waves[1][inside])):.4f}")

@@ -49,19 +49,19 @@ def test_window_and_sinc2_densities():
         bs.sinc2_density(bits[:100], 128)
 
 
-def test_offset_sign_and_scale():
+def test_output_sign_and_scale():
     bits = np.array([1, 0] * 100)
-    assert bs.offset_mv(bits, 0.0, 0.0, 0.13) == pytest.approx(0.0)
+    assert bs.output_mv(bits, 0.0, 0.0, 0.13) == pytest.approx(0.0)
     # 2 extra ones in 200 clocks: (0.5 + 0.01) density, 16 mV
     more = bits.copy()
     more[:4] = 1
-    assert bs.offset_mv(more, 0.0, 0.0, 0.13) == pytest.approx(16.0)
+    assert bs.output_mv(more, 0.0, 0.0, 0.13) == pytest.approx(16.0)
     # an integrator that rose by one step holds half a one more
-    assert bs.offset_mv(bits, 0.0, 0.13, 0.13) == pytest.approx(4.0)
-    assert bs.offset_mv(bits, 0.13, 0.0, 0.13) == pytest.approx(-4.0)
+    assert bs.output_mv(bits, 0.0, 0.13, 0.13) == pytest.approx(4.0)
+    assert bs.output_mv(bits, 0.13, 0.0, 0.13) == pytest.approx(-4.0)
 
 
-def test_offset_from_a_loop_with_known_input():
+def test_output_from_a_loop_with_known_input():
     loop = lp.Loop()
     loop = lp.Loop(r_d2=lp.match(loop)["r_d2"])
     stepper = lp.Stepper(loop, 4)
@@ -69,9 +69,75 @@ def test_offset_from_a_loop_with_known_input():
     out = lp.run(loop, lambda t: level * loop.vref, 300, substeps=4)
     step = 2 * loop.charge * (1 - np.exp(-loop.width / loop.tau)) / loop.c1
     # run() does not return the end state, so count over the whole record and bound the error by one bit
-    figure = bs.offset_mv(out["bits"], 0.0, 0.0, step)
+    figure = bs.output_mv(out["bits"], 0.0, 0.0, step)
     assert abs(figure - 8.0) < 1e3 * loop.vref * 2 / 300
     assert stepper.ix1 in (1, 2)
+
+
+def first_order(level, count, step=0.13, x1=0.03):
+    """Bits and edge values of x1 of a first-order loop whose ones density is level."""
+    bits, states = [], [x1]
+    for _ in range(count):
+        bit = int(x1 > 0)
+        x1 += 2 * step * (level - bit)
+        bits.append(bit)
+        states.append(x1)
+    return np.array(bits), np.array(states)
+
+
+@pytest.mark.parametrize("gain, offset", [(0.8, 3.0), (1.1, -2.5), (0.91, 0.4)])
+def test_offset_is_referred_through_the_gain(gain, offset):
+    outputs = []
+    for input_mv, count in ((0.0, 255), (100.0, 64)):
+        level = 0.5 + gain * (input_mv + offset) / 1600
+        bits, x1 = first_order(level, count)
+        outputs.append(bs.output_mv(bits, x1[0], x1[-1], 0.13))
+    assert outputs[0] == pytest.approx(gain * offset, abs=1e-9)
+    figure, measured = bs.offset_mv(outputs[0], outputs[1], 100.0)
+    assert measured == pytest.approx(gain, rel=1e-9)
+    assert figure == pytest.approx(offset, rel=1e-9)
+    # a negative input step gives the same answer
+    assert bs.offset_mv(outputs[0], outputs[0] - gain * 50.0, -50.0)[0] == pytest.approx(offset)
+
+
+def test_implausible_gain_fails():
+    with pytest.raises(bs.BenchError):
+        bs.offset_mv(1.0, -90.0, 100.0)
+    with pytest.raises(bs.BenchError):
+        bs.offset_mv(1.0, 1.0, 100.0)
+    with pytest.raises(bs.BenchError):
+        bs.offset_mv(1.0, 91.0, 0.0)
+
+
+def write_records(path, segments, vdd=1.2):
+    """Bits and x1 of consecutive records; x1 at clock n's points is its value after bit n."""
+    points = []
+    n = 0
+    for bits, x1 in segments:
+        for bit, after in zip(bits, x1[1:]):
+            for phase in (0.55, 0.6, 1.5):
+                points.append(((n + phase) * PERIOD, bit * vdd, after))
+            n += 1
+    data = np.array(points)
+    zeros = np.zeros(len(data))
+    np.savetxt(path, np.column_stack([data[:, 0], data[:, 1], data[:, 0], data[:, 2],
+                                      data[:, 0], zeros, data[:, 0], zeros]))
+
+
+def test_offset_from_the_bench_records(tmp_path, capsys):
+    gain, offset = 0.85, -4.0
+    zero_bits, zero_x1 = first_order(0.5 + gain * offset / 1600, 256)
+    step_bits, step_x1 = first_order(0.5 + gain * (100 + offset) / 1600, 80, x1=zero_x1[-1])
+    path = tmp_path / "bs.dat"
+    write_records(path, [(zero_bits, zero_x1), (step_bits, step_x1)])
+    args = [str(path), "--vdd", "1.2", "--start", str(PERIOD), "--clocks", "255", "--offset-step", "0.13"]
+    assert bs.main(args + ["--gain-start", str(266 * PERIOD), "--gain-clocks", "64", "--gain-input", "0.1"]) == 0
+    out = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(out["gain"]) == pytest.approx(gain, abs=1e-3)
+    assert float(out["offset_mv"]) == pytest.approx(offset, abs=2e-3)
+    assert float(out["output_mv"]) == pytest.approx(gain * offset, abs=2e-3)
+    # without its gain record the offset is refused
+    assert bs.main(args) == 1
 
 
 @pytest.mark.parametrize("name", ["empty.dat", "garbled.dat", "odd_columns.dat"])
