@@ -30,11 +30,17 @@ build/layout/core.gds: layout/core.tcl scripts/extblock.py
 	@test -s $@ || (tail -20 build/layout.log >&2; echo "$@ was not written" >&2; exit 1)
 	$(KLAYOUT_PYTHON) scripts/extblock.py $@
 
-# Magic's netlist with each device's fingers merged, which the modulator benches simulate
+# Magic's netlist with each device's fingers merged, which the modulator benches simulate.
+# A layout that does not match its schematic leaves no netlist but does not stop the build,
+# so that the lvs check of signoff/core.toml can report it (the planted C1 fault).
 build/merged/core.spice: build/layout/core.gds build/spice/core.spice build/spice/ota1.spice scripts/merge_fingers.py
 	@mkdir -p build/merged
-	signoff extract signoff/core.toml core > build/merged/extract.log 2>&1 || (tail -20 build/merged/extract.log >&2; exit 1)
-	$(PYTHON) scripts/merge_fingers.py build/extracted/core.spice -o $@
+	@rm -f $@
+	if signoff extract signoff/core.toml core > build/merged/extract.log 2>&1; then \
+	    $(PYTHON) scripts/merge_fingers.py build/extracted/core.spice -o $@; \
+	else \
+	    tail -5 build/merged/extract.log >&2; echo "$@ not written" >&2; \
+	fi
 
 png: doc/core_layout.png
 

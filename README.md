@@ -116,7 +116,7 @@ These come from the whole run named under Results: the logic bench around the mo
 | `spice/dobex.spice` | top level |
 | `benches/` | ngspice decks, one a bench, `benches/characterise/` with the model's characterisation decks, and the test logic's Icarus testbench |
 | `model/` | real-number model of the loop (`dobex.sv`) and its testbench (`tb_dobex.sv`) |
-| `scripts/` | loop coefficients (`loop.py`), bitstream densities (`bitstream.py`), SNDR (`spectrum.py`), pair skew (`pairs.py`), the logic bench (`logic_bench.py`), EXTBlock over the resistors (`extblock.py`), layout picture (`layout_png.py`), block characterisation for the model (`characterise.py`), model runs and the model bench's figures (`model.py`), the agreement bench (`agree.py`), the datasheet's curves and table (`datasheet_plots.py`, `datasheet_table.py`) |
+| `scripts/` | loop coefficients (`loop.py`), bitstream densities (`bitstream.py`), SNDR (`spectrum.py`), pair skew (`pairs.py`), the logic bench (`logic_bench.py`), EXTBlock over the resistors (`extblock.py`), the extracted core's fingers merged into devices (`merge_fingers.py`), layout picture (`layout_png.py`), block characterisation for the model (`characterise.py`), model runs and the model bench's figures (`model.py`), the agreement bench (`agree.py`), the datasheet's curves and table (`datasheet_plots.py`, `datasheet_table.py`) |
 | `signoff/` | sign-off configurations of the modulator and of the drawn core, the locked limits and the pending list |
 | `crossings/` | configuration of the crossing runs, outside CI |
 | `doc/` | datasheet, design review, design failures, model, offset, loop, crossing, device, speed and test logic notes |
@@ -126,7 +126,7 @@ These come from the whole run named under Results: the logic bench around the mo
 
 The project needs ngspice 45, xschem, Magic, Icarus Verilog 13, the OpenROAD flow scripts under `$FLOW_HOME`, the IHP SG13G2 kit under `$PDK_ROOT`, KLayout's Python module (`$PYTHON_EXE`), Python 3.11 with the packages of `requirements.txt`, and `signoff`, the sign-off tool of this workplace. Only a `signoff` run whose last line is SIGNOFF PASS is signed off. While rows stand in `signoff/pending` its verdict is SIGNOFF OPEN.
 
-The schematics give no junction areas: the kit's device subcircuits compute them from `w` and `ng` when none are given. The drawn core is built by `make layout` into `build/layout/core.gds`, and `signoff/dobex.toml` simulates it from that layout with its extracted capacitance.
+The schematics give no junction areas: the kit's device subcircuits compute them from `w` and `ng` when none are given. The drawn core is built by `make layout` into `build/layout/core.gds`. The same target extracts it with `signoff extract signoff/core.toml core` and merges the fingers of each device in Magic's netlist (`build/merged/core.spice`, 137 instances against Magic's 391), and `signoff/dobex.toml` simulates that netlist, with every capacitance that Magic extracted. The merged netlist runs the modulator benches about twice as fast (device notes, section Simulation speed).
 
 The loop coefficients come from `scripts/loop.py` with C1 kept as drawn, the SCR time constant and OTA bandwidths measured at tt, and the measured non-overlap and φ2 width:
 
