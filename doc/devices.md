@@ -20,8 +20,30 @@ That is three times slower than the 4 clocks/s of the plan, so every record is h
 | Bench | Clocks | Reason |
 |---|---|---|
 | settle | 591 | 2 µs after EN plus 512 clocks |
-| zero | 334 | 2 µs plus sinc2 over 128 (255 bits) |
-| dc | 334 | as zero |
+| zero | 405 | 2 µs plus sinc2 over 128 (255 bits), then 8 clocks at 0.1 V and 64 counted clocks for the gain |
+| dc | 334 | as zero, without the gain record |
 | tone | 2,127 | 2 µs plus 2,048 clocks for the spectrum |
 
+Every mismatch sample of `zero` runs the whole record, because the same deck gives `zero_density` at the corners. The offset is read from the 255 zero-input clocks with the first integrator's change added back, which resolves it far below one bit (6.3 mV at the input for 255 clocks). The gain record adds 21 % to the run and is read in the same way. The gain needs little resolution, because an error of 1 % in it moves a 2 mV offset by only 20 µV. The record's own resolution was not measured apart from the mismatch samples, whose gains at tt lie between 0.904 and 0.924 with their own resistors and capacitors.
+
 At 1.3 clocks/s the modulator benches of one CI run take about 220 CPU minutes, most of it the 33 runs of `zero` (three corners and 30 mismatch samples at tt), or about 30 minutes on 8 cores. The tone run alone takes about 27 minutes and has its own time-out.
+
+### Extracted core with merged fingers
+
+Magic writes the drawn core as 391 instances, one for each finger of a device (the input device M1P, 300 µm in 30 fingers, becomes 30 instances of 10 µm), against 112 in the schematics. `scripts/merge_fingers.py` joins the fingers of each device (same model, gate, bulk and L, drain and source on the same pair of nets) into one instance with the widths, junction areas and perimeters summed and `ng` the number of fingers, and keeps every capacitance, resistor and net as Magic wrote them. The result has 137 instances, 52 of them MOS in place of 306. The modulator benches simulate it (`extracted` on the core in `signoff/dobex.toml`).
+
+Both netlists were run at once, one core each, with the machine shared by other runs (`signoff sim signoff/dobex.toml dc --corner tt`, and the same configuration without `extracted` for Magic's netlist, 2026-12-23, extracted core):
+
+| Figure | Magic's netlist | Merged fingers |
+|---|---|---|
+| `dc` CPU time | 758 s | 391 s |
+| density, sinc2 over 128 | 0.72797 | 0.72821 |
+| plain density (ones of 255) | 0.72549 (185) | 0.72941 (186) |
+| x1 peak | 0.431 V | 0.451 V |
+| x2 peak | 0.313 V | 0.319 V |
+| power | 1.1758 mW | 1.1755 mW |
+| `stab1` CPU time | 25.0 s | 10.3 s |
+| ota1_pm, unity-gain frequency | 68.2 deg, 148.4 MHz | 70.6 deg, 156.1 MHz |
+| ota1_cmfb_pm, unity-gain frequency | 66.9 deg, 21.6 MHz | 70.4 deg, 22.6 MHz |
+
+The merged netlist runs `dc` 1.94 times faster. The density and the power agree within one bit and 0.03 %, and the bitstreams differ by one decision in 255. The peak of x1, which depends on the sequence, differs by 20 mV. OTA1 gains 2.4 degrees of phase margin and 5 % of bandwidth. The kit's PSP model gives a device of n fingers less drain capacitance than n instances of one finger at the same current. For the output device M6P (250 µm in 50 fingers) a single-device run at tt (source-gate 0.5 V, source-drain 0.6 V, 10 MHz, a hand-run deck not kept) gave 103 fF against 128 fF, with equal drain current (456 µA) and output conductance. The difference stayed the same with the junction areas set to zero, so it lies in the model's own per-instance terms, not in Magic's areas. The schematics place every device with its `ng` fingers, so the merged netlist is read by the model as the schematic is.

@@ -101,6 +101,10 @@ The whole run of 2026-12-23 (`make test` on a clean clone, extracted core) gave 
 
 The `charge` bench, which holds the summing nodes and reads the DAC's charge per decision, reproduced the term (+3.7 mV) in under two minutes. Making the capacitances of the SCR nodes equal on both sides in a copy of the extracted netlist removed it (+0.1 mV), while the summing nodes, OTA1 and the Q lines had no part in it. The gate node of the discharge switch was the most sensitive. The cause was the wiring. The top plate of C_DAC was taken up past the gate tracks of side A, the router gave twin nets different neighbours, both R_DAC trunks stood on the left, and the B cells were not flipped. The B path is now the flipped mirror image of the A path, with shared tracks for twin nets and symmetric tracks beside the row (offset notes, section On the drawn core). The extracted core gives -0.83 mV at tt without mismatch (`signoff sim`, 2026-12-23), and offset_3sigma reads -6.6 to +5.2 mV over 30 samples (mean -0.69 mV, `signoff sim`, extracted, 2026-12-23), within the ±8 mV limit. The same unequal wiring set a second harmonic of -67 to -71 dBc in the transistor tone of the first drawn layout (66.5 dB SNDR at ss devices with bcs passives), and the mirrored layout gives 75.35 dB there (crossing notes).
 
+## Offset of the drawn core against its aim
+
+Referred through the modulator gain, the offset of the extracted core at tt reads -7.15 to +5.05 mV at 3 sigma (13 of the 30 samples, merged netlist, 2026-12-23), against the ±8 mV limit and the ±5 mV that we aim at on the drawn core. The extracted core's sigma is not an extraction effect. The schematic of the same circuits gives the same DAC charge error (1.85 against 1.83 mV in 30 samples of `charge`) and the same OTA1 offset (0.56 against 0.58 mV in 200 samples), and its older figure of 1.21 mV was run before the SCR DAC was resized for its window. The DAC's charge error now dominates. The bootstrap devices give 1.76 mV of its 1.83 mV, and the gate pull-down MBA3/MBA4 with its twin alone 1.45 mV (offset notes, section Mismatch of the drawn core). It is not yet fixed. MBA3 and MBA4 are the devices to enlarge, in the schematic and in `layout/core.tcl`, with the boost of the gate node and the window rows (`ron`) checked after each change, because a wider MBA3 once lowered the boost.
+
 ## Bias left off in a characterisation transient
 
 The first `int2` characterisation deck ran its transient from its own operating point. That point landed in the bias cell's zero-current state, so OTA2 did nothing, the summing nodes sat near VDD and the script read C2 as 1.44 pF and R_D2 as 289 kΩ. The DC sweep of the same deck had found the right state. The transient now starts from the zero state with EN rising at 100 ps and releases the reset only after 1 µs, which gives 1.01 pF and 121 kΩ at tt.

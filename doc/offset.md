@@ -110,3 +110,31 @@ The summing nodes stay unequal, through the Rin and C1 arrays and OTA1, but the 
 With the fix, the extracted core gives -0.83 mV at tt without mismatch (`signoff sim signoff/dobex.toml zero --corner tt --samples 0`, 2026-12-23), and the charge bench -0.87 mV (a mean of -0.37 fC per clock against a step of 344.9 fC) against -0.01 mV on the schematic (`signoff sim signoff/dobex.toml charge --corner tt`, with and without `--schematic`, 2026-12-23). Over 30 samples, `signoff sim signoff/dobex.toml zero --corner tt --samples 30 -j 3` (extracted, 2026-12-23) gives a mean of -0.69 mV and a sigma of 1.96 mV, so offset_3sigma reads -6.6 to +5.2 mV against the ±8 mV limit.
 
 What is left on the SCR nodes is CA against CB to ground (11.0 against 11.7 fF, because CB is the bottom plate of C_DAC) and RA against RB to ground (4.4 against 3.8 fF, because RA holds the outer units of the R_DAC array). Each is worth about 0.25 mV in the charge bench, and with every SCR capacitance made equal in a copy the bench still reads -0.35 mV, so the rest lies in the devices' extracted geometry or outside these nets. The bootstrap also gained drive, because the gate node carries 5 fF less. `signoff sim signoff/dobex.toml ron` gives R_on of 5.0, 7.2 and 5.0 % of R_DAC and W/tau of 8.67, 7.11 and 10.59 at tt, ss_cold and ff_hot, and 7.2 % at ff_hot with 1.08 V (extracted, 2026-12-23).
+
+## Offset referred through the gain
+
+The density at zero input gives the offset times the modulator gain, not the offset itself. The gain is set by the input resistors against the DAC charge and was 0.91 at tt in the model (0.77 to 1.1 over the corners), so a figure read as if the gain were one was about 10 % low at tt. The `zero` bench now holds the input at 0.1 V differential after its zero-input record and counts 64 more clocks there, corrected by the first integrator's change in the same way. The offset is the zero-input output divided by the gain that the two records give. On the extracted core at tt the mismatch samples read gains of 0.904 to 0.924.
+
+## Mismatch of the drawn core
+
+The extracted core's offset sigma (1.96 mV over 30 samples) looked 1.6 times the schematic's 1.21 mV. That schematic figure is older than the SCR DAC that is drawn, because it was run before the DAC was resized for its window (R_DAC of 2.6 kΩ, 8 µm discharge switches and larger bootstrap devices). On the present circuits the schematic and the extracted core agree. We split the offset into OTA1's own offset and the DAC's charge error with two short benches, each with mismatch samples at tt:
+
+| Term | Bench | Schematic | Extracted, merged fingers | Extracted, Magic's fingers |
+|---|---|---|---|---|
+| OTA1 offset at its input, sigma | OTA1 alone, inverting with a gain of 10, 200 samples | 0.564 mV | 0.578 mV | 0.534 mV |
+| DAC charge error at the input, sigma | `charge`, 30 samples | 1.85 mV | 1.83 mV | |
+
+OTA1's offset reaches the input doubled, so the two terms add in squares to 2.2 mV, read at a gain of one, close to the 1.96 mV that the modulator gave over 30 samples when read in the same way. The DAC's charge error now dominates. With mismatch on one group of the DAC and off on every other device of the core and clkgen, `charge` gives:
+
+| Devices with mismatch | Sigma (mV) | Samples |
+|---|---|---|
+| bootstrap devices and boot capacitors | 1.76 | 20 |
+| gate pull-down alone (MBA3, MBA4, MBB3, MBB4) | 1.45 | 20 |
+| discharge switches, reference switches, C_DAC, R_DAC | 0.64 | 20 |
+
+The gate pull-down at the end of φ2 holds two thirds of the variance. MBA3 (0.5/0.13 µm) and MBA4 (2/0.13 µm) are small, minimum-length devices, and how fast they pull the gate down sets how the switch's channel charge divides between C_DAC and R_DAC (section Breakdown by device group).
+ The OTA runs used a deck kept out of the project, built like `stab1` with the DAC resting in φ1 and 640 kΩ from each output back to the opposite summing node. The charge runs were `signoff sim signoff/dobex.toml charge --corner tt --samples 30`, with `--schematic` for the first column, and the group runs set `mm_ok=0` on the other instances in copies of the netlists. All were run on 2026-12-23.
+
+The kit draws the threshold and mobility mismatch of a MOS instance with a sigma over the square root of its gate area, so one device of n fingers and n instances of one finger are the same there. It draws W and L once for each instance with a fixed sigma (4 nm and 2 nm), so Magic's netlist, with one instance for each finger, gives a wide device sqrt(n) less L mismatch than the schematic does. In silicon the fingers' edges do vary independently, which Magic's netlist follows. The kit's subcircuit, however, applies its W and L figures once to an instance whatever its `ng`, and the schematics and the merged netlist use it that way, so only the merged netlist is read by the model as the schematic is. The table shows that the choice moves OTA1's offset by under 8 % (within the spread of 200 samples) and the modulator's by less. We sign off on the merged netlist, which the kit's device model and the schematics read in the same way.
+
+With the gain referral, `signoff sim signoff/dobex.toml zero --corner tt --samples 30 -j 1` on the merged netlist (2026-12-23) ran its first 13 samples, and the rest were not run. They give a mean of -1.05 mV and a sigma of 2.03 mV, so offset_3sigma would read -7.15 to +5.05 mV. That is inside the ±8 mV limit with little margin, and outside the ±5 mV aim (design failures, section Offset of the drawn core against its aim). The whole 30-sample figure on this netlist is still to be run.
