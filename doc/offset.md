@@ -133,7 +133,7 @@ OTA1's offset reaches the input doubled, so the two terms add in squares to 2.2 
 | discharge switches, reference switches, C_DAC, R_DAC | 0.64 | 20 |
 
 The gate pull-down at the end of φ2 holds two thirds of the variance. MBA3 (0.5/0.13 µm) and MBA4 (2/0.13 µm) are small, minimum-length devices, and how fast they pull the gate down sets how the switch's channel charge divides between C_DAC and R_DAC (section Breakdown by device group).
- The OTA runs used a deck kept out of the project, built like `stab1` with the DAC resting in φ1 and 640 kΩ from each output back to the opposite summing node. The charge runs were `signoff sim signoff/dobex.toml charge --corner tt --samples 30`, with `--schematic` for the first column, and the group runs set `mm_ok=0` on the other instances in copies of the netlists. All were run on 2026-12-23.
+ The OTA runs were `signoff sim signoff/dobex.toml ota1_offset --corner tt --samples 200` (with `--schematic`, and without `extracted` for Magic's netlist). That bench holds the DAC in φ1 as `stab1` does and closes OTA1 with 640 kΩ from each output back to the opposite summing node, and its 200 samples take under five minutes. The charge runs were `signoff sim signoff/dobex.toml charge --corner tt --samples 30`, with `--schematic` for the first column, and the group runs set `mm_ok=0` on the other instances in copies of the netlists. All were run on 2026-12-23.
 
 The kit draws the threshold and mobility mismatch of a MOS instance with a sigma over the square root of its gate area, so one device of n fingers and n instances of one finger are the same there. It draws W and L once for each instance with a fixed sigma (4 nm and 2 nm), so Magic's netlist, with one instance for each finger, gives a wide device sqrt(n) less L mismatch than the schematic does. In silicon the fingers' edges do vary independently, which Magic's netlist follows. The kit's subcircuit, however, applies its W and L figures once to an instance whatever its `ng`, and the schematics and the merged netlist use it that way, so only the merged netlist is read by the model as the schematic is. The table shows that the choice moves OTA1's offset by under 8 % (within the spread of 200 samples) and the modulator's by less. We sign off on the merged netlist, which the kit's device model and the schematics read in the same way.
 
