@@ -103,7 +103,7 @@ The `charge` bench, which holds the summing nodes and reads the DAC's charge per
 
 ## Offset of the drawn core against its aim
 
-Referred through the modulator gain, the offset of the extracted core at tt reads -7.15 to +5.05 mV at 3 sigma (13 of the 30 samples, merged netlist, 2026-12-23), against the ±8 mV limit and the ±5 mV that we aim at on the drawn core. The extracted core's sigma is not an extraction effect. The schematic of the same circuits gives the same DAC charge error (1.85 against 1.83 mV in 30 samples of `charge`) and the same OTA1 offset (0.56 against 0.58 mV in 200 samples), and its older figure of 1.21 mV was run before the SCR DAC was resized for its window. The DAC's charge error now dominates. The bootstrap devices give 1.76 mV of its 1.83 mV, and the gate pull-down MBA3/MBA4 with its twin alone 1.45 mV (offset notes, section Mismatch of the drawn core). It is not yet fixed. MBA3 and MBA4 are the devices to enlarge, in the schematic and in `layout/core.tcl`, with the boost of the gate node and the window rows (`ron`) checked after each change, because a wider MBA3 once lowered the boost.
+Referred through the modulator gain, the offset of the extracted core at tt reads -6.90 to +4.71 mV at 3 sigma (15 of the 30 samples, merged netlist, 2026-12-23), against the ±8 mV limit and the ±5 mV that we aim at on the drawn core. The extracted core's sigma is not an extraction effect. The schematic of the same circuits gives the same DAC charge error (1.85 against 1.83 mV in 30 samples of `charge`) and the same OTA1 offset (0.56 against 0.58 mV in 200 samples), and its older figure of 1.21 mV was run before the SCR DAC was resized for its window. The DAC's charge error now dominates. The bootstrap devices give 1.76 mV of its 1.83 mV, and the gate pull-down MBA3/MBA4 with its twin alone 1.45 mV (offset notes, section Mismatch of the drawn core). It is not yet fixed. MBA3 and MBA4 are the devices to enlarge, in the schematic and in `layout/core.tcl`, with the boost of the gate node and the window rows (`ron`) checked after each change, because a wider MBA3 once lowered the boost.
 
 ## Bias left off in a characterisation transient
 

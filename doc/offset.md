@@ -137,4 +137,4 @@ The gate pull-down at the end of φ2 holds two thirds of the variance. MBA3 (0.5
 
 The kit draws the threshold and mobility mismatch of a MOS instance with a sigma over the square root of its gate area, so one device of n fingers and n instances of one finger are the same there. It draws W and L once for each instance with a fixed sigma (4 nm and 2 nm), so Magic's netlist, with one instance for each finger, gives a wide device sqrt(n) less L mismatch than the schematic does. In silicon the fingers' edges do vary independently, which Magic's netlist follows. The kit's subcircuit, however, applies its W and L figures once to an instance whatever its `ng`, and the schematics and the merged netlist use it that way, so only the merged netlist is read by the model as the schematic is. The table shows that the choice moves OTA1's offset by under 8 % (within the spread of 200 samples) and the modulator's by less. We sign off on the merged netlist, which the kit's device model and the schematics read in the same way.
 
-With the gain referral, `signoff sim signoff/dobex.toml zero --corner tt --samples 30 -j 1` on the merged netlist (2026-12-23) ran its first 13 samples, and the rest were not run. They give a mean of -1.05 mV and a sigma of 2.03 mV, so offset_3sigma would read -7.15 to +5.05 mV. That is inside the ±8 mV limit with little margin, and outside the ±5 mV aim (design failures, section Offset of the drawn core against its aim). The whole 30-sample figure on this netlist is still to be run.
+With the gain referral, `signoff sim signoff/dobex.toml zero --corner tt --samples 30 -j 1` on the merged netlist (2026-12-23) ran its first 15 samples, and the rest were not run. They give a mean of -1.10 mV and a sigma of 1.93 mV, so offset_3sigma would read -6.90 to +4.71 mV. That is inside the ±8 mV limit with little margin, and outside the ±5 mV aim (design failures, section Offset of the drawn core against its aim). The whole 30-sample figure on this netlist is still to be run.
