@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before design work by reading and hand calculation, and a second
 review of the plan followed with three more cases (9 to 11). The first cut was reviewed
-in turn (12 to 20), and each of those cases was answered with its own run. The table keeps each failing
+in turn (12 to 20), and the built specification once more (21 to 26), and each of those cases was answered with its own run. The table keeps each failing
 case that held, how the design answers it, and the test or run that covers it. Figures
 named here come from schematic runs of ``signoff sim`` unless a row says otherwise.
 
@@ -172,8 +172,57 @@ named here come from schematic runs of ``signoff sim`` unless a row says otherwi
      - The drawn core adds +4.0 mV of systematic offset at tt (the schematic gives
        -0.06 mV), and with mismatch 3 sigma reaches +9.3 mV against 8 mV.
      - high
-     - Not fixed. The two bootstrapped discharge paths carry 1 to 4 fF more wiring on
-       side A than on side B. Balancing their capacitance to ground made it worse, so
-       the coupling that sets the charge error is still to be found (design failures).
-     - ``offset_3sigma``, listed as pending
-
+     - The two bootstrapped discharge paths are now wired as mirror images, side B
+       drawn with flipped cells and twin nets on shared tracks, which gives -0.83 mV
+       without mismatch (offset notes, On the drawn core).
+     - ``offset_3sigma``; the ``charge`` bench
+   * - 21
+     - The model missed the transistors' distortion on the tone bench's own stimulus
+       (83.5 dB against 73.15 dB at tt, HD2 -86 against -74.1 dBc), and the binding SNDR
+       row is judged on the model.
+     - high
+     - The SCR charge of a decision depends on the decision before it (a one after a one
+       carries 0.19 fC more than after a zero at tt, 0.41 fC at ff_hot), measured by the
+       ``charge`` deck with the comparator deciding. The model carries the four charges,
+       which gives HD2 near -77 dBc over 65,536 clocks at tt. The model runs the tone
+       bench's stimulus, and a goal holds its SNDR within 2 dB of the transistors'. The
+       2,048-clock figure has only six noise bins, so it scatters by several dB with any
+       small change (model notes).
+     - ``model_tone`` and the goal ``model_tone_gap_db`` with ``convert_tt``; ``sndr``
+   * - 22
+     - The agreement rows compared the model at the levels where its DAC charge had been
+       fitted on the closed loop, so they agreed by construction.
+     - high
+     - Every parameter now comes from a block deck: the charges, their slope, Rin and the
+       phi2 timing from held summing nodes, C1 from OTA1's ramp. No loop deck is left.
+     - ``agree_m05``, ``agree_zero``, ``agree_p05``; ``tests/test_characterise.py``
+   * - 23
+     - The offset figure assumed a modulator gain of one, about 10 % low at tt.
+     - medium
+     - The ``zero`` bench measures the gain in its own run (64 clocks at 0.1 V after the
+       zero-input record) and refers the offset through it. The extracted core's larger
+       sigma came from a comparison with an out-of-date schematic figure. On today's
+       circuits both give the same OTA1 and DAC terms, and the bootstrap gate pull-down
+       devices set most of it (offset notes). The ±5 mV goal is not reached yet.
+     - ``offset_3sigma``; ``tests/test_measure.py``; ``benches/ota1_offset.sp``
+   * - 24
+     - OTA1's own benches and the noise bench's OTA1 ran on an ideal 10 uA, and the noise
+       bench's DAC resistor used the nominal C_DAC at every corner.
+     - medium
+     - Each OTA copy is fed from its own bias cell, and the noise bench measures a copy of
+       C_DAC at the corner before its noise runs (noise notes).
+     - ``noise``; ``ota1_ac``; ``ota2_ac``
+   * - 25
+     - Idle tones near DC input: an in-band spur at -81 dBFS for 0.005 FS.
+     - medium
+     - Mapped from the model at each corner, with what sinc2 and sinc3 decimators keep of
+       the worst spur, in the datasheet. The same tones come from an ideal second-order
+       loop. The map was made with the parameters of the earlier characterisation.
+     - ``make idle-tones``; ``tests/test_idle_tones.py``
+   * - 26
+     - CI took 97 of its 120 minutes with one block drawn.
+     - medium
+     - The core is simulated from Magic's netlist with each device's fingers merged (1.94
+       times faster on ``dc``), the agreement levels share one transistor record, and the
+       charge deck replaces the two loop decks of the characterisation (speed notes).
+     - the duration of ``.ci/run``

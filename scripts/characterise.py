@@ -15,7 +15,7 @@ from bitstream import FS, BenchError, read_wrdata  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 WORKERS = 3
-CHARGE_FROM = 11        # clock edges of the charge deck before its first counted window
+CHARGE_FROM = 7         # comparator clock edges of the charge deck before its first counted window
 C1_SPAN = 0.2           # OTA1 output, V, inside which C1 is read from its ramp
 SLOPE_SPREAD = 0.02     # share by which the charge deck's clocks may disagree on the slope
 RAMP_INPUT = 0.1        # differential volts on the second integrator's input
@@ -145,13 +145,21 @@ def tone_gain(time, vs, out, start, stop, frequency):
     return float(abs(np.sum((out[inside] - out[inside].mean()) * phasor) / drive))
 
 
-def clock_windows(time, clock, vdd, first, lag=2e-9):
-    """Periods from each rising CLK edge, lag late, to the next, from the first-th edge on."""
+def clock_windows(time, clock, p2, vdd, first, lag=0.2e-9):
+    """Periods from each end of phi2, lag late, to the next, from the first-th rising clock edge on.
+
+    Each window holds one phi2 pulse and, at its start, the charging step of the same decision,
+    which couples into the summing nodes just after the comparator has decided.
+    """
     rises = crossings(time, clock, vdd / 2, True)
     if len(rises) < first + 4:
         raise BenchError(f"{len(rises)} rising clock edges, more than {first + 3} needed")
     rises = rises[first:]
-    return list(zip(rises[:-1] + lag, rises[1:] + lag)), rises
+    ends = crossings(time, p2, vdd / 2, False)
+    ends = ends[ends > rises[0]] + lag
+    if len(ends) < 4:
+        raise BenchError(f"{len(ends)} ends of phi2 after the first counted edge")
+    return list(zip(ends[:-1], ends[1:])), rises
 
 
 def window_charges(time, decision, current_p, current_n, windows, vdd):
@@ -232,7 +240,7 @@ def dac_figures(records, vdd, first):
         if len(waves) != 11:
             raise BenchError(f"charge record {name} has {len(waves)} columns, 11 expected")
         clock, decision, p2, current_p, current_n, ra, rb, sump, sumn, source_p, source_n = waves
-        windows, rises = clock_windows(time, clock, vdd, first)
+        windows, rises = clock_windows(time, clock, p2, vdd, first)
         charges, decisions = window_charges(time, decision, current_p, current_n, windows, vdd)
         span = (windows[0][0], windows[-1][1])
         found[name] = {

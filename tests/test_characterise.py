@@ -169,7 +169,7 @@ def charge_records(**kwargs):
 
 
 def test_dac_figures_known_answer():
-    figures = characterise.dac_figures(charge_records(), vdd=1.2, first=11)
+    figures = characterise.dac_figures(charge_records(), vdd=1.2, first=10)
     delivered = figures["delivered"]
     assert figures["fs"] == pytest.approx(38.4e6, rel=1e-4)
     assert figures["tau"] == pytest.approx(1.5e-9, rel=0.02, abs=0)
@@ -185,21 +185,21 @@ def test_dac_figures_known_answer():
 
 def test_dac_figures_keep_the_previous_decision_apart_both_ways():
     swapped = {(1, 1): 176.3e-15, (1, 0): 176.2e-15, (0, 1): -175.9e-15, (0, 0): -176.0e-15}
-    first = characterise.dac_figures(charge_records(), vdd=1.2, first=11)
-    second = characterise.dac_figures(charge_records(charges=swapped), vdd=1.2, first=11)
+    first = characterise.dac_figures(charge_records(), vdd=1.2, first=10)
+    second = characterise.dac_figures(charge_records(charges=swapped), vdd=1.2, first=10)
     assert first["q_pos_neg"] > first["q_pos_pos"] and first["q_neg_pos"] > first["q_neg_neg"]
     assert second["q_pos_neg"] < second["q_pos_pos"] and second["q_neg_pos"] < second["q_neg_neg"]
 
 
 def test_dac_figures_slope_sign():
-    figures = characterise.dac_figures(charge_records(slope=-100e-15), vdd=1.2, first=11)
+    figures = characterise.dac_figures(charge_records(slope=-100e-15), vdd=1.2, first=10)
     assert figures["c_sum"] * figures["delivered"] == pytest.approx(-100e-15, rel=0.02, abs=0)
 
 
 def test_dac_figures_reject_positive_feedback():
     flipped = {key: -value for key, value in CHARGES.items()}
     with pytest.raises(BenchError):
-        characterise.dac_figures(charge_records(charges=flipped), vdd=1.2, first=11)
+        characterise.dac_figures(charge_records(charges=flipped), vdd=1.2, first=10)
 
 
 def test_dac_figures_reject_a_short_or_missing_record():
@@ -207,11 +207,11 @@ def test_dac_figures_reject_a_short_or_missing_record():
     time, waves = records["base"]
     records["base"] = (time[:len(time) // 4], [wave[:len(time) // 4] for wave in waves])
     with pytest.raises(BenchError):
-        characterise.dac_figures(records, vdd=1.2, first=11)
+        characterise.dac_figures(records, vdd=1.2, first=10)
     records = charge_records()
     records["input"] = (records["input"][0], records["input"][1][:9])
     with pytest.raises(BenchError):
-        characterise.dac_figures(records, vdd=1.2, first=11)
+        characterise.dac_figures(records, vdd=1.2, first=10)
 
 
 def test_integrator_capacitance_known_answer_and_sign():
@@ -235,4 +235,4 @@ def test_dac_figures_reject_a_slope_still_settling():
     waves[4] = waves[4] + drift
     records["plus"] = (time, waves)
     with pytest.raises(BenchError, match="not settled"):
-        characterise.dac_figures(records, vdd=1.2, first=11)
+        characterise.dac_figures(records, vdd=1.2, first=10)

@@ -1,6 +1,7 @@
 DOBEX characterisation: SCR DAC charge of each decision after each previous one, into held summing nodes
 * The summing nodes, OTA1 outputs, C1 plates and CMFB sense are held, so the charge of every clock
-* is read from the holding sources, between rising CLK edges 2 ns late. After twelve warm-up clocks
+* is read from the holding sources, between ends of phi2 0.2 ns late, so each window holds one pulse
+* and its own charging step. After twelve warm-up clocks
 * the decisions hold each pair of a decision and the one before it twice. The four cases are the
 * summing nodes at VCM, at +20 mV and -20 mV differential with the inputs beside them so that Rin
 * carries nothing, and at VCM with 0.1 V differential at the inputs for Rin. Each case starts from
@@ -21,8 +22,9 @@ vdd vdd 0 {vdd}
 vcm vcm 0 {vcm}
 vrefp vrefp 0 {vrefp}
 vrefn vrefn 0 {vrefn}
-* the summing nodes are held, so OTA1's bias only has to keep it out of the way
-ibias ib1 0 10u
+* OTA1 is left unbiased: with the summing nodes and outputs held it plays no part, and from the
+* zero state its inner nodes would settle for microseconds and couple into the held inputs
+rib ib1 vdd 1
 
 * clock and enable
 vclk clk_src 0 pulse(0 {vdd} {tstart} {tedge} {tedge} {tclk/2 - tedge} {tclk})
@@ -75,21 +77,21 @@ vsenn senn 0 {vcm}
 
 .control
 set num_threads=1
-save clk d p2 i(vsump) i(vsumn) xcore.ra xcore.rb sump sumn inp_src inn_src
+save ckc d p2 i(vsump) i(vsumn) xcore.ra xcore.rb sump sumn inp_src inn_src
 tran 20p 531.3n 0 100p uic
-wrdata base.dat v(clk) v(d) v(p2) i(vsump) i(vsumn) v(xcore.ra) v(xcore.rb) v(sump) v(sumn) v(inp_src) v(inn_src)
+wrdata base.dat v(ckc) v(d) v(p2) i(vsump) i(vsumn) v(xcore.ra) v(xcore.rb) v(sump) v(sumn) v(inp_src) v(inn_src)
 alterparam dm = 20m
 reset
 tran 20p 531.3n 0 100p uic
-wrdata plus.dat v(clk) v(d) v(p2) i(vsump) i(vsumn) v(xcore.ra) v(xcore.rb) v(sump) v(sumn) v(inp_src) v(inn_src)
+wrdata plus.dat v(ckc) v(d) v(p2) i(vsump) i(vsumn) v(xcore.ra) v(xcore.rb) v(sump) v(sumn) v(inp_src) v(inn_src)
 alterparam dm = -20m
 reset
 tran 20p 531.3n 0 100p uic
-wrdata minus.dat v(clk) v(d) v(p2) i(vsump) i(vsumn) v(xcore.ra) v(xcore.rb) v(sump) v(sumn) v(inp_src) v(inn_src)
+wrdata minus.dat v(ckc) v(d) v(p2) i(vsump) i(vsumn) v(xcore.ra) v(xcore.rb) v(sump) v(sumn) v(inp_src) v(inn_src)
 alterparam dm = 0
 alterparam u = 0.1
 reset
 tran 20p 531.3n 0 100p uic
-wrdata input.dat v(clk) v(d) v(p2) i(vsump) i(vsumn) v(xcore.ra) v(xcore.rb) v(sump) v(sumn) v(inp_src) v(inn_src)
+wrdata input.dat v(ckc) v(d) v(p2) i(vsump) i(vsumn) v(xcore.ra) v(xcore.rb) v(sump) v(sumn) v(inp_src) v(inn_src)
 .endc
 .end

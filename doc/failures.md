@@ -132,3 +132,13 @@ The first agreement run at tt (`signoff sim signoff/dobex.toml agree --corner tt
 ## OTA benches on an ideal bias current
 
 `ota1_ac` and `ota2_ac` fed their OTA from an ideal 10 µA source, and the `noise` bench fed its copy of OTA1 the same way, while the bias cell gives 10.4 µA at tt, 6.8 µA at ss_cold and 18.3 µA at ff_hot. The OTA table therefore had the wrong corner trend (OTA1 at 243 MHz at ss_cold, where the characterisation in the loop reads 179 MHz). Each OTA is now fed from its own copy of the bias cell. With the bias cell the DC operating point of `ota1_ac` at ss_cold fails through gmin and source stepping and falls back to a transient one, in which the 1 F drive capacitors of the open-loop copy start empty and held OTA1's inputs near ground (31 dB instead of 58 dB). The drives now sit at VCM, so the fallback point is the working one.
+
+## SCR charge fitted on the closed loop
+
+The model's SCR charges and their slope against the summing-node voltage were fitted from the whole loop at +0.5 and -0.5 FS, and the agreement rows then compared the model at those same levels, so they could not catch a charge or gain error. The fitted slope also came out at -411 fF at tt in the old sign, about twice the C_DAC conductance that a capacitor discharging to the summing-node voltage gives. The charges now come from the `charge` deck of the characterisation, with the summing nodes held and the comparator deciding, and no parameter comes from the closed loop. The slope there is +235 fF at tt, C_DAC plus its switches and wiring.
+
+The first version of that deck drove D, DB and VALID from ideal sources. It read the charge of a one as 0.11 fC larger after a zero than after a one, while with the comparator deciding the same charge is 0.19 fC smaller after a zero. Which path inside the clock generator carries the memory was not found. The deck now uses the comparator.
+
+## Charge deck's operating point at ss_cold
+
+At ss_cold the charge deck's operating point failed through gmin and source stepping and then through the transient operating point ("timestep too small" at the clock generator's CLK_B). Started from the zero state, OTA1's inner nodes settled for about ten clocks and coupled through the input pair into the held summing nodes, so the slope of the first clocks read up to 630 fF. OTA1 is now left unbiased in that deck, where with its inputs and outputs held it plays no part, and the script checks that every counted clock of the slope runs agrees within 2 %.
