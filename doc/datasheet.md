@@ -106,7 +106,7 @@ The curves are drawn by `scripts/datasheet_plots.py`. The amplitude and jitter c
 
 ## Idle tones
 
-A sensor's input sits close to zero, and there a second-order loop with a one-bit quantiser makes idle tones. With a small DC input x (as a fraction of full scale) the bitstream settles into a pattern that slips once every 1/(g x) clocks, so its tone lies near g x fs. It falls inside the 192 kHz band for inputs below about 0.006 FS at tt, 0.007 FS at ss_cold and 0.005 FS at ff_hot, where the gain g differs. The loop's own offset moves this law a little. In the model it comes from the unequal SCR charges of a one and a zero (q_pos and q_neg differ by 0.04 % to 0.06 %), which act as -0.0005 FS of input, so at tt the tone of 0.005 FS lies at 160.5 kHz and not at 176 kHz.
+A sensor's input sits close to zero, and there a second-order loop with a one-bit quantiser makes idle tones. With a small DC input x (as a fraction of full scale) the bitstream settles into a pattern that slips once every 1/(g x) clocks, so its tone lies near g x fs. It falls inside the 192 kHz band for inputs below about 0.006 FS at tt, 0.007 FS at ss_cold and 0.005 FS at ff_hot, where the gain g differs. The loop's own offset moves this law a little. In the model of the earlier characterisation it comes from the unequal SCR charges of a one and a zero (q_pos and q_neg there differ by 0.04 % to 0.06 %), which act as -0.0005 FS of input, so at tt the tone of 0.005 FS lies at 160.5 kHz and not at 176 kHz.
 
 The worst spur is -79.4 dBFS at tt, -78.7 dBFS at ss_cold and -78.7 dBFS at ff_hot, between 175 and 189 kHz, 4 to 5 dB over the integrated in-band noise at tt and ss_cold and 2 dB over it at ff_hot. Above 0.0075 FS the largest in-band bin lies between -92 and -99 dBFS at every corner, as for the ideal loop, and it is a peak of the noise and not a tone. The thermal noise of the model (0.4 mFS rms a clock at tt) is too small to dither the tones away: without it the worst tone at tt stays at -79.1 dBFS (`python3 scripts/model.py run --dc 0.0055 --no-noise` with the tt parameters, 2026-12-23). At ss_cold the worst spur is the second harmonic of the slip pattern, whose fundamental at 87 kHz stands at only -93 dBFS.
 
@@ -160,7 +160,7 @@ The worst spur is -79.4 dBFS at tt, -78.7 dBFS at ss_cold and -78.7 dBFS at ff_h
 | 0.0475 | -96.9 at 171.1 | -83.0 | -98.5 at 173.4 | -84.9 | -93.8 at 92.6 | -81.5 | -98.8 at 191.6 | -83.7 |
 | 0.05 | -95.6 at 158.8 | -83.2 | -95.5 at 169.3 | -84.2 | -94.8 at 92.6 | -81.2 | -95.0 at 182.8 | -83.6 |
 
-The map comes from the real-number model with the parameters of each corner, by `make idle-tones` on 2026-12-23 (`scripts/idle_tones.py`). Each input is one record of 65,536 clocks after 512 clocks of settling, thermal noise on, seed 1. The spectrum is that of the model bench (periodic Hann window), the spur is the largest bin from 1.2 to 192 kHz together with the bin either side, in dBFS of a full-scale sine, and the noise is the rest of that band. The ideal column is a second-order loop with the noise transfer (1 - 1/z)^2, the gain of tt and the same input noise, computed in the script. It shows the same tones, sweeping through the band at the same rate and reaching -81 dBFS, so they belong to the loop and are no artefact of the model. The tt parameters are those of `tests/cases/params_tt.txt` and the others come from `signoff sim signoff/dobex.toml model` at ss_cold and ff_hot on 2026-12-23, which gave the model rows of the Performance table again. Note that the tone moves by about 17 kHz for each step of 0.0005 FS, so an input between two steps can give a stronger tone than the map shows.
+The map comes from the real-number model with the parameters of each corner, by `make idle-tones` on 2026-12-23 (`scripts/idle_tones.py`). Each input is one record of 65,536 clocks after 512 clocks of settling, thermal noise on, seed 1. The spectrum is that of the model bench (periodic Hann window), the spur is the largest bin from 1.2 to 192 kHz together with the bin either side, in dBFS of a full-scale sine, and the noise is the rest of that band. The ideal column is a second-order loop with the noise transfer (1 - 1/z)^2, the gain of tt and the same input noise, computed in the script. It shows the same tones, sweeping through the band at the same rate and reaching -81 dBFS, so they belong to the loop and are no artefact of the model. The parameters are those of the earlier characterisation, whose SCR charges were fitted on the closed loop (the files `tests/cases/params_*.txt` at commit 7daafe5, tt from `make params-tt` and the others from `signoff sim signoff/dobex.toml model` at ss_cold and ff_hot on 2026-12-23). The map has not been made again with the present block characterisation, and that stands in the pending list. Note that the tone moves by about 17 kHz for each step of 0.0005 FS, so an input between two steps can give a stronger tone than the map shows.
 
 A sinc decimator by 100 (output rate 384 kHz) takes a few dB off these tones, because they lie near the band edge, and it folds the shaped noise around each multiple of 384 kHz into the band. The table gives, for the worst spur of each corner, the decimator's response at the spur and at its first image (384 kHz less the spur, whose content folds onto the spur), and the spur and the in-band noise at the output, both taken from the decimated record itself.
 

@@ -52,33 +52,36 @@ The `model` bench characterises, then runs the model:
 | jitter_loss_db | the same eight runs with 40 ps rms on both φ2 edges, against those without |
 | dr_db | tones at -70, -60, -50 and -40 dBFS, seed 1; median of SNDR less the level |
 | gain | ones density at +0.5 FS less that at -0.5 FS, over 0.5 (1 at unity gain), 16,384 clocks each |
+| tone_sndr_db, tone_hd2_dbc, tone_hd3_dbc | the `tone` bench's stimulus, 2,048 clocks from clock 78, noise off (below) |
 
 We average over eight seeds because one 65,536-point record scatters by about 0.2 dB, which is as large as the loss to be measured.
 
 ## Characterisation and results
 
-The table is the parameter file of each corner, written by the characterisation of `signoff sim signoff/dobex.toml agree --corner CORNER` on 2026-12-23 (commit 7a12e6a), on the drawn core simulated from its extracted layout, with the other blocks as schematics.
+The table is the parameter file of each corner, written by the characterisation of `signoff sim signoff/dobex.toml model --corner CORNER` on 2026-12-23 (`make params-tt` at tt), on the drawn core simulated from its extracted layout with each device's fingers merged, and the other blocks as schematics.
 
 | Parameter | Unit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| fs | MHz | 38.3996 | 38.3995 | 38.4001 |
-| rin | kΩ | 64.16 | 69.88 | 58.93 |
-| c1 | pF | 2.533 | 2.795 | 2.288 |
-| c_dac | fF | 219.7 | 241.7 | 198.4 |
-| c_sum | fF | -411 | -154 | -549 |
-| q_pos | fC | 175.74 | 193.29 | 158.88 |
-| q_neg | fC | 175.59 | 193.13 | 158.68 |
-| tau | ns | 1.403 | 1.756 | 1.097 |
-| t2_delay | ns | 0.509 | 0.783 | 0.393 |
-| t2_advance | ns | -0.154 | -0.237 | -0.112 |
+| fs | MHz | 38.4000 | 38.3999 | 38.3996 |
+| rin | kΩ | 64.16 | 69.89 | 58.94 |
+| c1 | pF | 2.529 | 2.777 | 2.258 |
+| c_dac | fF | 219.5 | 240.2 | 198.3 |
+| c_sum | fF | 234 | 253 | 218 |
+| q_pos_pos | fC | 176.09 | 192.56 | 159.82 |
+| q_pos_neg | fC | 175.29 | 191.97 | 157.79 |
+| q_neg_pos | fC | 175.15 | 191.75 | 157.54 |
+| q_neg_neg | fC | 175.88 | 192.42 | 159.50 |
+| tau | ns | 1.289 | 1.536 | 1.084 |
+| t2_delay | ns | 0.511 | 0.781 | 0.393 |
+| t2_advance | ns | -0.156 | -0.238 | -0.113 |
 | r2 | kΩ | 69.38 | 75.58 | 63.72 |
 | c2 | pF | 1.010 | 1.110 | 0.910 |
 | r_d2 | kΩ | 121.2 | 129.5 | 116.5 |
 | i_d2_pos | µA | 3.190 | 2.917 | 3.481 |
 | i_d2_neg | µA | 3.190 | 2.917 | 3.481 |
 | gain1 | V/V | 597 | 756 | 456 |
-| gbw1 | MHz | 217 | 179 | 279 |
-| offset1 | µV | 0.02 | 0.01 | 2.21 |
+| gbw1 | MHz | 219 | 180 | 282 |
+| offset1 | µV | 0.02 | 0.01 | 2.19 |
 | a3_1 | V⁻² | 4.82e-04 | 2.10e-04 | 2.40e-03 |
 | x1_min | V | -0.749 | -0.877 | -0.595 |
 | x1_max | V | 0.749 | 0.877 | 0.595 |
@@ -88,20 +91,37 @@ The table is the parameter file of each corner, written by the characterisation 
 | x2_min | V | -0.762 | -0.766 | -0.744 |
 | x2_max | V | 0.762 | 0.766 | 0.744 |
 | comp_offset | µV | 46 | -40 | 46 |
-| vn | nV/rtHz | 80.7 | 73.8 | 89.9 |
+| vn | nV/rtHz | 80.6 | 76.3 | 85.9 |
+
+The four SCR charges differ by the decision before them, and almost wholly in one sign: a decision after a one carries more charge towards a one (q_pos_pos above q_pos_neg, q_neg_pos below q_neg_neg) by 0.4 fC a side at tt and 1.0 fC at ff_hot. That part acts as a fraction of the previous decision fed back with it, which is linear and only moves the loop's coefficients a little. The part that depends on the product of the two decisions, (q_pos_pos + q_neg_neg - q_pos_neg - q_neg_pos)/4, is 0.02 fC at every corner, about 1e-4 of the charge.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| sndr_db | 75.04 dB | 75.18 dB | 75.16 dB |
-| jitter_loss_db | 0.44 dB | 0.73 dB | 0.06 dB |
-| dr_db | 81.38 dB | 81.21 dB | 81.73 dB |
-| gain | 0.919 | 0.770 | 1.106 |
+| sndr_db | 74.82 dB | 74.64 dB | 74.63 dB |
+| jitter_loss_db | 0.25 dB | 0.32 dB | 0.12 dB |
+| dr_db | 80.90 dB | 80.64 dB | 81.24 dB |
+| gain | 0.919 | 0.771 | 1.104 |
+| tone_sndr_db (tone bench's stimulus, noise off) | 74.85 dB | 78.39 dB | 77.43 dB |
 
-These figures are from the model bench of the whole run of 2026-12-23 named in the README (model, with parameters from the extracted core and the schematics). The SCR window is 12.6 ns at tt, so W/tau is 8.7 there, 7.1 at ss_cold and 10.6 at ff_hot (`ron` in the same run). The jitter loss is largest at ss_cold, where tau is longest and the thermal noise lowest.
+These figures come from the same model bench runs (model, with parameters from the merged-finger extracted core and the schematics), not from a whole run. The SCR window over its time constant, from these parameters, is 9.8 at tt, 8.1 at ss_cold and 11.5 at ff_hot.
 
 At ss_cold the `noise` deck's DC operating point fails through gmin and source stepping and ngspice falls back to a transient one. The deck prints the operating point first, and the characterisation keeps a fallback point only where OTA1's output common mode and differential output and OTA2's output common mode lie within 50 mV of their working values. At ss_cold they are 28, 2.9 and -16 mV, against -2, 0.5 and -6 mV at tt, where the point converges.
 
-The jitter loss at tt (0.44 dB) is larger than the SCR pulse alone would give. With W/tau at 8.7, the SCR charge moved by 40 ps of jitter is about 5e-6 of a pulse. DAC2 is a return-to-zero current gated by the same φ2 edges, and its charge moves by 40 ps over 12.66 ns, about 0.3 %. Entering at the second integrator, this error is shaped by one integration only, and it comes to about 89 dB below the -6 dBFS tone against the thermal floor near 75 dB. The start edge also moves the SCR pulse within the period, which the second integrator sees in the same way. A run with 400 ps on the end edge alone gave 70.0 dB and on the start edge alone 67.6 dB, against 74.95 dB without jitter (seed 1, tt parameters, same record).
+The jitter loss is larger than the SCR pulse alone would give. With W/tau at 8.7 (the earlier characterisation at tt), the SCR charge moved by 40 ps of jitter is about 5e-6 of a pulse. DAC2 is a return-to-zero current gated by the same φ2 edges, and its charge moves by 40 ps over 12.66 ns, about 0.3 %. Entering at the second integrator, this error is shaped by one integration only, and it comes to about 89 dB below the -6 dBFS tone against the thermal floor near 75 dB. The start edge also moves the SCR pulse within the period, which the second integrator sees in the same way. A run with 400 ps on the end edge alone gave 70.0 dB and on the start edge alone 67.6 dB, against 74.95 dB without jitter (seed 1, tt parameters, same record).
+
+## The model against the transistor tone
+
+The `model` bench also runs the model on the `tone` bench's own stimulus: 0.4 V peak at bin 3 of 2,048 clocks (56.25 kHz), counted from clock 78 (2.03 µs), with the thermal noise off, as the transistors are silent in a transient. It prints `tone_sndr_db`, `tone_hd2_dbc` and `tone_hd3_dbc`, and the project row `model_tone` holds that SNDR at tt to the 68 dB of the SNDR row.
+
+A 2,048-clock record holds only ten bins in the 192 kHz band. With the tone and its two neighbours and DC taken out, the noise and distortion are bins 5 to 10, which are also where HD2 (bin 6) and HD3 (bin 9) fall with their neighbours. The figure is therefore the quantization noise of six bins, and it scatters widely with any small change of the loop. Moving Rin by steps of 0.02 % in the model (tt parameters of the earlier characterisation, nine runs, noise off) gave 73.4 to 83.0 dB, and the "HD2" and "HD3" of those runs are the same noise. The transistor tone is one such draw. We ran it at the three corners with the model beside it (transistors from `signoff sim signoff/dobex.toml tone --corner CORNER` on Magic's netlist of the core, 2026-12-23, except tt, which is the whole run of 2026-12-23 named in the README; model from the runs of the table above):
+
+| Corner | Transistors | Model |
+|---|---|---|
+| tt | 73.15 dB (HD2 -74.1, HD3 -80.1 dBc) | 74.85 dB (HD2 -87.0, HD3 -75.1 dBc) |
+| ss_cold | 78.10 dB (HD2 -88.5, HD3 -78.5 dBc) | 78.39 dB (HD2 -84.4, HD3 -79.7 dBc) |
+| ff_hot | 72.68 dB (HD2 -74.6, HD3 -77.2 dBc) | 77.43 dB (HD2 -84.1, HD3 -78.5 dBc) |
+
+The transistors' HD2 lies about 10 dB above the model's at tt and ff_hot, while at ss_cold both are low. We looked for a mechanism that the model leaves out. The SCR charge's dependence on the decision before it is now measured and carried, but the part that can make distortion (the product of the two decisions) is 1e-4 of the charge, which in an ideal second-order loop gives HD2 near -82 dBc. A regression of the charge of each clock in a transistor record of the tone at tt (21 µs, summing nodes and input currents saved, a hand-run deck not kept) on the decisions, the summing-node voltage and x1 found the same small product term (1e-4) and no other term large enough. Whether the transistors' HD2 is a real second harmonic or the scatter of six bins cannot be told from one 2,048-clock record, and a longer transistor tone does not fit CI. The goal of holding the two within 2 dB is therefore not yet a gate, and stands in the pending list with these figures.
 
 ## Speed
 
