@@ -52,7 +52,7 @@ The characterisation benches `ota1_ac`, `ota2_ac` and `devices` carry no row, so
 | OTA1 power | 0.89 mW | 0.52 mW | 1.74 mW |
 | OTA2 DC gain, GBW | 53.0 dB, 191 MHz | 54.5 dB, 157 MHz | 51.3 dB, 250 MHz |
 
-The gain-bandwidths follow those that the characterisation reads in the running loop within 5 % (OTA1 217, 179 and 279 MHz, OTA2 185, 153 and 240 MHz; model notes, section Characterisation and results). Both OTAs stay under the plan's 60 dB. `scripts/loop.py` puts the in-band cost of these gains at 0.01 dB or less, so 50 dB at every corner is the budget (`doc/loop.md`).
+The gain-bandwidths follow those that the characterisation reads from its own OTA decks within 5 % (OTA1 217, 179 and 279 MHz, OTA2 185, 153 and 240 MHz; model notes, section Characterisation and results). Both OTAs stay under the plan's 60 dB. `scripts/loop.py` puts the in-band cost of these gains at 0.01 dB or less, so 50 dB at every corner is the budget (`doc/loop.md`).
 
 `doc/model.md` describes the real-number model and its characterisation, `doc/offset.md` breaks the offset down by device group, `doc/crossings.md` holds the runs at the crossings of the specification's ranges (fast devices with 1.08 V, and passives against devices), `doc/loop.md` the loop refit and the OTA gain budget, `doc/noise.md` the noise estimate and its C_DAC at each corner, `doc/test_logic.md` the production test logic, and `doc/devices.md` the device thresholds and the simulation speed.
 
