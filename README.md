@@ -15,28 +15,31 @@ DOBEX is a second-order continuous-time delta-sigma modulator on IHP SG13G2, the
 
 ## Results
 
-The core (SCR DAC, first integrator and OTA1) is drawn and simulated from its extracted layout, and the other blocks are schematics with estimated wire loads. Figures are from the whole `make test` of 2026-12-23 on a clean clone of commit ef8fb6c with an empty HOME (`.ci/run`), whose circuits, layout, model and benches are those of this version. It ended SIGNOFF PASS for `signoff/core.toml` and for `signoff/dobex.toml`, with every planted fault caught, and `signoff/pending` is empty. Each figure is the worst over the corners that its row is judged at.
+The core (SCR DAC, first integrator and OTA1) is drawn and simulated from its extracted layout, with each device's fingers merged into one instance, and the other blocks are schematics with estimated wire loads. Figures are from the whole `make test` of 2026-12-23 on a clean clone of commit ac68ed7 with an empty HOME (`.ci/run`, 59 minutes on 8 cores), whose circuits, layout, model and benches are those of this version. It ended SIGNOFF PASS for `signoff/core.toml` and for `signoff/dobex.toml`, with every planted fault caught. `signoff/pending` holds only the project's own open items (below). Each figure is the worst over the corners that its row is judged at.
 
 | Row | Limit | Worst over the corners | Source |
 |---|---|---|---|
-| convert_tt: SNDR of a -6 dBFS tone, 2,048 clocks | ≥ 68 dB | 73.15 dB (tt only; HD2 -74.1, HD3 -80.1 dBc) | transistors |
-| sndr: SNDR of a -6 dBFS tone, 65,536 clocks, noise on | ≥ 68 dB | 75.04 dB (tt) | model |
-| jitter_loss: 40 ps rms on the DAC edges | ≤ 1 dB | 0.73 dB (ss_cold) | model |
-| dynamic_range (stretch) | ≥ 74 dB | 81.2 dB (ss_cold) | model |
-| gain (reported) | | 0.770 to 1.106 | model |
-| agree_m05, agree_zero, agree_p05: model against transistors | ≤ 0.005 | 0.0020, 0.0004, 0.0020 (ff_hot) | model and transistors |
-| offset_3sigma: mean ± 3 sigma, 30 samples | ±8 mV | -6.58 to +5.20 mV (tt) | transistors |
+| convert_tt: SNDR of a -6 dBFS tone, 2,048 clocks | ≥ 68 dB | 81.09 dB (tt only; HD2 -83.6, HD3 -84.7 dBc) | transistors |
+| sndr: SNDR of a -6 dBFS tone, 65,536 clocks, noise on | ≥ 68 dB | 74.63 dB (ff_hot) | model |
+| jitter_loss: 40 ps rms on the DAC edges | ≤ 1 dB | 0.32 dB (ss_cold) | model |
+| dynamic_range (stretch) | ≥ 74 dB | 80.6 dB (ss_cold) | model |
+| gain (reported) | | 0.771 to 1.104 | model |
+| model_tone: the model on the tone bench's stimulus, noise off | ≥ 68 dB | 74.85 dB (tt only) | model |
+| agree_m05, agree_zero, agree_p05: model against transistors | ≤ 0.005 | 0.0013, 0.0001, 0.0013 | model and transistors |
+| offset_3sigma: mean ± 3 sigma, 30 samples, referred through the measured gain | ±8 mV | -7.37 to +5.82 mV (tt) | transistors |
 | zero_density: sinc2 over 128 | 0.495 to 0.505 | 0.4996 to 0.5000 | transistors |
 | settle_density: every 64 clocks from 2 µs | 0.48 to 0.52 | 0.484 to 0.516 | transistors |
 | convert_corners: density at +0.5 FS | 0.6 to 0.9 | 0.692 to 0.774 | transistors |
 | power at +0.5 FS | ≤ 2.0 mW | 1.18 mW (tt only) | transistors |
-| noise, 1 to 192 kHz at 125 C, .noise estimate | ≤ 150 nV/rtHz | 104.0 nV/rtHz (ss_cold; C_DAC at the corner, `signoff sim` of 2026-12-23, noise notes) | transistors |
-| ota1_pm, ota1_cmfb_pm | ≥ 55, 50 deg | 65.0 deg (ff_hot), 58.0 deg (ss_cold) | transistors, core extracted |
-| ota2_pm, ota2_cmfb_pm | ≥ 55, 50 deg | 68.5, 63.2 deg (ff_hot) | transistors, OTA2 schematic |
-| bias_startup | ≤ 1 µs | 0.11 µs (ss_cold) | transistors |
-| core_pairs | ≤ 0.5 % | 0.32 % (ff_hot) | extracted core |
+| noise, 1 to 192 kHz at 125 C, .noise estimate | ≤ 150 nV/rtHz | 104.0 nV/rtHz (ss_cold, C_DAC at the corner) | transistors |
+| ota1_pm, ota1_cmfb_pm | ≥ 55, 50 deg | 67.1 deg (ff_hot), 62.1 deg (ss_cold) | transistors, core extracted |
+| ota2_pm, ota2_cmfb_pm | ≥ 55, 50 deg | 68.5, 63.2 deg | transistors, OTA2 schematic |
+| bias_startup | ≤ 1 µs | 0.11 µs | transistors |
+| core_pairs | ≤ 0.5 % | 0.32 % | extracted core |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | RTL in Icarus |
 | logic_setup, logic_hold, logic_route | ≥ 0, ≥ 0 ns, 0 | 6.758 ns, 0.105 ns, 0 | routed, OpenROAD |
+
+The model's parameters now come from block decks only (model notes), so the agreement rows compare it with the transistors at levels where nothing was fitted. The transistor tone moved from 73.15 dB on Magic's netlist in the previous whole run to 81.09 dB on the merged-finger netlist. A 2,048-clock record holds six noise bins, and its SNDR scatters by several dB with any small change, so the 2 dB goal between model and transistor tone is not yet a gate (model notes, section The model against the transistor tone). The pending list holds that goal, the ±5 mV offset target (offset notes), the idle-tone map to be made again with the present characterisation, and the four leaves still to be drawn.
 
 The planted faults are caught in the same run: the swapped SCR resistors and the swapped DAC2 resistors (circuits), R_DAC drawn four times too long (circuit, caught by the model's jitter loss), a C1 unit in the wrong slot (layout, caught by lvs) and an off-by-one window bound (logic).
 
@@ -153,6 +156,6 @@ The datasheet's idle tone map runs the model at 45 DC inputs and three corners, 
 
     make idle-tones
 
-The tests run the scripts' own tests, then the core's sign-off and then the modulator's, which together took 97 minutes on 8 cores in the run named under Results (the 30 offset samples, the tone and the agreement records are the longest parts):
+The tests run the scripts' own tests, then the core's sign-off and then the modulator's, which together took 59 minutes on 8 cores in the run named under Results, 46 of them the modulator's rows and 10 its faults (the 30 offset samples and the tone are the longest parts):
 
     make test

@@ -117,11 +117,11 @@ A 2,048-clock record holds only ten bins in the 192 kHz band. With the tone and 
 
 | Corner | Transistors | Model |
 |---|---|---|
-| tt | 73.15 dB (HD2 -74.1, HD3 -80.1 dBc) | 74.85 dB (HD2 -87.0, HD3 -75.1 dBc) |
+| tt | 73.15 dB (HD2 -74.1, HD3 -80.1 dBc) on Magic's netlist; 81.09 dB (HD2 -83.6, HD3 -84.7 dBc) on the merged-finger netlist | 74.85 dB (HD2 -87.0, HD3 -75.1 dBc) |
 | ss_cold | 78.10 dB (HD2 -88.5, HD3 -78.5 dBc) | 78.39 dB (HD2 -84.4, HD3 -79.7 dBc) |
 | ff_hot | 72.68 dB (HD2 -74.6, HD3 -77.2 dBc) | 77.43 dB (HD2 -84.1, HD3 -78.5 dBc) |
 
-The transistors' HD2 lies about 10 dB above the model's at tt and ff_hot, while at ss_cold both are low. We looked for a mechanism that the model leaves out. The SCR charge's dependence on the decision before it is now measured and carried, but the part that can make distortion (the product of the two decisions) is 1e-4 of the charge, which in an ideal second-order loop gives HD2 near -82 dBc. A regression of the charge of each clock in a transistor record of the tone at tt (21 µs, summing nodes and input currents saved, a hand-run deck not kept) on the decisions, the summing-node voltage and x1 found the same small product term (1e-4) and no other term large enough. Whether the transistors' HD2 is a real second harmonic or the scatter of six bins cannot be told from one 2,048-clock record, and a longer transistor tone does not fit CI. The goal of holding the two within 2 dB is therefore not yet a gate, and stands in the pending list with these figures.
+On Magic's netlist the transistors' HD2 lay about 10 dB above the model's at tt and ff_hot, while at ss_cold both were low. The same transistor tone at tt on the merged-finger netlist, whose bitstream differs from Magic's by about one decision in 255 on `dc`, gave 81.09 dB with HD2 -83.6 dBc (the whole run of `.ci/run` on 2026-12-23 named in the README), 8 dB better than on Magic's netlist and 6 dB better than the model. A change that small moving the figure by 8 dB is the scatter of six bins, not distortion. We looked for a mechanism that the model leaves out. The SCR charge's dependence on the decision before it is now measured and carried, but the part that can make distortion (the product of the two decisions) is 1e-4 of the charge, which in an ideal second-order loop gives HD2 near -82 dBc. A regression of the charge of each clock in a transistor record of the tone at tt (21 µs, summing nodes and input currents saved, a hand-run deck not kept) on the decisions, the summing-node voltage and x1 found the same small product term (1e-4) and no other term large enough. Whether the transistors' HD2 is a real second harmonic or the scatter of six bins cannot be told from one 2,048-clock record, and a longer transistor tone does not fit CI. The goal of holding the two within 2 dB is therefore not yet a gate, and stands in the pending list with these figures.
 
 ## Speed
 
