@@ -70,3 +70,20 @@ Both netlists were run at once, one core each, with the machine shared by other 
 | ota1_cmfb_pm, unity-gain frequency | 66.9 deg, 21.6 MHz | 70.4 deg, 22.6 MHz |
 
 The merged netlist runs `dc` 1.94 times faster. The density and the power agree within one bit and 0.03 %, and the bitstreams differ by one decision in 255. The peak of x1, which depends on the sequence, differs by 20 mV. OTA1 gains 2.4 degrees of phase margin and 5 % of bandwidth. The kit's PSP model gives a device of n fingers less drain capacitance than n instances of one finger at the same current. For the output device M6P (250 µm in 50 fingers) a single-device run at tt (source-gate 0.5 V, source-drain 0.6 V, 10 MHz, a hand-run deck not kept) gave 103 fF against 128 fF, with equal drain current (456 µA) and output conductance. The difference stayed the same with the junction areas set to zero, so it lies in the model's own per-instance terms, not in Magic's areas. The schematics place every device with its `ng` fingers, so the merged netlist is read by the model as the schematic is.
+
+## Whole run
+
+The whole `.ci/run` of commit ac68ed7 on a clean clone took 59 minutes on 8 cores, against 97 to 108 minutes before the fingers were merged and the agreement levels shared one record. The modulator's rows took 46 minutes and its faults 10. The table sums the wall time of each bench's runs in that run, from the times its run folders were written. Eight runs shared the eight cores all along, so these are close to CPU time.
+
+| Bench | Runs | Minutes, all runs | Longest run |
+|---|---|---|---|
+| zero | 33 | 176 | 5.7 |
+| agree | 3 | 63 | 21.1 |
+| settle | 3 | 36 | 13.6 |
+| tone | 1 | 35 | 34.5 |
+| model | 3 | 24 | 8.1 |
+| dc | 3 | 18 | 6.0 |
+| ron | 4 | 7 | 1.8 |
+| the other benches | 26 | 4 | 0.9 |
+
+The tone ran 35 minutes on the merged-finger core, against 63 minutes of wall time on Magic's netlist in the run of 2026-12-23 before it (and about 27 minutes of one core on the schematics in the first cut).
