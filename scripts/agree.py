@@ -2,7 +2,6 @@
 """Model against transistors: sinc2 ones density at -0.5, 0 and +0.5 of full scale."""
 import argparse
 import os
-import shutil
 import subprocess
 import sys
 
@@ -10,6 +9,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import bitstream  # noqa: E402
+import characterise  # noqa: E402
 from bitstream import BenchError  # noqa: E402
 from model import read_bits  # noqa: E402
 
@@ -56,12 +56,6 @@ def deck_text(header, netlist, gap=GAP):
         ".end",
     ]
     return "\n".join(lines) + "\n"
-
-
-def spiceinit(folder):
-    """ngspice loads the kit's device models from a .spiceinit beside the deck."""
-    source = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit")
-    shutil.copy(source, os.path.join(folder, ".spiceinit"))
 
 
 def record_clocks(time):
@@ -130,17 +124,9 @@ def transistor_record(folder):
 
 
 def run_transistors(header, netlist, work, gap=GAP):
+    """The transistor record, run and its log checked as the characterisation's decks are."""
     folder = os.path.join(work, "transistors")
-    os.makedirs(folder, exist_ok=True)
-    spiceinit(folder)
-    with open(os.path.join(folder, "agree.sp"), "w") as deck:
-        deck.write(deck_text(header, netlist, gap))
-    env = dict(os.environ, PDK="ihp-sg13g2")
-    with open(os.path.join(folder, "ngspice.log"), "w") as log:
-        result = subprocess.run(["ngspice", "-b", "agree.sp"], cwd=folder, env=env,
-                                stdout=log, stderr=subprocess.STDOUT)
-    if result.returncode != 0:
-        raise BenchError(f"ngspice failed (see {folder}/ngspice.log)")
+    characterise.simulate(folder, "agree", deck_text(header, netlist, gap))
     return folder
 
 

@@ -380,9 +380,6 @@ def simulate(folder, name, text, check_fallback=None):
     with open(os.path.join(folder, name + ".log")) as log:
         lines = log.read().splitlines()
     failed = [line for line in lines if "rror" in line or "failed" in line.lower()]
-    # gmin stepping may fail where source stepping then finds the operating point
-    if not any("source stepping failed" in line.lower() for line in lines):
-        failed = [line for line in failed if "gmin stepping failed" not in line.lower()]
     stepping = [line for line in failed if any(words in line.lower() for words in STEPPING_FAILED)]
     fell_back = bool(stepping) and check_fallback is not None and any(FALLBACK_DONE in line for line in lines)
     if fell_back:
