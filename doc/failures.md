@@ -142,3 +142,7 @@ The first version of that deck drove D, DB and VALID from ideal sources. It read
 ## Charge deck's operating point at ss_cold
 
 At ss_cold the charge deck's operating point failed through gmin and source stepping and then through the transient operating point ("timestep too small" at the clock generator's CLK_B). Started from the zero state, OTA1's inner nodes settled for about ten clocks and coupled through the input pair into the held summing nodes, so the slope of the first clocks read up to 630 fF. OTA1 is now left unbiased in that deck, where with its inputs and outputs held it plays no part, and the script checks that every counted clock of the slope runs agrees within 2 %.
+
+## Charge windows that held the next decision's charging step
+
+The charge deck first counted each clock between rising clock edges 2 ns late. φ2 ends about 0.2 ns after the next rising edge, and the charging step of the next decision couples into the summing nodes just after it, so each window held the start of the next decision's charge. The table then read a memory of 0.2 to 0.4 fC between a decision and the one before it, in a pattern that the previous decision alone could not explain, and the model built on it gave HD2 near -77 dBc. The windows now run from each end of φ2 0.2 ns late, so each holds one pulse and its own charging step. The product of two decisions then falls to 0.02 fC, as a regression over a transistor tone record also gives.
