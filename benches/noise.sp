@@ -3,10 +3,10 @@ DOBEX noise: input-referred noise of the front end, .noise estimate with the DAC
 * OTA1's own schematic for its white floor, since the drawn core arrives flat
 .include $ROOT/build/spice/ota1.spice
 
-* Estimate, not a measurement of the clocked circuit: ngspice has no periodic noise, so the
-* SCR DAC is replaced by its conductance C_DAC fs across the summing nodes, whose thermal noise
-* equals its two kT/C events a clock in band. C_DAC is read from a copy of the core's capacitor
-* at the corner (204 fF at tt, 224 fF with wcs and 184 fF with bcs) before the resistor is set.
+* Estimate, not a measurement of the clocked circuit: ngspice has no periodic noise, so each
+* half of the SCR DAC is replaced by its conductance C_DAC fs from its summing node to VCM, whose
+* thermal noise equals its two kT/C events a clock in band. C_DAC a side is read from a copy of
+* the core's capacitor at the corner (408 fF at tt) before the resistors are set.
 * The OTA1 white floor that C_DAC samples and folds into the band (3.4 times its power) is added
 * afterwards.
 
@@ -20,10 +20,11 @@ xbias vdd ib1 ib2 ready vdd 0 bias
 xcore inp inn 0 vcm vrefp vrefn ib1 0 vdd vdd 0 0 0 vdd vdd 0 o1p o1n o1p o1n o1p o1n vdd 0 sump sumn core
 xload o1p o1n vcm vrefp vrefn ib2 0 vdd 0 vdd 0 vdd o2p o2n o2p o2n o2p o2n vdd 0 int2
 * nominal value, set again from the measured C_DAC before the noise runs
-rdac sump sumn {1/(203.7f*38.4meg)}
+rdacp sump vcm {1/(408f*38.4meg)}
+rdacn sumn vcm {1/(408f*38.4meg)}
 
-* copy of the core's C_DAC
-xcdac cdac 0 cap_cmim w=11.6u l=11.6u
+* copy of one side of the core's C_DAC
+xcdac cdac 0 cap_cmim w=16.45u l=16.45u
 vcdac cdac 0 dc 0 ac 1
 
 * differential source through 100 ohm a side
@@ -50,7 +51,8 @@ let c_dac = -imag(i(vcdac))/(2*pi*frequency)
 let r_dac = 1/(c_dac*38.4e6)
 let c_dac_ff = 1e15*c_dac
 echo "c_dac_ff = $&c_dac_ff"
-alter rdac = $&r_dac
+alter rdacp = $&r_dac
+alter rdacn = $&r_dac
 
 * operating point printed, because at ss_cold ngspice reaches it only through its transient fallback
 op

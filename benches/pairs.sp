@@ -13,6 +13,12 @@ vsenp senp vcm 0
 vsenn senn vcm 0
 .ends
 
+* DAC capacitors: every charge and discharge switch open, each plate driven on its own
+.subckt opened vdd vcm vrefp vrefn
+ibias ib1 0 10u
+xcore vcm vcm 0 vcm vrefp vrefn ib1 0 vdd vdd 0 0 0 vdd 0 vdd vcm vcm vcm vcm vcm vcm vdd 0 vcm vcm core
+.ends
+
 vdd vdd 0 {vdd}
 vcm vcm 0 {vcm}
 vrefp vrefp 0 {vrefp}
@@ -58,6 +64,12 @@ vcsump csump 0 {vcm}
 vcsumn csumn 0 {vcm}
 vcc1p cc1p 0 dc {vcm} ac 1
 vcc1n cc1n 0 {vcm}
+xda vdd vcm vrefp vrefn opened
+vdaa xda.xcore.ca 0 dc {vcm} ac 1
+vdab xda.xcore.cb 0 {vcm}
+xdb vdd vcm vrefp vrefn opened
+vdba xdb.xcore.ca 0 {vcm}
+vdbb xdb.xcore.cb 0 dc {vcm} ac 1
 
 .control
 set num_threads=1
@@ -86,6 +98,9 @@ let cplate_a = imag(-i(vbc1n))/w
 let cplate_b = imag(-i(vcc1p))/w
 echo "sum $&csum_p $&csum_n" >> pairs.dat
 echo "c1 $&c1_a $&c1_b" >> pairs.dat
+let cdac_a = imag(-i(vdaa))/w
+let cdac_b = imag(-i(vdbb))/w
 echo "c1_plate $&cplate_a $&cplate_b" >> pairs.dat
+echo "cdac $&cdac_a $&cdac_b" >> pairs.dat
 .endc
 .end

@@ -135,11 +135,14 @@ C {devices/lab_pin.sym} 1500 -280 0 0 {name=l60 lab=O1N}
 C {devices/lab_pin.sym} 1400 -390 0 0 {name=l61 lab=VDD}
 C {devices/lab_pin.sym} 1400 -210 0 0 {name=l62 lab=VSS}
 T {SCR DAC} 80 -160 0 0 0.35 0.35 {}
-T {C_DAC = 0.4 V / (Rin fs) / 0.8 V} 60 80 0 0 0.2 0.2 {}
+T {C_DAC 408 fF a side to ground, 0.4 V / (Rin fs) / 0.4 V; switch turn-off charge stays on it} 60 80 0 0 0.2 0.2 {}
 T {charge switches at the references, 1 ns settling with 0.13 V overdrive at ss_cold} 260 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 100 0 0 0 {name=CD model=cap_cmim w=11.6e-6 l=11.6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 100 0 0 0 {name=CDA model=cap_cmim w=16.45e-6 l=16.45e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 100 -30 0 0 {name=l63 lab=CA}
-C {devices/lab_pin.sym} 100 30 0 0 {name=l64 lab=CB}
+C {devices/lab_pin.sym} 100 30 0 0 {name=l64 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 1400 0 0 0 {name=CDB model=cap_cmim w=16.45e-6 l=16.45e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1400 -30 0 0 {name=l85 lab=CB}
+C {devices/lab_pin.sym} 1400 30 0 0 {name=l86 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=MQ1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 -30 0 0 {name=l65 lab=VREFP}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l66 lab=Q0PB}

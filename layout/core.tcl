@@ -35,7 +35,7 @@ set size {
     RS   {w 0.5   l 583}
     RZ   {w 1     l 2.5}
     C1   {w 40.8  l 40.8}
-    CD   {w 11.6  l 11.6}
+    CD   {w 16.45 l 16.45}
     CB   {w 14    l 14}
     CC   {w 27    l 27}
     CS   {w 6     l 6}
@@ -284,7 +284,7 @@ foreach pattern {{D A B B A D} {D B A A B D}} {
     lappend c1rows $row
 }
 
-# SCR DAC: discharge paths as mirror images about CD; the boot capacitor sits among the devices on its
+# SCR DAC: discharge paths as mirror images about the axis between CDA and CDB; the boot capacitor sits among the devices on its
 # plates and on the gate node, because every fF on those nodes is taken from the gate drive
 foreach side {A B} {
     set c [expr {$side eq "A" ? "CA" : "CB"}]
@@ -303,16 +303,16 @@ foreach side {A B} {
 }
 set qa [list [mos XMQ2 nmos MQN {CA Q1N VREFN VSS}] [mos XMQ1 pmos MQP {CA Q0PB VREFP VDD}]]
 set qb [list [mos XMQ3 pmos MQP {CB Q1PB VREFP VDD}] [mos XMQ4 nmos MQN {CB Q0N VREFN VSS}]]
-set scrrow [concat $path(A) $qa [list [cap XCD CD CA CB]] $qb [lreverse $path(B)]]
+set scrrow [concat $path(A) $qa [list [cap XCDA CD CA VSS] [cap XCDB CD CB VSS]] $qb [lreverse $path(B)]]
 
-# The B path is drawn flipped, as the mirror image of the A path about the axis of CD, and so is its
+# The B path is drawn flipped, as the mirror image of the A path about the axis between CDA and CDB, and so is its
 # wiring: twins share a track where their spans stay apart, a B twin takes its trunk on the right, and
-# the other tracks beside the row run symmetric about the axis. Both plates of CD leave downwards on
-# either side of the axis. A few fF of coupling more on one side from its gate node to the clocks and
+# the other tracks beside the row run symmetric about the axis. Both plates of each DAC capacitor leave
+# downwards, the top plates on the outer side. A few fF of coupling more on one side from its gate node to the clocks and
 # supplies is enough for millivolts of offset (see the offset notes).
-set flipped [concat $qb $path(B)]
+set flipped [concat XCDB $qb $path(B)]
 set twins {CA CB GA GB BTA BTB BBA BBB NA NB ZA ZB RA RB Q1N Q0N Q0PB Q1PB}
-set pinmoves {XCD {C1 {-1.0 down} C2 {1.0 down}}}
+set pinmoves {XCDA {C1 {-1.0 down} C2 {1.0 down}} XCDB {C1 {1.0 down} C2 {-1.0 down}}}
 set scrbands {{0 upper} {1 lower}}
 
 # Input resistors (ABBA on the two paths) and R_DAC halves, dummies at the ends
@@ -454,10 +454,11 @@ for {set r 0} {$r < $nrows} {incr r} {
     set rowright($r) [expr {$x - $gap}]
 }
 
-# R_DAC sits on the axis of CD, so that RA and RB reach their paths alike
+# R_DAC sits on the axis between CDA and CDB, so that RA and RB reach their paths alike
+set axis [expr {($originx(XCDA) + $originx(XCDB)) / 2.0}]
 lassign [dict get $instances $rdac] cell nets
 lassign [lindex $cells($cell) 0] a b c d
-set originx($rdac) [snap [expr {$originx(XCD) - ($a + $c)/2.0}]]
+set originx($rdac) [snap [expr {$axis - ($a + $c)/2.0}]]
 set rowright(1) [expr {max($rowright(1), $originx($rdac) + $c)}]
 
 # Nets reaching each channel: below row r is channel r, above it channel r+1
@@ -617,7 +618,6 @@ dict for {key span} $segments {
     lassign $key c band net
     dict lappend tracks $net [list $track($c,$band,$net) {*}$span [expr {[list $c $band] in $scrbands}]]
 }
-set axis $originx(XCD)
 set scrlow 1e9
 set scrhigh -1e9
 foreach band $scrbands {

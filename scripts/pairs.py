@@ -16,6 +16,7 @@ PAIRS = {
     "sum": ("ff", 1e15),
     "c1": ("ff", 1e15),
     "c1_plate": ("ff", 1e15),
+    "cdac": ("ff", 1e15),
 }
 
 
