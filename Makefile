@@ -7,7 +7,7 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists layout png test tone logic flow model-speed params-tt idle-tones clean
+.PHONY: all netlists layout png test tone tone-average logic flow model-speed params-tt idle-tones clean
 
 all: netlists
 
@@ -54,6 +54,17 @@ test: netlists layout
 
 tone: netlists
 	signoff sim signoff/dobex.toml tone --corner tt
+
+# transistor tone against the model's over records with the same seeded input noise, outside CI;
+# each corner characterises the blocks first and then runs the records, one core each
+TONE_CORNERS ?= tt ff_hot
+TONE_RECORDS ?= 8
+TONE_WORKERS ?= 8
+tone-average: netlists layout
+	for corner in $(TONE_CORNERS); do \
+	    TONE_AVERAGE_RECORDS=$(TONE_RECORDS) TONE_AVERAGE_WORKERS=$(TONE_WORKERS) \
+	        signoff sim signoff/dobex.toml tone_average --corner $$corner --out build/tone-average/$$corner || exit 1; \
+	done
 
 logic:
 	$(PYTHON) scripts/logic_bench.py

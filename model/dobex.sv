@@ -6,7 +6,8 @@
 // third-order terms and output limits, and the summing-node voltage follows from the charge on
 // the integrating capacitor and the OTA output. The SCR charge of a decision depends on the
 // decision before it and grows with the summing-node voltage, which C_DAC discharges to. Every
-// value comes from the parameter file that scripts/characterise.py writes for one corner.
+// value comes from the parameter file that scripts/characterise.py writes for one corner. The
+// input noise is drawn from +seed, or read from +noise_file to repeat a transistor record's.
 
 `timescale 1ps/1fs
 
@@ -38,6 +39,8 @@ module dobex_model (
   real jitter_ps;
   bit noise_on;
   integer steps;
+  string noise_file;
+  bit noise_from_file;
 
   // loop state: charge states y and OTA outputs x, differential volts
   real y1, x1, y2, x2;
@@ -61,6 +64,10 @@ module dobex_model (
   bit [63:0] noise_state, jitter_state;
   bit spare_valid [2];
   real spare [2];
+
+  // noise read from a file: line k is held through the period from rising clock edge k, which
+  // lies at k / fs from t = 0, as the transistor benches count their edges
+  real noise_sequence [$];
 
   function automatic real uniform(input integer stream);
     bit [63:0] state;
@@ -186,6 +193,34 @@ module dobex_model (
       $fatal(1, "dobex_model: output limits in %s do not enclose zero", params_file);
   endtask
 
+  task automatic read_noise;
+    integer fd, line, status;
+    string text, rest;
+    real value;
+    fd = $fopen(noise_file, "r");
+    if (fd == 0) $fatal(1, "dobex_model: cannot open noise file '%s'", noise_file);
+    line = 0;
+    while ($fgets(text, fd)) begin
+      line = line + 1;
+      rest = "";
+      status = $sscanf(text, "%f %s", value, rest);
+      if (status != 1 || value != value) $fatal(1, "dobex_model: %s line %0d is not one number", noise_file, line);
+      noise_sequence.push_back(value);
+    end
+    $fclose(fd);
+    if (noise_sequence.size() == 0) $fatal(1, "dobex_model: noise file %s is empty", noise_file);
+  endtask
+
+  // noise of the period from this rising edge
+  task automatic file_noise(output real value);
+    integer edge_index;
+    edge_index = $rtoi($realtime * 1.0e-12 * fs + 0.5);
+    if (edge_index >= noise_sequence.size())
+      $fatal(1, "dobex_model: noise file %s ends at edge %0d, edge %0d reached", noise_file,
+             noise_sequence.size() - 1, edge_index);
+    value = noise_sequence[edge_index];
+  endtask
+
   initial begin
     fs = UNSET; rin = UNSET; c1 = UNSET; c_dac = UNSET; c_sum = UNSET;
     q_pos_pos = UNSET; q_pos_neg = UNSET; q_neg_pos = UNSET; q_neg_neg = UNSET;
@@ -200,7 +235,10 @@ module dobex_model (
     if (!$value$plusargs("jitter_ps=%f", jitter_ps)) jitter_ps = 0.0;
     if (!$value$plusargs("dac=%s", dac_shape)) dac_shape = "scr";
     noise_on = !$test$plusargs("no_noise");
+    noise_from_file = $value$plusargs("noise_file=%s", noise_file);
+    if (noise_from_file && !noise_on) $fatal(1, "dobex_model: +noise_file and +no_noise together");
     read_parameters();
+    if (noise_from_file) read_noise();
     if (!$value$plusargs("steps=%d", steps)) steps = (steps_value == UNSET) ? 32 : $rtoi(steps_value);
     if (dac_shape == "scr") shape = 0;
     else if (dac_shape == "rz") shape = 1;
@@ -282,13 +320,17 @@ module dobex_model (
 
   task automatic step_period;
     real start, stop, u, extra, s, s_nominal, i_d2, a, b, p, q, remaining, remaining_next, vs1, vs2, x1_old, drive, target;
-    real spill_time_now, spill_i_d2_now;
+    real spill_time_now, spill_i_d2_now, noise;
     integer k, first, last;
 
     start = period / 2.0 + t2_delay + sigma_jitter * gaussian(1);
     stop = period - t2_advance + sigma_jitter * gaussian(1);
     u = test ? 0.0 : vin;
-    extra = vos + (noise_on ? sigma_noise * gaussian(0) : 0.0);
+    if (noise_from_file) begin
+      file_noise(noise);
+      extra = vos + noise;
+    end else
+      extra = vos + (noise_on ? sigma_noise * gaussian(0) : 0.0);
 
     // signed SCR charge a side, by this decision and the one before, and its slope
     if (decision > 0) s = previous > 0 ? q_pos_pos : q_pos_neg;

@@ -37,8 +37,11 @@ module tb_dobex;
     #100 en = 1;
   end
 
-  // rising edges at k/fs from k = 1, as on the transistor bench
+  // rising edges at k/fs from k = 1, as on the transistor bench. A $fatal of the model at time
+  // zero can stop the set-up above before half_ps is set, so the clock waits for it rather than
+  // spinning at zero period, which would keep Icarus from ever finishing.
   initial begin
+    wait (half_ps > 0.0);
     #(2.0 * half_ps);
     forever begin
       clk = 1;

@@ -72,8 +72,12 @@ def build(folder):
 
 
 def run(image, params, clocks, seed=1, dc=0.0, tone=None, jitter_ps=0.0, dac="scr", noise=True,
-        test=False, out=None):
-    """Decisions of one model run from the first clock after EN; tone is (dBFS, bin, record)."""
+        test=False, out=None, noise_file=None):
+    """Decisions of one model run from the first clock after EN; tone is (dBFS, bin, record).
+
+    noise_file holds the input noise in place of the drawn one, a line for each clock period from
+    the rising edge at t = 0 (scripts/tone_average.py writes it).
+    """
     fs = read_params(params)["fs"]
     with tempfile.TemporaryDirectory() as scratch:
         path = out or os.path.join(scratch, "bits.txt")
@@ -85,6 +89,8 @@ def run(image, params, clocks, seed=1, dc=0.0, tone=None, jitter_ps=0.0, dac="sc
             command += [f"+tone_dbfs={level}", f"+tone_bin={tone_bin}", f"+record={record}"]
         if not noise:
             command.append("+no_noise")
+        if noise_file is not None:
+            command.append(f"+noise_file={noise_file}")
         if test:
             command.append("+test")
         # Icarus can keep running after a $fatal at time zero, so every run has a time-out
@@ -184,6 +190,7 @@ def main(argv=None):
     one.add_argument("--seed", type=int, default=1)
     one.add_argument("--out", required=True)
     one.add_argument("--no-noise", action="store_true")
+    one.add_argument("--noise-file", help="input noise, one value a clock period from t = 0")
     one.add_argument("--jitter-ps", type=float, default=0.0)
     one.add_argument("--dac", choices=("scr", "nrz", "rz"), default="scr")
     one.add_argument("--test", action="store_true", help="inputs tied to VCM")
@@ -202,7 +209,8 @@ def main(argv=None):
                 raise BenchError("--clocks must be positive")
             run(build(args.build), os.path.abspath(args.params), args.clocks, seed=args.seed, dc=args.dc,
                 jitter_ps=args.jitter_ps, dac=args.dac, noise=not args.no_noise, test=args.test,
-                out=os.path.abspath(args.out))
+                out=os.path.abspath(args.out),
+                noise_file=os.path.abspath(args.noise_file) if args.noise_file else None)
         elif args.command == "speed":
             image = build(args.build)
             child = os.times()
