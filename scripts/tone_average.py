@@ -231,6 +231,22 @@ def environment_count(name, default):
         raise SystemExit(f"tone_average: {name}={value!r} is not a whole number")
 
 
+def print_figures(found, records):
+    for side, figures in found.items():
+        print(f"{side}_sndr_db = {figures['sndr_db']:.2f}")
+        for order in HARMONICS:
+            print(f"{side}_hd{order}_dbc = {figures[f'hd{order}_dbc']:.2f}")
+            print(f"{side}_floor_hd{order}_dbc = {figures[f'floor_hd{order}_dbc']:.2f}")
+    if "transistors" in found:
+        for order in HARMONICS:
+            over = found["transistors"][f"hd{order}_dbc"] - found["model"][f"hd{order}_dbc"]
+            print(f"hd{order}_over_db = {over:.2f}")
+        print(f"sndr_under_db = {found['model']['sndr_db'] - found['transistors']['sndr_db']:.2f}")
+    for index in range(records):
+        for side, figures in found.items():
+            print(f"record{index + 1}_{side}_sndr_db = {figures['sndrs'][index]:.2f}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--work", default=os.environ.get("SIGNOFF_DIR", os.path.join(ROOT, "build", "tone_average")))
@@ -240,15 +256,18 @@ def main(argv=None):
     parser.add_argument("--seed", type=int, default=1, help="seed of the first record, the next one more")
     parser.add_argument("--params", help="model parameters already characterised at this corner")
     parser.add_argument("--reuse", help="a finished run's folder, whose noise and transistor records are read")
+    parser.add_argument("--model-only", action="store_true", help="the model's records alone, with --params")
     args = parser.parse_args(argv)
 
     try:
         if args.records < 2 or args.workers < 1:
             raise BenchError(f"{args.records} records on {args.workers} workers")
+        if args.model_only and (args.params is None or args.reuse):
+            raise BenchError("--model-only takes --params and no --reuse")
         header = os.environ.get("SIGNOFF_HEADER")
         netlist = os.environ.get("SIGNOFF_NETLIST")
         vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
-        if not header or not netlist or not np.isfinite(vdd):
+        if not args.model_only and (not header or not netlist or not np.isfinite(vdd)):
             raise BenchError("SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD are needed")
         work = os.path.abspath(args.work)
         os.makedirs(work, exist_ok=True)
@@ -279,30 +298,21 @@ def main(argv=None):
             for path, sequence in zip(noise_files, sequences):
                 write_noise(path, sequence)
 
+        found = {}
         spent = children_cpu()
-        if args.reuse:
-            folders = [os.path.join(source, f"record{index}") for index in range(1, args.records + 1)]
-        else:
-            folders = run_transistors(header, netlist, sequences, work, args.workers)
+        if not args.model_only:
+            if args.reuse:
+                folders = [os.path.join(source, f"record{index}") for index in range(1, args.records + 1)]
+            else:
+                folders = run_transistors(header, netlist, sequences, work, args.workers)
+            records = [transistor_bits(folder, sequence, vdd) for folder, sequence in zip(folders, sequences)]
+            found["transistors"] = averaged_figures(records)
         transistor_cpu = children_cpu() - spent
-        transistors = [transistor_bits(folder, sequence, vdd) for folder, sequence in zip(folders, sequences)]
-        models = run_model(params, noise_files, work)
+        found["model"] = averaged_figures(run_model(params, noise_files, work))
 
-        found = {"transistors": averaged_figures(transistors), "model": averaged_figures(models)}
         print(f"records = {args.records}")
         print(f"noise_rms_uv = {1e6 * values['vn'] * math.sqrt(values['fs'] / 2):.2f}")
-        for side, figures in found.items():
-            print(f"{side}_sndr_db = {figures['sndr_db']:.2f}")
-            for order in HARMONICS:
-                print(f"{side}_hd{order}_dbc = {figures[f'hd{order}_dbc']:.2f}")
-                print(f"{side}_floor_hd{order}_dbc = {figures[f'floor_hd{order}_dbc']:.2f}")
-        for order in HARMONICS:
-            over = found["transistors"][f"hd{order}_dbc"] - found["model"][f"hd{order}_dbc"]
-            print(f"hd{order}_over_db = {over:.2f}")
-        print(f"sndr_under_db = {found['model']['sndr_db'] - found['transistors']['sndr_db']:.2f}")
-        for index in range(args.records):
-            for side, figures in found.items():
-                print(f"record{index + 1}_{side}_sndr_db = {figures['sndrs'][index]:.2f}")
+        print_figures(found, args.records)
         print(f"characterisation_cpu_min = {characterisation_cpu / 60:.1f}")
         print(f"transistor_cpu_min = {transistor_cpu / 60:.1f}")
     except BenchError as error:

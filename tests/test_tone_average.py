@@ -230,3 +230,15 @@ def test_bad_transistor_record_fails(tmp_path, name):
         tone_average.transistor_bits(str(folder), np.zeros(tone_average.EDGES), 1.2)
     with pytest.raises(BenchError):
         tone_average.transistor_bits(str(tmp_path / "absent"), np.zeros(tone_average.EDGES), 1.2)
+
+
+def test_model_records_alone(tmp_path, capsys):
+    assert tone_average.main(["--work", str(tmp_path), "--records", "2", "--model-only", "--params", PARAMS]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert printed["records"] == "2"
+    assert float(printed["noise_rms_uv"]) == pytest.approx(100e-3 * np.sqrt(19.2e6), rel=1e-3)
+    assert "model_hd2_dbc" in printed and "transistors_hd2_dbc" not in printed
+    assert tone_average.read_noise(str(tmp_path / "noise2.txt")).size == tone_average.EDGES
+
+    # the model alone needs its parameters
+    assert tone_average.main(["--work", str(tmp_path), "--records", "2", "--model-only"]) == 1

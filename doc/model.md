@@ -16,6 +16,8 @@ The SCR pulse of a decision d after the decision before it carries one of four c
 
 The input u is the testbench's `vin` plus `vos` plus white noise. The noise is drawn once a period with a standard deviation of vn sqrt(fs/2), which gives a density vn up to fs/2, and vn is the `noise` bench's input-referred figure at the same corner. Jitter moves t_on and t_off by independent Gaussian draws of `+jitter_ps` rms. The noise and the jitter have their own random streams from `+seed`, so a run with jitter has exactly the noise sequence of the run without it.
 
+With `+noise_file=FILE` the noise is read from a file instead of drawn, so that the model can repeat the noise of a transistor record (section The tone averaged over records).
+
 With `+dac=rz` the same charge per clock flows as a constant current within the φ2 window, and with `+dac=nrz` as a constant current from one φ2 start to the next. The loop is not refitted for those shapes.
 
 ## Parameters
@@ -121,7 +123,72 @@ A 2,048-clock record holds only ten bins in the 192 kHz band. With the tone and 
 | ss_cold | 78.10 dB (HD2 -88.5, HD3 -78.5 dBc) | 78.39 dB (HD2 -84.4, HD3 -79.7 dBc) |
 | ff_hot | 72.68 dB (HD2 -74.6, HD3 -77.2 dBc) | 77.43 dB (HD2 -84.1, HD3 -78.5 dBc) |
 
-On Magic's netlist the transistors' HD2 lay about 10 dB above the model's at tt and ff_hot, while at ss_cold both were low. The same transistor tone at tt on the merged-finger netlist, whose bitstream differs from Magic's by about one decision in 255 on `dc`, gave 81.09 dB with HD2 -83.6 dBc (the whole run of `.ci/run` on 2026-12-23 named in the README), 8 dB better than on Magic's netlist and 6 dB better than the model. A change that small moving the figure by 8 dB is the scatter of six bins, not distortion. We looked for a mechanism that the model leaves out. The SCR charge's dependence on the decision before it is now measured and carried, but the part that can make distortion (the product of the two decisions) is 1e-4 of the charge, which in an ideal second-order loop gives HD2 near -82 dBc. A regression of the charge of each clock in a transistor record of the tone at tt (21 µs, summing nodes and input currents saved, a hand-run deck not kept) on the decisions, the summing-node voltage and x1 found the same small product term (1e-4) and no other term large enough. Whether the transistors' HD2 is a real second harmonic or the scatter of six bins cannot be told from one 2,048-clock record, and a longer transistor tone does not fit CI. The goal of holding the two within 2 dB is therefore not yet a gate, and stands in the pending list with these figures.
+On Magic's netlist the transistors' HD2 lay about 10 dB above the model's at tt and ff_hot, while at ss_cold both were low. The same transistor tone at tt on the merged-finger netlist, whose bitstream differs from Magic's by about one decision in 255 on `dc`, gave 81.09 dB with HD2 -83.6 dBc (the whole run of `.ci/run` on 2026-12-23 named in the README), 8 dB better than on Magic's netlist and 6 dB better than the model. A change that small moving the figure by 8 dB is the scatter of six bins, not distortion. We looked for a mechanism that the model leaves out. The SCR charge's dependence on the decision before it is now measured and carried, but the part that can make distortion (the product of the two decisions) is 1e-4 of the charge, which in an ideal second-order loop gives HD2 near -82 dBc. A regression of the charge of each clock in a transistor record of the tone at tt (21 µs, summing nodes and input currents saved, a hand-run deck not kept) on the decisions, the summing-node voltage and x1 found the same small product term (1e-4) and no other term large enough. Whether the transistors' HD2 is a real second harmonic or the scatter of six bins cannot be told from one 2,048-clock record, and a longer transistor tone does not fit CI. The single-record figures above are therefore no comparison of distortion, and the goal of holding the two within 2 dB is not a gate on them. The comparison is made instead over several records with the same seeded noise on both sides, averaged at the tone's phase (next section).
+
+## The tone averaged over records
+
+Distortion is locked to the tone, while the quantization noise of the six bins is not. If a small random input noise makes each record's quantization noise a new draw, the harmonics add up coherently over records and the noise does not. The `tone_average` bench (`scripts/tone_average.py`) runs K records of the tone bench's stimulus on the transistors, each with its own seeded input noise, and runs the model on exactly the same noise sequences.
+
+### Noise
+
+Every record gets white noise of the density vn that the characterisation writes into its parameter file (the `noise` bench's input-referred figure at the corner), one value a clock period with a standard deviation of vn sqrt(fs/2) differential, as the model draws it. Record r takes seed r (seeds 1 to K by default, numpy's default generator). At tt this is 353 µV rms a period (vn = 80.6 nV/rtHz).
+
+The sequence is written to a file with one value a line, in volts. Line k is held through the period that starts at rising clock edge k, at k/fs from t = 0. Both sides count the edges in the same way:
+
+| Side | Source of the noise | Edge k |
+|---|---|---|
+| Transistors | two PWL sources, one in series with each input between the tone's source and the 100 Ω source resistor, +n/2 on INP and -n/2 on INN | the clock source starts rising at t = 0, so edge k is at k/fs |
+| Model | `+noise_file`; the period stepped at an edge takes line k = round(t fs) | the testbench's first edge is at 1/fs, so its first decision line is edge 1, and clock 78 is its line 77 |
+
+The model counts time with the characterised fs (38.39995 MHz at tt), which moves its last edge of the record against the bench's by 3e-3 of a period. The PWL steps from line k-1 to line k over 0.3 ns either side of edge k. The ramp is centred on the edge, so the charge that the input delivers over a period is that of the held value, and every point lies at least 0.2 ns from the clock source's corners, which keeps ngspice clear of the coincident breakpoints that stop a transient with "timestep too small" (tool notes, section IHP SG13G2). The deck saves the voltage across both noise sources, and the script reads it back at the middle of every period from edge 1 to the end of the record and stops if any period differs from the file by more than 1e-3 of the noise's rms. The model's reader stops on a missing file, a line that is not one number, or a file that ends before the run.
+
+### Averaging
+
+Each record is read as on the tone bench: 2,048 decisions from clock 78 as +1 and -1, periodic Hann window. Its spectrum is turned so that the tone's bin 3 has zero phase, and the lobe of harmonic k (bins 3k-1 to 3k+1) is turned by k times that angle. The lobes are then averaged over the K records, for the transistors and for the model apart:
+
+| Figure | Meaning |
+|---|---|
+| `transistors_hd2_dbc`, `model_hd2_dbc` (and HD3) | power of the averaged harmonic lobe over that of the averaged tone |
+| `transistors_floor_hd2_dbc`, `model_floor_hd2_dbc` (and HD3) | the floor that averaging leaves at the lobe: its variance over the records divided by K, against the tone |
+| `transistors_sndr_db`, `model_sndr_db` | SNDR of the mean noise-to-signal ratio of the K records, each as on the tone bench |
+| `hd2_over_db`, `hd3_over_db` | transistors' HD less the model's |
+| `sndr_under_db` | model's SNDR less the transistors' |
+| `recordN_transistors_sndr_db`, `recordN_model_sndr_db` | each record alone |
+
+Noise that is not locked to the tone falls by K in power, so an HD figure near its floor is noise, and only a harmonic well above the floor is distortion. In the 2,048-clock record, bins 5 to 10 are exactly the HD2 and HD3 lobes, so the SNDR is their summed power and includes both harmonics.
+
+### Running
+
+The bench has no row, so `signoff run` leaves it out. It characterises the blocks at the corner first, as the `model` bench does, so that vn and the model's parameters come from the same netlists as the records. It then runs the transistor records a core each:
+
+    make tone-average                                            # tt and ff_hot, K = 8 on 8 workers
+    make tone-average TONE_CORNERS=tt TONE_RECORDS=3 TONE_WORKERS=3
+
+Each corner goes to `build/tone-average/CORNER`. `scripts/tone_average.py --reuse FOLDER` reads a finished run's noise files and records again, and `--model-only --params FILE` runs the model's records alone. A transistor record costs about 31 CPU minutes at tt, so K = 8 takes about 250 CPU minutes a corner, or roughly the trial's 33 minutes of wall time when eight cores are free.
+
+### Figures
+
+The trial run of the target at tt with K = 3 (`make tone-average TONE_CORNERS=tt TONE_RECORDS=3 TONE_WORKERS=3`, 2026-12-24, 33 minutes of wall time on three cores, 92.2 CPU minutes for the three records and 3.3 for the characterisation) simulated the drawn core from its extracted layout with each device's fingers merged, and the other blocks as schematics. Its characterisation gave exactly the parameters of `tests/cases/params_tt.txt`.
+
+| K = 3, tt | Transistors | Model |
+|---|---|---|
+| SNDR, mean noise-to-signal | 77.40 dB | 74.22 dB |
+| HD2 (floor) | -87.02 dBc (-83.72) | -82.22 dBc (-90.41) |
+| HD3 (floor) | -83.84 dBc (-87.47) | -78.00 dBc (-81.50) |
+| Records 1, 2, 3 | 78.31, 79.60, 75.39 dB | 72.77, 73.02, 79.70 dB |
+
+This is a trial of the method, not the comparison. Three records leave floors of -82 to -90 dBc, and a floor estimated from three draws is itself uncertain by several dB, so none of these HD figures resolves a harmonic. The model's HD2 of -82.2 dBc here, 8 dB over its estimated floor, is -88.6 dBc over 32 records (below). The transistors come out 3.2 dB better than the model in SNDR and lower in both harmonics, so nothing in the trial shows the transistors' distortion above the model's.
+
+The model's records alone show what K reaches (`python3 scripts/tone_average.py --model-only --params FILE --records K`, 2026-12-24, with the parameters of `tests/cases/params_tt.txt` and `tests/cases/params_ff_hot.txt`, comment lines removed; model only, seeds 1 to K):
+
+| Corner, K | SNDR | HD2 (floor) | HD3 (floor) |
+|---|---|---|---|
+| tt, 8 | 75.47 dB | -86.11 dBc (-89.66) | -85.62 dBc (-86.52) |
+| tt, 32 | 75.23 dB | -88.62 dBc (-96.22) | -85.27 dBc (-92.30) |
+| ff_hot, 8 | 75.94 dB | -84.99 dBc (-90.86) | -82.11 dBc (-88.27) |
+| ff_hot, 32 | 75.74 dB | -86.79 dBc (-97.05) | -85.83 dBc (-92.91) |
+
+With 32 records the model's HD3 stands 7 dB above its floor at about -85 dBc at both corners, and its HD2 at -87 to -89 dBc. Eight records bring the floor to about -86 to -91 dBc, which is just enough to see harmonics near -82 dBc and not enough to resolve the model's own. A transistor harmonic that the model leaves out, such as the -74 dBc HD2 of the single records on Magic's netlist, would stand clear of it. The runs with K = 8 at tt and ff_hot have not been made yet and are to follow on the present circuit.
 
 ## Speed
 
@@ -129,4 +196,4 @@ On Magic's netlist the transistors' HD2 lay about 10 dB above the model's at tt 
 
 ## Agreement runs
 
-`scripts/model.py run --params FILE --dc X --clocks N --seed S --out BITS` writes one decision a line from the first rising edge after EN, with X the input as a fraction of full scale (±0.8 V differential). EN rises 100 ps after t = 0 with the integrators cleared, RUN rises at the second rising edge after it, and the bits before RUN are 0. `--no-noise` switches the noise off.
+`scripts/model.py run --params FILE --dc X --clocks N --seed S --out BITS` writes one decision a line from the first rising edge after EN, with X the input as a fraction of full scale (±0.8 V differential). EN rises 100 ps after t = 0 with the integrators cleared, RUN rises at the second rising edge after it, and the bits before RUN are 0. `--no-noise` switches the noise off, and `--noise-file FILE` reads the noise from a file of one value a clock period from the edge at t = 0 (section The tone averaged over records).
