@@ -45,7 +45,7 @@ vsenn senn 0 {vcm}
 
 .control
 set num_threads=1
-save i(vsump) i(vsumn)
+save i(vsump) i(vsumn) d
 tran 20p 422n 0 50p
 let qd = i(vsump) - i(vsumn)
 
@@ -64,5 +64,12 @@ let offset_mv = 1e3*vref*charge_mean_fc/charge_step_fc
 echo "charge_mean_fc = $&charge_mean_fc"
 echo "charge_step_fc = $&charge_step_fc"
 echo "offset_mv = $&offset_mv"
+
+* feedback sense: a one must take charge from SUMP, against a zero, as a positive input gives it
+meas tran d_first find v(d) at=t0
+meas tran d_second find v(d) at=t1
+let decision = (d_first - d_second)/abs(d_first - d_second)
+let feedback_fc = 1e15*decision*(q_second - q_first)/2
+echo "feedback_fc = $&feedback_fc"
 .endc
 .end

@@ -82,6 +82,28 @@ def output_mv(bits, x1_start, x1_stop, step, vref=0.8):
     return 1e3 * vref * (2 * ones / count - 1)
 
 
+def decision_step(bits, x1_edges):
+    """Half the change of x1 between a zero and a one, fitted over the clocks of a record.
+
+    x1_edges holds x1 at the record's clock edges, one more than the decisions. A zero
+    raises x1 by about one step and a one lowers it by one, so the step must be positive.
+    """
+    if len(x1_edges) != len(bits) + 1:
+        raise BenchError(f"{len(bits)} decisions need {len(bits) + 1} values of x1, got {len(x1_edges)}")
+    if bits.min() == bits.max():
+        raise BenchError("the record holds one decision only, so its step cannot be fitted")
+    change = np.diff(x1_edges)
+    fit = np.column_stack([np.ones(len(bits)), bits])
+    (level, slope), *_ = np.linalg.lstsq(fit, change, rcond=None)
+    step = -slope / 2
+    if step <= 0:
+        raise BenchError(f"x1 rises by {-2 * step:.4f} V more after a one than after a zero: feedback of the wrong sense")
+    scatter = np.std(change - fit @ (level, slope))
+    if scatter > 0.1 * step:
+        raise BenchError(f"x1 does not follow the decisions (scatter {scatter:.4f} V against a step of {step:.4f} V)")
+    return float(step)
+
+
 def offset_mv(zero_mv, stepped_mv, input_mv):
     """Input-referred offset and modulator gain from the outputs at zero and at a known input."""
     if input_mv == 0:
@@ -92,12 +114,13 @@ def offset_mv(zero_mv, stepped_mv, input_mv):
     return zero_mv / gain, gain
 
 
-def record_output(time, waves, vdd, start, clocks, step):
-    """Corrected output of one record of the bench."""
+def record_output(time, waves, vdd, start, clocks):
+    """Corrected output of one record of the bench and the step fitted over it."""
     bits = bits_at(time, waves[0], vdd, start, clocks)
     edges = start + np.arange(clocks + 1) / FS
     x1 = sample(time, waves[1], edges)
-    return output_mv(bits, x1[0], x1[-1], step)
+    step = decision_step(bits, x1)
+    return output_mv(bits, x1[0], x1[-1], step), step
 
 
 def record_arguments(parser, data_help):
@@ -122,7 +145,7 @@ def main(argv=None):
     parser.add_argument("--window-name", default="density64")
     parser.add_argument("--sinc2", type=int, help="print the sinc2 density over this length")
     parser.add_argument("--mean-name", help="print the plain density under this name")
-    parser.add_argument("--offset-step", type=float, help="x1 change per bit (V), prints offset_mv")
+    parser.add_argument("--offset", action="store_true", help="print offset_mv, referred through the gain record")
     parser.add_argument("--gain-start", type=float, help="first counted clock of the gain record, s")
     parser.add_argument("--gain-clocks", type=int, default=64)
     parser.add_argument("--gain-input", type=float, help="differential input of the gain record, V")
@@ -138,21 +161,22 @@ def main(argv=None):
             print(f"density = {sinc2_density(bits, args.sinc2):.5f}")
         if args.mean_name:
             print(f"{args.mean_name} = {bits.mean():.5f}")
-        if args.offset_step is not None or args.swings:
-            if len(waves) < 3:
-                raise BenchError("x1 and x2 columns missing")
-            edges = args.start + np.arange(args.clocks + 1) / FS
-            x1 = sample(time, waves[1], edges)
-        if args.offset_step is not None:
+        if args.offset:
+            if len(waves) < 2:
+                raise BenchError("x1 column missing")
             if args.gain_start is None or not args.gain_input:
                 raise BenchError("the offset needs a gain record: give --gain-start and --gain-input")
-            zero = output_mv(bits, x1[0], x1[-1], args.offset_step)
-            stepped = record_output(time, waves, args.vdd, args.gain_start, args.gain_clocks, args.offset_step)
+            zero, step = record_output(time, waves, args.vdd, args.start, args.clocks)
+            stepped, _ = record_output(time, waves, args.vdd, args.gain_start, args.gain_clocks)
             offset, gain = offset_mv(zero, stepped, 1e3 * args.gain_input)
+            print(f"step_v = {step:.4f}")
             print(f"output_mv = {zero:.3f}")
             print(f"gain = {gain:.4f}")
             print(f"offset_mv = {offset:.3f}")
         if args.swings:
+            if len(waves) < 3:
+                raise BenchError("x1 and x2 columns missing")
+            edges = args.start + np.arange(args.clocks + 1) / FS
             inside = (time >= args.start) & (time <= edges[-1])
             print(f"x1_peak_v = {np.max(np.abs(waves[1][inside])):.4f}")
             print(f"x2_peak_v = {np.max(np.abs(waves[2][inside])):.4f}")

@@ -124,19 +124,54 @@ def write_records(path, segments, vdd=1.2):
                                       data[:, 0], zeros, data[:, 0], zeros]))
 
 
-def test_offset_from_the_bench_records(tmp_path, capsys):
+@pytest.mark.parametrize("step", [0.13, 0.15])
+def test_offset_from_the_bench_records(tmp_path, capsys, step):
     gain, offset = 0.85, -4.0
-    zero_bits, zero_x1 = first_order(0.5 + gain * offset / 1600, 256)
-    step_bits, step_x1 = first_order(0.5 + gain * (100 + offset) / 1600, 80, x1=zero_x1[-1])
+    zero_bits, zero_x1 = first_order(0.5 + gain * offset / 1600, 64, step=step)
+    step_bits, step_x1 = first_order(0.5 + gain * (100 + offset) / 1600, 40, step=step, x1=zero_x1[-1])
     path = tmp_path / "bs.dat"
     write_records(path, [(zero_bits, zero_x1), (step_bits, step_x1)])
-    args = [str(path), "--vdd", "1.2", "--start", str(PERIOD), "--clocks", "255", "--offset-step", "0.13"]
-    assert bs.main(args + ["--gain-start", str(266 * PERIOD), "--gain-clocks", "64", "--gain-input", "0.1"]) == 0
+    args = [str(path), "--vdd", "1.2", "--start", str(PERIOD), "--clocks", "62", "--offset"]
+    assert bs.main(args + ["--gain-start", str(66 * PERIOD), "--gain-clocks", "32", "--gain-input", "0.1"]) == 0
     out = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(out["step_v"]) == pytest.approx(step, abs=1e-4)
     assert float(out["gain"]) == pytest.approx(gain, abs=1e-3)
     assert float(out["offset_mv"]) == pytest.approx(offset, abs=2e-3)
     assert float(out["output_mv"]) == pytest.approx(gain * offset, abs=2e-3)
     # without its gain record the offset is refused
+    assert bs.main(args) == 1
+
+
+def test_step_is_fitted_from_the_decisions():
+    bits, x1 = first_order(0.5 + 3.0 / 1600, 64, step=0.138)
+    assert bs.decision_step(bits, x1) == pytest.approx(0.138, rel=1e-9)
+    # the fit holds away from zero input too, where ones are rare
+    bits, x1 = first_order(0.2, 64, step=0.07)
+    assert bs.decision_step(bits, x1) == pytest.approx(0.07, rel=1e-9)
+
+
+def test_step_of_the_wrong_sense_fails():
+    bits, x1 = first_order(0.5, 64, step=0.13)
+    with pytest.raises(bs.BenchError, match="wrong sense"):
+        bs.decision_step(bits, -x1)
+
+
+def test_step_needs_both_decisions_and_a_clean_x1():
+    bits, x1 = first_order(0.5, 64)
+    with pytest.raises(bs.BenchError):
+        bs.decision_step(np.ones(64, dtype=int), x1)
+    with pytest.raises(bs.BenchError):
+        bs.decision_step(bits, x1[:-1])
+    noisy = x1 + np.random.default_rng(3).normal(0, 0.05, len(x1))
+    with pytest.raises(bs.BenchError, match="does not follow"):
+        bs.decision_step(bits, noisy)
+
+
+def test_offset_without_x1_fails(tmp_path):
+    path = tmp_path / "bs.dat"
+    write_stream(path, np.array([1, 0] * 60))
+    args = [str(path), "--vdd", "1.2", "--start", str(PERIOD), "--clocks", "40", "--offset",
+            "--gain-start", str(60 * PERIOD), "--gain-clocks", "32", "--gain-input", "0.1"]
     assert bs.main(args) == 1
 
 

@@ -20,16 +20,73 @@ That is three times slower than the 4 clocks/s of the plan, so every record is h
 | Bench | Clocks | Reason | Resolution of the figure |
 |---|---|---|---|
 | settle | 591 | 2 µs after EN plus 512 clocks | 1/64 for each 64-clock window |
-| zero | 405 | 2 µs plus sinc2 over 128 (255 bits), then 8 clocks at 0.1 V and 64 counted clocks for the gain | sinc2 over 128; offset far below one bit (below) |
-| dc | 334 | as zero, without the gain record | sinc2 over 128 |
+| zero | 334 | 2 µs plus sinc2 over 128 (255 bits) | sinc2 over 128 |
+| offset | 113 | 16 clocks for the loop to settle after EN, 64 clocks at zero input, one clock for the input step and 32 clocks at 0.1 V for the gain | 0.1 mV rms against an offset sigma of 2.2 mV (below) |
+| dc | 334 | as zero, at +0.5 FS | sinc2 over 128 |
 | tone | 2,127 | 2 µs plus 2,048 clocks for the spectrum | 18.75 kHz bins |
 | agree | 875 | 2 µs, then three levels of 255 counted clocks with 16 settling clocks after each step | sinc2 over 128 at each level |
 
 The sinc2 output over 128 moves in steps of 1/16384 (6.1e-5), with each decision weighted from 1/16384 at the ends of the 255-clock window to 1/128 at its centre. At a steady level the density scatters by a few of these steps with the clock at which the window starts (0.49951 to 0.49982 at 0 FS at tt, below), far inside the 0.005 that the agreement rows allow between model and transistors.
 
-Every mismatch sample of `zero` runs the whole record, because the same deck gives `zero_density` at the corners. The offset is read from the 255 zero-input clocks with the first integrator's change added back, which resolves it far below one bit (6.3 mV at the input for 255 clocks). The gain record adds 21 % to the run and is read in the same way. The gain needs little resolution, because an error of 1 % in it moves a 2 mV offset by only 20 µV. The record's own resolution was not measured apart from the mismatch samples, whose gains at tt lie between 0.904 and 0.924 with their own resistors and capacitors.
+### Offset bench
 
-At 1.3 clocks/s the modulator benches of one CI run take about 220 CPU minutes, most of it the 33 runs of `zero` (three corners and 30 mismatch samples at tt), or about 30 minutes on 8 cores. The tone run alone takes about 27 minutes and has its own time-out.
+The offset row takes 30 mismatch samples at tt, so its record is the one worth cutting hardest. The `offset` bench starts the loop from EN as the other modulator benches do and counts from clock 16, holds the input at zero for 64 clocks, steps it to 0.1 V differential inside clock 80 and counts clocks 81 to 112 for the gain. It stops after 2.96 µs, where the `zero` deck used to run 10.56 µs for the same figure. `zero` now ends after its sinc2 window and gives only `zero_density` at the corners.
+
+Each record is read with the first integrator's change added back as a fraction of a step (`output_mv` in `scripts/bitstream.py`), which resolves the output far below one bit. The step is now fitted over the record itself, as half the difference of the change of x1 between a zero and a one at the clock edges. The fixed 0.13 V that `zero` used was 6 % short of the 0.138 V that the extracted core gives at tt, and that error scaled the correction, which moved single samples by up to 0.41 mV in the comparison below. The fit also refuses a record in which x1 does not follow the decisions, such as one started before the loop runs (at clock 4 or 5 at tt), and a step of the wrong sign.
+
+The lengths were chosen on records of the old `zero` deck, which holds the loop at zero input for 333 clocks from EN and at 0.1 V after that. Each record was read again over every start and length with the script's functions, in a hand-run script that was not kept, and compared with the figure of clocks 8 to 332 (325 clocks) of the same record. At nominal the offset of that record is -0.638 mV at tt, and windows starting anywhere from clock 8 give:
+
+| Zero-input clocks | Range over starts | Sigma over starts |
+|---|---|---|
+| 32 | -0.934 to -0.434 mV | 0.111 mV |
+| 64 | -0.812 to -0.504 mV | 0.071 mV |
+| 128 | -0.715 to -0.555 mV | 0.034 mV |
+| 255 | -0.643 to -0.586 mV | 0.014 mV |
+
+Over the nine records of the nominal and the first eight mismatch samples, a 64-clock window misses the 325-clock figure by 0.095 mV rms (0.358 mV at most), and a 32-clock window by 0.137 mV rms (0.626 mV at most). The decks hold no noise, so the scatter comes from the bit pattern. The idle pattern is 0011 with slips, and the SCR charge of a clock depends on the decision before it (model notes), so the charge per clock moves with the share of decisions that change. Added in squares to a sigma of 2.2 mV, 0.1 mV is worth 0.002 mV, so 64 clocks are ample, and 32 clocks would do. Windows from clock 8 on scatter no more than later ones, while windows from clocks 6 and 7 still miss by up to 0.48 mV. The bench starts at clock 16 to keep a margin. The gain, read over 16 to 64 clocks from the first edge after the step, lies within 0.9114 to 0.9166 at nominal for every start, so 32 clocks give it to 0.2 %, or 0.01 mV on a 5 mV offset.
+
+The short bench was then run on the same mismatch samples. signoff's seeds follow the sample index, so `--samples 8` draws the same devices in both benches. All runs are of the extracted core with merged fingers and the other blocks as schematics, on 2026-12-24: `signoff sim signoff/dobex.toml zero --corner tt --samples 8 -j 2` with the old deck (its post step failed on the changed script, so its records were read by hand), and `signoff sim signoff/dobex.toml offset --corner tt --samples 8 -j 2`.
+
+| Sample | `offset` bench (mV) | Old record, 255 clocks, fitted step (mV) | Old record, 255 clocks, fixed 0.13 V step as `zero` read it (mV) |
+|---|---|---|---|
+| nominal | -0.681 | -0.640 | -0.477 |
+| 1 | 2.065 | 2.067 | 1.986 |
+| 2 | -1.413 | -1.494 | -1.384 |
+| 3 | -0.427 | -0.203 | 0.002 |
+| 4 | -5.290 | -5.198 | -5.350 |
+| 5 | -0.841 | -1.030 | -0.886 |
+| 6 | -2.125 | -2.464 | -2.382 |
+| 7 | -2.966 | -2.999 | -3.408 |
+| 8 | -0.152 | -0.100 | 0.109 |
+| mean ± 3 sigma of 1 to 8 | -7.90 to 5.11 | -7.98 to 5.13 | -8.27 to 5.44 |
+
+The short bench differs from the long record by 0.166 mV rms, which is the pattern scatter of both records together, and its mean by 0.03 mV. The nominal line of the short bench is from `signoff sim signoff/dobex.toml offset --corner tt --samples 0`. All 30 samples, `signoff sim signoff/dobex.toml offset --corner tt` (2026-12-24, extracted), give a mean of -0.785 mV and a sigma of 2.148 mV, so offset_3sigma reads -7.23 to +5.66 mV. The gains lie between 0.9101 and 0.9185 and the steps between 0.1380 and 0.1384 V.
+
+`zero` without its gain record gives the same figures at tt as before: a density of 0.49969, x1 and x2 peaks of 0.3226 and 0.2506 V, and 127 ones (`signoff sim signoff/dobex.toml zero --corner tt`, before and after, 2026-12-24, extracted). The record up to the last counted clock is the same simulation, because the input had no breakpoint before 8.68 µs.
+
+### Fault benches
+
+A fault reruns its row at every corner. The swapped SCR resistors and the swapped DAC2 resistors were caught by `dc` rows, a whole modulator record each. Each now fails a block row on a short bench, and both rows state the sense of a feedback path, which every corner must keep:
+
+| Row | Bench | Record | tt | ss_cold | ff_hot | With the fault |
+|---|---|---|---|---|---|---|
+| scr_feedback: charge of a one taken from SUMP against SUMN, ≥ 163 fC | `charge` | 16 clocks, held summing nodes | 344.7 fC | 377.0 fC | 310.3 fC | -344.7, -377.0, -310.3 fC |
+| dac2_feedback: x2 lowered by a one and raised by a zero, ≥ 40 mV | `dac2` | 23 clocks | 90.0 mV | 74.3 mV | 108.8 mV | -90.0, -74.3, -108.8 mV |
+
+Each bound is half of the design value: 2 C_DAC Vref = 326 fC for the SCR DAC, and 0.4 V across R_D2 for 12.5 ns into C2 on each side, 81 mV differential, for DAC2. `charge` reads the decision from D at the start of each window, so the figure keeps its meaning if the decision sequence changes. `dac2` runs the bias cell, clkgen, int2 and the comparator as a load, with the first integrator's outputs held at VCM and D alternating as in `charge`. It reads x2 1 ns before three falling CLK edges from clock 20.5 on, well after RUN, which rises at clock 7 at tt, 6 at ff_hot and 9 at ss_cold. The faults were checked by hand in copies of the project with each patch applied by `patch -p1` and built as its `[[fault]]` entry says, with `signoff sim signoff/dobex.toml charge --corner CORNER` and the same for `dac2` (2026-12-24, extracted core).
+
+### Bench times
+
+CPU times are the user time of `signoff sim` at tt with `/usr/bin/time`, including signoff's own start, on 2026-12-24 while other runs shared the machine (load 2 to 9 on 8 cores):
+
+| Bench | Simulated | CPU before | CPU after |
+|---|---|---|---|
+| zero | 10.56 µs, then 8.7 µs | 328 s | 250 s |
+| offset samples | 10.56 µs (`zero`), then 2.96 µs (`offset`) | 338 s a sample (9 runs of `zero` in 3,045 s) | 88 s nominal, 91 s a sample over 8, 105 s a sample over 30 at a load of 8 to 9 |
+| scr_swapped, at each corner | `dc`, 8.7 µs, then `charge`, 0.42 µs | 323 s (`dc`) | 28 to 30 s (`charge`) |
+| dac2_swapped, at each corner | `dc`, then `dac2`, 0.6 µs | 323 s (`dc`) | 37 to 42 s (`dac2`) |
+
+The whole run of ac68ed7 (below) spent 176 minutes on the 33 runs of `zero` and 33 minutes on each of the two faults. With these benches the 30 offset samples took 53 CPU minutes, the three corners of `zero` about 13, and the two faults about 4 together. The corner runs of `zero` and `dc` were not timed here, so those totals scale the tt times. The tone run alone takes about 35 minutes and has its own time-out.
 
 ## Agreement record
 
@@ -85,5 +142,7 @@ The whole `.ci/run` of commit ac68ed7 on a clean clone took 59 minutes on 8 core
 | dc | 3 | 18 | 6.0 |
 | ron | 4 | 7 | 1.8 |
 | the other benches | 26 | 4 | 0.9 |
+
+That run still took the offset samples from `zero` and caught the two circuit faults with `dc` (section Bench times). No whole run has been made with the short benches yet.
 
 The tone ran 35 minutes on the merged-finger core, against 63 minutes of wall time on Magic's netlist in the run of 2026-12-23 before it (and about 27 minutes of one core on the schematics in the first cut).
