@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before design work by reading and hand calculation, and a second
 review of the plan followed with three more cases (9 to 11). The first cut was reviewed
-in turn (12 to 20), and the built specification once more (21 to 26), and each of those cases was answered with its own run. The table keeps each failing
+in turn (12 to 20), and the built specification once more (21 to 26) and again (27 to 31), and each of those cases was answered with its own run. The table keeps each failing
 case that held, how the design answers it, and the test or run that covers it. Figures
 named here come from schematic runs of ``signoff sim`` unless a row says otherwise.
 
@@ -217,7 +217,7 @@ named here come from schematic runs of ``signoff sim`` unless a row says otherwi
      - medium
      - Mapped from the model at each corner, with what sinc2 and sinc3 decimators keep of
        the worst spur, in the datasheet. The same tones come from an ideal second-order
-       loop. The map was made with the parameters of the earlier characterisation.
+       loop. It was made again with the parameters of the split DAC capacitor (row 27).
      - ``make idle-tones``; ``tests/test_idle_tones.py``
    * - 26
      - CI took 97 of its 120 minutes with one block drawn.
@@ -226,3 +226,48 @@ named here come from schematic runs of ``signoff sim`` unless a row says otherwi
        times faster on ``dc``), the agreement levels share one transistor record, and the
        charge deck replaces the two loop decks of the characterisation (speed notes).
      - the duration of ``.ci/run``
+   * - 27
+     - offset_3sigma read -7.37 to +5.82 mV against 8 mV, the thinnest margin of the
+       specification, and sigma from 30 samples is itself uncertain by about 13 %. The
+       switches' common-mode turn-off charge met only the plates' 11 fF to ground, so about
+       23 fC a side was drawn from the summing nodes, and its split moved with the strength
+       of every bootstrap device (the pull-down cascode by 80 uV per mV of threshold).
+     - high
+     - C_DAC is two capacitors of 408 fF from the plates to VSS, which keeps that charge on
+       the plates. The DAC's charge error falls from 1.85 to 0.44 mV of sigma, and the
+       extracted core reads -3.44 to +2.74 mV at tt, -3.82 to +3.03 mV at ss_cold and -2.54
+       to +2.49 mV at ff_hot (offset notes, section Split DAC capacitor). Enlarging the
+       pull-down alone gave 1.38 mV at best.
+     - ``offset_3sigma``; ``scr_window``, ``discharge_ron``, ``ron_low_supply``,
+       ``jitter_loss``; the ``charge`` bench; ``core_pairs`` with the DAC capacitors
+   * - 28
+     - The 30 offset samples reran the whole ``zero`` record (10.56 us each), 237 of the
+       run's 500 CPU minutes.
+     - medium
+     - The ``offset`` bench counts 64 zero-input clocks from clock 16 and 32 clocks at
+       0.1 V and ends at 2.96 us. Against the long records of the same eight samples it
+       differs by 0.17 mV rms, and it fits the integrator's step over each record. ``zero``
+       ends after its sinc2 window (device notes, section Simulation speed).
+     - ``offset_3sigma``; ``zero_density``; ``tests/test_measure.py``
+   * - 29
+     - The swapped SCR and DAC2 faults each reran the ``dc`` record at three corners
+       (33 CPU minutes each).
+     - medium
+     - Each is now caught by a feedback-sense row of a short block bench: ``scr_feedback``
+       on the ``charge`` bench (a one takes at least 163 fC from SUMP) and ``dac2_feedback``
+       on the ``dac2`` bench (a one lowers x2 by at least 40 mV), 28 to 42 s a corner.
+     - the faults ``scr_swapped`` and ``dac2_swapped``
+   * - 30
+     - A 2,048-clock tone holds six noise bins, so the model's distortion could not be
+       compared with the transistors' on one record.
+     - medium
+     - K records of the tone with seeded input noise, the model run on the same noise
+       sequences, spectra averaged at the tone's phase (model notes, section The tone
+       averaged over records). RESULT30
+     - ``make tone-average``; ``tests/test_tone_average.py``
+   * - 31
+     - The idle-tone map rested on the parameters of an earlier characterisation.
+     - low
+     - Made again from the parameter files of the split DAC capacitor, with the
+       datasheet's idle-tone section.
+     - ``make idle-tones``

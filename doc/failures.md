@@ -146,3 +146,11 @@ At ss_cold the charge deck's operating point failed through gmin and source step
 ## Charge windows that held the next decision's charging step
 
 The charge deck first counted each clock between rising clock edges 2 ns late. φ2 ends about 0.2 ns after the next rising edge, and the charging step of the next decision couples into the summing nodes just after it, so each window held the start of the next decision's charge. The table then read a memory of 0.2 to 0.4 fC between a decision and the one before it, in a pattern that the previous decision alone could not explain, and the model built on it gave HD2 near -77 dBc. The windows now run from each end of φ2 0.2 ns late, so each holds one pulse and its own charging step. The product of two decisions then falls to 0.02 fC, as a regression over a transistor tone record also gives.
+
+## Turn-off charge of the discharge switch
+
+Enlarging the gate pull-down of the discharge switch, as planned for the offset aim, helped only part of the way. At four times the area at the same W/L (MBA3 1/0.26 µm, MBA4 4/0.26 µm) the DAC's charge error fell from 1.85 to 1.38 mV of sigma, and at sixteen times it rose again to 1.68 mV (`charge`, 30 samples at tt, schematic, 2026-12-24). The pull-down was not the cause but the most sensitive of several devices. With one C_DAC across the plates, the switch's common-mode turn-off charge met only the plates' 11 fF to ground and was drawn from the summing nodes through R_DAC, about 23 fC a side, so the speed of every device that shapes the turn-off moved the offset. C_DAC is now 408 fF from each plate to VSS, which holds that charge on the plate, and the same bench reads 0.44 mV (offset notes, section Split DAC capacitor).
+
+## Offset sample stopped at ss_cold
+
+One of 30 mismatch samples of the `offset` bench at ss_cold (sample 9) stopped at 145 ns with "timestep too small" at the bias cell's ENB node, during start-up (`signoff sim signoff/dobex.toml offset --corner ss_cold --samples 30`, 2026-12-24). Its own deck ran to the end with reltol=1e-4 in place of 5e-4. The row runs its samples at tt only, where none stopped, so the bench keeps the project's options; the run outside CI at ss_cold counts that sample from the rerun.

@@ -60,22 +60,22 @@ We average over eight seeds because one 65,536-point record scatters by about 0.
 
 ## Characterisation and results
 
-The table is the parameter file of each corner, written by the characterisation of `signoff sim signoff/dobex.toml model --corner CORNER` on 2026-12-23 (`make params-tt` at tt), on the drawn core simulated from its extracted layout with each device's fingers merged, and the other blocks as schematics.
+The table is the parameter file of each corner, written by the characterisation of `signoff sim signoff/dobex.toml model --corner CORNER` on 2026-12-24 (`make params-tt` at tt), with C_DAC split into 408 fF a side, on the drawn core simulated from its extracted layout with each device's fingers merged, and the other blocks as schematics.
 
 | Parameter | Unit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| fs | MHz | 38.4000 | 38.3999 | 38.3996 |
+| fs | MHz | 38.3998 | 38.3996 | 38.4000 |
 | rin | kΩ | 64.16 | 69.89 | 58.94 |
 | c1 | pF | 2.529 | 2.777 | 2.258 |
-| c_dac | fF | 219.5 | 240.2 | 198.3 |
-| c_sum | fF | 234 | 253 | 218 |
-| q_pos_pos | fC | 176.09 | 192.56 | 159.82 |
-| q_pos_neg | fC | 175.29 | 191.97 | 157.79 |
-| q_neg_pos | fC | 175.15 | 191.75 | 157.54 |
-| q_neg_neg | fC | 175.88 | 192.42 | 159.50 |
-| tau | ns | 1.289 | 1.536 | 1.084 |
-| t2_delay | ns | 0.511 | 0.781 | 0.393 |
-| t2_advance | ns | -0.156 | -0.238 | -0.113 |
+| c_dac | fF | 218.8 | 239.7 | 198.1 |
+| c_sum | fF | 239 | 260 | 220 |
+| q_pos_pos | fC | 175.20 | 191.87 | 159.51 |
+| q_pos_neg | fC | 174.92 | 191.66 | 157.53 |
+| q_neg_pos | fC | 174.97 | 191.65 | 157.51 |
+| q_neg_neg | fC | 175.16 | 191.87 | 159.37 |
+| tau | ns | 1.289 | 1.536 | 1.083 |
+| t2_delay | ns | 0.523 | 0.801 | 0.403 |
+| t2_advance | ns | -0.164 | -0.248 | -0.119 |
 | r2 | kΩ | 69.38 | 75.58 | 63.72 |
 | c2 | pF | 1.010 | 1.110 | 0.910 |
 | r_d2 | kΩ | 121.2 | 129.5 | 116.5 |
@@ -93,19 +93,19 @@ The table is the parameter file of each corner, written by the characterisation 
 | x2_min | V | -0.762 | -0.766 | -0.744 |
 | x2_max | V | 0.762 | 0.766 | 0.744 |
 | comp_offset | µV | 46 | -40 | 46 |
-| vn | nV/rtHz | 80.6 | 76.3 | 85.9 |
+| vn | nV/rtHz | 80.7 | 76.4 | 86.0 |
 
-The four SCR charges differ by the decision before them, and almost wholly in one sign: a decision after a one carries more charge towards a one (q_pos_pos above q_pos_neg, q_neg_pos below q_neg_neg) by 0.4 fC a side at tt and 1.0 fC at ff_hot. That part acts as a fraction of the previous decision fed back with it, which is linear and only moves the loop's coefficients a little. The part that depends on the product of the two decisions, (q_pos_pos + q_neg_neg - q_pos_neg - q_neg_pos)/4, is 0.02 fC at every corner, about 1e-4 of the charge.
+The four SCR charges differ by the decision before them, and almost wholly in one sign: a decision after a one carries more charge towards a one (q_pos_pos above q_pos_neg, q_neg_pos below q_neg_neg) by 0.12 fC a side at tt, 0.11 fC at ss_cold and 0.96 fC at ff_hot (0.38 fC at tt before the DAC capacitor was split). That part acts as a fraction of the previous decision fed back with it, which is linear and only moves the loop's coefficients a little. The part that depends on the product of the two decisions, (q_pos_pos + q_neg_neg - q_pos_neg - q_neg_pos)/4, is 0.03 fC or less at every corner, under 2e-4 of the charge.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| sndr_db | 74.82 dB | 74.64 dB | 74.63 dB |
-| jitter_loss_db | 0.25 dB | 0.32 dB | 0.12 dB |
-| dr_db | 80.90 dB | 80.64 dB | 81.24 dB |
-| gain | 0.919 | 0.771 | 1.104 |
-| tone_sndr_db (tone bench's stimulus, noise off) | 74.85 dB | 78.39 dB | 77.43 dB |
+| sndr_db | 74.68 dB | 74.88 dB | 74.16 dB |
+| jitter_loss_db | 0.31 dB | 0.41 dB | -0.05 dB |
+| dr_db | 80.85 dB | 80.65 dB | 81.36 dB |
+| gain | 0.923 | 0.774 | 1.105 |
+| tone_sndr_db (tone bench's stimulus, noise off) | 74.62 dB | 74.73 dB | 75.89 dB |
 
-These figures come from the same model bench runs (model, with parameters from the merged-finger extracted core and the schematics), not from a whole run. The SCR window over its time constant, from these parameters, is 9.8 at tt, 8.1 at ss_cold and 11.5 at ff_hot.
+These figures come from the same model bench runs (model, with parameters from the merged-finger extracted core and the schematics), not from a whole run. The SCR window over its time constant, from these parameters, is 9.8 at tt, 8.1 at ss_cold and 11.8 at ff_hot. The jitter loss at ff_hot lies under the scatter of eight paired records: four sets of eight seeds gave -0.05, 0.00, +0.15 and +0.33 dB with the ff_hot parameters, and all 32 together 0.10 dB (hand runs of `scripts/model.py`'s model, 2026-12-24), so the bench prints the figure as it comes, below zero too.
 
 At ss_cold the `noise` deck's DC operating point fails through gmin and source stepping and ngspice falls back to a transient one. The deck prints the operating point first, and the characterisation keeps a fallback point only where OTA1's output common mode and differential output and OTA2's output common mode lie within 50 mV of their working values. At ss_cold they are 28, 2.9 and -16 mV, against -2, 0.5 and -6 mV at tt, where the point converges.
 

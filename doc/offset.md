@@ -1,6 +1,6 @@
 # Offset of the modulator
 
-The input-referred offset of DOBEX is the DC input at which the ones density is 0.5. It has three sources. OTA1's own offset reaches the input doubled, because the SCR DAC acts as a conductance C_DAC fs across the summing nodes that equals the input resistors' own (1 + 2 Rin C_DAC fs = 2.0 at tt). Any charge that the DAC delivers unevenly for the two decisions adds directly, 0.8 V for each 163 fC. Everything after the first integrator is divided by its gain and hardly counts.
+The input-referred offset of DOBEX is the DC input at which the ones density is 0.5. It has three sources. OTA1's own offset reaches the input doubled, because the SCR DAC acts as a conductance C_DAC fs from each summing node that equals its input resistor's own (1 + Rin C_DAC fs = 2.0 at tt, with C_DAC of 408 fF a side). Any charge that the DAC delivers unevenly for the two decisions adds directly, 0.8 V for each 163 fC. Everything after the first integrator is divided by its gain and hardly counts.
 
 The specification allows ±8 mV for the mean ± 3 sigma of 30 samples. We aim at ±5 mV on the schematic, because extraction will add some of its own.
 
@@ -113,7 +113,7 @@ What is left on the SCR nodes is CA against CB to ground (11.0 against 11.7 fF, 
 
 ## Offset referred through the gain
 
-The density at zero input gives the offset times the modulator gain, not the offset itself. The gain is set by the input resistors against the DAC charge and was 0.91 at tt in the model (0.77 to 1.1 over the corners), so a figure read as if the gain were one was about 10 % low at tt. The `zero` bench now holds the input at 0.1 V differential after its zero-input record and counts 64 more clocks there, corrected by the first integrator's change in the same way. The offset is the zero-input output divided by the gain that the two records give. On the extracted core at tt the mismatch samples read gains of 0.904 to 0.924.
+The density at zero input gives the offset times the modulator gain, not the offset itself. The gain is set by the input resistors against the DAC charge and was 0.91 at tt in the model (0.77 to 1.1 over the corners), so a figure read as if the gain were one was about 10 % low at tt. The `offset` bench therefore counts 64 zero-input clocks from clock 16, steps the input to 0.1 V differential inside clock 80 and counts clocks 81 to 112 there, each record corrected by the first integrator's change. The integrator's step for one decision is fitted over each record rather than typed in. The offset is the zero-input output divided by the gain that the two records give. On the extracted core at tt the mismatch samples read gains of 0.908 to 0.922. The device notes (section Simulation speed) give the lengths and the resolution, 0.1 mV rms against a sigma of 1 to 2 mV. Until 2026-12-24 the samples ran the whole `zero` record with its gain record appended, which cost four times as long.
 
 ## Mismatch of the drawn core
 
@@ -138,3 +138,57 @@ The gate pull-down at the end of φ2 holds two thirds of the variance. MBA3 (0.5
 The kit draws the threshold and mobility mismatch of a MOS instance with a sigma over the square root of its gate area, so one device of n fingers and n instances of one finger are the same there. It draws W and L once for each instance with a fixed sigma (4 nm and 2 nm), so Magic's netlist, with one instance for each finger, gives a wide device sqrt(n) less L mismatch than the schematic does. In silicon the fingers' edges do vary independently, which Magic's netlist follows. The kit's subcircuit, however, applies its W and L figures once to an instance whatever its `ng`, and the schematics and the merged netlist use it that way, so only the merged netlist is read by the model as the schematic is. The table shows that the choice moves OTA1's offset by under 8 % (within the spread of 200 samples) and the modulator's by less. We sign off on the merged netlist, which the kit's device model and the schematics read in the same way.
 
 With the gain referral, `signoff sim signoff/dobex.toml zero --corner tt --samples 30 -j 1` on the merged netlist (2026-12-23) ran its first 15 samples, and the rest were not run. They give a mean of -1.10 mV and a sigma of 1.93 mV, so offset_3sigma would read -6.90 to +4.71 mV. That is inside the ±8 mV limit with little margin, and outside the ±5 mV aim (design failures, section Offset of the drawn core against its aim). The whole 30-sample figure on this netlist is still to be run.
+
+## Split DAC capacitor
+
+The gate pull-down was only the largest of several bootstrap devices whose strength moved the offset, and the reason lies in where the discharge switch's channel charge goes. C_DAC was one capacitor between the plates CA and CB. When the two switches turn off together at the start of φ1, their channel and overlap charge is common mode, and for common mode the plates see only their own wiring and junctions, about 11 fF each. The plates were pulled from VCM to -0.2 V, and while the switches were still conducting about 23 fC a side was drawn from the summing nodes through R_DAC (a hand-run copy of the `charge` deck at tt with the waveforms saved, schematic, 2026-12-24). Only the difference between the sides is an offset, but 1 % of 23 fC is already 0.5 mV at the input, and how much of the charge each side draws depends on how fast its gate falls and on its switch's threshold.
+
+C_DAC is now two capacitors of 408 fF, one from each plate to VSS. Each side then carries the same charge step as before (0.4 V over 408 fF against 0.8 V over 204 fF), with the same time constant with its own R_DAC, the same reference charge and the same kT/C noise, and the turn-off charge stays mostly on the plate, where the next φ1 removes it. The cost is 540 µm² of MIM in place of 135 µm². The capacitors' own mismatch is no offset to first order, because a one and a zero draw opposite charges from each of them. Making CDA 1 % larger moved the charge bench by +0.05 mV. They are drawn as a mirrored pair on the axis of the SCR row, with the top plates leaving on their outer sides.
+
+The sensitivity of the charge bench's offset to each device of side A, with its threshold raised by 10 mV through a source in series with its gate and no mismatch (hand runs of the `charge` deck at tt, schematic, 2026-12-24), shows the change:
+
+| Device | Job | One C_DAC across the plates (µV/mV) | 408 fF a side (µV/mV) |
+|---|---|---|---|
+| MSA | discharge switch | 69.3 | 2.8 |
+| MBA3 | pull-down cascode, 0.5/0.13 µm | -80.5 | -8.8 |
+| MBA4 | pull-down switch | -13.0 | -0.9 |
+| MBA5 | boot capacitor to gate | 46.6 | 10.0 |
+| MBA6 | bottom plate to source | 21.6 | 17.0 |
+| MBA7 | Z pull-up in φ1 | -34.4 | -3.7 |
+| MBA2 | refresh | -13.9 | -16.2 |
+| MBA8 | Z to bottom plate in φ2 | 13.8 | 1.4 |
+| MBA1 | bottom plate to ground | 4.1 | 6.7 |
+| MQ1, MQ2 | charge switches | -1.9, -0.6 | -1.2, 0.4 |
+
+Three changes were tried, each judged by `signoff sim signoff/dobex.toml charge --corner tt --samples 30 -j 3` (schematic unless noted, 2026-12-24), whose offset is the DAC's charge error read at a gain of one:
+
+| Attempt | DAC charge error, sigma over 30 samples |
+|---|---|
+| as before (MBA3 0.5/0.13 µm, MBA4 2/0.13 µm) | 1.85 mV |
+| MBA3 1/0.26 µm and MBA4 4/0.26 µm, four times the area at the same W/L | 1.38 mV |
+| MBA3 2/0.52 µm and MBA4 8/0.52 µm, sixteen times the area | 1.68 mV |
+| C_DAC split into 408 fF a side, pull-down as before | 0.44 mV (0.43 mV on the extracted core) |
+
+The sixteen-fold pull-down was worse than the four-fold one. MBA3 no longer mattered, but the larger junctions and gate on its source node slowed the pull-down and left MBA4 with -180 µV/mV, and MBA2, MBA5 and MBA8 grew too, so sizing alone could not reach the aim (design failures, section Turn-off charge of the discharge switch). The split capacitor was kept, and the pull-down keeps its sizes.
+
+On the extracted core the charge bench reads -0.02 mV without mismatch, against -0.61 mV before the split (`signoff sim signoff/dobex.toml charge --corner tt`, 2026-12-24), because the wiring that each gate node still carries counts for much less. The modulator, `signoff sim signoff/dobex.toml offset --corner CORNER --samples 30` on the extracted core (2026-12-24):
+
+| Corner | Mean | Sigma | offset_3sigma | Gain |
+|---|---|---|---|---|
+| tt | -0.35 mV | 1.03 mV | -3.44 to +2.74 mV | 0.908 to 0.922 |
+| ss_cold | -0.39 mV | 1.14 mV | -3.82 to +3.03 mV | 0.770 to 0.773 |
+| ff_hot | -0.02 mV | 0.84 mV | -2.54 to +2.49 mV | 1.072 to 1.114 |
+
+Before the split the same tt bench read -7.23 to +5.66 mV (mean -0.79 mV, sigma 2.15 mV). At ss_cold sample 9 stopped at 145 ns with "timestep too small" at the bias cell's ENB node, and it was run again by hand from its own deck with reltol=1e-4 in place of 5e-4 (-1.51 mV). The row is judged at tt only, where all 30 samples ran. What remains is mostly OTA1's own offset, doubled at the input (0.58 mV at its input in the 200 samples above).
+
+The other rows of the DAC moved little (`signoff sim signoff/dobex.toml ron` and `noise` at each corner, `model` at each corner, extracted core, 2026-12-24):
+
+| Row | Limit | Before, tt / ss_cold / ff_hot | After, tt / ss_cold / ff_hot |
+|---|---|---|---|
+| scr_window | ≥ 6 | 8.67 / 7.11 / 10.59 | 8.68 / 7.12 / 10.58 |
+| discharge_ron | ≤ 10 % | 5.0 / 7.2 / 5.0 % | 4.97 / 7.08 / 4.97 % |
+| ron_low_supply (ff_hot, 1.08 V) | ≤ 10 % | 7.2 % | 7.08 % |
+| jitter_loss | ≤ 1 dB | up to 0.32 dB (ss_cold) | 0.31 / 0.41 / -0.05 dB |
+| noise (125 C) | ≤ 150 nV/rtHz | up to 104.0 (ss_cold) | 94.7 / 104.1 / 86.0 |
+
+The jitter loss at ff_hot lies under the scatter of eight paired records. Over four sets of eight seeds with the ff_hot parameters it read -0.05, 0.00, +0.15 and +0.33 dB, and 0.10 dB over all 32 (model, `scripts/model.py` runs by hand, 2026-12-24), so its figure may print below zero. The part of the SCR charge that follows the decision before it fell from 0.38 to 0.12 fC a side at tt (model notes, section Characterisation and results).
