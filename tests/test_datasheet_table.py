@@ -40,7 +40,7 @@ def test_bad_values_file_fails(name):
 
 
 def test_spread_row_gives_both_ends(tmp_path):
-    limits = write(tmp_path / "limits.toml", '[[spec]]\nname = "offset"\nfigure = "zero.offset_mv"\nmin = -8\n'
+    limits = write(tmp_path / "limits.toml", '[[spec]]\nname = "offset"\nfigure = "offset.offset_mv"\nmin = -8\n'
                    'max = 8\nunit = "mV"\nabout = "|offset|"\n')
     values = write(tmp_path / "values.csv", 'row,where,value,unit,netlist\n'
                    'offset,"tt, 3sigma of 30 samples",-6.5797,mV,configured\n'
