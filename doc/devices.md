@@ -21,7 +21,7 @@ That is three times slower than the 4 clocks/s of the plan, so every record is h
 |---|---|---|---|
 | settle | 591 | 2 µs after EN plus 512 clocks | 1/64 for each 64-clock window |
 | zero | 334 | 2 µs plus sinc2 over 128 (255 bits) | sinc2 over 128 |
-| offset | 113 | 16 clocks for the loop to settle after EN, 64 clocks at zero input, one clock for the input step and 32 clocks at 0.1 V for the gain | 0.1 mV rms against an offset sigma of 2.2 mV (below) |
+| offset | 113 | 16 clocks for the loop to settle after EN, 64 clocks at zero input, one clock for the input step and 32 clocks at 0.1 V for the gain | 0.1 mV rms against an offset sigma of 1.0 mV at tt, 2.2 mV before the DAC capacitor was split (below) |
 | dc | 334 | as zero, at +0.5 FS | sinc2 over 128 |
 | tone | 2,127 | 2 µs plus 2,048 clocks for the spectrum | 18.75 kHz bins |
 | agree | 875 | 2 µs, then three levels of 255 counted clocks with 16 settling clocks after each step | sinc2 over 128 at each level |
@@ -34,7 +34,7 @@ The offset row takes 30 mismatch samples at tt, so its record is the one worth c
 
 Each record is read with the first integrator's change added back as a fraction of a step (`output_mv` in `scripts/bitstream.py`), which resolves the output far below one bit. The step is now fitted over the record itself, as half the difference of the change of x1 between a zero and a one at the clock edges. The fixed 0.13 V that `zero` used was 6 % short of the 0.138 V that the extracted core gives at tt, and that error scaled the correction, which moved single samples by up to 0.41 mV in the comparison below. The fit also refuses a record in which x1 does not follow the decisions, such as one started before the loop runs (at clock 4 or 5 at tt), and a step of the wrong sign.
 
-The lengths were chosen on records of the old `zero` deck, which holds the loop at zero input for 333 clocks from EN and at 0.1 V after that. Each record was read again over every start and length with the script's functions, in a hand-run script that was not kept, and compared with the figure of clocks 8 to 332 (325 clocks) of the same record. At nominal the offset of that record is -0.638 mV at tt, and windows starting anywhere from clock 8 give:
+The lengths were chosen before the DAC capacitor was split (offset notes, section Split DAC capacitor), on records of the old `zero` deck, which holds the loop at zero input for 333 clocks from EN and at 0.1 V after that. Each record was read again over every start and length with the script's functions, in a hand-run script that was not kept, and compared with the figure of clocks 8 to 332 (325 clocks) of the same record. At nominal the offset of that record is -0.638 mV at tt, and windows starting anywhere from clock 8 give:
 
 | Zero-input clocks | Range over starts | Sigma over starts |
 |---|---|---|
