@@ -1,6 +1,6 @@
 # DOBEX
 
-DOBEX is a second-order continuous-time delta-sigma modulator on IHP SG13G2, the ADC of a duty-cycled sensor chip. It samples at 38.4 MHz, converts a 192 kHz band (OSR 100) and has a full scale of 1.6 Vpp differential from a 0.8 V reference. The first integrator is fed back by a switched-capacitor-resistor (SCR) DAC: each clock a 204 fF capacitor is charged to the reference and then discharged through a 2.6 kΩ resistor into the summing nodes. Its exponential pulse has died out by the next edge, so the loop keeps the low power and anti-aliasing of continuous-time operation without the usual sensitivity to clock jitter.
+DOBEX is a second-order continuous-time delta-sigma modulator on IHP SG13G2, the ADC of a duty-cycled sensor chip. It samples at 38.4 MHz, converts a 192 kHz band (OSR 100) and has a full scale of 1.6 Vpp differential from a 0.8 V reference. The first integrator is fed back by a switched-capacitor-resistor (SCR) DAC: each clock a 408 fF capacitor on each side is charged to its reference and then discharged through a 2.6 kΩ resistor into its summing node. Its exponential pulse has died out by the next edge, so the loop keeps the low power and anti-aliasing of continuous-time operation without the usual sensitivity to clock jitter.
 
 ```
           Rin/2      Rin/2            C1                  C2
@@ -41,7 +41,7 @@ The core (SCR DAC, first integrator and OTA1) is drawn and simulated from its ex
 
 The model's parameters now come from block decks only (model notes), so the agreement rows compare it with the transistors at levels where nothing was fitted. The transistor tone moved from 73.15 dB on Magic's netlist in the previous whole run to 81.09 dB on the merged-finger netlist. A 2,048-clock record holds six noise bins, and its SNDR scatters by several dB with any small change, so the 2 dB goal between model and transistor tone is not yet a gate (model notes, section The model against the transistor tone). The pending list holds that goal, the ±5 mV offset target (offset notes), the idle-tone map to be made again with the present characterisation, and the four leaves still to be drawn.
 
-The planted faults are caught in the same run: the swapped SCR resistors and the swapped DAC2 resistors (circuits), R_DAC drawn four times too long (circuit, caught by the model's jitter loss), a C1 unit in the wrong slot (layout, caught by lvs) and an off-by-one window bound (logic).
+The planted faults are caught in the same run: the swapped SCR resistors and the swapped DAC2 resistors (circuits, caught by the feedback-sense rows `scr_feedback` and `dac2_feedback` on short block benches), R_DAC drawn four times too long (circuit, caught by the model's jitter loss), a C1 unit in the wrong slot (layout, caught by lvs) and an off-by-one window bound (logic).
 
 The datasheet (`doc/datasheet.md`) gives every row at each corner, the pins and operating conditions, and the main curves: the model's spectrum with the transistor tone, SNDR against input amplitude, and SNDR against DAC clock jitter for SCR, RZ and NRZ feedback.
 
@@ -61,7 +61,7 @@ The gain-bandwidths follow those that the characterisation reads from its own OT
 
 ## Core layout
 
-The core is drawn by `layout/core.tcl` with the kit's Magic generators and wired on fixed tracks: Metal2 stubs from the pins, Metal3 tracks between the rows, and Metal4 trunks for nets that reach more than one channel. From the bottom, the rows hold the SCR DAC (the two bootstrapped discharge paths as mirror images about the DAC capacitor), the Rin array with the test switches and the R_DAC array on the DAC capacitor's axis, the two rows of the C1 array with the reset switches, and then OTA1: two rows of the input quad, its output and CMFB PMOS, the NMOS loads and second stage, its resistors, and its Miller and sense capacitors. A substrate ring surrounds the OTA rows.
+The core is drawn by `layout/core.tcl` with the kit's Magic generators and wired on fixed tracks: Metal2 stubs from the pins, Metal3 tracks between the rows, and Metal4 trunks for nets that reach more than one channel. From the bottom, the rows hold the SCR DAC (the two bootstrapped discharge paths as mirror images about the two DAC capacitors), the Rin array with the test switches and the R_DAC array on the DAC capacitor's axis, the two rows of the C1 array with the reset switches, and then OTA1: two rows of the input quad, its output and CMFB PMOS, the NMOS loads and second stage, its resistors, and its Miller and sense capacitors. A substrate ring surrounds the OTA rows.
 
 The B path of the SCR DAC is drawn with flipped cells, and its wiring is the mirror image of the A path's: each pair of twin nets shares one track, a B net's trunk stands on the right, and the other tracks beside the row are symmetric about the axis. An unequal coupling of one switch's gate node is worth millivolts of offset (offset notes, section On the drawn core).
 
@@ -78,7 +78,7 @@ Matched devices are placed in common centroid with dummies at the ends. The Rin 
 
 These come from `signoff run signoff/core.toml` in the whole run named above, extracted. `make png` draws the picture from the GDS with `scripts/layout_png.py`.
 
-The offset row was missed on the first drawn core, which gave +4.0 mV without mismatch against -0.06 mV on the schematic, because the two bootstrapped discharge paths were wired unequally. With the paths wired as mirror images the extracted core gives -0.83 mV, and -6.6 to +5.2 mV at 3 sigma over 30 samples (offset notes, section On the drawn core).
+The offset row was missed on the first drawn core, which gave +4.0 mV without mismatch against -0.06 mV on the schematic, because the two bootstrapped discharge paths were wired unequally. With the paths wired as mirror images the extracted core gave -0.83 mV, and -6.6 to +5.2 mV at 3 sigma over 30 samples (offset notes, section On the drawn core). The rest of that spread came from the discharge switches' turn-off charge, which a single C_DAC across the plates let into the summing nodes. C_DAC is now 408 fF from each plate to VSS, and the `offset` bench reads -3.44 to +2.74 mV at tt, -3.82 to +3.03 mV at ss_cold and -2.54 to +2.49 mV at ff_hot over 30 samples each (`signoff sim signoff/dobex.toml offset --corner CORNER --samples 30`, extracted, 2026-12-24; offset notes, section Split DAC capacitor).
 
 ## Pins
 
@@ -120,7 +120,7 @@ These come from the whole run named under Results: the logic bench around the mo
 | `spice/dobex.spice` | top level |
 | `benches/` | ngspice decks, one a bench, `benches/characterise/` with the model's characterisation decks, and the test logic's Icarus testbench |
 | `model/` | real-number model of the loop (`dobex.sv`) and its testbench (`tb_dobex.sv`) |
-| `scripts/` | loop coefficients (`loop.py`), bitstream densities (`bitstream.py`), SNDR (`spectrum.py`), pair skew (`pairs.py`), the logic bench (`logic_bench.py`), EXTBlock over the resistors (`extblock.py`), the extracted core's fingers merged into devices (`merge_fingers.py`), layout picture (`layout_png.py`), block characterisation for the model (`characterise.py`), model runs and the model bench's figures (`model.py`), the agreement bench (`agree.py`), the datasheet's curves and table (`datasheet_plots.py`, `datasheet_table.py`), the model's idle tones against DC input (`idle_tones.py`) |
+| `scripts/` | loop coefficients (`loop.py`), bitstream densities (`bitstream.py`), SNDR (`spectrum.py`), pair skew (`pairs.py`), the logic bench (`logic_bench.py`), EXTBlock over the resistors (`extblock.py`), the extracted core's fingers merged into devices (`merge_fingers.py`), layout picture (`layout_png.py`), block characterisation for the model (`characterise.py`), model runs and the model bench's figures (`model.py`), the agreement bench (`agree.py`), the datasheet's curves and table (`datasheet_plots.py`, `datasheet_table.py`), the model's idle tones against DC input (`idle_tones.py`), the tone averaged over records with seeded input noise (`tone_average.py`) |
 | `signoff/` | sign-off configurations of the modulator and of the drawn core, the locked limits and the pending list |
 | `crossings/` | configuration of the crossing runs, outside CI |
 | `doc/` | datasheet, design review, design failures, model, offset, loop, noise, crossing, device, speed and test logic notes |
@@ -155,6 +155,10 @@ The real-number model runs 65,536 clocks in 21.6 s of CPU, about 3,000 clocks a 
 The datasheet's idle tone map runs the model at 45 DC inputs and three corners, two runs at a time, in about 25 minutes while the machine is shared:
 
     make idle-tones
+
+The transistor tone and the model's are compared over eight records of the tone with the same seeded input noise on both sides, averaged at the tone's phase, at tt and ff_hot. Each corner characterises the blocks and then runs its eight transistor records on eight cores, about 40 minutes a corner (model notes, section The tone averaged over records):
+
+    make tone-average
 
 The tests run the scripts' own tests, then the core's sign-off and then the modulator's, which together took 59 minutes on 8 cores in the run named under Results, 46 of them the modulator's rows and 10 its faults (the 30 offset samples and the tone are the longest parts):
 
