@@ -260,10 +260,13 @@ named here come from schematic runs of ``signoff sim`` unless a row says otherwi
    * - 30
      - A 2,048-clock tone holds six noise bins, so the model's distortion could not be
        compared with the transistors' on one record.
-     - medium
+     - high
      - K records of the tone with seeded input noise, the model run on the same noise
        sequences, spectra averaged at the tone's phase (model notes, section The tone
-       averaged over records). RESULT30
+       averaged over records). With K = 8 the transistors lie 3.7 dB (tt) and 7.2 dB
+       (ff_hot) under the model in SNDR, with HD3 at ff_hot 6.4 dB over it. OTA1's SCR step
+       and leak against x1, from a block deck, explain little of it, and the gap stands in
+       the pending list.
      - ``make tone-average``; ``tests/test_tone_average.py``
    * - 31
      - The idle-tone map rested on the parameters of an earlier characterisation.

@@ -39,7 +39,7 @@ The core (SCR DAC, first integrator and OTA1) is drawn and simulated from its ex
 | logic_bench, logic_reset | 0, 0 | 0, 0 | RTL in Icarus |
 | logic_setup, logic_hold, logic_route | ≥ 0, ≥ 0 ns, 0 | 6.758 ns, 0.105 ns, 0 | routed, OpenROAD |
 
-The model's parameters now come from block decks only (model notes), so the agreement rows compare it with the transistors at levels where nothing was fitted. The transistor tone moved from 73.15 dB on Magic's netlist in the previous whole run to 81.09 dB on the merged-finger netlist. A 2,048-clock record holds six noise bins, and its SNDR scatters by several dB with any small change, so the 2 dB goal between model and transistor tone is not yet a gate (model notes, section The model against the transistor tone). The pending list holds that goal, the ±5 mV offset target (offset notes), the idle-tone map to be made again with the present characterisation, and the four leaves still to be drawn.
+The model's parameters now come from block decks only (model notes), so the agreement rows compare it with the transistors at levels where nothing was fitted. A 2,048-clock transistor tone holds six noise bins, and its SNDR scatters by several dB with any small change, so the model's distortion is compared with the transistors' over eight records of the tone with the same seeded input noise on both sides (`make tone-average`). That comparison, on 2026-12-24 with the extracted core, puts the transistors' SNDR 3.7 dB under the model's at tt and 7.2 dB under it at ff_hot (67.87 against 75.08 dB over the six bins), with their HD3 at ff_hot 6.4 dB over the model's. The rows that rest on the model (sndr, jitter_loss, dynamic_range) are therefore optimistic at ff_hot by up to that gap. Its cause is not found yet: OTA1's SCR step and leak near the ends of its output range, measured on a block deck, explain little of it (model notes, section The tone averaged over records). The pending list holds this gap and the four leaves still to be drawn.
 
 The planted faults are caught in the same run: the swapped SCR resistors and the swapped DAC2 resistors (circuits, caught by the feedback-sense rows `scr_feedback` and `dac2_feedback` on short block benches), R_DAC drawn four times too long (circuit, caught by the model's jitter loss), a C1 unit in the wrong slot (layout, caught by lvs) and an off-by-one window bound (logic).
 

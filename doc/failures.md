@@ -154,3 +154,7 @@ Enlarging the gate pull-down of the discharge switch, as planned for the offset 
 ## Offset sample stopped at ss_cold
 
 One of 30 mismatch samples of the `offset` bench at ss_cold (sample 9) stopped at 145 ns with "timestep too small" at the bias cell's ENB node, during start-up (`signoff sim signoff/dobex.toml offset --corner ss_cold --samples 30`, 2026-12-24). Its own deck ran to the end with reltol=1e-4 in place of 5e-4. The row runs its samples at tt only, where none stopped, so the bench keeps the project's options; the run outside CI at ss_cold counts that sample from the rerun.
+
+## Model distortion against the averaged transistor tone
+
+Averaged over eight records of the tone with the same seeded input noise on both sides, the transistors' SNDR lies 3.7 dB under the model's at tt and 7.2 dB under it at ff_hot, and their HD3 at ff_hot stands 6.4 dB over the model's and 5.8 dB over the floor of the average (`make tone-average`, 2026-12-24). One record of six noise bins had hidden this, and three records at tt had even shown the transistors ahead. The gap was there before the DAC capacitor was split (5.1 dB at ff_hot over three records on the old netlists). A block deck showed OTA1's SCR step shrinking and its leak growing near the ends of its output range, but carried into a copy of the model these moved it by less than its own scatter. The cause is not found yet, and it stands in the pending list.

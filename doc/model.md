@@ -177,7 +177,7 @@ The trial run of the target at tt with K = 3 (`make tone-average TONE_CORNERS=tt
 | HD3 (floor) | -83.84 dBc (-87.47) | -78.00 dBc (-81.50) |
 | Records 1, 2, 3 | 78.31, 79.60, 75.39 dB | 72.77, 73.02, 79.70 dB |
 
-This is a trial of the method, not the comparison. Three records leave floors of -82 to -90 dBc, and a floor estimated from three draws is itself uncertain by several dB, so none of these HD figures resolves a harmonic. The model's HD2 of -82.2 dBc here, 8 dB over its estimated floor, is -88.6 dBc over 32 records (below). The transistors come out 3.2 dB better than the model in SNDR and lower in both harmonics, so nothing in the trial shows the transistors' distortion above the model's.
+This is a trial of the method, not the comparison. Three records leave floors of -82 to -90 dBc, and a floor estimated from three draws is itself uncertain by several dB, so none of these HD figures resolves a harmonic. The model's HD2 of -82.2 dBc here, 8 dB over its estimated floor, is -88.6 dBc over 32 records (below). The transistors came out 3.2 dB better than the model in SNDR and lower in both harmonics, but the eight-record runs below show that three records were too few, and that trial ran before the DAC capacitor was split.
 
 The model's records alone show what K reaches (`python3 scripts/tone_average.py --model-only --params FILE --records K`, 2026-12-24, with the parameters of `tests/cases/params_tt.txt` and `tests/cases/params_ff_hot.txt`, comment lines removed; model only, seeds 1 to K):
 
@@ -188,7 +188,36 @@ The model's records alone show what K reaches (`python3 scripts/tone_average.py 
 | ff_hot, 8 | 75.94 dB | -84.99 dBc (-90.86) | -82.11 dBc (-88.27) |
 | ff_hot, 32 | 75.74 dB | -86.79 dBc (-97.05) | -85.83 dBc (-92.91) |
 
-With 32 records the model's HD3 stands 7 dB above its floor at about -85 dBc at both corners, and its HD2 at -87 to -89 dBc. Eight records bring the floor to about -86 to -91 dBc, which is just enough to see harmonics near -82 dBc and not enough to resolve the model's own. A transistor harmonic that the model leaves out, such as the -74 dBc HD2 of the single records on Magic's netlist, would stand clear of it. The runs with K = 8 at tt and ff_hot have not been made yet and are to follow on the present circuit.
+With 32 records the model's HD3 stands 7 dB above its floor at about -85 dBc at both corners, and its HD2 at -87 to -89 dBc. Eight records bring the floor to about -86 to -91 dBc, which is just enough to see harmonics near -82 dBc and not enough to resolve the model's own. A transistor harmonic that the model leaves out, such as the -74 dBc HD2 of the single records on Magic's netlist, would stand clear of it. These model-only runs used the parameters from before the DAC capacitor was split.
+
+The comparison itself, `make tone-average` on 2026-12-24 (K = 8 on eight cores, extracted core with the split DAC capacitor and merged fingers, other blocks as schematics), took 81 minutes of wall time and 607 CPU minutes, of which the transistor records were 281 CPU minutes at tt and 320 at ff_hot:
+
+| K = 8 | tt, transistors | tt, model | ff_hot, transistors | ff_hot, model |
+|---|---|---|---|---|
+| SNDR, mean noise-to-signal | 72.14 dB | 75.85 dB | 67.87 dB | 75.08 dB |
+| HD2 (floor) | -80.88 dBc (-83.51) | -84.96 dBc (-91.73) | -76.78 dBc (-80.38) | -81.49 dBc (-91.90) |
+| HD3 (floor) | -82.96 dBc (-86.25) | -85.20 dBc (-86.67) | -75.60 dBc (-81.40) | -82.00 dBc (-87.27) |
+| records | 69.75 to 74.78 dB | 73.05 to 79.94 dB | 65.05 to 71.22 dB | 73.50 to 78.76 dB |
+
+Both corners miss what the comparison asks of the model. The transistors' SNDR lies 3.7 dB under the model's at tt and 7.2 dB under it at ff_hot, against 1 dB, and their HD2 lies 4.1 and 4.7 dB over the model's, and their HD3 2.2 and 6.4 dB over it, against 3 dB. The harmonics at ff_hot stand 3.6 and 5.8 dB over the floor that eight records leave, so they are distortion and not noise. At tt the transistors' HD2 stands only 2.6 dB over its floor. The model's own scatter over eight records is about 0.8 dB.
+
+The gap is older than the split capacitor. The same script on the netlists from before the split (`scripts/tone_average.py` with the header and netlist of the trial run, seeds 4 to 8, and `signoff sim signoff/dobex.toml tone_average --corner ff_hot` with three records, both 2026-12-24) gave 74.00 dB against 75.47 dB for the model over seeds 1 to 8 at tt, and 70.06 dB against 75.17 dB at ff_hot (HD3 -76.24 dBc, 9 dB over its floor, against -80.39 dBc). At tt the old circuit's eight records scatter by 10 dB, so its 1.5 dB and the new circuit's 3.7 dB differ by about two standard errors.
+
+### Looking for the mechanism
+
+The largest signal in the first integrator that the model draws from static measurements only is OTA1's response to the SCR pulse, 145 µA a side for about a nanosecond, which the model gives a single pole and the static transfer of the slow ramps. A block deck held OTA1 in its integrator with the SCR DAC, the clock generator, the bias cell and the second integrator in reset as its load, forced the decisions to alternate so that the DAC's charge cancels over two clocks, and set x1 to levels from -0.6 to +0.6 V by short input pulses, with the inputs at VCM between them (a hand-run deck with the tone bench's header and netlists at tt and ff_hot, 2026-12-24, not kept). The change of the charge state y1 = x1 + v1 over each clock was fitted as d S(x1) + C(x1):
+
+| x1 | S(x1) / S(0), tt | S(x1) / S(0), ff_hot | C(x1), tt | C(x1), ff_hot |
+|---|---|---|---|---|
+| -0.5 V | 0.99869 | 0.98623 | +0.43 mV | +1.73 mV |
+| -0.4 V | 0.99957 | 0.99483 | +0.28 mV | +0.87 mV |
+| -0.2 V | 0.99991 | 0.99946 | +0.13 mV | +0.22 mV |
+| +0.2 V | 1.00000 | 0.99975 | -0.13 mV | -0.23 mV |
+| +0.4 V | 0.99982 | 0.99660 | -0.27 mV | -0.75 mV |
+| +0.5 V | 0.99925 | 0.99122 | -0.40 mV | -1.30 mV |
+
+The step S(0) is 137.9 mV at tt and 138.3 mV at ff_hot. Near OTA1's output limits the SCR step shrinks by up to 0.5 % at the ±0.4 V that x1 reaches in the tone records at ff_hot, and the leak C(x1) grows to about twice what the model's static gain and cubic give there. Both were carried into a copy of the model as polynomials of x1 of degree 6, applied once a period, and the model's records were run again on the same eight noise files. At ff_hot the model read 74.63 dB, HD2 -80.64 and HD3 -83.21 dBc with both terms, 74.01 dB with the step term alone and 76.05 dB with the leak alone, which is within the model's own scatter. This mechanism is real but too small to explain the gap, so it was not added to the product model. The gap stands in the pending list.
+
 
 ## Speed
 
