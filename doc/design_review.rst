@@ -265,9 +265,12 @@ named here come from schematic runs of ``signoff sim`` unless a row says otherwi
        sequences, spectra averaged at the tone's phase (model notes, section The tone
        averaged over records). With K = 8 the transistors lie 3.7 dB (tt) and 7.2 dB
        (ff_hot) under the model in SNDR, with HD3 at ff_hot 6.4 dB over it. OTA1's SCR step
-       and leak against x1, from a block deck, explain little of it, and the gap stands in
-       the pending list.
-     - ``make tone-average``; ``tests/test_tone_average.py``
+       and leak against x1, from a block deck, explain little of it. The averaged spectra
+       and the second integrator's deck found DAC2's tail after phi2 (12 to 13 % of its
+       charge, after the next decision), now carried by the model: the gap is 1.08 dB at tt
+       and 5.4 dB at ff_hot, which stands in the pending list.
+     - ``make tone-average``; ``tests/test_tone_average.py``; ``dac2_tail`` tests in
+       ``tests/test_characterise.py``
    * - 31
      - The idle-tone map rested on the parameters of an earlier characterisation.
      - low

@@ -5,9 +5,11 @@
 // Each OTA is a single-pole amplifier with its measured gain, bandwidth, offset, second- and
 // third-order terms and output limits, and the summing-node voltage follows from the charge on
 // the integrating capacitor and the OTA output. The SCR charge of a decision depends on the
-// decision before it and grows with the summing-node voltage, which C_DAC discharges to. Every
-// value comes from the parameter file that scripts/characterise.py writes for one corner. The
-// input noise is drawn from +seed, or read from +noise_file to repeat a transistor record's.
+// decision before it and grows with the summing-node voltage, which C_DAC discharges to. DAC2's
+// switched resistor ends keep their charge when phi2 ends and give it to C2 through R_D2 as an
+// exponential tail, most of it after the next decision. Every value comes from the parameter
+// file that scripts/characterise.py writes for one corner. The input noise is drawn from +seed,
+// or read from +noise_file to repeat a transistor record's.
 
 `timescale 1ps/1fs
 
@@ -25,7 +27,7 @@ module dobex_model (
 
   // parameters of the corner
   real fs, rin, c1, c_dac, c_sum, q_pos_pos, q_pos_neg, q_neg_pos, q_neg_neg, tau, t2_delay, t2_advance;
-  real r2, c2, r_d2, i_d2_pos, i_d2_neg;
+  real r2, c2, r_d2, i_d2_pos, i_d2_neg, q_d2_tail, tau_d2;
   real gain1, gbw1, offset1, a2_1, a3_1, x1_min, x1_max;
   real gain2, gbw2, offset2, a2_2, a3_2, x2_min, x2_max;
   real comp_offset, vn;
@@ -51,6 +53,7 @@ module dobex_model (
 
   // phi2 can end just after the comparator edge; that part is carried into the next period
   real spill_charge, spill_time, spill_i_d2;
+  real tail_q, tail_start;       // DAC2 tail of the decision before: signed charge a side, start
 
   integer decision, previous;
   real previous_nrz;
@@ -113,6 +116,8 @@ module dobex_model (
     else if (name == "r_d2") r_d2 = value;
     else if (name == "i_d2_pos") i_d2_pos = value;
     else if (name == "i_d2_neg") i_d2_neg = value;
+    else if (name == "q_d2_tail") q_d2_tail = value;
+    else if (name == "tau_d2") tau_d2 = value;
     else if (name == "gain1") gain1 = value;
     else if (name == "gbw1") gbw1 = value;
     else if (name == "offset1") offset1 = value;
@@ -173,6 +178,8 @@ module dobex_model (
     require_positive("r_d2", r_d2);
     require_positive("i_d2_pos", i_d2_pos);
     require_positive("i_d2_neg", i_d2_neg);
+    require("q_d2_tail", q_d2_tail);
+    require_positive("tau_d2", tau_d2);
     require_positive("gain1", gain1);
     require_positive("gbw1", gbw1);
     require("offset1", offset1);
@@ -225,7 +232,7 @@ module dobex_model (
     fs = UNSET; rin = UNSET; c1 = UNSET; c_dac = UNSET; c_sum = UNSET;
     q_pos_pos = UNSET; q_pos_neg = UNSET; q_neg_pos = UNSET; q_neg_neg = UNSET;
     tau = UNSET; t2_delay = UNSET; t2_advance = UNSET;
-    r2 = UNSET; c2 = UNSET; r_d2 = UNSET; i_d2_pos = UNSET; i_d2_neg = UNSET;
+    r2 = UNSET; c2 = UNSET; r_d2 = UNSET; i_d2_pos = UNSET; i_d2_neg = UNSET; q_d2_tail = UNSET; tau_d2 = UNSET;
     gain1 = UNSET; gbw1 = UNSET; offset1 = UNSET; a2_1 = UNSET; a3_1 = UNSET; x1_min = UNSET; x1_max = UNSET;
     gain2 = UNSET; gbw2 = UNSET; offset2 = UNSET; a2_2 = UNSET; a3_2 = UNSET; x2_min = UNSET; x2_max = UNSET;
     comp_offset = UNSET; vn = UNSET; steps_value = UNSET;
@@ -282,6 +289,8 @@ module dobex_model (
     spill_charge = 0.0;
     spill_time = 0.0;
     spill_i_d2 = 0.0;
+    tail_q = 0.0;
+    tail_start = 0.0;
     decided_one = 0;
     edges = 0;
   endtask
@@ -316,11 +325,20 @@ module dobex_model (
     return q > p ? q - p : 0.0;
   endfunction
 
+  // share of a tail exp(-(t - t0) / tau_d2) / tau_d2 that flows between a and b, and before e
+  function automatic real tail_share(input real t0, input real e, input real a, input real b);
+    real p, q;
+    p = a > t0 ? a : t0;
+    q = b < e ? b : e;
+    if (q <= p) return 0.0;
+    return $exp(-(p - t0) / tau_d2) - $exp(-(q - t0) / tau_d2);
+  endfunction
+
   // one clock period from the rising edge, decision already taken
 
   task automatic step_period;
     real start, stop, u, extra, s, s_nominal, i_d2, a, b, p, q, remaining, remaining_next, vs1, vs2, x1_old, drive, target;
-    real spill_time_now, spill_i_d2_now, noise;
+    real spill_time_now, spill_i_d2_now, noise, tail_now;
     integer k, first, last;
 
     start = period / 2.0 + t2_delay + sigma_jitter * gaussian(1);
@@ -338,6 +356,7 @@ module dobex_model (
     s = s + c_sum * (y1 - x1);
     s_nominal = s * delivered;
     i_d2 = decision > 0 ? i_d2_pos : -i_d2_neg;
+    tail_now = decision > 0 ? q_d2_tail : -q_d2_tail;
 
     // feedback charge and DAC2 conduction of each step
     for (k = 0; k < steps; k = k + 1) begin
@@ -398,6 +417,10 @@ module dobex_model (
       vs2 = y2 - x2;
       y2 = y2 + k2 * (0.5 * (x1_old + x1) - vs2) * h;
       if (on_time[k] > 0.0) y2 = y2 - (2.0 * i_d2 + (vs2 - offset2) / r_d2) * on_time[k] / c2;
+      // the tail that DAC2's switched nodes give through R_D2 after phi2, until the switches
+      // drive them again: the decision before's from its phi2 end, this decision's from stop
+      y2 = y2 - 2.0 * (tail_q * tail_share(tail_start, start, k * h, k * h + h)
+                      + tail_now * tail_share(stop, 2.0 * period, k * h, k * h + h)) / c2;
       if (k == 0 && spill_time_now > 0.0) y2 = y2 - (2.0 * spill_i_d2_now + (vs2 - offset2) / r_d2) * spill_time_now / c2;
       target = (y2 - offset2 - a2_2 * x2 * x2 - a3_2 * x2 * x2 * x2) * gain2_share;
       x2 = target + (x2 - target) * decay2;
@@ -406,6 +429,8 @@ module dobex_model (
     end
 
     previous_nrz = s_nominal / period;
+    tail_q = tail_now;
+    tail_start = stop - period;
   endtask
 
   // decision, then the period that follows it

@@ -20,6 +20,9 @@ C1_SPAN = 0.2           # OTA1 output, V, inside which C1 is read from its ramp
 SLOPE_SPREAD = 0.02     # share by which the charge deck's clocks may disagree on the slope
 RAMP_INPUT = 0.1        # differential volts on the second integrator's input
 RAMPS = {"input": (1.043e-6, 1.0695e-6), "one": (1.113e-6, 1.1245e-6), "zero": (1.168e-6, 1.1795e-6)}
+# from the DAC2 switches opening (their gate edges at 1125 and 1180 ns) to just before the reset closes
+TAILS = {"one": (1.12505e-6, 1.1395e-6), "zero": (1.18005e-6, 1.1895e-6)}
+TAIL_SETTLED = 0.02       # the tail must have slowed to this share of its charge over its last tenth
 FIT_GAIN = 0.5          # an OTA is fitted where its incremental gain holds this share
 LIMIT_GAIN = 0.2        # and is limited where it falls to this share
 SWEEP_STEP = 1e-3       # output grid of the ramped sweeps
@@ -27,7 +30,7 @@ TONE_HZ = 10e6          # both OTA decks share the times of their tone and ramps
 OTA_TONE = (1.5e-6, 2.0e-6)
 OTA_RAMPS = ((6.05e-6, 14e-6), (14.05e-6, 22e-6))
 ORDER = ["fs", "rin", "c1", "c_dac", "c_sum", "q_pos_pos", "q_pos_neg", "q_neg_pos", "q_neg_neg", "tau", "t2_delay", "t2_advance",
-         "r2", "c2", "r_d2", "i_d2_pos", "i_d2_neg",
+         "r2", "c2", "r_d2", "i_d2_pos", "i_d2_neg", "q_d2_tail", "tau_d2",
          "gain1", "gbw1", "offset1", "a2_1", "a3_1", "x1_min", "x1_max",
          "gain2", "gbw2", "offset2", "a2_2", "a3_2", "x2_min", "x2_max",
          "comp_offset", "vn"]
@@ -313,6 +316,30 @@ def ramp_rate(time, wave, start, stop):
     return float(np.polyfit(time[inside], wave[inside], 1)[0])
 
 
+def dac2_tail(time, state, rate, start, stop):
+    """Change of the charge state after DAC2's switches open, and the time it takes 1 - 1/e of it.
+
+    The switched ends of R_D2 keep their charge when phi2 ends and give it to C2 through R_D2, so the
+    state goes on moving the way the DAC2 ramp (slope rate) moved it. Returns (change, tau).
+    """
+    inside = between(time, start, stop)
+    t = np.concatenate([[start], time[inside]])
+    moved = np.concatenate([[0.0], state[inside] - np.interp(start, time, state)])
+    change = float(moved[-1])
+    if not change * rate > 0:
+        raise BenchError(f"DAC2 tail of {change:.3g} V after {start:.4e} s does not follow its ramp ({rate:.3g} V/s)")
+    last = t >= stop - 0.1 * (stop - start)
+    if abs(moved[last][-1] - moved[last][0]) > TAIL_SETTLED * abs(change):
+        raise BenchError(f"DAC2 tail after {start:.4e} s still moves at {stop:.4e} s")
+    share = moved / change
+    reached = np.nonzero(share >= 1 - np.exp(-1))[0]
+    if len(reached) == 0 or reached[0] == 0:
+        raise BenchError(f"DAC2 tail after {start:.4e} s has no time constant in the record")
+    k = reached[0]
+    tau = t[k - 1] + (1 - np.exp(-1) - share[k - 1]) / (share[k] - share[k - 1]) * (t[k] - t[k - 1]) - start
+    return change, float(tau)
+
+
 def comparator_offset(time, clock, inputs, decision, vdd):
     """Input at which the decisions of a slow input ramp change, from the latched decisions."""
     rises = crossings(time, clock, vdd / 2, True)
@@ -463,6 +490,10 @@ def characterise(folder):
                          f"{i_d2_pos:.3g}, {i_d2_neg:.3g} are not negative feedback")
     r_d2 = 0.5 * (abs(mean_between(time2, d2_drop, *RAMPS["one"])) / i_d2_pos
                   + abs(mean_between(time2, d2_drop_n, *RAMPS["zero"])) / i_d2_neg)
+    tails = [dac2_tail(time2, state2, ramp_rate(time2, state2, *RAMPS[name]), *TAILS[name])
+             for name in ("one", "zero")]
+    q_d2_tail = float(np.mean([abs(change) for change, _ in tails])) * c2 / 2
+    tau_d2 = float(np.mean([tau for _, tau in tails]))
 
     noise = figures["noise"]
     if "vn_avg_nv" not in noise:
@@ -475,6 +506,7 @@ def characterise(folder):
         "q_neg_pos": dac["q_neg_pos"], "q_neg_neg": dac["q_neg_neg"], "tau": dac["tau"],
         "t2_delay": dac["t2_delay"], "t2_advance": dac["t2_advance"],
         "r2": r2, "c2": c2, "r_d2": r_d2, "i_d2_pos": i_d2_pos, "i_d2_neg": i_d2_neg,
+        "q_d2_tail": q_d2_tail, "tau_d2": tau_d2,
         "gain1": ota1["gain"], "gbw1": gbw1, "offset1": ota1["offset"],
         "a2_1": ota1["a2"], "a3_1": ota1["a3"], "x1_min": ota1["x_min"], "x1_max": ota1["x_max"],
         "gain2": ota2["gain"], "gbw2": gbw2, "offset2": ota2["offset"],

@@ -236,3 +236,40 @@ def test_dac_figures_reject_a_slope_still_settling():
     records["plus"] = (time, waves)
     with pytest.raises(BenchError, match="not settled"):
         characterise.dac_figures(records, vdd=1.2, first=10)
+
+
+# DAC2 tail after its switches open
+
+def tail_record(change=14e-3, tau=1.4e-9, rate=-7.6e6, start=1.12505e-6, stop=1.1395e-6):
+    """A DAC2 ramp of slope rate up to start, then an exponential tail of the given change."""
+    time = np.arange(1.11e-6, stop + 0.5e-9, 0.05e-9)
+    ramp = rate * (np.minimum(time, start) - 1.11e-6)
+    tail = np.where(time > start, change * (1 - np.exp(-(time - start) / tau)), 0.0)
+    return time, ramp + tail
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_dac2_tail_known_answer_both_signs(sign):
+    time, state = tail_record(change=sign * -14e-3, rate=sign * -7.6e6)
+    change, tau = characterise.dac2_tail(time, state, sign * -7.6e6, 1.12505e-6, 1.1395e-6)
+    assert change == pytest.approx(sign * -14e-3, rel=2e-3)
+    assert tau == pytest.approx(1.4e-9, rel=0.02)
+    time, state = tail_record(change=sign * -7e-3, tau=2.8e-9, rate=sign * -7.6e6)
+    change, tau = characterise.dac2_tail(time, state, sign * -7.6e6, 1.12505e-6, 1.1395e-6)
+    assert change == pytest.approx(sign * -7e-3 * (1 - math.exp(-14.45 / 2.8)), rel=2e-3)
+    assert tau == pytest.approx(2.8e-9, rel=0.02)
+
+
+def test_dac2_tail_against_its_ramp_fails():
+    time, state = tail_record(change=+14e-3, rate=-7.6e6)
+    with pytest.raises(BenchError, match="does not follow"):
+        characterise.dac2_tail(time, state, -7.6e6, 1.12505e-6, 1.1395e-6)
+
+
+def test_dac2_tail_still_moving_or_missing_fails():
+    time, state = tail_record(change=-14e-3, tau=8e-9)
+    with pytest.raises(BenchError, match="still moves"):
+        characterise.dac2_tail(time, state, -7.6e6, 1.12505e-6, 1.1395e-6)
+    time, state = tail_record(change=-14e-3)
+    with pytest.raises(BenchError):
+        characterise.dac2_tail(time, state, -7.6e6, 1.2e-6, 1.21e-6)

@@ -7,7 +7,9 @@ vrefn vrefn 0 {vrefn}
 * Both transients start from the zero state with EN rising, because the operating point can
 * land in the bias cell's zero-current state, and at ss_cold gmin stepping fails. The reset is
 * released for three ramps once the bias has settled: input step, DAC2 for a one, DAC2 for a
-* zero. It opens again at 1.2 us for the same tone and slow ramps down and up as the OTA1 deck,
+* zero. After each DAC2 ramp it stays open for 15 and 10 ns while the switched ends of R_D2,
+* left floating, give their charge to C2: the tail of DAC2 after phi2. It opens again at
+* 1.2 us for the same tone and slow ramps down and up as the OTA1 deck,
 * here at 25 mV because R2 C2 is shorter than Rin C1.
 ven en 0 dc {vdd} pwl(0 0 100p {vdd})
 xbias en ib1 ib2 ready vdd 0 bias
@@ -18,10 +20,10 @@ vstep sweep tone pwl(0 0 2u 0 2.01u 25m 6u 25m 6.01u -25m 14u -25m 14.01u 25m)
 eneg i1n vcm sweep 0 -0.5
 esweep dif i1n sweep 0 1
 vdif i1p dif dc 0 pwl(0 0 1040n 0 1040.1n 0.1 1070n 0.1 1070.1n 0)
-vrst rst 0 dc 0 pwl(0 {vdd} 1040n {vdd} 1040.1n 0 1070n 0 1070.1n {vdd} 1110n {vdd} 1110.1n 0 1125n 0 1125.1n {vdd}
-+ 1165n {vdd} 1165.1n 0 1180n 0 1180.1n {vdd} 1200n {vdd} 1200.1n 0)
-vrstb rstb 0 dc {vdd} pwl(0 0 1040n 0 1040.1n {vdd} 1070n {vdd} 1070.1n 0 1110n 0 1110.1n {vdd} 1125n {vdd} 1125.1n 0
-+ 1165n 0 1165.1n {vdd} 1180n {vdd} 1180.1n 0 1200n 0 1200.1n {vdd})
+vrst rst 0 dc 0 pwl(0 {vdd} 1040n {vdd} 1040.1n 0 1070n 0 1070.1n {vdd} 1110n {vdd} 1110.1n 0 1140n 0 1140.1n {vdd}
++ 1165n {vdd} 1165.1n 0 1190n 0 1190.1n {vdd} 1200n {vdd} 1200.1n 0)
+vrstb rstb 0 dc {vdd} pwl(0 0 1040n 0 1040.1n {vdd} 1070n {vdd} 1070.1n 0 1110n 0 1110.1n {vdd} 1140n {vdd} 1140.1n 0
++ 1165n 0 1165.1n {vdd} 1190n {vdd} 1190.1n 0 1200n 0 1200.1n {vdd})
 vt1n t1n 0 dc 0 pwl(0 0 1110n 0 1110.1n {vdd} 1125n {vdd} 1125.1n 0)
 vt1pb t1pb 0 dc {vdd} pwl(0 {vdd} 1110n {vdd} 1110.1n 0 1125n 0 1125.1n {vdd})
 vt0n t0n 0 dc 0 pwl(0 0 1165n 0 1165.1n {vdd} 1180n {vdd} 1180.1n 0)

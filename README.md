@@ -15,31 +15,33 @@ DOBEX is a second-order continuous-time delta-sigma modulator on IHP SG13G2, the
 
 ## Results
 
-The core (SCR DAC, first integrator and OTA1) is drawn and simulated from its extracted layout, with each device's fingers merged into one instance, and the other blocks are schematics with estimated wire loads. Figures are from the whole `make test` of 2026-12-23 on a clean clone of commit ac68ed7 with an empty HOME (`.ci/run`, 59 minutes on 8 cores), whose circuits, layout, model and benches are those of this version. It ended SIGNOFF PASS for `signoff/core.toml` and for `signoff/dobex.toml`, with every planted fault caught. `signoff/pending` holds only the project's own open items (below). Each figure is the worst over the corners that its row is judged at.
+The core (SCR DAC, first integrator and OTA1) is drawn and simulated from its extracted layout, with each device's fingers merged into one instance, and the other blocks are schematics with estimated wire loads. Figures are from the whole `make test` of 2026-12-24 on a clean clone of commit e674944 with an empty HOME (`.ci/run`, 58 minutes on 8 cores, 45 of them shared with `make idle-tones` on two cores), whose circuits, layout, model and benches are those of this version. It ended SIGNOFF PASS for `signoff/core.toml` and for `signoff/dobex.toml` (37 of 37 items), with every planted fault caught. `signoff/pending` holds only the project's own open items (below). Each figure is the worst over the corners that its row is judged at.
 
 | Row | Limit | Worst over the corners | Source |
 |---|---|---|---|
-| convert_tt: SNDR of a -6 dBFS tone, 2,048 clocks | ≥ 68 dB | 81.09 dB (tt only; HD2 -83.6, HD3 -84.7 dBc) | transistors |
-| sndr: SNDR of a -6 dBFS tone, 65,536 clocks, noise on | ≥ 68 dB | 74.63 dB (ff_hot) | model |
-| jitter_loss: 40 ps rms on the DAC edges | ≤ 1 dB | 0.32 dB (ss_cold) | model |
-| dynamic_range (stretch) | ≥ 74 dB | 80.6 dB (ss_cold) | model |
-| gain (reported) | | 0.771 to 1.104 | model |
-| model_tone: the model on the tone bench's stimulus, noise off | ≥ 68 dB | 74.85 dB (tt only) | model |
-| agree_m05, agree_zero, agree_p05: model against transistors | ≤ 0.005 | 0.0013, 0.0001, 0.0013 | model and transistors |
-| offset_3sigma: mean ± 3 sigma, 30 samples, referred through the measured gain | ±8 mV | -7.37 to +5.82 mV (tt) | transistors |
-| zero_density: sinc2 over 128 | 0.495 to 0.505 | 0.4996 to 0.5000 | transistors |
-| settle_density: every 64 clocks from 2 µs | 0.48 to 0.52 | 0.484 to 0.516 | transistors |
-| convert_corners: density at +0.5 FS | 0.6 to 0.9 | 0.692 to 0.774 | transistors |
+| convert_tt: SNDR of a -6 dBFS tone, 2,048 clocks | ≥ 68 dB | 71.36 dB (tt only) | transistors |
+| sndr: SNDR of a -6 dBFS tone, 65,536 clocks, noise on | ≥ 68 dB | 72.80 dB (tt) | model |
+| jitter_loss: 40 ps rms on the DAC edges | ≤ 1 dB | 0.44 dB (ss_cold) | model |
+| dynamic_range (stretch) | ≥ 74 dB | 77.6 dB (ss_cold) | model |
+| gain (reported) | | 0.773 to 1.105 | model |
+| model_tone: the model on the tone bench's stimulus, noise off | ≥ 68 dB | 73.14 dB (tt only) | model |
+| agree_m05, agree_zero, agree_p05: model against transistors | ≤ 0.005 | 0.0023, 0.0002, 0.0022 (ff_hot) | model and transistors |
+| offset_3sigma: mean ± 3 sigma, 30 samples of the `offset` bench, referred through the measured gain | ±8 mV | -3.44 to +2.74 mV (tt) | transistors |
+| zero_density: sinc2 over 128 | 0.495 to 0.505 | 0.4999 to 0.5000 | transistors |
+| settle_density: every 64 clocks from 2 µs | 0.48 to 0.52 | 0.5 at each corner | transistors |
+| convert_corners: density at +0.5 FS | 0.6 to 0.9 | 0.693 to 0.774 | transistors |
 | power at +0.5 FS | ≤ 2.0 mW | 1.18 mW (tt only) | transistors |
-| noise, 1 to 192 kHz at 125 C, .noise estimate | ≤ 150 nV/rtHz | 104.0 nV/rtHz (ss_cold, C_DAC at the corner) | transistors |
-| ota1_pm, ota1_cmfb_pm | ≥ 55, 50 deg | 67.1 deg (ff_hot), 62.1 deg (ss_cold) | transistors, core extracted |
-| ota2_pm, ota2_cmfb_pm | ≥ 55, 50 deg | 68.5, 63.2 deg | transistors, OTA2 schematic |
+| noise, 1 to 192 kHz at 125 C, .noise estimate | ≤ 150 nV/rtHz | 104.1 nV/rtHz (ss_cold, C_DAC at the corner) | transistors |
+| ota1_pm, ota1_cmfb_pm | ≥ 55, 50 deg | 65.0 deg (ff_hot, core configuration), 62.2 deg (ss_cold) | transistors, core extracted |
+| ota2_pm, ota2_cmfb_pm | ≥ 55, 50 deg | 68.5, 63.2 deg (ff_hot) | transistors, OTA2 schematic |
 | bias_startup | ≤ 1 µs | 0.11 µs | transistors |
+| scr_window, discharge_ron, ron_low_supply | ≥ 6, ≤ 10 %, ≤ 10 % | 7.12 (ss_cold), 7.08 % (ss_cold), 7.08 % | transistors, core extracted |
+| scr_feedback, dac2_feedback | ≥ 163 fC, ≥ 40 mV | 309.4 fC (ff_hot), 74.3 mV (ss_cold) | transistors |
 | core_pairs | ≤ 0.5 % | 0.32 % | extracted core |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | RTL in Icarus |
 | logic_setup, logic_hold, logic_route | ≥ 0, ≥ 0 ns, 0 | 6.758 ns, 0.105 ns, 0 | routed, OpenROAD |
 
-The model's parameters now come from block decks only (model notes), so the agreement rows compare it with the transistors at levels where nothing was fitted. A 2,048-clock transistor tone holds six noise bins, and its SNDR scatters by several dB with any small change, so the model's distortion is compared with the transistors' over eight records of the tone with the same seeded input noise on both sides (`make tone-average`). That comparison, on 2026-12-24 with the extracted core, puts the transistors' SNDR 3.7 dB under the model's at tt and 7.2 dB under it at ff_hot (67.87 against 75.08 dB over the six bins), with their HD3 at ff_hot 6.4 dB over the model's. The rows that rest on the model (sndr, jitter_loss, dynamic_range) are therefore optimistic at ff_hot by up to that gap. Its cause is not found yet: OTA1's SCR step and leak near the ends of its output range, measured on a block deck, explain little of it (model notes, section The tone averaged over records). The pending list holds this gap and the four leaves still to be drawn.
+The model's parameters now come from block decks only (model notes), so the agreement rows compare it with the transistors at levels where nothing was fitted. A 2,048-clock transistor tone holds six noise bins, and its SNDR scatters by several dB with any small change, so the model's distortion is compared with the transistors' over eight records of the tone with the same seeded input noise on both sides (`make tone-average`). That comparison, on 2026-12-24 with the extracted core, first put the transistors' SNDR 3.7 dB under the model's at tt and 7.2 dB under it at ff_hot. The averaged spectra traced most of it to DAC2's tail: when φ2 ends, the switched ends of R_D2 float at the reference and give 12 to 13 % of DAC2's charge to C2 after the comparator's next decision. The second integrator's deck now measures that tail and the model carries it, which costs the model 1.2 to 1.9 dB of SNDR at the three corners. On the same records the gap is now 1.08 dB at tt and 5.4 dB at ff_hot (67.87 against 73.30 dB over the six bins), with the transistors' HD2 and HD3 at ff_hot 8.9 and 10.0 dB over the model's. The rows that rest on the model (sndr, jitter_loss, dynamic_range) are therefore optimistic at ff_hot by up to that gap; OTA2's large-signal response there is the next place to look (model notes, section The tone averaged over records). The pending list holds this gap and the four leaves still to be drawn.
 
 The planted faults are caught in the same run: the swapped SCR resistors and the swapped DAC2 resistors (circuits, caught by the feedback-sense rows `scr_feedback` and `dac2_feedback` on short block benches), R_DAC drawn four times too long (circuit, caught by the model's jitter loss), a C1 unit in the wrong slot (layout, caught by lvs) and an off-by-one window bound (logic).
 

@@ -43,46 +43,49 @@ For a production test, the tester leaves INP and INN undriven or at VCM and rais
 
 ## Performance
 
-Every figure below is from the whole `make test` of 2026-12-23 on a clean clone of commit ef8fb6c with an empty HOME (`.ci/run`: `signoff run signoff/core.toml`, then `signoff run signoff/dobex.toml`, both SIGNOFF PASS), whose circuits, layout, model and benches are those of this version. Transistor rows are simulated with the core extracted and the other blocks as schematics, the noise row at 125 C at each corner, the offset row over 30 mismatch samples at tt, and ron_low_supply at ff_hot with 1.08 V. The model rows come from the real-number model, characterised at the same corner on the same netlists. The table was written by `python3 scripts/datasheet_table.py build/signoff/dobex/spec/values.csv` from that run. The settle_density row was rewritten on 2026-12-23 by `python3 scripts/datasheet_table.py VALUES --rows settle_density` from the `settle` bench run alone at each corner (`signoff sim signoff/dobex.toml settle --corner CORNER`, on this version), because the table script had joined its three distinct window densities, and those runs gave the same three values as the whole run. The gain row's limit was corrected by hand from the same script fix.
+Every figure below is from the whole `make test` of 2026-12-24 on a clean clone of commit e674944 with an empty HOME (table written by `scripts/datasheet_table.py` from its `values.csv`) (`.ci/run`: `signoff run signoff/core.toml`, then `signoff run signoff/dobex.toml`, both SIGNOFF PASS), whose circuits, layout, model and benches are those of this version. Transistor rows are simulated with the core extracted and the other blocks as schematics, the noise row at 125 C at each corner, the offset row over 30 mismatch samples at tt, and ron_low_supply at ff_hot with 1.08 V. The model rows come from the real-number model, characterised at the same corner on the same netlists. The table was written by `python3 scripts/datasheet_table.py build/signoff/dobex/spec/values.csv` from that run. The settle_density row was rewritten on 2026-12-23 by `python3 scripts/datasheet_table.py VALUES --rows settle_density` from the `settle` bench run alone at each corner (`signoff sim signoff/dobex.toml settle --corner CORNER`, on this version), because the table script had joined its three distinct window densities, and those runs gave the same three values as the whole run. The gain row's limit was corrected by hand from the same script fix.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| convert_tt: main function at typical: SNDR of a -6 dBFS tone, transistors (device noise silent) | ≥ 68 dB | 73.15 |  |  | extracted core, schematics |
-| sndr: SNDR, -6 dBFS tone, model with thermal noise, worst corner | ≥ 68 dB | 75.04 | 75.18 | 75.16 | model |
-| jitter_loss: SNDR loss with 40 ps rms DAC clock jitter against none, model | ≤ 1.0 dB | 0.444 | 0.733 | 0.061 | model |
-| dynamic_range: dynamic range, model | ≥ 74 dB (stretch) | 81.38 | 81.21 | 81.73 | model |
-| gain: modulator gain, set by the input resistors and the DAC capacitor, model (reported, not bound) | reported | 0.919 | 0.77 | 1.106 | model |
-| agree_m05: \|model - transistors\| ones density at -0.5 FS, sinc2 over 256 clocks | ≤ 0.005 | 0.00098 | 0.00018 | 0.00195 | model against extracted |
-| agree_zero: \|model - transistors\| ones density at 0 FS, sinc2 over 256 clocks | ≤ 0.005 | 0.00018 | 6e-05 | 0.00037 | model against extracted |
-| agree_p05: \|model - transistors\| ones density at +0.5 FS, sinc2 over 256 clocks | ≤ 0.005 | 0.00153 | 0.00031 | 0.00201 | model against extracted |
-| offset_3sigma: input-referred offset under mismatch, mean +/- 3 sigma of 30 samples, transistors | -8 to 8 mV | -6.58 to 5.201 |  |  | extracted core, schematics |
-| zero_density: untrimmed ones density at zero input, sinc2 average, transistors | 0.495 to 0.505 | 0.4996 | 0.4997 | 0.5 | extracted core, schematics |
-| settle_density: every 64-clock ones density at zero input from 2 us after EN rises, transistors | 0.48 to 0.52 | 0.4844 to 0.5156 | 0.4844 to 0.5156 | 0.4844 to 0.5156 | extracted core, schematics |
-| convert_corners: main function at every corner: ones density at +0.5 FS DC, transistors (0.75 at unity gain) | 0.6 to 0.9 | 0.728 | 0.6919 | 0.7741 | extracted core, schematics |
-| power: supply and reference power at +0.5 FS, transistors | ≤ 2.0 mW | 1.176 |  |  | extracted core, schematics |
-| noise: input-referred noise averaged over 1 to 192 kHz, .noise estimate, transistors, 125 C | ≤ 150 nV/rtHz | 95.82 | 101.9 | 89.87 | extracted core, schematics |
-| ota1_pm: first-integrator OTA phase margin, differential loop, extracted once the core is drawn | ≥ 55 deg | 68.2 | 70.4 | 64.98 | extracted core, schematics |
+| convert_tt: main function at typical: SNDR of a -6 dBFS tone, transistors (device noise silent) | ≥ 68 dB | 71.36 |  |  | extracted core, schematics |
+| sndr: SNDR, -6 dBFS tone, model with thermal noise, worst corner | ≥ 68 dB | 72.8 | 72.97 | 73.31 | model |
+| jitter_loss: SNDR loss with 40 ps rms DAC clock jitter against none, model | ≤ 1.0 dB | 0.111 | 0.44 | 0.128 | model |
+| dynamic_range: dynamic range, model | ≥ 74 dB (stretch) | 79.48 | 77.62 | 80.66 | model |
+| gain: modulator gain, set by the input resistors and the DAC capacitor, model (reported, not bound) | reported | 0.923 | 0.773 | 1.105 | model |
+| agree_m05: \|model - transistors\| ones density at -0.5 FS, sinc2 over 256 clocks | ≤ 0.005 | 0.0014 | 0.00037 | 0.00232 | model against extracted |
+| agree_zero: \|model - transistors\| ones density at 0 FS, sinc2 over 256 clocks | ≤ 0.005 | 0.00012 | 6e-05 | 0.00018 | model against extracted |
+| agree_p05: \|model - transistors\| ones density at +0.5 FS, sinc2 over 256 clocks | ≤ 0.005 | 0.00153 | 0.00037 | 0.0022 | model against extracted |
+| settle_density: every 64-clock ones density at zero input from 2 us after EN rises, transistors | 0.48 to 0.52 | 0.5 | 0.5 | 0.5 | extracted core, schematics |
+| convert_corners: main function at every corner: ones density at +0.5 FS DC, transistors (0.75 at unity gain) | 0.6 to 0.9 | 0.7289 | 0.6929 | 0.7738 | extracted core, schematics |
+| power: supply and reference power at +0.5 FS, transistors | ≤ 2.0 mW | 1.177 |  |  | extracted core, schematics |
+| offset_3sigma: input-referred offset under mismatch, mean +/- 3 sigma of 30 samples, transistors | -8 to 8 mV | -3.444 to 2.738 |  |  | extracted core, schematics |
+| zero_density: untrimmed ones density at zero input, sinc2 average, transistors | 0.495 to 0.505 | 0.5 | 0.4999 | 0.5 | extracted core, schematics |
+| noise: input-referred noise averaged over 1 to 192 kHz, .noise estimate, transistors, 125 C | ≤ 150 nV/rtHz | 94.68 | 104.1 | 85.98 | extracted core, schematics |
+| ota1_pm: first-integrator OTA phase margin, differential loop, extracted once the core is drawn | ≥ 55 deg | 70.59 | 72.95 | 67.1 | extracted core, schematics |
 | ota2_pm: second-integrator OTA phase margin, differential loop, schematic | ≥ 55 deg | 72.88 | 75.82 | 68.53 | schematic OTA2 |
-| ota1_cmfb_pm: first OTA common-mode feedback loop phase margin | ≥ 50 deg | 66.87 | 57.98 | 68.47 | extracted core, schematics |
+| ota1_cmfb_pm: first OTA common-mode feedback loop phase margin | ≥ 50 deg | 70.42 | 62.15 | 71.86 | extracted core, schematics |
 | ota2_cmfb_pm: second OTA common-mode feedback loop phase margin | ≥ 50 deg | 67.74 | 69.12 | 63.15 | schematic OTA2 |
 | bias_startup: bias current settles within 1% of its final value after EN rises and after VDD ramps up, from zero current | ≤ 1.0 us | 0.1033 | 0.1064 | 0.09231 | extracted core, schematics |
-| core_pairs: worst relative mismatch of the core's resistor and capacitor pairs after extraction | ≤ 0.5 % | 0.2853 | 0.26 | 0.3169 | extracted core, schematics |
+| core_pairs: worst relative mismatch of the core's resistor and capacitor pairs after extraction | ≤ 0.5 % | 0.2853 | 0.2597 | 0.3165 | extracted core, schematics |
 | logic_bench: self-checking bench of the production test logic, failed checks | ≤ 0 | 0 |  |  | RTL in Icarus |
 | logic_reset: outputs unknown after reset, Icarus | ≤ 0 | 0 |  |  | RTL in Icarus |
 | logic_setup: setup slack at the slow and fast corners, 5% derate, routed | ≥ 0 ns | 6.758 |  |  | routed, OpenROAD |
 | logic_hold: hold slack at the slow and fast corners, 5% derate, routed | ≥ 0 ns | 0.1053 |  |  | routed, OpenROAD |
 | logic_route: detailed-route and antenna violations after the stock flow | ≤ 0 | 0 |  |  | routed, OpenROAD |
-| ron_low_supply: discharge switch on-resistance against R_DAC, fast devices at 125 C and 1.08 V | ≤ 10 % |  |  | 7.189 | extracted core, schematics |
-| scr_window: SCR discharge window over its time constant, which sets the jitter loss | ≥ 6 | 8.674 | 7.108 | 10.59 | extracted core, schematics |
+| ron_low_supply: discharge switch on-resistance against R_DAC, fast devices at 125 C and 1.08 V | ≤ 10 % |  |  | 7.084 | extracted core, schematics |
+| model_tone: SNDR of the model on the tone bench's stimulus, 2,048 clocks from 2.03 us, noise off | ≥ 68 dB | 73.14 |  |  | model |
+| scr_window: SCR discharge window over its time constant, which sets the jitter loss | ≥ 6 | 8.676 | 7.124 | 10.58 | extracted core, schematics |
+| scr_feedback: SCR DAC charge of a one taken from SUMP against SUMN, and given by a zero; at least half of its design value, 0.4 V on 408 fF a side (326 fC) | ≥ 163 fC | 343.4 | 375.8 | 309.4 | extracted core, schematics |
+| dac2_feedback: x2 lowered by a one and raised by a zero, DAC2 switched by clkgen; at least half of its design step (81 mV) | ≥ 40 mV | 90.01 | 74.26 | 108.8 | extracted core, schematics |
 | comp_decision: comparator decision for a 1 mV input, D and DB and VALID settled | ≤ 3 ns | 0.8785 | 1.999 | 0.5929 | extracted core, schematics |
 | comp_hold: decision held by the NOR latch through all of phi2 (1 = held) | ≥ 1 | 1 | 1 | 1 | extracted core, schematics |
 | clock_gap: non-overlap between phi1 and phi2 | ≥ 0.2 ns | 0.4464 | 0.6933 | 0.3459 | extracted core, schematics |
 | clock_logic: D gating of the charge and DAC2 switches and the BS level for both decisions (1 = right) | ≥ 1 | 1 | 1 | 1 | extracted core, schematics |
-| discharge_ron: bootstrapped discharge switch on-resistance against R_DAC | ≤ 10 % | 5.033 | 7.232 | 5.03 | extracted core, schematics |
+| discharge_ron: bootstrapped discharge switch on-resistance against R_DAC | ≤ 10 % | 4.97 | 7.079 | 4.975 | extracted core, schematics |
 | comp_kickback: differential kickback of the comparator at the OTA2 output | ≤ 10 mV | 6.434 | 3.168 | 8.254 | extracted core, schematics |
 | clock_overlap: phi1 and phi2 never high together after start-up (1 = never) | ≥ 1 | 1 | 1 | 1 | extracted core, schematics |
-| x1_swing: first integrator's differential peak within the periods at +0.5 FS | ≤ 0.5 V | 0.431 | 0.4116 | 0.442 | extracted core, schematics |
-| x2_swing: second integrator's differential peak within the periods at +0.5 FS | ≤ 0.5 V | 0.3125 | 0.2251 | 0.3717 | extracted core, schematics |
+| x1_swing: first integrator's differential peak within the periods at +0.5 FS | ≤ 0.5 V | 0.4555 | 0.451 | 0.4777 | extracted core, schematics |
+| x2_swing: second integrator's differential peak within the periods at +0.5 FS | ≤ 0.5 V | 0.3272 | 0.2724 | 0.4368 | extracted core, schematics |
 
 The modulator gain moves with Rin and C_DAC over the corners, from 0.770 at ss_cold to 1.106 at ff_hot (0.919 at tt), because the bcs and wcs passives move both by about 10 % in the same direction and the gain goes with 1/(Rin C_DAC). A decimation filter that needs an absolute scale must be trimmed for it. The transistor tone at tt gives 73.15 dB SNDR with HD2 -74.1 dBc and HD3 -80.1 dBc over 2,048 clocks, device noise silent. At the crossing of ss devices with bcs passives the same bench gives 75.35 dB (`doc/crossings.md`).
 
@@ -108,7 +111,7 @@ The curves are drawn by `scripts/datasheet_plots.py`. The amplitude and jitter c
 
 A sensor's input sits close to zero, and there a second-order loop with a one-bit quantiser makes idle tones. With a small DC input x (as a fraction of full scale) the bitstream settles into a pattern that slips once every 1/(g x) clocks, so its tone lies near g x fs. It falls inside the 192 kHz band for inputs below about 0.0054 FS at tt, 0.0065 FS at ss_cold and 0.0045 FS at ff_hot, where the gain g differs. With the DAC capacitor split, the SCR charges of a one and a zero agree within 0.01 %, so the loop's own offset hardly moves this law (the tone of 0.005 FS lies at 179 kHz at tt, against 177 kHz for g x fs).
 
-The worst spur is -78.7 dBFS at tt (0.005 FS, 179.3 kHz), -78.5 dBFS at ss_cold (0.003 FS, 177.5 kHz) and -78.5 dBFS at ff_hot (0.0045 FS, 183.4 kHz), 3.6, 4.5 and 2.0 dB over the integrated in-band noise at those inputs. Above 0.0075 FS the largest in-band bin lies between -93 and -99 dBFS at every corner, as for the ideal loop (-94 to -99 dBFS), and it is a peak of the noise and not a tone. The ideal loop's worst tone is -81.9 dBFS at 0.005 FS. The thermal noise of the model (0.4 mFS rms a clock at tt) is too small to dither the tones away.
+The picture is from the run of the parameter files with DAC2's tail; the worst-spur figures and the table below are from the same map made earlier on 2026-12-24 with the files before the tail, and were not written again from the new run. The worst spur is -78.7 dBFS at tt (0.005 FS, 179.3 kHz), -78.5 dBFS at ss_cold (0.003 FS, 177.5 kHz) and -78.5 dBFS at ff_hot (0.0045 FS, 183.4 kHz), 3.6, 4.5 and 2.0 dB over the integrated in-band noise at those inputs. Above 0.0075 FS the largest in-band bin lies between -93 and -99 dBFS at every corner, as for the ideal loop (-94 to -99 dBFS), and it is a peak of the noise and not a tone. The ideal loop's worst tone is -81.9 dBFS at 0.005 FS. The thermal noise of the model (0.4 mFS rms a clock at tt) is too small to dither the tones away.
 
 ![Largest in-band spur and in-band noise against DC input, model at three corners and the ideal loop](idle_tones.png)
 
@@ -160,7 +163,7 @@ The worst spur is -78.7 dBFS at tt (0.005 FS, 179.3 kHz), -78.5 dBFS at ss_cold 
 | 0.0475 | -96.5 at 158.2 | -83.1 | -96.8 at 139.5 | -84.5 | -95.2 at 38.7 | -82.2 | -99.3 at 169.3 | -84.1 |
 | 0.05 | -95.5 at 163.5 | -82.7 | -94.1 at 191.0 | -84.4 | -94.4 at 159.4 | -81.6 | -96.2 at 188.1 | -83.9 |
 
-The map comes from the real-number model with the parameters of each corner, by `make idle-tones` on 2026-12-24 (`scripts/idle_tones.py`, 23 minutes on two cores). The parameters are the files `tests/cases/params_*.txt` of the split DAC capacitor, tt from `make params-tt` and the others from `signoff sim signoff/dobex.toml model` at ss_cold and ff_hot on 2026-12-24, on the extracted core and the other blocks' schematics. Each input is one record of 65,536 clocks after 512 clocks of settling, thermal noise on, seed 1. The spectrum is that of the model bench (periodic Hann window), the spur is the largest bin from 1.2 to 192 kHz together with the bin either side, in dBFS of a full-scale sine, and the noise is the rest of that band. The ideal column is a second-order loop with the noise transfer (1 - 1/z)^2, the gain of tt (0.923) and the same input noise, computed in the script. It shows the same tones, sweeping through the band at the same rate and reaching -82 dBFS, so they belong to the loop and are no artefact of the model. Note that the tone moves by about 17 kHz for each step of 0.0005 FS, so an input between two steps can give a stronger tone than the map shows.
+The map comes from the real-number model with the parameters of each corner, by `make idle-tones` on 2026-12-24 (`scripts/idle_tones.py`, 46 minutes on two cores while the machine ran CI). The parameters are the files `tests/cases/params_*.txt` of the split DAC capacitor with DAC2's tail, tt from `make params-tt` and the others from `signoff sim signoff/dobex.toml model` at ss_cold and ff_hot on 2026-12-24, on the extracted core and the other blocks' schematics. Each input is one record of 65,536 clocks after 512 clocks of settling, thermal noise on, seed 1. The spectrum is that of the model bench (periodic Hann window), the spur is the largest bin from 1.2 to 192 kHz together with the bin either side, in dBFS of a full-scale sine, and the noise is the rest of that band. The ideal column is a second-order loop with the noise transfer (1 - 1/z)^2, the gain of tt (0.923) and the same input noise, computed in the script. It shows the same tones, sweeping through the band at the same rate and reaching -82 dBFS, so they belong to the loop and are no artefact of the model. Note that the tone moves by about 17 kHz for each step of 0.0005 FS, so an input between two steps can give a stronger tone than the map shows.
 
 A sinc decimator by 100 (output rate 384 kHz) takes a few dB off these tones, because they lie near the band edge, and it folds the shaped noise around each multiple of 384 kHz into the band. The table gives, for the worst spur of each corner, the decimator's response at the spur and at its first image (384 kHz less the spur, whose content folds onto the spur), and the spur and the in-band noise at the output, both taken from the decimated record itself.
 

@@ -73,7 +73,7 @@ A fault reruns its row at every corner. The swapped SCR resistors and the swappe
 | scr_feedback: charge of a one taken from SUMP against SUMN, ≥ 163 fC | `charge` | 16 clocks, held summing nodes | 344.7 fC | 377.0 fC | 310.3 fC | -344.7, -377.0, -310.3 fC |
 | dac2_feedback: x2 lowered by a one and raised by a zero, ≥ 40 mV | `dac2` | 23 clocks | 90.0 mV | 74.3 mV | 108.8 mV | -90.0, -74.3, -108.8 mV |
 
-Each bound is half of the design value: 2 C_DAC Vref = 326 fC for the SCR DAC, and 0.4 V across R_D2 for 12.5 ns into C2 on each side, 81 mV differential, for DAC2. `charge` reads the decision from D at the start of each window, so the figure keeps its meaning if the decision sequence changes. `dac2` runs the bias cell, clkgen, int2 and the comparator as a load, with the first integrator's outputs held at VCM and D alternating as in `charge`. It reads x2 1 ns before three falling CLK edges from clock 20.5 on, well after RUN, which rises at clock 7 at tt, 6 at ff_hot and 9 at ss_cold. The faults were checked by hand in copies of the project with each patch applied by `patch -p1` and built as its `[[fault]]` entry says, with `signoff sim signoff/dobex.toml charge --corner CORNER` and the same for `dac2` (2026-12-24, extracted core).
+Each bound is half of the design value: 0.4 V on each side's 408 fF, or 326 fC between the summing nodes, for the SCR DAC, and 0.4 V across R_D2 for 12.5 ns into C2 on each side, 81 mV differential, for DAC2. `charge` reads the decision from D at the start of each window, so the figure keeps its meaning if the decision sequence changes. `dac2` runs the bias cell, clkgen, int2 and the comparator as a load, with the first integrator's outputs held at VCM and D alternating as in `charge`. It reads x2 1 ns before three falling CLK edges from clock 20.5 on, well after RUN, which rises at clock 7 at tt, 6 at ff_hot and 9 at ss_cold. The faults were checked by hand in copies of the project with each patch applied by `patch -p1` and built as its `[[fault]]` entry says, with `signoff sim signoff/dobex.toml charge --corner CORNER` and the same for `dac2` (2026-12-24, extracted core, before the DAC capacitor was split; the whole run in the README catches both again on the split capacitor).
 
 ### Bench times
 

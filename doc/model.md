@@ -8,11 +8,12 @@ The state is kept as differential voltages. For each integrator, y is the charge
 
     dy1/dt = (u - v1) / (Rin C1) - 2 i_scr(t) / C1
     dy2/dt = (x1 - v2) / (R2 C2) - [2 i_d2 + v2 / R_D2] / C2      (the bracket only in phi2)
+             - 2 q_tail exp(-(t - t_off)/tau_d2) / (tau_d2 C2)       (from phi2's end to the next phi2)
     dx/dt  = 2 pi GBW (v - g(x)),   g(x) = offset + x/A + a2 x^2 + a3 x^3
 
 The OTA step is taken exactly for the linear part, and x is clipped at its output limits. When x is clipped, v grows and the input current drops, as it does in the circuit. In test mode the input is u = 0 and the mid-points see VCM through Rin/2, so the first term becomes -2 v1 / (Rin C1).
 
-The SCR pulse of a decision d after the decision before it carries one of four charges (q_pos_pos, q_pos_neg for d = +1 after +1 or -1, and q_neg_pos, q_neg_neg for d = -1), plus c_sum times the summing-node voltage at the start of the period. C_DAC discharges to that voltage, so the charge grows with it, and c_sum comes out near C_DAC plus the switches' and wiring's share. It flows as q exp(-(t - t_on)/tau)/tau between the φ2 edges t_on and t_off, and what has not flowed by t_off is lost. DAC2 conducts i_d2_pos or i_d2_neg in the same window. Because φ2 ends just after the comparator edge on the drawn core, the part of both pulses after the period end is applied at the start of the next period, after that period's decision.
+The SCR pulse of a decision d after the decision before it carries one of four charges (q_pos_pos, q_pos_neg for d = +1 after +1 or -1, and q_neg_pos, q_neg_neg for d = -1), plus c_sum times the summing-node voltage at the start of the period. C_DAC discharges to that voltage, so the charge grows with it, and c_sum comes out near C_DAC plus the switches' and wiring's share. It flows as q exp(-(t - t_on)/tau)/tau between the φ2 edges t_on and t_off, and what has not flowed by t_off is lost. DAC2 conducts i_d2_pos or i_d2_neg in the same window. When its switches open at the end of φ2, the ends of R_D2 that they drove are left floating at the reference, and their charge (the resistor's own capacitance to the substrate, the switches' junctions and the wire) flows on into C2 through R_D2. The model gives this tail the measured charge q_d2_tail a side, signed by the decision, with the time constant tau_d2, from the φ2 end until the next φ2 start, when the switches drive those ends again. Most of it arrives after the next decision (section Looking for the mechanism). Because φ2 ends just after the comparator edge on the drawn core, the part of both pulses after the period end is applied at the start of the next period, after that period's decision.
 
 The input u is the testbench's `vin` plus `vos` plus white noise. The noise is drawn once a period with a standard deviation of vn sqrt(fs/2), which gives a density vn up to fs/2, and vn is the `noise` bench's input-referred figure at the same corner. Jitter moves t_on and t_off by independent Gaussian draws of `+jitter_ps` rms. The noise and the jitter have their own random streams from `+seed`, so a run with jitter has exactly the noise sequence of the run without it.
 
@@ -34,6 +35,7 @@ With `+dac=rz` the same charge per clock flows as a constant current within the 
 | t2_delay, t2_advance | φ2 start after the middle of the period, and φ2 end before the next rising edge (negative when it ends after) | `charge`: P2 against CLK |
 | r2, c2 | second integrator resistor and capacitor | `int2`: input ramp |
 | r_d2, i_d2_pos, i_d2_neg | DAC2 resistor and current a side | `int2`: DAC2 ramps |
+| q_d2_tail, tau_d2 | charge a side that DAC2 gives after its switches open, and the time in which 1 - 1/e of it has flowed | `int2`: the charge state after each DAC2 ramp, with the reset still open |
 | gain1, offset1, a2_1, a3_1, x1_min, x1_max | OTA1 DC transfer | `ota1`: slow ramps of the core's integrator |
 | gbw1 | OTA1 gain-bandwidth | `ota1`: output over summing node for a 10 MHz tone |
 | gain2 ... x2_max, gbw2 | the same for OTA2 | `int2` |
@@ -43,6 +45,8 @@ With `+dac=rz` the same charge per clock flows as a constant current within the 
 The decks are in `benches/characterise/`, and none of them closes the loop, so the agreement rows judge a model whose every number comes from a block. `charge` holds the summing nodes, OTA1's outputs, the C1 plates and the CMFB sense at VCM and lets the comparator decide from a 10 mV input set half a period before each rising edge, so that D, DB and VALID reach the clock generator as they do in the loop. The decisions run 1 0 1 0 1 1 and then 0 0 0 1 0 1 1 1, which gives every pair of a decision and the one before it twice, and the charge of a clock is what the holding sources take between rising CLK edges 2 ns late, so the charge that the φ1 charging step couples into the summing nodes counts with its own decision. The deck runs four times: at VCM, at +20 and -20 mV differential with the inputs beside the summing nodes so that Rin carries nothing, and at VCM with 0.1 V at the inputs for Rin. The script checks that every counted clock of the two slope runs gives the same slope, because at ss_cold the operating point falls back to a transient one. The time constant is fitted to the voltage across both R_DAC from 1 to 6 ns into φ2.
 
 Both OTA decks run transients from the zero state with EN rising at 100 ps, as the chip starts, because at ss_cold the DC operating point of the front end fails through gmin and source stepping. After the bias has settled and the reset opens, a 10 MHz tone at the input gives the gain-bandwidth, and the input then steps to ±50 mV (±25 mV for the second integrator, whose R2 C2 is shorter), so that the integrating capacitor ramps the output slowly through its whole range, once down and once up. The summing nodes follow the DC transfer but lag it by the ramp rate over the gain-bandwidth, about 0.2 mV at 0.3 V/µs, with opposite signs in the two directions, so the script averages the summing-node voltages of both ramps at each output voltage. The OTA1 deck holds the DAC in its φ1 state and the second integrator in reset, so that R2 loads OTA1 into a virtual ground, as in the loop, and drives the input symmetrically about VCM. An OTA is fitted where its incremental gain is at least half its value at zero output, and its output limit is where that gain has fallen to a fifth. The OTA1 deck also records half the difference of the two input currents, and C1 a side is twice that current over the rate of the charge state (x1 plus the summing-node voltage) where the output lies within ±0.2 V on the rising ramp. The script checks the orientations it finds against each other (the ramp of x1, the sweeps, the comparator sense and the signs of all four feedback charges) and stops if any disagree.
+
+The second integrator's deck opens its reset for three short ramps before the slow ones: the input stepped to 0.1 V, then DAC2 for a one and for a zero, each 15 ns with its switches driven by ideal sources. R2 over its current and the rate of the charge state give R2 and C2, and the DAC2 ramps give i_d2 and R_D2. After each DAC2 ramp the reset stays open for 15 and 10 ns, so that the charge state goes on moving while the floating ends of R_D2 empty into C2. That further change, times C2/2, is q_d2_tail, and the time in which it reaches 1 - 1/e of itself is tau_d2; the script stops if the tail moves against its ramp, has no time constant in the record, or still moves by more than 2 % of itself over the last tenth of the window.
 
 ## Figures of the bench
 
@@ -60,7 +64,7 @@ We average over eight seeds because one 65,536-point record scatters by about 0.
 
 ## Characterisation and results
 
-The table is the parameter file of each corner, written by the characterisation of `signoff sim signoff/dobex.toml model --corner CORNER` on 2026-12-24 (`make params-tt` at tt), with C_DAC split into 408 fF a side, on the drawn core simulated from its extracted layout with each device's fingers merged, and the other blocks as schematics.
+The table is the parameter file of each corner, written by the characterisation of `signoff sim signoff/dobex.toml model --corner CORNER` on 2026-12-24 after DAC2's tail was added (the files in `tests/cases/`), with C_DAC split into 408 fF a side, on the drawn core simulated from its extracted layout with each device's fingers merged, and the other blocks as schematics.
 
 | Parameter | Unit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -80,7 +84,9 @@ The table is the parameter file of each corner, written by the characterisation 
 | c2 | pF | 1.010 | 1.110 | 0.910 |
 | r_d2 | kΩ | 121.2 | 129.5 | 116.5 |
 | i_d2_pos | µA | 3.190 | 2.917 | 3.481 |
-| i_d2_neg | µA | 3.190 | 2.917 | 3.481 |
+| i_d2_neg | µA | 3.190 | 2.918 | 3.481 |
+| q_d2_tail | fC | 6.31 | 6.23 | 6.36 |
+| tau_d2 | ns | 1.538 | 1.682 | 1.398 |
 | gain1 | V/V | 597 | 756 | 456 |
 | gbw1 | MHz | 219 | 180 | 282 |
 | offset1 | µV | 0.02 | 0.01 | 2.19 |
@@ -99,13 +105,13 @@ The four SCR charges differ by the decision before them, and almost wholly in on
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| sndr_db | 74.68 dB | 74.88 dB | 74.16 dB |
-| jitter_loss_db | 0.31 dB | 0.41 dB | -0.05 dB |
-| dr_db | 80.85 dB | 80.65 dB | 81.36 dB |
-| gain | 0.923 | 0.774 | 1.105 |
-| tone_sndr_db (tone bench's stimulus, noise off) | 74.62 dB | 74.73 dB | 75.89 dB |
+| sndr_db | 72.80 dB | 72.97 dB | 73.31 dB |
+| jitter_loss_db | 0.11 dB | 0.44 dB | 0.13 dB |
+| dr_db | 79.48 dB | 77.63 dB | 80.66 dB |
+| gain | 0.923 | 0.773 | 1.105 |
+| tone_sndr_db (tone bench's stimulus, noise off) | 73.14 dB | 73.38 dB | 78.48 dB |
 
-These figures come from the same model bench runs (model, with parameters from the merged-finger extracted core and the schematics), not from a whole run. The SCR window over its time constant, from these parameters, is 9.8 at tt, 8.1 at ss_cold and 11.8 at ff_hot. The jitter loss at ff_hot lies under the scatter of eight paired records: four sets of eight seeds gave -0.05, 0.00, +0.15 and +0.33 dB with the ff_hot parameters, and all 32 together 0.10 dB (hand runs of `scripts/model.py`'s model, 2026-12-24), so the bench prints the figure as it comes, below zero too.
+These figures come from the same model bench runs (model, with parameters from the merged-finger extracted core and the schematics), not from a whole run. Before the model carried DAC2's tail the same runs gave sndr_db 74.68, 74.88 and 74.16 dB and dr_db 80.85, 80.65 and 81.36 dB: the tail costs the model 1.2 to 1.9 dB of SNDR and 0.7 to 3.0 dB of dynamic range, and moves the tone record's six noise bins by its scatter. The SCR window over its time constant, from these parameters, is 9.8 at tt, 8.1 at ss_cold and 11.8 at ff_hot. The jitter loss at ff_hot lies under the scatter of eight paired records: before the tail, four sets of eight seeds gave -0.05, 0.00, +0.15 and +0.33 dB with the ff_hot parameters, and all 32 together 0.10 dB (hand runs of `scripts/model.py`'s model, 2026-12-24), so the bench prints the figure as it comes, below zero too.
 
 At ss_cold the `noise` deck's DC operating point fails through gmin and source stepping and ngspice falls back to a transient one. The deck prints the operating point first, and the characterisation keeps a fallback point only where OTA1's output common mode and differential output and OTA2's output common mode lie within 50 mV of their working values. At ss_cold they are 28, 2.9 and -16 mV, against -2, 0.5 and -6 mV at tt, where the point converges.
 
@@ -216,7 +222,33 @@ The largest signal in the first integrator that the model draws from static meas
 | +0.4 V | 0.99982 | 0.99660 | -0.27 mV | -0.75 mV |
 | +0.5 V | 0.99925 | 0.99122 | -0.40 mV | -1.30 mV |
 
-The step S(0) is 137.9 mV at tt and 138.3 mV at ff_hot. Near OTA1's output limits the SCR step shrinks by up to 0.5 % at the ±0.4 V that x1 reaches in the tone records at ff_hot, and the leak C(x1) grows to about twice what the model's static gain and cubic give there. Both were carried into a copy of the model as polynomials of x1 of degree 6, applied once a period, and the model's records were run again on the same eight noise files. At ff_hot the model read 74.63 dB, HD2 -80.64 and HD3 -83.21 dBc with both terms, 74.01 dB with the step term alone and 76.05 dB with the leak alone, which is within the model's own scatter. This mechanism is real but too small to explain the gap, so it was not added to the product model. The gap stands in the pending list.
+The step S(0) is 137.9 mV at tt and 138.3 mV at ff_hot. Near OTA1's output limits the SCR step shrinks by up to 0.5 % at the ±0.4 V that x1 reaches in the tone records at ff_hot, and the leak C(x1) grows to about twice what the model's static gain and cubic give there. Both were carried into a copy of the model as polynomials of x1 of degree 6, applied once a period, and the model's records were run again on the same eight noise files. At ff_hot the model read 74.63 dB, HD2 -80.64 and HD3 -83.21 dBc with both terms, 74.01 dB with the step term alone and 76.05 dB with the leak alone, which is within the model's own scatter. This mechanism is real but too small to explain the gap, so it was not added to the product model.
+
+The spectra say where the rest lies. The power of the eight records averaged bin by bin, transistors over model, in bands of the 2,048-bin record (same records and model runs as the table above, summed by a hand-run script, 2026-12-24, not kept):
+
+| Bins | 5-10 | 11-20 | 21-50 | 51-100 | 101-200 | 201-400 | 401-1024 |
+|---|---|---|---|---|---|---|---|
+| tt | +3.7 dB | -0.1 dB | +4.5 dB | +4.1 dB | +5.3 dB | +2.3 dB | -0.8 dB |
+| ff_hot | +7.2 dB | -0.2 dB | +4.7 dB | +6.2 dB | +4.4 dB | +2.9 dB | -0.7 dB |
+
+The transistors carry 4 to 6 dB more noise from 0.4 to 4 MHz at both corners, and less near fs/2, so their noise transfer is shaped differently: this is the loop, not the first integrator's linearity. Moving any one of the model's loop numbers by 10 % (i_d2, r_d2, c1, c2, r2), halving gbw1, doubling tau or tripling t2_delay moved those bands by 1.5 dB at most. Nor is it the simulator: a 512-clock transistor record of the ff_hot tone with the currents into the summing nodes and both R_DAC saved, run at the benches' `reltol=5e-4`, at `reltol=5e-5`, with a 50 ps step limit and with the trapezoidal rule (hand-run decks, 2026-12-24, not kept), left the same per-period residual of the first integrator's charge balance, 140 to 160 µV of x1 in each.
+
+The second integrator's output in the tone records shows the difference. Regressing the change of x2 over each sixteenth of a period on the decisions (record 1 at ff_hot), a decision's DAC2 pulls x2 by 12.4 mV a sixteenth through φ2, as in the model, but after φ2 has ended x2 goes on moving the same way by 13.5, 5.8, 1.5 and 0.5 mV in the next four sixteenths, 21 mV in all, where the model moves 3.3 mV (OTA2's own lag). A transient of the modulator saving DAC2's nodes (hand-run deck, ff_hot, 2026-12-24) shows why: when the switches open, the ends of R_D2 that they drove (FA and FB in `cells/int2.sch`) float at the reference and decay towards the summing node's voltage in about 2.5 ns, emptying the resistor's own substrate capacitance, the switches' junctions and the wire into C2 through R_D2. The characterisation measured DAC2 only as a steady current, with the reset closing as the switches opened, and so missed this charge, which lands after the comparator's next decision. The second integrator's deck now keeps the reset open after each DAC2 ramp: the tail is 6.36 fC a side at ff_hot, 6.31 at tt and 6.23 at ss_cold, 12 to 13 % of DAC2's charge, with tau_d2 of 1.40, 1.54 and 1.68 ns, and the model carries it (section Loop equations).
+
+The model's records on the same eight noise files with the new parameters (`scripts/tone_average.py --reuse` on the runs above, with `tests/cases/params_tt.txt` and `params_ff_hot.txt`, 2026-12-24, 8 s each; the band table below it from the same hand-run script):
+
+| K = 8 | tt, transistors | tt, model with tail | ff_hot, transistors | ff_hot, model with tail |
+|---|---|---|---|---|
+| SNDR, mean noise-to-signal | 72.14 dB | 73.23 dB | 67.87 dB | 73.30 dB |
+| HD2 (floor) | -80.88 dBc (-83.51) | -83.81 dBc (-88.74) | -76.78 dBc (-80.38) | -85.64 dBc (-89.02) |
+| HD3 (floor) | -82.96 dBc (-86.25) | -81.74 dBc (-84.08) | -75.60 dBc (-81.40) | -85.61 dBc (-83.33) |
+
+| Bins, transistors over model with tail | 5-10 | 11-20 | 21-50 | 51-100 | 101-200 | 201-400 | 401-1024 |
+|---|---|---|---|---|---|---|---|
+| tt | +1.1 dB | -2.5 dB | +1.3 dB | +1.8 dB | +3.2 dB | +1.8 dB | -0.7 dB |
+| ff_hot | +6.0 dB | -2.0 dB | +2.8 dB | +2.7 dB | +3.4 dB | +1.9 dB | -0.5 dB |
+
+At tt the tail closes the gap to 1.08 dB of SNDR, with HD2 2.9 dB over the model's and HD3 under it, which meets the comparison's 3 dB and misses its 1 dB by 0.08 dB, within the model's own scatter of about 0.8 dB over eight records. At ff_hot it halves the excess between 0.4 and 4 MHz, but the transistors' SNDR stays 5.4 dB under the model's and their HD2 and HD3 stand 8.9 and 10.0 dB over it, 3.6 and 5.8 dB over the floor of eight records. The model moves most towards the transistors at ff_hot when OTA2 is made slower: with gbw2 halved (a parameter copy, not a measurement) the in-band excess falls to 3.3 dB and the bands from 0.4 to 4 MHz to within 1.6 dB. OTA2's large-signal response at ff_hot, where DAC2's 3.5 µA steps and the SCR-kicked x1 drive it, is the next place to look; it is not characterised yet, and the gap at ff_hot stands in the pending list with these figures.
 
 
 ## Speed
