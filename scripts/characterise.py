@@ -483,15 +483,15 @@ def characterise(folder):
     k2 = ramp_rate(time2, state2, *window) / (sign1 * RAMP_INPUT)
     r2 = mean_between(time2, r2_drop, *window) / mean_between(time2, r2_current, *window)
     c2 = 1.0 / (r2 * k2)
-    i_d2_pos = -ramp_rate(time2, state2, *RAMPS["one"]) * c2 / 2
-    i_d2_neg = ramp_rate(time2, state2, *RAMPS["zero"]) * c2 / 2
+    rates = {name: ramp_rate(time2, state2, *RAMPS[name]) for name in ("one", "zero")}
+    i_d2_pos = -rates["one"] * c2 / 2
+    i_d2_neg = rates["zero"] * c2 / 2
     if not (k2 > 0 and r2 > 0 and i_d2_pos > 0 and i_d2_neg > 0):
         raise BenchError(f"second integrator rate {k2:.3g}, R2 {r2:.3g} or DAC2 currents "
                          f"{i_d2_pos:.3g}, {i_d2_neg:.3g} are not negative feedback")
     r_d2 = 0.5 * (abs(mean_between(time2, d2_drop, *RAMPS["one"])) / i_d2_pos
                   + abs(mean_between(time2, d2_drop_n, *RAMPS["zero"])) / i_d2_neg)
-    tails = [dac2_tail(time2, state2, ramp_rate(time2, state2, *RAMPS[name]), *TAILS[name])
-             for name in ("one", "zero")]
+    tails = [dac2_tail(time2, state2, rates[name], *TAILS[name]) for name in ("one", "zero")]
     q_d2_tail = float(np.mean([abs(change) for change, _ in tails])) * c2 / 2
     tau_d2 = float(np.mean([tau for _, tau in tails]))
 

@@ -78,3 +78,43 @@ def test_model_seeds_repeat_and_differ(tmp_path):
     other = model.run(image, PARAMS, 2048, dc=0.1, seed=6)
     assert np.array_equal(first, again)
     assert not np.array_equal(first, other)
+
+
+# DAC2's tail after phi2
+
+def tail_variant(tmp_path, name, share):
+    """The test parameters with DAC2's current all but off and its whole charge moved into the
+    tail, share times its design value, landing within 10 ps of phi2's end."""
+    values = model.read_params(PARAMS)
+    window = 0.5 / values["fs"] - values["t2_delay"] - values["t2_advance"]
+    changes = {"i_d2_pos": 1e-12, "i_d2_neg": 1e-12, "tau_d2": 1e-11,
+               "q_d2_tail": share * values["i_d2_pos"] * window}
+    path = tmp_path / f"{name}.txt"
+    with open(PARAMS) as source, open(path, "w") as target:
+        for line in source:
+            fields = line.split()
+            target.write(f"{fields[0]} {changes[fields[0]]!r}\n" if fields and fields[0] in changes else line)
+    return str(path)
+
+
+def longest_run(bits):
+    edges = np.flatnonzero(np.diff(bits) != 0)
+    return int(np.max(np.diff(np.concatenate([[-1], edges, [len(bits) - 1]]))))
+
+
+def test_model_tail_carries_dac2_charge_with_its_sign(tmp_path):
+    # The second integrator's feedback is what keeps a second-order loop stable. Carried by the
+    # tail alone it must do so with the sign of DAC2; at half its charge, against DAC2 or with
+    # none, the loop loses its damping and the tone's SNDR falls by tens of dB.
+    image = model.build(str(tmp_path))
+    found = {}
+    for name, share in (("full", 1.0), ("half", 0.5), ("against", -1.0), ("none", 0.0)):
+        params = tail_variant(tmp_path, name, share)
+        tone = model.run(image, params, 4096 + 256, tone=(-6.0, 7, 4096), noise=False)[256:]
+        bits = model.run(image, params, 4096 + 256, dc=0.1, noise=False)[256:]
+        found[name] = (model.tone_sndr(tone, 7), longest_run(bits))
+    nominal = model.run(image, PARAMS, 4096 + 256, tone=(-6.0, 7, 4096), noise=False)[256:]
+    assert found["full"][0] > 65 and found["full"][1] <= 6
+    assert model.tone_sndr(nominal, 7) > found["full"][0]   # the tail lands later than phi2
+    for name in ("half", "against", "none"):
+        assert found[name][0] < 55 and found[name][1] >= 10
