@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before design work by reading and hand calculation, and a second
 review of the plan followed with three more cases (9 to 11). The first cut was reviewed
-in turn (12 to 20), and the built specification once more (21 to 26) and again (27 to 31), and each of those cases was answered with its own run. The table keeps each failing
+in turn (12 to 20), and the built specification once more (21 to 26) and again (27 to 32), and each of those cases was answered with its own run. The table keeps each failing
 case that held, how the design answers it, and the test or run that covers it. Figures
 named here come from schematic runs of ``signoff sim`` unless a row says otherwise.
 
@@ -277,3 +277,17 @@ named here come from schematic runs of ``signoff sim`` unless a row says otherwi
      - Made again from the parameter files of the split DAC capacitor, with the
        datasheet's idle-tone section.
      - ``make idle-tones``
+   * - 32
+     - The charging switches of C_DAC closed with P1 while the SCR switch's bootstrapped
+       gate was still high, so part of the charging current reached the summing node, the
+       more the earlier the comparator decided: the SCR charge of a one after a one grew by
+       1.35 % from 0.1 to 400 mV of comparator input at ff_hot. The error follows |x2|; in
+       the model it cost 3.9 dB of the averaged tone's SNDR at ff_hot and the noise shaping
+       of a -70 dBFS tone.
+     - high
+     - The charging switches' gates take p1_late as a third input, so they close after GA
+       and GB are down, and the charge is the same for every comparator input at every
+       corner. The characterisation measures the charge at 1, 100 and 400 mV of comparator
+       input and the model carries it, so a return of the leak shows in the model's rows.
+     - overdrive tests in ``tests/test_characterise.py`` and ``tests/test_model.py``;
+       ``dynamic_range`` and ``sndr`` through the characterisation; ``make tone-average``

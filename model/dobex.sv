@@ -5,7 +5,8 @@
 // Each OTA is a single-pole amplifier with its measured gain, bandwidth, offset, second- and
 // third-order terms and output limits, and the summing-node voltage follows from the charge on
 // the integrating capacitor and the OTA output. The SCR charge of a decision depends on the
-// decision before it and grows with the summing-node voltage, which C_DAC discharges to. DAC2's
+// decision before it, grows with the summing-node voltage, which C_DAC discharges to, and grows
+// with the comparator's overdrive, which sets when in the period the decision arrives. DAC2's
 // switched resistor ends keep their charge when phi2 ends and give it to C2 through R_D2 as an
 // exponential tail, most of it after the next decision. Every value comes from the parameter
 // file that scripts/characterise.py writes for one corner. The input noise is drawn from +seed,
@@ -27,6 +28,7 @@ module dobex_model (
 
   // parameters of the corner
   real fs, rin, c1, c_dac, c_sum, q_pos_pos, q_pos_neg, q_neg_pos, q_neg_neg, tau, t2_delay, t2_advance;
+  real dq_same_1mv, dq_same_100mv, dq_same_400mv, dq_change_1mv, dq_change_100mv, dq_change_400mv;
   real r2, c2, r_d2, i_d2_pos, i_d2_neg, q_d2_tail, tau_d2;
   real gain1, gbw1, offset1, a2_1, a3_1, x1_min, x1_max;
   real gain2, gbw2, offset2, a2_2, a3_2, x2_min, x2_max;
@@ -56,6 +58,7 @@ module dobex_model (
   real tail_q, tail_start;       // DAC2 tail of the decision before: signed charge a side, start
 
   integer decision, previous;
+  real overdrive;                // comparator input beyond its threshold at the decision, volts
   real previous_nrz;
   integer edges;
   bit decided_one;
@@ -108,6 +111,12 @@ module dobex_model (
     else if (name == "q_pos_neg") q_pos_neg = value;
     else if (name == "q_neg_pos") q_neg_pos = value;
     else if (name == "q_neg_neg") q_neg_neg = value;
+    else if (name == "dq_same_1mv") dq_same_1mv = value;
+    else if (name == "dq_same_100mv") dq_same_100mv = value;
+    else if (name == "dq_same_400mv") dq_same_400mv = value;
+    else if (name == "dq_change_1mv") dq_change_1mv = value;
+    else if (name == "dq_change_100mv") dq_change_100mv = value;
+    else if (name == "dq_change_400mv") dq_change_400mv = value;
     else if (name == "tau") tau = value;
     else if (name == "t2_delay") t2_delay = value;
     else if (name == "t2_advance") t2_advance = value;
@@ -170,6 +179,12 @@ module dobex_model (
     require_positive("q_pos_neg", q_pos_neg);
     require_positive("q_neg_pos", q_neg_pos);
     require_positive("q_neg_neg", q_neg_neg);
+    require("dq_same_1mv", dq_same_1mv);
+    require("dq_same_100mv", dq_same_100mv);
+    require("dq_same_400mv", dq_same_400mv);
+    require("dq_change_1mv", dq_change_1mv);
+    require("dq_change_100mv", dq_change_100mv);
+    require("dq_change_400mv", dq_change_400mv);
     require_positive("tau", tau);
     require("t2_delay", t2_delay);
     require("t2_advance", t2_advance);
@@ -232,6 +247,8 @@ module dobex_model (
     fs = UNSET; rin = UNSET; c1 = UNSET; c_dac = UNSET; c_sum = UNSET;
     q_pos_pos = UNSET; q_pos_neg = UNSET; q_neg_pos = UNSET; q_neg_neg = UNSET;
     tau = UNSET; t2_delay = UNSET; t2_advance = UNSET;
+    dq_same_1mv = UNSET; dq_same_100mv = UNSET; dq_same_400mv = UNSET;
+    dq_change_1mv = UNSET; dq_change_100mv = UNSET; dq_change_400mv = UNSET;
     r2 = UNSET; c2 = UNSET; r_d2 = UNSET; i_d2_pos = UNSET; i_d2_neg = UNSET; q_d2_tail = UNSET; tau_d2 = UNSET;
     gain1 = UNSET; gbw1 = UNSET; offset1 = UNSET; a2_1 = UNSET; a3_1 = UNSET; x1_min = UNSET; x1_max = UNSET;
     gain2 = UNSET; gbw2 = UNSET; offset2 = UNSET; a2_2 = UNSET; a3_2 = UNSET; x2_min = UNSET; x2_max = UNSET;
@@ -285,6 +302,7 @@ module dobex_model (
     y1 = 0.0; x1 = 0.0; y2 = 0.0; x2 = 0.0;
     decision = 1;
     previous = 1;
+    overdrive = 0.0;
     previous_nrz = 0.0;
     spill_charge = 0.0;
     spill_time = 0.0;
@@ -334,11 +352,23 @@ module dobex_model (
     return $exp(-(p - t0) / tau_d2) - $exp(-(q - t0) / tau_d2);
   endfunction
 
+  // growth of the SCR charge with the comparator's overdrive v (differential volts), linear in
+  // log10 v between the charge deck's inputs of 1, 10, 100 and 400 mV, zero at its 10 mV, and
+  // held beyond the ends
+  function automatic real overdrive_shift(input real v, input real at_1mv, input real at_100mv,
+                                          input real at_400mv);
+    real decade;
+    decade = $log10(v > 1.0e-3 ? (v < 0.4 ? v : 0.4) : 1.0e-3) + 2.0;
+    if (decade < 0.0) return -at_1mv * decade;
+    if (decade < 1.0) return at_100mv * decade;
+    return at_100mv + (at_400mv - at_100mv) * (decade - 1.0) / $log10(4.0);
+  endfunction
+
   // one clock period from the rising edge, decision already taken
 
   task automatic step_period;
     real start, stop, u, extra, s, s_nominal, i_d2, a, b, p, q, remaining, remaining_next, vs1, vs2, x1_old, drive, target;
-    real spill_time_now, spill_i_d2_now, noise, tail_now;
+    real spill_time_now, spill_i_d2_now, noise, tail_now, grown;
     integer k, first, last;
 
     start = period / 2.0 + t2_delay + sigma_jitter * gaussian(1);
@@ -353,7 +383,11 @@ module dobex_model (
     // signed SCR charge a side, by this decision and the one before, and its slope
     if (decision > 0) s = previous > 0 ? q_pos_pos : q_pos_neg;
     else s = previous > 0 ? -q_neg_pos : -q_neg_neg;
-    s = s + c_sum * (y1 - x1);
+    if (decision == previous)
+      grown = overdrive_shift(overdrive, dq_same_1mv, dq_same_100mv, dq_same_400mv);
+    else
+      grown = overdrive_shift(overdrive, dq_change_1mv, dq_change_100mv, dq_change_400mv);
+    s = s + (decision > 0 ? grown : -grown) + c_sum * (y1 - x1);
     s_nominal = s * delivered;
     i_d2 = decision > 0 ? i_d2_pos : -i_d2_neg;
     tail_now = decision > 0 ? q_d2_tail : -q_d2_tail;
@@ -446,6 +480,7 @@ module dobex_model (
       if (run) begin
         previous = decision;
         decision = (x2 > comp_offset) ? 1 : -1;
+        overdrive = x2 > comp_offset ? x2 - comp_offset : comp_offset - x2;
         decided_one = decision > 0;
         step_period();
       end

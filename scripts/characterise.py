@@ -29,7 +29,12 @@ SWEEP_STEP = 1e-3       # output grid of the ramped sweeps
 TONE_HZ = 10e6          # both OTA decks share the times of their tone and ramps
 OTA_TONE = (1.5e-6, 2.0e-6)
 OTA_RAMPS = ((6.05e-6, 14e-6), (14.05e-6, 22e-6))
-ORDER = ["fs", "rin", "c1", "c_dac", "c_sum", "q_pos_pos", "q_pos_neg", "q_neg_pos", "q_neg_neg", "tau", "t2_delay", "t2_advance",
+# the charge deck's base case again at these differential comparator inputs, in volts; the other
+# cases decide from 10 mV, where the overdrive terms are zero
+OVERDRIVES = {"od1": 1e-3, "od100": 100e-3, "od400": 400e-3}
+ORDER = ["fs", "rin", "c1", "c_dac", "c_sum", "q_pos_pos", "q_pos_neg", "q_neg_pos", "q_neg_neg",
+         "dq_same_1mv", "dq_same_100mv", "dq_same_400mv", "dq_change_1mv", "dq_change_100mv", "dq_change_400mv",
+         "tau", "t2_delay", "t2_advance",
          "r2", "c2", "r_d2", "i_d2_pos", "i_d2_neg", "q_d2_tail", "tau_d2",
          "gain1", "gbw1", "offset1", "a2_1", "a3_1", "x1_min", "x1_max",
          "gain2", "gbw2", "offset2", "a2_2", "a3_2", "x2_min", "x2_max",
@@ -152,7 +157,7 @@ def clock_windows(time, clock, p2, vdd, first, lag=0.2e-9):
     """Periods from each end of phi2, lag late, to the next, from the first-th rising clock edge on.
 
     Each window holds one phi2 pulse and, at its start, the charging step of the same decision,
-    which couples into the summing nodes just after the comparator has decided.
+    which couples into the summing nodes when that decision's charging switches close in phi1.
     """
     rises = crossings(time, clock, vdd / 2, True)
     if len(rises) < first + 4:
@@ -230,15 +235,31 @@ def pulse_timing(time, clock, p2, vpulse, vdd, rises):
             "t2_delay": float(np.mean(delays)), "t2_advance": float(np.mean(advances))}
 
 
+def overdrive_shifts(table, other, delivered):
+    """Growth of the charge a side from the base case's comparator input to another's.
+
+    Same is a decision after an equal one, change after the other; each is the mean over a one and
+    a zero, in the model's sense (positive when the charge grows), extrapolated past the window.
+    """
+    same = 0.5 * ((other[1, 1] - table[1, 1]) - (other[0, 0] - table[0, 0]))
+    change = 0.5 * ((other[1, 0] - table[1, 0]) - (other[0, 1] - table[0, 1]))
+    return same / delivered, change / delivered
+
+
 def dac_figures(records, vdd, first):
     """SCR DAC of the model from the held-node runs: charges, their slope, Rin and timing.
 
-    records maps base, plus, minus and input to (time, waves) of the charge deck. The charge of a
-    window is the pulse's whole charge times the share that the phi2 window delivers, and grows
-    with the summing-node voltage because C_DAC discharges to it.
+    records maps base, plus, minus, input and the overdrive runs od1, od100 and od400 to
+    (time, waves) of the charge deck. The charge of a window is the pulse's whole charge times the
+    share that the phi2 window delivers, grows with the summing-node voltage because C_DAC
+    discharges to it, and grows with the comparator's overdrive.
     """
+    names = ("base", "plus", "minus", "input") + tuple(OVERDRIVES)
+    missing = [name for name in names if name not in records]
+    if missing:
+        raise BenchError(f"charge records missing: {', '.join(missing)}")
     found = {}
-    for name in ("base", "plus", "minus", "input"):
+    for name in names:
         time, waves = records[name]
         if len(waves) != 11:
             raise BenchError(f"charge record {name} has {len(waves)} columns, 11 expected")
@@ -254,7 +275,7 @@ def dac_figures(records, vdd, first):
         if name == "base":
             timing = pulse_timing(time, clock, p2, (ra - sump) - (rb - sumn), vdd, rises)
     base = found["base"]
-    for name in ("plus", "minus", "input"):
+    for name in names[1:]:
         if not np.array_equal(found[name]["decisions"], base["decisions"]):
             raise BenchError(f"charge record {name} holds other decisions than the base record")
     delivered = 1.0 - math.exp(-timing["width"] / timing["tau"])
@@ -276,7 +297,12 @@ def dac_figures(records, vdd, first):
         raise BenchError(f"input run drove {extra:.3e} C for {drive:.3f} V")
     rin = 0.5 * drive * found["input"]["span"] / extra
 
+    # the charge against the comparator's overdrive, from the base case at each input
     figures = dict(timing)
+    for name, volts in OVERDRIVES.items():
+        same, change = overdrive_shifts(table, charge_table(found[name]["charges"], base["decisions"]), delivered)
+        figures[f"dq_same_{volts * 1e3:.0f}mv"] = same
+        figures[f"dq_change_{volts * 1e3:.0f}mv"] = change
     figures.update({
         "rin": rin, "c_sum": slope / delivered, "delivered": delivered,
         "q_pos_pos": table[1, 1] / delivered, "q_pos_neg": table[1, 0] / delivered,
@@ -448,7 +474,7 @@ def characterise(folder):
 
     # SCR DAC, Rin and phi2 from the held summing nodes
     records = {name: read_wrdata(os.path.join(folder, "charge", f"{name}.dat"))
-               for name in ("base", "plus", "minus", "input")}
+               for name in ("base", "plus", "minus", "input") + tuple(OVERDRIVES)}
     dac = dac_figures(records, vdd, CHARGE_FROM)
 
     # OTA1, in the model's orientation: the charge state rises while the input is positive
@@ -503,7 +529,8 @@ def characterise(folder):
     params = {
         "fs": dac["fs"], "rin": dac["rin"], "c1": c1, "c_dac": float(np.mean(charges)) / reference,
         "c_sum": dac["c_sum"], "q_pos_pos": dac["q_pos_pos"], "q_pos_neg": dac["q_pos_neg"],
-        "q_neg_pos": dac["q_neg_pos"], "q_neg_neg": dac["q_neg_neg"], "tau": dac["tau"],
+        "q_neg_pos": dac["q_neg_pos"], "q_neg_neg": dac["q_neg_neg"],
+        **{name: dac[name] for name in ORDER if name.startswith("dq_")}, "tau": dac["tau"],
         "t2_delay": dac["t2_delay"], "t2_advance": dac["t2_advance"],
         "r2": r2, "c2": c2, "r_d2": r_d2, "i_d2_pos": i_d2_pos, "i_d2_neg": i_d2_neg,
         "q_d2_tail": q_d2_tail, "tau_d2": tau_d2,

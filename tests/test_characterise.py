@@ -163,9 +163,26 @@ def charge_record(vs=0.0, u=0.0, slope=230e-15, rin=64.1e3, tau=1.5e-9, delay=0.
                   (0.45 + vs / 2) * ones, (0.45 - vs / 2) * ones, (0.45 + u / 2) * ones, (0.45 - u / 2) * ones]
 
 
-def charge_records(**kwargs):
-    return {"base": charge_record(**kwargs), "plus": charge_record(vs=0.02, u=0.02, **kwargs),
-            "minus": charge_record(vs=-0.02, u=-0.02, **kwargs), "input": charge_record(u=0.1, **kwargs)}
+# growth of the charge a side with the comparator's overdrive, after an equal decision and after
+# the other one, against the base case's 10 mV
+GROWTH = {"od1": (-0.6e-15, 0.15e-15), "od100": (0.8e-15, 0.37e-15), "od400": (1.15e-15, 1.0e-15)}
+
+
+def grown(charges, same, change):
+    """Each charge's magnitude grown by same after an equal decision and by change after the other."""
+    return {(one, before): value + (1 if one else -1) * (same if one == before else change)
+            for (one, before), value in charges.items()}
+
+
+def charge_records(growth=GROWTH, **kwargs):
+    charges = kwargs.pop("charges", CHARGES)
+    records = {"base": charge_record(charges=charges, **kwargs),
+               "plus": charge_record(vs=0.02, u=0.02, charges=charges, **kwargs),
+               "minus": charge_record(vs=-0.02, u=-0.02, charges=charges, **kwargs),
+               "input": charge_record(u=0.1, charges=charges, **kwargs)}
+    for name, (same, change) in growth.items():
+        records[name] = charge_record(charges=grown(charges, same, change), **kwargs)
+    return records
 
 
 def test_dac_figures_known_answer():
@@ -181,6 +198,34 @@ def test_dac_figures_known_answer():
     assert figures["q_pos_neg"] * delivered == pytest.approx(176.3e-15 * delivered, rel=1e-3, abs=0)
     assert figures["q_neg_pos"] * delivered == pytest.approx(176.0e-15 * delivered, rel=1e-3, abs=0)
     assert figures["q_neg_neg"] * delivered == pytest.approx(175.9e-15 * delivered, rel=1e-3, abs=0)
+
+
+def test_dac_figures_overdrive_growth_known_answer():
+    figures = characterise.dac_figures(charge_records(), vdd=1.2, first=10)
+    delivered = figures["delivered"]
+    for name, volts in (("od1", "1mv"), ("od100", "100mv"), ("od400", "400mv")):
+        same, change = GROWTH[name]
+        assert figures[f"dq_same_{volts}"] * delivered == pytest.approx(same, rel=0.02, abs=0)
+        assert figures[f"dq_change_{volts}"] * delivered == pytest.approx(change, rel=0.02, abs=0)
+
+
+def test_dac_figures_overdrive_growth_keeps_same_and_change_apart_with_their_signs():
+    swapped = {name: (change, same) for name, (same, change) in GROWTH.items()}
+    shrinking = {name: (-same, -change) for name, (same, change) in GROWTH.items()}
+    first = characterise.dac_figures(charge_records(), vdd=1.2, first=10)
+    second = characterise.dac_figures(charge_records(growth=swapped), vdd=1.2, first=10)
+    third = characterise.dac_figures(charge_records(growth=shrinking), vdd=1.2, first=10)
+    assert first["dq_same_100mv"] > first["dq_change_100mv"]
+    assert second["dq_same_100mv"] < second["dq_change_100mv"]
+    assert first["dq_same_400mv"] > 0 > third["dq_same_400mv"]
+    assert first["dq_same_1mv"] < 0 < third["dq_same_1mv"]
+
+
+def test_dac_figures_missing_overdrive_record_fails():
+    records = charge_records()
+    del records["od100"]
+    with pytest.raises(BenchError, match="od100"):
+        characterise.dac_figures(records, vdd=1.2, first=10)
 
 
 def test_dac_figures_keep_the_previous_decision_apart_both_ways():

@@ -80,6 +80,53 @@ def test_model_seeds_repeat_and_differ(tmp_path):
     assert not np.array_equal(first, other)
 
 
+# parameter files that differ from the test parameters in a few values
+
+def variant(tmp_path, name, changes):
+    path = tmp_path / f"{name}.txt"
+    with open(PARAMS) as source, open(path, "w") as target:
+        for line in source:
+            fields = line.split()
+            target.write(f"{fields[0]} {changes[fields[0]]!r}\n" if fields and fields[0] in changes else line)
+    return str(path)
+
+
+# the SCR charge against the comparator's overdrive
+
+SAME = ("dq_same_1mv", "dq_same_100mv", "dq_same_400mv")
+CHANGE = ("dq_change_1mv", "dq_change_100mv", "dq_change_400mv")
+
+
+def gain_at_half_scale(image, params):
+    bits = model.run(image, params, 16384 + 256, dc=0.5, noise=False)[256:]
+    return (bits.mean() - 0.5) / 0.25
+
+
+def test_model_charge_grows_with_the_overdrive_with_its_sign(tmp_path):
+    # Every overdrive term at +5 % of the charge makes the feedback that much stronger wherever the
+    # comparator's input lies away from 10 mV, which is most decisions, so the gain falls by 3 to
+    # 5 %; at -5 % it rises as much. Half or twice the terms, or the wrong sign, fall outside.
+    image = model.build(str(tmp_path))
+    q = model.read_params(PARAMS)["q_pos_pos"]
+    share = 0.05
+    zero = gain_at_half_scale(image, variant(tmp_path, "zero", {name: 0.0 for name in SAME + CHANGE}))
+    grown = gain_at_half_scale(image, variant(tmp_path, "grown", {name: share * q for name in SAME + CHANGE}))
+    shrunk = gain_at_half_scale(image, variant(tmp_path, "shrunk", {name: -share * q for name in SAME + CHANGE}))
+    assert 1 / (1 + share) < grown / zero < 1 / (1 + 0.6 * share)
+    assert 1 / (1 - 0.6 * share) < shrunk / zero < 1 / (1 - share)
+
+
+def test_model_overdrive_terms_after_an_equal_and_after_the_other_decision_apart(tmp_path):
+    # At +0.5 FS a decision that follows an equal one sees the larger overdrive, so the terms after
+    # an equal decision move the gain more than the same values after the other decision.
+    image = model.build(str(tmp_path))
+    q = model.read_params(PARAMS)["q_pos_pos"]
+    grow = {name: 0.05 * q for name in SAME + CHANGE}
+    same = gain_at_half_scale(image, variant(tmp_path, "same", {**grow, **{name: 0.0 for name in CHANGE}}))
+    change = gain_at_half_scale(image, variant(tmp_path, "change", {**grow, **{name: 0.0 for name in SAME}}))
+    assert same < change - 0.01
+
+
 # DAC2's tail after phi2
 
 def tail_variant(tmp_path, name, share):
@@ -89,12 +136,7 @@ def tail_variant(tmp_path, name, share):
     window = 0.5 / values["fs"] - values["t2_delay"] - values["t2_advance"]
     changes = {"i_d2_pos": 1e-12, "i_d2_neg": 1e-12, "tau_d2": 1e-11,
                "q_d2_tail": share * values["i_d2_pos"] * window}
-    path = tmp_path / f"{name}.txt"
-    with open(PARAMS) as source, open(path, "w") as target:
-        for line in source:
-            fields = line.split()
-            target.write(f"{fields[0]} {changes[fields[0]]!r}\n" if fields and fields[0] in changes else line)
-    return str(path)
+    return variant(tmp_path, name, changes)
 
 
 def longest_run(bits):

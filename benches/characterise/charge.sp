@@ -7,13 +7,17 @@ DOBEX characterisation: SCR DAC charge of each decision after each previous one,
 * carries nothing, and at VCM with 0.1 V differential at the inputs for Rin. Each case starts from
 * the zero state, because at ss_cold the operating point fails even through a transient one. The
 * slope then settles over about ten clocks, which the warm-up covers, and the script checks that
-* every counted clock of the slope runs agrees.
+* every counted clock of the slope runs agrees. The comparator decides from 10 mV in those four
+* cases; the base case runs again with 1, 100 and 400 mV at its input, because a decision's charge
+* grows with the comparator's overdrive, which sets when D arrives in the period.
 .param tclk = {1/38.4meg}
 .param tedge = 100p
 .param tstart = 5n
 .param ten = {tstart + 1.6*tclk}
 .param dm = 0
 .param u = 0
+* comparator input, differential: 10 mV for the four cases, then 1, 100 and 400 mV on the base case
+.param vcmp = 10m
 
 xclk clk en ready d db valid run rst rstb ckc p1 p1b p2 p2b q1n q1pb q0n q0pb t1n t1pb t0n t0pb bs vdd 0 clkgen
 xcore inp inn 0 vcm vrefp vrefn ib1 rst rstb p1 p1b p2 q1n q1pb q0n q0pb o1p o1n c1p c1n senp senn vdd 0 sump sumn core
@@ -33,31 +37,31 @@ ven en_src 0 pwl(0 0 {ten} 0 {ten + tedge} {vdd})
 ren en_src en 1k
 vready ready 0 {vdd}
 
-* decisions 1 0 five more times, 1 1, then 0 0 0 1 0 1 1 1, by the comparator from 10 mV set half a period
+* decisions 1 0 five more times, 1 1, then 0 0 0 1 0 1 1 1, by the comparator from vcmp set half a period
 * before each rising edge
 xcomp cp cn ckc d db valid vdd 0 comp
 vcp cp 0 pwl(
-+ 0 {vcm + 5m} 18.021n {vcm + 5m} 18.121n {vcm - 5m} 44.062n {vcm - 5m} 44.162n {vcm + 5m}
-+ 70.104n {vcm + 5m} 70.204n {vcm - 5m} 96.146n {vcm - 5m} 96.246n {vcm + 5m}
-+ 122.188n {vcm + 5m} 122.287n {vcm - 5m} 148.229n {vcm - 5m} 148.329n {vcm + 5m}
-+ 174.271n {vcm + 5m} 174.371n {vcm - 5m} 200.313n {vcm - 5m} 200.413n {vcm + 5m}
-+ 226.354n {vcm + 5m} 226.454n {vcm - 5m} 252.396n {vcm - 5m} 252.496n {vcm + 5m}
-+ 278.438n {vcm + 5m} 278.538n {vcm + 5m} 304.479n {vcm + 5m} 304.579n {vcm - 5m}
-+ 330.521n {vcm - 5m} 330.621n {vcm - 5m} 356.562n {vcm - 5m} 356.663n {vcm - 5m}
-+ 382.604n {vcm - 5m} 382.704n {vcm + 5m} 408.646n {vcm + 5m} 408.746n {vcm - 5m}
-+ 434.688n {vcm - 5m} 434.788n {vcm + 5m} 460.729n {vcm + 5m} 460.829n {vcm + 5m}
-+ 486.771n {vcm + 5m} 486.871n {vcm + 5m})
++ 0 {vcm + vcmp/2} 18.021n {vcm + vcmp/2} 18.121n {vcm - vcmp/2} 44.062n {vcm - vcmp/2} 44.162n {vcm + vcmp/2}
++ 70.104n {vcm + vcmp/2} 70.204n {vcm - vcmp/2} 96.146n {vcm - vcmp/2} 96.246n {vcm + vcmp/2}
++ 122.188n {vcm + vcmp/2} 122.287n {vcm - vcmp/2} 148.229n {vcm - vcmp/2} 148.329n {vcm + vcmp/2}
++ 174.271n {vcm + vcmp/2} 174.371n {vcm - vcmp/2} 200.313n {vcm - vcmp/2} 200.413n {vcm + vcmp/2}
++ 226.354n {vcm + vcmp/2} 226.454n {vcm - vcmp/2} 252.396n {vcm - vcmp/2} 252.496n {vcm + vcmp/2}
++ 278.438n {vcm + vcmp/2} 278.538n {vcm + vcmp/2} 304.479n {vcm + vcmp/2} 304.579n {vcm - vcmp/2}
++ 330.521n {vcm - vcmp/2} 330.621n {vcm - vcmp/2} 356.562n {vcm - vcmp/2} 356.663n {vcm - vcmp/2}
++ 382.604n {vcm - vcmp/2} 382.704n {vcm + vcmp/2} 408.646n {vcm + vcmp/2} 408.746n {vcm - vcmp/2}
++ 434.688n {vcm - vcmp/2} 434.788n {vcm + vcmp/2} 460.729n {vcm + vcmp/2} 460.829n {vcm + vcmp/2}
++ 486.771n {vcm + vcmp/2} 486.871n {vcm + vcmp/2})
 vcn cn 0 pwl(
-+ 0 {vcm - 5m} 18.021n {vcm - 5m} 18.121n {vcm + 5m} 44.062n {vcm + 5m} 44.162n {vcm - 5m}
-+ 70.104n {vcm - 5m} 70.204n {vcm + 5m} 96.146n {vcm + 5m} 96.246n {vcm - 5m}
-+ 122.188n {vcm - 5m} 122.287n {vcm + 5m} 148.229n {vcm + 5m} 148.329n {vcm - 5m}
-+ 174.271n {vcm - 5m} 174.371n {vcm + 5m} 200.313n {vcm + 5m} 200.413n {vcm - 5m}
-+ 226.354n {vcm - 5m} 226.454n {vcm + 5m} 252.396n {vcm + 5m} 252.496n {vcm - 5m}
-+ 278.438n {vcm - 5m} 278.538n {vcm - 5m} 304.479n {vcm - 5m} 304.579n {vcm + 5m}
-+ 330.521n {vcm + 5m} 330.621n {vcm + 5m} 356.562n {vcm + 5m} 356.663n {vcm + 5m}
-+ 382.604n {vcm + 5m} 382.704n {vcm - 5m} 408.646n {vcm - 5m} 408.746n {vcm + 5m}
-+ 434.688n {vcm + 5m} 434.788n {vcm - 5m} 460.729n {vcm - 5m} 460.829n {vcm - 5m}
-+ 486.771n {vcm - 5m} 486.871n {vcm - 5m})
++ 0 {vcm - vcmp/2} 18.021n {vcm - vcmp/2} 18.121n {vcm + vcmp/2} 44.062n {vcm + vcmp/2} 44.162n {vcm - vcmp/2}
++ 70.104n {vcm - vcmp/2} 70.204n {vcm + vcmp/2} 96.146n {vcm + vcmp/2} 96.246n {vcm - vcmp/2}
++ 122.188n {vcm - vcmp/2} 122.287n {vcm + vcmp/2} 148.229n {vcm + vcmp/2} 148.329n {vcm - vcmp/2}
++ 174.271n {vcm - vcmp/2} 174.371n {vcm + vcmp/2} 200.313n {vcm + vcmp/2} 200.413n {vcm - vcmp/2}
++ 226.354n {vcm - vcmp/2} 226.454n {vcm + vcmp/2} 252.396n {vcm + vcmp/2} 252.496n {vcm - vcmp/2}
++ 278.438n {vcm - vcmp/2} 278.538n {vcm - vcmp/2} 304.479n {vcm - vcmp/2} 304.579n {vcm + vcmp/2}
++ 330.521n {vcm + vcmp/2} 330.621n {vcm + vcmp/2} 356.562n {vcm + vcmp/2} 356.663n {vcm + vcmp/2}
++ 382.604n {vcm + vcmp/2} 382.704n {vcm - vcmp/2} 408.646n {vcm - vcmp/2} 408.746n {vcm + vcmp/2}
++ 434.688n {vcm + vcmp/2} 434.788n {vcm - vcmp/2} 460.729n {vcm - vcmp/2} 460.829n {vcm - vcmp/2}
++ 486.771n {vcm - vcmp/2} 486.871n {vcm - vcmp/2})
 
 * inputs through the bench's 100 ohm a side
 vinp inp_src 0 {vcm + dm/2 + u/2}
@@ -80,6 +84,19 @@ set num_threads=1
 save ckc d p2 i(vsump) i(vsumn) xcore.ra xcore.rb sump sumn inp_src inn_src
 tran 20p 531.3n 0 100p uic
 wrdata base.dat v(ckc) v(d) v(p2) i(vsump) i(vsumn) v(xcore.ra) v(xcore.rb) v(sump) v(sumn) v(inp_src) v(inn_src)
+alterparam vcmp = 1m
+reset
+tran 20p 531.3n 0 100p uic
+wrdata od1.dat v(ckc) v(d) v(p2) i(vsump) i(vsumn) v(xcore.ra) v(xcore.rb) v(sump) v(sumn) v(inp_src) v(inn_src)
+alterparam vcmp = 100m
+reset
+tran 20p 531.3n 0 100p uic
+wrdata od100.dat v(ckc) v(d) v(p2) i(vsump) i(vsumn) v(xcore.ra) v(xcore.rb) v(sump) v(sumn) v(inp_src) v(inn_src)
+alterparam vcmp = 400m
+reset
+tran 20p 531.3n 0 100p uic
+wrdata od400.dat v(ckc) v(d) v(p2) i(vsump) i(vsumn) v(xcore.ra) v(xcore.rb) v(sump) v(sumn) v(inp_src) v(inn_src)
+alterparam vcmp = 10m
 alterparam dm = 20m
 reset
 tran 20p 531.3n 0 100p uic

@@ -109,74 +109,74 @@ The curves are drawn by `scripts/datasheet_plots.py`. The amplitude and jitter c
 
 ## Idle tones
 
-A sensor's input sits close to zero, and there a second-order loop with a one-bit quantiser makes idle tones. With a small DC input x (as a fraction of full scale) the bitstream settles into a pattern that slips once every 1/(g x) clocks, so its tone lies near g x fs. It falls inside the 192 kHz band for inputs below about 0.0054 FS at tt, 0.0065 FS at ss_cold and 0.0045 FS at ff_hot, where the gain g differs. With the DAC capacitor split, the SCR charges of a one and a zero agree within 0.01 %, so the loop's own offset hardly moves this law (the tone of 0.005 FS lies at 179 kHz at tt, against 177 kHz for g x fs).
+A sensor's input sits close to zero, and there a second-order loop with a one-bit quantiser makes idle tones. With a small DC input x (as a fraction of full scale) the bitstream settles into a pattern that slips once every 1/(g x) clocks, so its tone lies near g x fs. It falls inside the 192 kHz band for inputs below about 0.0054 FS at tt, 0.0065 FS at ss_cold and 0.0045 FS at ff_hot, where the gain g differs. With the DAC capacitor split, the SCR charges of a one and a zero agree within 0.01 %, so the loop's own offset hardly moves this law (the tone of 0.005 FS lies at 176 kHz at tt, against 177 kHz for g x fs).
 
-The picture is from the run of the parameter files with DAC2's tail; the worst-spur figures and the table below are from the same map made earlier on 2026-12-24 with the files before the tail, and were not written again from the new run. The worst spur is -78.7 dBFS at tt (0.005 FS, 179.3 kHz), -78.5 dBFS at ss_cold (0.003 FS, 177.5 kHz) and -78.5 dBFS at ff_hot (0.0045 FS, 183.4 kHz), 3.6, 4.5 and 2.0 dB over the integrated in-band noise at those inputs. Above 0.0075 FS the largest in-band bin lies between -93 and -99 dBFS at every corner, as for the ideal loop (-94 to -99 dBFS), and it is a peak of the noise and not a tone. The ideal loop's worst tone is -81.9 dBFS at 0.005 FS. The thermal noise of the model (0.4 mFS rms a clock at tt) is too small to dither the tones away.
+The worst spur is -75.6 dBFS at tt (0.0025 FS, 174.6 kHz), -76.1 dBFS at ss_cold (0.003 FS, 177.0 kHz) and -74.8 dBFS at ff_hot (0.0045 FS, 186.9 kHz), 4.6, 6.2 and 5.9 dB over the integrated in-band noise at those inputs. Above 0.0075 FS the largest in-band bin lies between -90 and -98 dBFS at every corner, as for the ideal loop (-93 to -100 dBFS), and it is a peak of the noise and not a tone. The ideal loop's worst tone is -81.4 dBFS at 0.005 FS. The thermal noise of the model (0.4 mFS rms a clock at tt) is too small to dither the tones away.
 
 ![Largest in-band spur and in-band noise against DC input, model at three corners and the ideal loop](idle_tones.png)
 
 | DC input (FS) | tt spur (dBFS, kHz) | tt noise (dBFS) | ss_cold spur (dBFS, kHz) | ss_cold noise (dBFS) | ff_hot spur (dBFS, kHz) | ff_hot noise (dBFS) | ideal spur (dBFS, kHz) | ideal noise (dBFS) |
 |---|---|---|---|---|---|---|---|---|
-| 0 | -93.0 at 1.8 | -82.7 | -99.0 at 38.7 | -85.2 | -92.9 at 7.0 | -80.8 | -98.3 at 172.3 | -83.7 |
-| 0.0005 | -93.4 at 39.3 | -82.3 | -97.0 at 159.4 | -84.4 | -90.5 at 14.1 | -80.8 | -94.8 at 184.0 | -83.1 |
-| 0.001 | -86.2 at 187.5 | -81.4 | -92.8 at 175.8 | -82.7 | -89.6 at 35.2 | -80.2 | -93.3 at 141.2 | -83.0 |
-| 0.0015 | -88.6 at 110.7 | -82.2 | -89.0 at 177.0 | -83.8 | -89.0 at 56.2 | -80.4 | -91.3 at 159.4 | -83.9 |
-| 0.002 | -84.1 at 145.9 | -82.1 | -85.3 at 118.4 | -83.8 | -85.6 at 155.3 | -79.9 | -94.7 at 188.1 | -83.6 |
-| 0.0025 | -80.7 at 181.6 | -81.6 | -81.5 at 147.7 | -83.2 | -86.9 at 99.0 | -81.5 | -92.5 at 88.5 | -83.3 |
-| 0.003 | -86.5 at 108.4 | -83.2 | -78.5 at 177.5 | -83.0 | -86.4 at 120.1 | -81.4 | -90.3 at 106.1 | -83.4 |
-| 0.0035 | -85.9 at 126.0 | -83.4 | -89.7 at 103.7 | -84.5 | -81.8 at 141.2 | -81.1 | -87.7 at 124.2 | -83.4 |
-| 0.004 | -82.7 at 144.1 | -83.3 | -89.2 at 118.4 | -85.0 | -80.4 at 162.3 | -81.2 | -85.9 at 141.8 | -83.6 |
-| 0.0045 | -80.0 at 161.7 | -83.1 | -86.3 at 133.6 | -85.1 | -78.5 at 183.4 | -80.5 | -83.6 at 159.4 | -83.1 |
-| 0.005 | -78.7 at 179.3 | -82.3 | -83.9 at 148.2 | -84.7 | -94.2 at 38.7 | -81.7 | -81.9 at 177.0 | -83.4 |
-| 0.0055 | -96.6 at 189.3 | -83.1 | -82.3 at 162.9 | -84.6 | -93.5 at 92.6 | -81.3 | -96.4 at 180.5 | -83.8 |
-| 0.006 | -95.8 at 168.8 | -83.1 | -81.1 at 178.1 | -85.0 | -94.7 at 92.6 | -81.3 | -97.2 at 168.2 | -83.5 |
-| 0.0065 | -95.0 at 158.8 | -83.0 | -96.1 at 191.0 | -84.2 | -93.3 at 92.6 | -81.6 | -95.2 at 188.1 | -83.3 |
-| 0.007 | -96.7 at 165.2 | -82.8 | -97.3 at 159.4 | -84.9 | -93.8 at 92.6 | -81.6 | -97.3 at 165.8 | -84.3 |
-| 0.0075 | -96.6 at 38.7 | -83.6 | -97.5 at 180.5 | -85.2 | -94.3 at 92.6 | -81.7 | -95.5 at 190.4 | -83.4 |
-| 0.008 | -96.3 at 168.2 | -83.1 | -98.8 at 149.4 | -84.7 | -93.9 at 182.2 | -81.5 | -95.6 at 176.4 | -83.4 |
-| 0.0085 | -97.2 at 131.2 | -83.2 | -97.3 at 165.2 | -85.0 | -95.1 at 92.0 | -81.5 | -97.3 at 190.4 | -83.6 |
-| 0.009 | -96.8 at 190.4 | -83.4 | -99.4 at 164.6 | -84.8 | -93.0 at 169.3 | -81.8 | -95.9 at 151.2 | -83.8 |
-| 0.0095 | -97.2 at 92.6 | -83.4 | -97.6 at 174.6 | -84.8 | -95.7 at 92.6 | -81.9 | -96.4 at 188.1 | -83.3 |
-| 0.01 | -96.7 at 158.8 | -83.3 | -96.1 at 149.4 | -84.3 | -93.9 at 92.6 | -81.4 | -95.8 at 164.6 | -83.6 |
-| 0.0105 | -96.7 at 38.7 | -83.7 | -96.2 at 158.8 | -84.2 | -94.4 at 131.2 | -81.7 | -95.8 at 189.3 | -84.2 |
-| 0.011 | -97.5 at 191.0 | -83.4 | -97.8 at 186.9 | -84.7 | -94.1 at 181.1 | -81.4 | -94.4 at 188.7 | -83.6 |
-| 0.0115 | -95.3 at 92.6 | -83.0 | -96.4 at 183.4 | -84.7 | -93.7 at 158.2 | -81.2 | -95.9 at 171.1 | -83.4 |
-| 0.012 | -98.0 at 191.6 | -83.5 | -97.6 at 158.8 | -84.8 | -94.3 at 159.4 | -81.6 | -95.3 at 184.6 | -83.6 |
-| 0.0125 | -97.7 at 186.9 | -83.7 | -97.7 at 158.8 | -84.8 | -94.3 at 92.6 | -82.0 | -96.6 at 189.8 | -83.5 |
-| 0.013 | -95.6 at 92.6 | -83.3 | -98.3 at 131.8 | -84.7 | -94.5 at 92.6 | -81.7 | -96.9 at 172.3 | -83.7 |
-| 0.0135 | -96.9 at 38.7 | -83.4 | -97.7 at 159.4 | -84.8 | -94.1 at 92.6 | -81.4 | -98.3 at 178.7 | -83.8 |
-| 0.014 | -96.6 at 189.3 | -83.1 | -98.5 at 92.6 | -84.5 | -94.0 at 38.7 | -81.5 | -97.8 at 186.3 | -83.5 |
-| 0.0145 | -96.8 at 38.7 | -83.6 | -97.6 at 184.0 | -85.1 | -94.4 at 92.6 | -82.2 | -96.4 at 188.1 | -83.8 |
-| 0.015 | -97.5 at 168.8 | -83.2 | -97.9 at 158.8 | -84.9 | -94.2 at 39.3 | -81.4 | -96.4 at 174.6 | -83.5 |
-| 0.0175 | -97.0 at 92.6 | -83.4 | -95.7 at 173.4 | -84.4 | -94.5 at 92.6 | -81.5 | -95.8 at 175.2 | -83.6 |
-| 0.02 | -96.0 at 189.8 | -83.3 | -95.5 at 159.4 | -85.4 | -94.9 at 38.7 | -81.6 | -97.7 at 175.2 | -83.5 |
-| 0.0225 | -97.1 at 191.6 | -83.1 | -98.0 at 184.6 | -84.2 | -94.7 at 92.6 | -81.7 | -94.6 at 188.7 | -83.2 |
-| 0.025 | -96.5 at 92.6 | -83.5 | -98.3 at 159.4 | -84.2 | -93.7 at 92.6 | -81.4 | -96.2 at 163.5 | -84.1 |
-| 0.0275 | -93.2 at 158.8 | -82.8 | -97.0 at 177.0 | -84.4 | -94.0 at 158.8 | -81.9 | -97.1 at 179.9 | -83.6 |
-| 0.03 | -95.8 at 158.8 | -83.4 | -99.2 at 168.8 | -84.6 | -95.3 at 159.4 | -81.4 | -96.6 at 178.7 | -83.6 |
-| 0.0325 | -95.7 at 186.9 | -82.9 | -97.5 at 172.9 | -84.2 | -95.5 at 58.0 | -81.4 | -94.5 at 190.4 | -83.8 |
-| 0.035 | -97.2 at 149.4 | -83.4 | -97.1 at 187.5 | -84.8 | -93.5 at 158.8 | -81.8 | -97.9 at 167.0 | -83.9 |
-| 0.0375 | -96.1 at 159.4 | -83.6 | -97.1 at 188.1 | -84.5 | -95.9 at 58.0 | -81.6 | -96.3 at 153.5 | -83.6 |
-| 0.04 | -96.4 at 92.6 | -82.9 | -98.9 at 188.7 | -84.2 | -93.9 at 183.4 | -81.3 | -98.3 at 181.1 | -83.8 |
-| 0.0425 | -95.7 at 92.6 | -83.0 | -98.2 at 171.1 | -84.2 | -94.9 at 92.6 | -81.8 | -97.5 at 166.4 | -84.0 |
-| 0.045 | -95.8 at 92.6 | -83.6 | -96.1 at 181.6 | -84.2 | -94.6 at 92.6 | -81.3 | -96.5 at 189.3 | -84.1 |
-| 0.0475 | -96.5 at 158.2 | -83.1 | -96.8 at 139.5 | -84.5 | -95.2 at 38.7 | -82.2 | -99.3 at 169.3 | -84.1 |
-| 0.05 | -95.5 at 163.5 | -82.7 | -94.1 at 191.0 | -84.4 | -94.4 at 159.4 | -81.6 | -96.2 at 188.1 | -83.9 |
+| 0 | -96.6 at 92.6 | -83.6 | -98.8 at 158.8 | -84.8 | -93.7 at 159.4 | -81.6 | -96.3 at 190.4 | -83.4 |
+| 0.0005 | -93.0 at 150.0 | -81.1 | -94.1 at 127.1 | -82.3 | -94.8 at 179.3 | -81.0 | -95.1 at 165.8 | -83.2 |
+| 0.001 | -89.1 at 102.5 | -81.1 | -88.3 at 87.3 | -81.4 | -88.6 at 188.7 | -80.4 | -92.3 at 141.2 | -83.0 |
+| 0.0015 | -82.9 at 155.9 | -79.9 | -81.5 at 131.8 | -80.4 | -83.4 at 117.8 | -79.6 | -89.3 at 158.8 | -84.1 |
+| 0.002 | -79.2 at 139.5 | -82.1 | -76.8 at 176.4 | -79.6 | -77.9 at 160.5 | -80.0 | -95.2 at 70.9 | -83.9 |
+| 0.0025 | -75.6 at 174.6 | -80.2 | -79.3 at 147.1 | -83.1 | -85.3 at 101.4 | -81.6 | -92.2 at 88.5 | -83.2 |
+| 0.003 | -85.4 at 104.9 | -82.5 | -76.1 at 177.0 | -82.3 | -81.3 at 123.0 | -81.2 | -90.2 at 106.1 | -83.5 |
+| 0.0035 | -82.6 at 123.0 | -82.6 | -90.4 at 103.1 | -83.9 | -78.9 at 144.1 | -81.2 | -87.8 at 123.6 | -83.1 |
+| 0.004 | -80.2 at 140.6 | -82.7 | -86.5 at 118.4 | -83.2 | -77.0 at 165.8 | -81.5 | -85.1 at 141.8 | -84.0 |
+| 0.0045 | -78.2 at 158.2 | -82.4 | -85.2 at 133.0 | -83.7 | -74.8 at 186.9 | -80.7 | -83.7 at 159.4 | -83.1 |
+| 0.005 | -76.5 at 175.8 | -82.7 | -82.6 at 147.7 | -83.4 | -93.7 at 92.6 | -81.8 | -81.4 at 177.0 | -83.5 |
+| 0.0055 | -93.4 at 158.8 | -82.4 | -81.3 at 162.9 | -83.6 | -94.9 at 38.7 | -81.9 | -97.5 at 191.0 | -83.9 |
+| 0.006 | -95.2 at 178.1 | -82.8 | -80.8 at 177.5 | -83.0 | -94.6 at 147.1 | -81.5 | -94.3 at 185.2 | -83.5 |
+| 0.0065 | -95.6 at 159.4 | -83.2 | -94.2 at 191.0 | -84.0 | -96.4 at 174.0 | -81.6 | -98.4 at 168.8 | -83.5 |
+| 0.007 | -96.6 at 179.3 | -83.1 | -96.7 at 169.3 | -83.7 | -95.1 at 131.2 | -81.6 | -95.0 at 165.8 | -83.8 |
+| 0.0075 | -95.8 at 189.3 | -82.4 | -95.9 at 189.3 | -82.9 | -92.5 at 187.5 | -81.2 | -95.1 at 189.8 | -83.0 |
+| 0.008 | -94.3 at 159.4 | -82.5 | -95.6 at 191.0 | -83.8 | -94.8 at 155.9 | -81.3 | -97.4 at 148.2 | -83.4 |
+| 0.0085 | -95.4 at 183.4 | -82.7 | -95.1 at 174.0 | -83.8 | -93.6 at 158.8 | -82.2 | -96.1 at 190.4 | -83.2 |
+| 0.009 | -95.4 at 181.6 | -82.7 | -97.0 at 175.2 | -84.3 | -95.2 at 38.7 | -81.5 | -96.0 at 190.4 | -83.7 |
+| 0.0095 | -95.4 at 186.9 | -83.3 | -95.6 at 175.2 | -84.0 | -95.0 at 38.7 | -81.8 | -97.0 at 189.8 | -83.9 |
+| 0.01 | -94.6 at 148.8 | -82.6 | -98.0 at 160.0 | -84.8 | -95.1 at 38.7 | -81.3 | -93.3 at 168.2 | -83.1 |
+| 0.0105 | -95.3 at 186.9 | -82.9 | -95.9 at 181.6 | -84.0 | -94.9 at 92.6 | -81.7 | -96.9 at 184.6 | -83.7 |
+| 0.011 | -94.0 at 158.8 | -82.2 | -96.5 at 149.4 | -84.0 | -95.0 at 92.6 | -81.3 | -96.2 at 191.6 | -83.1 |
+| 0.0115 | -94.2 at 158.8 | -82.4 | -96.8 at 191.6 | -84.2 | -94.2 at 158.8 | -81.5 | -96.2 at 175.8 | -83.1 |
+| 0.012 | -95.0 at 191.6 | -82.7 | -95.6 at 158.8 | -84.1 | -95.2 at 38.7 | -81.4 | -99.8 at 190.4 | -84.1 |
+| 0.0125 | -96.9 at 159.4 | -82.9 | -95.3 at 182.2 | -84.3 | -94.2 at 158.8 | -81.6 | -97.1 at 190.4 | -83.4 |
+| 0.013 | -96.5 at 122.5 | -82.9 | -95.5 at 177.5 | -83.3 | -95.1 at 92.6 | -81.5 | -96.9 at 140.6 | -83.5 |
+| 0.0135 | -95.4 at 159.4 | -82.4 | -95.3 at 184.0 | -84.1 | -95.3 at 38.7 | -81.5 | -97.5 at 174.6 | -83.8 |
+| 0.014 | -94.1 at 165.2 | -82.5 | -95.3 at 191.0 | -84.0 | -95.0 at 92.6 | -81.7 | -96.3 at 165.8 | -84.0 |
+| 0.0145 | -91.5 at 187.5 | -81.6 | -95.5 at 158.2 | -83.7 | -94.7 at 92.6 | -81.5 | -97.8 at 182.8 | -83.8 |
+| 0.015 | -93.4 at 177.0 | -82.6 | -96.2 at 159.4 | -84.2 | -96.4 at 58.0 | -81.6 | -95.7 at 185.7 | -83.5 |
+| 0.0175 | -95.1 at 190.4 | -82.0 | -93.4 at 182.8 | -82.6 | -95.2 at 92.6 | -81.0 | -95.4 at 188.7 | -83.6 |
+| 0.02 | -95.1 at 188.1 | -81.6 | -94.9 at 151.2 | -83.3 | -94.8 at 123.0 | -81.5 | -96.9 at 172.3 | -83.5 |
+| 0.0225 | -93.0 at 159.4 | -81.9 | -94.8 at 168.8 | -83.3 | -94.0 at 177.5 | -81.1 | -98.8 at 191.6 | -83.6 |
+| 0.025 | -94.6 at 173.4 | -81.3 | -93.5 at 148.2 | -81.8 | -93.2 at 92.6 | -81.0 | -96.9 at 191.6 | -83.6 |
+| 0.0275 | -93.6 at 189.8 | -81.9 | -94.9 at 179.9 | -83.0 | -94.1 at 159.4 | -81.3 | -98.0 at 153.5 | -83.8 |
+| 0.03 | -94.9 at 191.6 | -81.8 | -94.6 at 159.4 | -82.5 | -91.7 at 184.0 | -81.0 | -97.7 at 147.7 | -84.1 |
+| 0.0325 | -94.3 at 158.8 | -82.0 | -92.9 at 191.0 | -82.8 | -94.0 at 183.4 | -80.8 | -95.8 at 186.3 | -83.3 |
+| 0.035 | -96.1 at 191.6 | -82.3 | -93.9 at 170.5 | -82.7 | -95.7 at 131.2 | -81.8 | -96.6 at 152.3 | -83.6 |
+| 0.0375 | -95.3 at 92.6 | -82.2 | -93.7 at 191.6 | -82.7 | -94.0 at 180.5 | -81.4 | -97.2 at 168.2 | -83.6 |
+| 0.04 | -95.5 at 187.5 | -82.2 | -95.0 at 184.0 | -83.1 | -94.0 at 182.2 | -80.8 | -96.8 at 190.4 | -84.1 |
+| 0.0425 | -94.9 at 183.4 | -82.2 | -96.6 at 183.4 | -84.0 | -90.4 at 187.5 | -80.7 | -97.6 at 184.6 | -83.8 |
+| 0.045 | -95.6 at 182.2 | -81.7 | -92.3 at 179.3 | -83.4 | -94.7 at 189.8 | -81.1 | -95.2 at 175.2 | -83.3 |
+| 0.0475 | -92.0 at 149.4 | -81.6 | -95.9 at 185.7 | -83.3 | -95.3 at 186.9 | -81.2 | -95.1 at 175.2 | -83.5 |
+| 0.05 | -96.2 at 162.9 | -82.9 | -94.0 at 178.7 | -83.3 | -93.6 at 182.2 | -80.9 | -97.6 at 191.6 | -83.7 |
 
-The map comes from the real-number model with the parameters of each corner, by `make idle-tones` on 2026-12-24 (`scripts/idle_tones.py`, 46 minutes on two cores while the machine ran CI). The parameters are the files `tests/cases/params_*.txt` of the split DAC capacitor with DAC2's tail, tt from `make params-tt` and the others from `signoff sim signoff/dobex.toml model` at ss_cold and ff_hot on 2026-12-24, on the extracted core and the other blocks' schematics. Each input is one record of 65,536 clocks after 512 clocks of settling, thermal noise on, seed 1. The spectrum is that of the model bench (periodic Hann window), the spur is the largest bin from 1.2 to 192 kHz together with the bin either side, in dBFS of a full-scale sine, and the noise is the rest of that band. The ideal column is a second-order loop with the noise transfer (1 - 1/z)^2, the gain of tt (0.923) and the same input noise, computed in the script. It shows the same tones, sweeping through the band at the same rate and reaching -82 dBFS, so they belong to the loop and are no artefact of the model. Note that the tone moves by about 17 kHz for each step of 0.0005 FS, so an input between two steps can give a stronger tone than the map shows.
+The map, the picture and both tables come from the real-number model with the parameters of each corner, by one `make idle-tones` on 2026-12-24 (`scripts/idle_tones.py`, about 50 minutes on two cores while the machine ran transistor records). The parameters are the files `tests/cases/params_*.txt` of the split DAC capacitor with DAC2's tail and the clock generator whose charging switches wait for the SCR switches, tt from `make params-tt` and the others from `signoff sim signoff/dobex.toml model` at ss_cold and ff_hot on 2026-12-24, on the extracted core and the other blocks' schematics. Each input is one record of 65,536 clocks after 512 clocks of settling, thermal noise on, seed 1. The spectrum is that of the model bench (periodic Hann window), the spur is the largest bin from 1.2 to 192 kHz together with the bin either side, in dBFS of a full-scale sine, and the noise is the rest of that band. The ideal column is a second-order loop with the noise transfer (1 - 1/z)^2, the gain of tt (0.923) and the same input noise, computed in the script. It shows the same tones, sweeping through the band at the same rate and reaching -82 dBFS, so they belong to the loop and are no artefact of the model. Note that the tone moves by about 17 kHz for each step of 0.0005 FS, so an input between two steps can give a stronger tone than the map shows.
 
 A sinc decimator by 100 (output rate 384 kHz) takes a few dB off these tones, because they lie near the band edge, and it folds the shaped noise around each multiple of 384 kHz into the band. The table gives, for the worst spur of each corner, the decimator's response at the spur and at its first image (384 kHz less the spur, whose content folds onto the spur), and the spur and the in-band noise at the output, both taken from the decimated record itself.
 
 | Corner | Spur in (dBFS at kHz) | Decimator | Response at the spur (dB) | Response at its image (dB at kHz) | Spur out (dBFS) | Output noise (dBFS) | Spur out over the output noise, over its median bin (dB) | Largest output spur (dBFS at kHz) |
 |---|---|---|---|---|---|---|---|---|
-| tt | -78.7 at 179.3 (0.005 FS) | sinc2 | -6.75 | -9.1 at 204.7 | -83.3 | -72.6 | -10.7, 19.9 | -83.3 at 179.1 |
-| tt | -78.7 at 179.3 (0.005 FS) | sinc3 | -10.12 | -13.6 at 204.7 | -88.3 | -85.8 | -2.4, 24.7 | -88.3 at 179.4 |
-| ss_cold | -78.5 at 177.5 (0.003 FS) | sinc2 | -6.61 | -9.2 at 206.5 | -80.8 | -72.3 | -8.5, 21.6 | -80.8 at 177.3 |
-| ss_cold | -78.5 at 177.5 (0.003 FS) | sinc3 | -9.91 | -13.8 at 206.5 | -88.2 | -86.6 | -1.6, 26.2 | -88.2 at 177.6 |
-| ff_hot | -78.5 at 183.4 (0.0045 FS) | sinc2 | -7.09 | -8.6 at 200.6 | -84.6 | -72.9 | -11.6, 18.2 | -84.6 at 183.8 |
-| ff_hot | -78.5 at 183.4 (0.0045 FS) | sinc3 | -10.64 | -13.0 at 200.6 | -89.6 | -84.0 | -5.7, 21.6 | -89.6 at 183.5 |
+| tt | -75.6 at 174.6 (0.0025 FS) | sinc2 | -6.37 | -9.5 at 209.4 | -84.7 | -72.5 | -12.2, 18.1 | -84.7 at 174.4 |
+| tt | -75.6 at 174.6 (0.0025 FS) | sinc3 | -9.56 | -14.3 at 209.4 | -85.2 | -84.2 | -1.0, 27.4 | -85.2 at 174.7 |
+| ss_cold | -76.1 at 177.0 (0.003 FS) | sinc2 | -6.56 | -9.3 at 207.0 | -80.6 | -71.2 | -9.5, 20.7 | -80.6 at 176.7 |
+| ss_cold | -76.1 at 177.0 (0.003 FS) | sinc3 | -9.84 | -13.9 at 207.0 | -85.5 | -85.6 | 0.0, 28.6 | -85.5 at 177.0 |
+| ff_hot | -74.8 at 186.9 (0.0045 FS) | sinc2 | -7.39 | -8.3 at 197.1 | -81.3 | -72.1 | -9.2, 20.0 | -81.3 at 187.3 |
+| ff_hot | -74.8 at 186.9 (0.0045 FS) | sinc3 | -11.09 | -12.5 at 197.1 | -86.3 | -84.2 | -2.1, 25.3 | -86.3 at 187.0 |
 
-A sinc2 after this second-order loop leaves folded noise of -72 to -73 dBFS, 8 to 12 dB over the spur. A sinc3 keeps the output noise at -84 to -87 dBFS, which is 2 to 6 dB over the spur, but the spur is still a line 22 to 26 dB over the output's median bin, so a narrow-band measurement after the decimator will see it. A DC input above 0.0075 FS (6 mV) keeps the tone out of band at every corner of the map, which covers positive inputs only.
+A sinc2 after this second-order loop leaves folded noise of -71 to -73 dBFS, 9 to 12 dB over the spur. A sinc3 keeps the output noise at -84 to -86 dBFS, level with the spur to 2 dB over it, and the spur is a line 25 to 29 dB over the output's median bin, so a narrow-band measurement after the decimator will see it. A DC input above 0.0075 FS (6 mV) keeps the tone out of band at every corner of the map, which covers positive inputs only.
 
 ## Layout
 

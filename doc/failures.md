@@ -158,3 +158,7 @@ One of 30 mismatch samples of the `offset` bench at ss_cold (sample 9) stopped a
 ## Model distortion against the averaged transistor tone
 
 Averaged over eight records of the tone with the same seeded input noise on both sides, the transistors' SNDR lies 3.7 dB under the model's at tt and 7.2 dB under it at ff_hot, and their HD3 at ff_hot stands 6.4 dB over the model's and 5.8 dB over the floor of the average (`make tone-average`, 2026-12-24). One record of six noise bins had hidden this, and three records at tt had even shown the transistors ahead. The gap was there before the DAC capacitor was split (5.1 dB at ff_hot over three records on the old netlists). A block deck showed OTA1's SCR step shrinking and its leak growing near the ends of its output range, but carried into a copy of the model these moved it by less than its own scatter. The averaged spectra then showed 4 to 6 dB more noise from 0.4 to 4 MHz at both corners, a loop effect. Its main cause was DAC2's tail: when φ2 ends, the switched ends of R_D2 float at the reference and empty into C2 through R_D2 for a few nanoseconds, 12 to 13 % of DAC2's charge, most of it after the comparator's next decision. The second integrator's deck had measured DAC2 only as a steady current and closed the reset as the switches opened. Fix: the deck keeps the reset open after each DAC2 ramp, the characterisation measures the tail's charge and time constant, and the model carries them (model notes, section The tone averaged over records). The gap at tt fell to 1.08 dB; at ff_hot 5.4 dB of SNDR remains and stands in the pending list.
+
+## Charging switches closed while the SCR switch was on
+
+P1 started both the charging switches of the DAC capacitor (Q1N, Q0N in `cells/clkgen.sch`) and the pull-down of the SCR switches' bootstrapped gates (GA, GB in `cells/core.sch`), so for a few hundred picoseconds after each decision the new reference charged C_DAC while its SCR switch still conducted, and part of the charging current ran through R_DAC into the summing node. At ff_hot the charging switch conducted from 0.4 ns after the rising edge while GA stood at 1.58 V until 0.5 ns and fell by 0.8 ns (hand-run copy of the `charge` characterisation deck, 2026-12-24, extracted core). The comparator decides earlier from a larger input, so the SCR charge grew with its overdrive: a one after a one took 158.48 fC from a 0.1 mV input and 160.62 fC from 400 mV at ff_hot. In the loop this is an error that follows |x2| and the decisions, and it was the largest part of the gap between the transistors' averaged tone and the model's at ff_hot. The `charge` deck had decided every clock from 10 mV and could not see it. Found by stepping a copy of the model from each transistor record's state for one period and regressing what the transistors did beyond it (model notes, section Looking for the mechanism). Fix: the charging switches' gates take p1_late, the delayed φ1 that also gates φ2's start, as a third input, so they close only after GA and GB are down; the charge of every pair is then the same for comparator inputs from 0.1 to 400 mV at tt, ss_cold and ff_hot, and the characterisation now measures the charge at 1, 100 and 400 mV as well, which the model carries.

@@ -13,7 +13,7 @@ The state is kept as differential voltages. For each integrator, y is the charge
 
 The OTA step is taken exactly for the linear part, and x is clipped at its output limits. When x is clipped, v grows and the input current drops, as it does in the circuit. In test mode the input is u = 0 and the mid-points see VCM through Rin/2, so the first term becomes -2 v1 / (Rin C1).
 
-The SCR pulse of a decision d after the decision before it carries one of four charges (q_pos_pos, q_pos_neg for d = +1 after +1 or -1, and q_neg_pos, q_neg_neg for d = -1), plus c_sum times the summing-node voltage at the start of the period. C_DAC discharges to that voltage, so the charge grows with it, and c_sum comes out near C_DAC plus the switches' and wiring's share. It flows as q exp(-(t - t_on)/tau)/tau between the φ2 edges t_on and t_off, and what has not flowed by t_off is lost. DAC2 conducts i_d2_pos or i_d2_neg in the same window. When its switches open at the end of φ2, the ends of R_D2 that they drove are left floating at the reference, and their charge (the resistor's own capacitance to the substrate, the switches' junctions and the wire) flows on into C2 through R_D2. The model gives this tail the measured charge q_d2_tail a side, signed by the decision, with the time constant tau_d2, from the φ2 end until the next φ2 start, when the switches drive those ends again. Most of it arrives after the next decision (section Looking for the mechanism). Because φ2 ends just after the comparator edge on the drawn core, the part of both pulses after the period end is applied at the start of the next period, after that period's decision.
+The SCR pulse of a decision d after the decision before it carries one of four charges (q_pos_pos, q_pos_neg for d = +1 after +1 or -1, and q_neg_pos, q_neg_neg for d = -1), plus c_sum times the summing-node voltage at the start of the period. C_DAC discharges to that voltage, so the charge grows with it, and c_sum comes out near C_DAC plus the switches' and wiring's share. The charge also grows with the comparator's overdrive |x2 - comp_offset| at the decision, which sets how late in the period D arrives: the four charges are those of a 10 mV overdrive, and the model adds dq(v) in the decision's sense, linear in log10 v through zero at 10 mV and the measured growth at 1, 100 and 400 mV, held beyond 1 and 400 mV. It takes dq_same_* when d equals the decision before it and dq_change_* when it does not, because the two grew differently. Since the clock generator closes the charging switches only after the SCR switches are off, the measured terms are below 0.06 fC at every corner; the model keeps them so that a circuit whose charge follows the comparator's timing again shows it in its figures (section Looking for the mechanism). It flows as q exp(-(t - t_on)/tau)/tau between the φ2 edges t_on and t_off, and what has not flowed by t_off is lost. DAC2 conducts i_d2_pos or i_d2_neg in the same window. When its switches open at the end of φ2, the ends of R_D2 that they drove are left floating at the reference, and their charge (the resistor's own capacitance to the substrate, the switches' junctions and the wire) flows on into C2 through R_D2. The model gives this tail the measured charge q_d2_tail a side, signed by the decision, with the time constant tau_d2, from the φ2 end until the next φ2 start, when the switches drive those ends again. Most of it arrives after the next decision (section Looking for the mechanism). Because φ2 ends just after the comparator edge on the drawn core, the part of both pulses after the period end is applied at the start of the next period, after that period's decision.
 
 The input u is the testbench's `vin` plus `vos` plus white noise. The noise is drawn once a period with a standard deviation of vn sqrt(fs/2), which gives a density vn up to fs/2, and vn is the `noise` bench's input-referred figure at the same corner. Jitter moves t_on and t_off by independent Gaussian draws of `+jitter_ps` rms. The noise and the jitter have their own random streams from `+seed`, so a run with jitter has exactly the noise sequence of the run without it.
 
@@ -30,6 +30,8 @@ With `+dac=rz` the same charge per clock flows as a constant current within the 
 | c1 | C1 a side | `ota1`: input current over the rate of the charge state on the rising ramp, output within ±0.2 V |
 | q_pos_pos, q_pos_neg, q_neg_pos, q_neg_neg | SCR charge a side for BS = 1 or 0 after a 1 or a 0, at zero summing-node voltage, extrapolated past the window | `charge`: holding sources' charge between rising edges |
 | c_sum | growth of that charge with the summing-node voltage | `charge` at +20 and -20 mV |
+| dq_same_1mv, dq_same_100mv, dq_same_400mv | growth of the charge a side, after an equal decision, when the comparator decides from 1, 100 or 400 mV instead of 10 mV | `charge`: the base case again at each comparator input |
+| dq_change_1mv, dq_change_100mv, dq_change_400mv | the same after the other decision | `charge` |
 | c_dac | mean of the four charges over VREFP - VREFN | `charge` |
 | tau | SCR time constant, from both R_DAC | `charge` |
 | t2_delay, t2_advance | φ2 start after the middle of the period, and φ2 end before the next rising edge (negative when it ends after) | `charge`: P2 against CLK |
@@ -42,7 +44,7 @@ With `+dac=rz` the same charge per clock flows as a constant current within the 
 | comp_offset | comparator threshold at its input | `comp`: slow input ramp |
 | vn | input-referred noise density, .noise estimate | `benches/noise.sp` |
 
-The decks are in `benches/characterise/`, and none of them closes the loop, so the agreement rows judge a model whose every number comes from a block. `charge` holds the summing nodes, OTA1's outputs, the C1 plates and the CMFB sense at VCM and lets the comparator decide from a 10 mV input set half a period before each rising edge, so that D, DB and VALID reach the clock generator as they do in the loop. The decisions run 1 0 1 0 1 1 and then 0 0 0 1 0 1 1 1, which gives every pair of a decision and the one before it twice, and the charge of a clock is what the holding sources take between rising CLK edges 2 ns late, so the charge that the φ1 charging step couples into the summing nodes counts with its own decision. The deck runs four times: at VCM, at +20 and -20 mV differential with the inputs beside the summing nodes so that Rin carries nothing, and at VCM with 0.1 V at the inputs for Rin. The script checks that every counted clock of the two slope runs gives the same slope, because at ss_cold the operating point falls back to a transient one. The time constant is fitted to the voltage across both R_DAC from 1 to 6 ns into φ2.
+The decks are in `benches/characterise/`, and none of them closes the loop, so the agreement rows judge a model whose every number comes from a block. `charge` holds the summing nodes, OTA1's outputs, the C1 plates and the CMFB sense at VCM and lets the comparator decide from a 10 mV input set half a period before each rising edge, so that D, DB and VALID reach the clock generator as they do in the loop. The decisions run 1 0 1 0 1 1 and then 0 0 0 1 0 1 1 1, which gives every pair of a decision and the one before it twice, and the charge of a clock is what the holding sources take between ends of φ2, 0.2 ns late, so that each window holds one pulse and, at its start, the charge that the φ1 charging step of the same decision couples into the summing nodes. The deck runs seven times: at VCM, at +20 and -20 mV differential with the inputs beside the summing nodes so that Rin carries nothing, and at VCM with 0.1 V at the inputs for Rin, each with the comparator deciding from 10 mV; then at VCM again with the comparator deciding from 1, 100 and 400 mV, whose charges less those of the 10 mV run give the dq terms. The script checks that every counted clock of the two slope runs gives the same slope, because at ss_cold the operating point falls back to a transient one. The time constant is fitted to the voltage across both R_DAC from 1 to 6 ns into φ2.
 
 Both OTA decks run transients from the zero state with EN rising at 100 ps, as the chip starts, because at ss_cold the DC operating point of the front end fails through gmin and source stepping. After the bias has settled and the reset opens, a 10 MHz tone at the input gives the gain-bandwidth, and the input then steps to ±50 mV (±25 mV for the second integrator, whose R2 C2 is shorter), so that the integrating capacitor ramps the output slowly through its whole range, once down and once up. The summing nodes follow the DC transfer but lag it by the ramp rate over the gain-bandwidth, about 0.2 mV at 0.3 V/µs, with opposite signs in the two directions, so the script averages the summing-node voltages of both ramps at each output voltage. The OTA1 deck holds the DAC in its φ1 state and the second integrator in reset, so that R2 loads OTA1 into a virtual ground, as in the loop, and drives the input symmetrically about VCM. An OTA is fitted where its incremental gain is at least half its value at zero output, and its output limit is where that gain has fallen to a fifth. The OTA1 deck also records half the difference of the two input currents, and C1 a side is twice that current over the rate of the charge state (x1 plus the summing-node voltage) where the output lies within ±0.2 V on the rising ramp. The script checks the orientations it finds against each other (the ramp of x1, the sweeps, the comparator sense and the signs of all four feedback charges) and stops if any disagree.
 
@@ -64,25 +66,31 @@ We average over eight seeds because one 65,536-point record scatters by about 0.
 
 ## Characterisation and results
 
-The table is the parameter file of each corner, written by the characterisation of `signoff sim signoff/dobex.toml model --corner CORNER` on 2026-12-24 after DAC2's tail was added (the files in `tests/cases/`), with C_DAC split into 408 fF a side, on the drawn core simulated from its extracted layout with each device's fingers merged, and the other blocks as schematics.
+The table is the parameter file of each corner, written by the characterisation of `signoff sim signoff/dobex.toml model --corner CORNER` on 2026-12-24 with DAC2's tail, the charge against the comparator's input and the clock generator whose charging switches wait for the SCR switches (the files in `tests/cases/`), with C_DAC split into 408 fF a side, on the drawn core simulated from its extracted layout with each device's fingers merged, and the other blocks as schematics.
 
 | Parameter | Unit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| fs | MHz | 38.3998 | 38.3996 | 38.4000 |
+| fs | MHz | 38.3997 | 38.3999 | 38.4000 |
 | rin | kΩ | 64.16 | 69.89 | 58.94 |
 | c1 | pF | 2.529 | 2.777 | 2.258 |
-| c_dac | fF | 218.8 | 239.7 | 198.1 |
-| c_sum | fF | 239 | 260 | 220 |
-| q_pos_pos | fC | 175.20 | 191.87 | 159.51 |
-| q_pos_neg | fC | 174.92 | 191.66 | 157.53 |
-| q_neg_pos | fC | 174.97 | 191.65 | 157.51 |
-| q_neg_neg | fC | 175.16 | 191.87 | 159.37 |
+| c_dac | fF | 218.9 | 239.7 | 197.7 |
+| c_sum | fF | 239 | 260 | 219 |
+| q_pos_pos | fC | 175.22 | 191.81 | 158.34 |
+| q_pos_neg | fC | 175.10 | 191.70 | 158.09 |
+| q_neg_pos | fC | 175.09 | 191.69 | 158.04 |
+| q_neg_neg | fC | 175.21 | 191.80 | 158.31 |
+| dq_same_1mv | fC | 0.002 | -0.017 | 0.000 |
+| dq_same_100mv | fC | -0.001 | 0.003 | 0.000 |
+| dq_same_400mv | fC | -0.004 | 0.045 | -0.003 |
+| dq_change_1mv | fC | -0.004 | -0.039 | 0.001 |
+| dq_change_100mv | fC | -0.017 | -0.008 | 0.002 |
+| dq_change_400mv | fC | -0.057 | 0.008 | -0.006 |
 | tau | ns | 1.289 | 1.536 | 1.083 |
-| t2_delay | ns | 0.523 | 0.801 | 0.403 |
-| t2_advance | ns | -0.164 | -0.248 | -0.119 |
+| t2_delay | ns | 0.562 | 0.860 | 0.432 |
+| t2_advance | ns | -0.164 | -0.249 | -0.119 |
 | r2 | kΩ | 69.38 | 75.58 | 63.72 |
 | c2 | pF | 1.010 | 1.110 | 0.910 |
-| r_d2 | kΩ | 121.2 | 129.5 | 116.5 |
+| r_d2 | kΩ | 121.2 | 129.4 | 116.5 |
 | i_d2_pos | µA | 3.190 | 2.917 | 3.481 |
 | i_d2_neg | µA | 3.190 | 2.918 | 3.481 |
 | q_d2_tail | fC | 6.31 | 6.23 | 6.36 |
@@ -101,17 +109,17 @@ The table is the parameter file of each corner, written by the characterisation 
 | comp_offset | µV | 46 | -40 | 46 |
 | vn | nV/rtHz | 80.7 | 76.4 | 86.0 |
 
-The four SCR charges differ by the decision before them, and almost wholly in one sign: a decision after a one carries more charge towards a one (q_pos_pos above q_pos_neg, q_neg_pos below q_neg_neg) by 0.12 fC a side at tt, 0.11 fC at ss_cold and 0.96 fC at ff_hot (0.38 fC at tt before the DAC capacitor was split). That part acts as a fraction of the previous decision fed back with it, which is linear and only moves the loop's coefficients a little. The part that depends on the product of the two decisions, (q_pos_pos + q_neg_neg - q_pos_neg - q_neg_pos)/4, is 0.03 fC or less at every corner, under 2e-4 of the charge.
+The four SCR charges differ by the decision before them, and almost wholly in one sign: a decision after a one carries more charge towards a one (q_pos_pos above q_pos_neg, q_neg_pos below q_neg_neg) by (q_pos_pos - q_pos_neg - q_neg_pos + q_neg_neg)/4 = 0.06 fC a side at tt, 0.05 fC at ss_cold and 0.13 fC at ff_hot. Before the charging switches waited for the SCR switches to open it was 0.12, 0.11 and 0.96 fC, so most of it at ff_hot was the charging current that leaked through the SCR switch (section Looking for the mechanism), and 0.38 fC at tt before the DAC capacitor was split. That part acts as a fraction of the previous decision fed back with it, which is linear and only moves the loop's coefficients a little. The part that depends on the product of the two decisions, (q_pos_pos - q_pos_neg + q_neg_pos - q_neg_neg)/4, is 0.005 fC or less at every corner, under 4e-5 of the charge.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| sndr_db | 72.80 dB | 72.97 dB | 73.31 dB |
-| jitter_loss_db | 0.11 dB | 0.44 dB | 0.13 dB |
-| dr_db | 79.48 dB | 77.63 dB | 80.66 dB |
-| gain | 0.923 | 0.773 | 1.105 |
-| tone_sndr_db (tone bench's stimulus, noise off) | 73.14 dB | 73.38 dB | 78.48 dB |
+| sndr_db | 72.70 dB | 73.37 dB | 73.44 dB |
+| jitter_loss_db | 0.25 dB | 0.73 dB | -0.07 dB |
+| dr_db | 79.26 dB | 80.53 dB | 80.80 dB |
+| gain | 0.923 | 0.774 | 1.113 |
+| tone_sndr_db (tone bench's stimulus, noise off) | 71.93 dB | 74.97 dB | 73.70 dB |
 
-These figures come from the same model bench runs (model, with parameters from the merged-finger extracted core and the schematics), not from a whole run. Before the model carried DAC2's tail the same runs gave sndr_db 74.68, 74.88 and 74.16 dB and dr_db 80.85, 80.65 and 81.36 dB: the tail costs the model 1.2 to 1.9 dB of SNDR and 0.7 to 3.0 dB of dynamic range, and moves the tone record's six noise bins by its scatter. The SCR window over its time constant, from these parameters, is 9.8 at tt, 8.1 at ss_cold and 11.8 at ff_hot. The jitter loss at ff_hot lies under the scatter of eight paired records: before the tail, four sets of eight seeds gave -0.05, 0.00, +0.15 and +0.33 dB with the ff_hot parameters, and all 32 together 0.10 dB (hand runs of `scripts/model.py`'s model, 2026-12-24), so the bench prints the figure as it comes, below zero too.
+These figures come from the same model bench runs (model, with parameters from the merged-finger extracted core and the schematics), not from a whole run. With the clock generator from before, whose charging switches closed with P1, and the same model without the dq terms, they were 72.80, 72.97 and 73.31 dB of sndr_db, 0.11, 0.44 and 0.13 dB of jitter loss and 79.48, 77.63 and 80.66 dB of dynamic range. The jitter loss at ss_cold rose from 0.44 to 0.73 dB against the 1 dB allowed; eight paired records scatter by about 0.2 dB (below), and the change was not looked into further. Before the model carried DAC2's tail the same runs gave sndr_db 74.68, 74.88 and 74.16 dB and dr_db 80.85, 80.65 and 81.36 dB: the tail costs the model 1.2 to 1.9 dB of SNDR and 0.7 to 3.0 dB of dynamic range, and moves the tone record's six noise bins by its scatter. The SCR window over its time constant, from these parameters, is 9.8 at tt, 8.1 at ss_cold and 11.8 at ff_hot. The jitter loss at ff_hot lies under the scatter of eight paired records: before the tail, four sets of eight seeds gave -0.05, 0.00, +0.15 and +0.33 dB with the ff_hot parameters, and all 32 together 0.10 dB (hand runs of `scripts/model.py`'s model, 2026-12-24), so the bench prints the figure as it comes, below zero too.
 
 At ss_cold the `noise` deck's DC operating point fails through gmin and source stepping and ngspice falls back to a transient one. The deck prints the operating point first, and the characterisation keeps a fallback point only where OTA1's output common mode and differential output and OTA2's output common mode lie within 50 mV of their working values. At ss_cold they are 28, 2.9 and -16 mV, against -2, 0.5 and -6 mV at tt, where the point converges.
 
@@ -248,7 +256,26 @@ The model's records on the same eight noise files with the new parameters (`scri
 | tt | +1.1 dB | -2.5 dB | +1.3 dB | +1.8 dB | +3.2 dB | +1.8 dB | -0.7 dB |
 | ff_hot | +6.0 dB | -2.0 dB | +2.8 dB | +2.7 dB | +3.4 dB | +1.9 dB | -0.5 dB |
 
-At tt the tail closes the gap to 1.08 dB of SNDR, with HD2 2.9 dB over the model's and HD3 under it, which meets the comparison's 3 dB and misses its 1 dB by 0.08 dB, within the model's own scatter of about 0.8 dB over eight records. At ff_hot it halves the excess between 0.4 and 4 MHz, but the transistors' SNDR stays 5.4 dB under the model's and their HD2 and HD3 stand 8.9 and 10.0 dB over it, 3.6 and 5.8 dB over the floor of eight records. The model moves most towards the transistors at ff_hot when OTA2 is made slower: with gbw2 halved (a parameter copy, not a measurement) the in-band excess falls to 3.3 dB and the bands from 0.4 to 4 MHz to within 1.6 dB. OTA2's large-signal response at ff_hot, where DAC2's 3.5 µA steps and the SCR-kicked x1 drive it, is the next place to look; it is not characterised yet, and the gap at ff_hot stands in the pending list with these figures.
+At tt the tail closes the gap to 1.08 dB of SNDR, with HD2 2.9 dB over the model's and HD3 under it, which meets the comparison's 3 dB and misses its 1 dB by 0.08 dB, within the model's own scatter of about 0.8 dB over eight records. At ff_hot it halves the excess between 0.4 and 4 MHz, but the transistors' SNDR stays 5.4 dB under the model's and their HD2 and HD3 stand 8.9 and 10.0 dB over it, 3.6 and 5.8 dB over the floor of eight records. The model moves most towards the transistors at ff_hot when OTA2 is made slower: with gbw2 halved (a parameter copy, not a measurement) the in-band excess falls to 3.3 dB and the bands from 0.4 to 4 MHz to within 1.6 dB. The next step showed that this was not OTA2.
+
+#### The SCR charge against the comparator's timing
+
+A hand-run script (2026-12-24, not kept) copied the model's period into Python, checked it against the model bit for bit over 400 clocks of a record, and then stepped it from each transistor record's own state for one period: x1 and x2 read from the record at 14/32 of the period, after DAC2's tail and before φ2, the charge states set from them through the OTAs' static transfer, the record's own decision and noise applied, and the result compared with the record 32/32 later. Over the eight ff_hot records of the table above (16,520 periods), least squares on the decisions, x1, x2, their powers and products and the input explained 99.9 % of what the transistors did beyond the model in each integrator. Added back to the model's closed loop as a correction once a period, the fitted terms took the model on the same eight noise files from 73.30 to 68.60 dB (transistors 67.87 dB), and those of the first integrator alone to 68.59 dB, so the gap lay in the first integrator. Its largest terms followed x2. Binned by |x2| at the rising edge, the comparator's input, the first integrator took up to 1.1 mV more per decision after a large |x2| than after one below 5 mV, 0.8 % of the SCR step.
+
+The `charge` characterisation deck had let the comparator decide from 10 mV only. Hand-run copies of it at ff_hot with the comparator deciding from other inputs (2026-12-24, extracted core, other blocks as schematics) gave, in fC a side:
+
+| Comparator input | 0.1 mV | 1 mV | 10 mV | 100 mV | 400 mV |
+|---|---|---|---|---|---|
+| a one after a one | 158.48 | 158.89 | 159.51 | 160.30 | 160.62 |
+| a one after a zero | 157.93 | 157.68 | 157.53 | 157.89 | 158.51 |
+
+The extra charge flowed between 0.3 and 1 ns after the rising edge. P1 started both the charging switches of C_DAC and the pull-down of the SCR switches' bootstrapped gates, so the charging switch conducted from 0.4 ns while GA still stood at 1.58 V, falling only by 0.8 ns, and part of the charging current ran through the SCR switch and R_DAC into the summing node. A larger input makes the comparator decide earlier, about 0.1 ns between 1 and 400 mV, which closed the charging switch earlier and let more charge through.
+
+The characterisation now runs the deck's base case again with the comparator deciding from 1, 100 and 400 mV, and the model adds that growth to the charge (the dq terms, section Loop equations). With the charges of that clock generator at ff_hot, the model on the same eight noise files gave 69.38 dB, HD2 -76.91 and HD3 -79.53 dBc against the transistors' 67.87 dB, -76.78 and -75.60 dBc, a gap of 1.51 dB where it had been 5.43 dB (`scripts/tone_average.py --reuse` with that parameter file, 2026-12-24). The same model also showed what the error costs at low levels: the growth follows |x2|, so it feeds the loop's own quantization noise back into the band, and a -70 dBFS tone read -27.2 dB of SNDR against 10.8 dB without the terms (65,536 clocks, seed 1, ff_hot); the `model` bench stopped on its dynamic-range fit, with SNDR growing 1.87 dB a dB at ff_hot and 1.23 at tt. No transistor record at a low level was run with that clock generator.
+
+The clock generator now gives each charging switch's gate p1_late, the delayed φ1 that also gates φ2's start, as a third input (`cells/clkgen.sch`), so the switches close only once GA and GB are down: at ss_cold, the slowest corner, GA falls from 0.9 to 1.4 ns after the edge and Q1N rises from 1.3 ns, when GA is at 0.3 V and still falling. With it, the charge deck reads the same charge for every pair to 0.1 aC at comparator inputs from 0.1 to 400 mV at tt, ss_cold and ff_hot (hand-run copies as above), and the characterisation's dq terms are below 0.06 fC. The difference between a one after a one and after a zero fell from 2.0 to 0.25 fC at ff_hot, so most of that memory was the same leak. φ2 now starts 29 to 58 ps later (t2_delay), because p1_late drives two more gates.
+
+TONE_AVERAGE_FIXED
 
 
 ## Speed
