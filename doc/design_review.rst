@@ -236,8 +236,9 @@ named here come from schematic runs of ``signoff sim`` unless a row says otherwi
      - C_DAC is two capacitors of 408 fF from the plates to VSS, which keeps that charge on
        the plates. The DAC's charge error falls from 1.85 to 0.44 mV of sigma, and the
        extracted core reads -3.44 to +2.74 mV at tt, -3.82 to +3.03 mV at ss_cold and -2.54
-       to +2.49 mV at ff_hot (offset notes, section Split DAC capacitor). Enlarging the
-       pull-down alone gave 1.38 mV at best.
+       to +2.49 mV at ff_hot (offset notes, section Split DAC capacitor); with the clock
+       generator of row 32, -3.79 to +3.17, -3.91 to +3.11 and -3.57 to +3.27 mV. Enlarging
+       the pull-down alone gave 1.38 mV at best.
      - ``offset_3sigma``; ``scr_window``, ``discharge_ron``, ``ron_low_supply``,
        ``jitter_loss``; the ``charge`` bench; ``core_pairs`` with the DAC capacitors
    * - 28
@@ -267,8 +268,11 @@ named here come from schematic runs of ``signoff sim`` unless a row says otherwi
        (ff_hot) under the model in SNDR, with HD3 at ff_hot 6.4 dB over it. OTA1's SCR step
        and leak against x1, from a block deck, explain little of it. The averaged spectra
        and the second integrator's deck found DAC2's tail after phi2 (12 to 13 % of its
-       charge, after the next decision), now carried by the model: the gap is 1.08 dB at tt
-       and 5.4 dB at ff_hot, which stands in the pending list.
+       charge, after the next decision), now carried by the model: the gap was then 1.08
+       dB at tt and 5.4 dB at ff_hot. Stepping the model from the records' own states found
+       the charging current's leak of row 32; with it mended the transistors lie 0.81 dB over
+       the model at tt and 2.49 dB under it at ff_hot, harmonics met at both, and the SNDR
+       gap at ff_hot stands in the pending list.
      - ``make tone-average``; ``tests/test_tone_average.py``; ``dac2_tail`` tests in
        ``tests/test_characterise.py``
    * - 31

@@ -10,38 +10,38 @@ DOBEX is a second-order continuous-time delta-sigma modulator on IHP SG13G2, the
                   discharged through R_DAC in φ2│   DAC2: R_D2, switched at the references in φ2 │
                           └─────────────────────┴────────────────────────────────────────────────┘
  bias: constant-gm reference with start-up, EN and READY, feeds both OTAs
- clkgen: CLK buffer, φ1/φ2 non-overlap, D gating, bootstrap drivers, EN synchroniser (RUN), BS driver
+ clkgen: CLK buffer, φ1/φ2 non-overlap, D gating (the DAC's charging switches close after the SCR switches are off), bootstrap drivers, EN synchroniser (RUN), BS driver
 ```
 
 ## Results
 
-The core (SCR DAC, first integrator and OTA1) is drawn and simulated from its extracted layout, with each device's fingers merged into one instance, and the other blocks are schematics with estimated wire loads. Figures are from the whole `make test` of 2026-12-24 on a clean clone of commit e674944 with an empty HOME (`.ci/run`, 58 minutes on 8 cores, 45 of them shared with `make idle-tones` on two cores), whose circuits, layout, model and benches are those of this version. It ended SIGNOFF PASS for `signoff/core.toml` and for `signoff/dobex.toml` (37 of 37 items), with every planted fault caught. `signoff/pending` holds only the project's own open items (below). Each figure is the worst over the corners that its row is judged at.
+The core (SCR DAC, first integrator and OTA1) is drawn and simulated from its extracted layout, with each device's fingers merged into one instance, and the other blocks are schematics with estimated wire loads. Figures are from the whole `make test` of 2026-12-24 on a clean clone of commit af3fab0 with an empty HOME (`.ci/run`, 58 minutes on 8 cores, about 40 of them shared with the datasheet's curves on two cores), whose circuits, layout, model and benches are those of this version. It ended SIGNOFF PASS for `signoff/core.toml` and for `signoff/dobex.toml` (37 of 37 items), with every planted fault caught. `signoff/pending` holds only the project's own open items (below). Each figure is the worst over the corners that its row is judged at.
 
 | Row | Limit | Worst over the corners | Source |
 |---|---|---|---|
-| convert_tt: SNDR of a -6 dBFS tone, 2,048 clocks | ≥ 68 dB | 71.36 dB (tt only) | transistors |
-| sndr: SNDR of a -6 dBFS tone, 65,536 clocks, noise on | ≥ 68 dB | 72.80 dB (tt) | model |
-| jitter_loss: 40 ps rms on the DAC edges | ≤ 1 dB | 0.44 dB (ss_cold) | model |
-| dynamic_range (stretch) | ≥ 74 dB | 77.6 dB (ss_cold) | model |
-| gain (reported) | | 0.773 to 1.105 | model |
-| model_tone: the model on the tone bench's stimulus, noise off | ≥ 68 dB | 73.14 dB (tt only) | model |
-| agree_m05, agree_zero, agree_p05: model against transistors | ≤ 0.005 | 0.0023, 0.0002, 0.0022 (ff_hot) | model and transistors |
-| offset_3sigma: mean ± 3 sigma, 30 samples of the `offset` bench, referred through the measured gain | ±8 mV | -3.44 to +2.74 mV (tt) | transistors |
+| convert_tt: SNDR of a -6 dBFS tone, 2,048 clocks | ≥ 68 dB | 74.15 dB (tt only) | transistors |
+| sndr: SNDR of a -6 dBFS tone, 65,536 clocks, noise on | ≥ 68 dB | 72.70 dB (tt) | model |
+| jitter_loss: 40 ps rms on the DAC edges | ≤ 1 dB | 0.73 dB (ss_cold) | model |
+| dynamic_range (stretch) | ≥ 74 dB | 79.3 dB (tt) | model |
+| gain (reported) | | 0.774 to 1.113 | model |
+| model_tone: the model on the tone bench's stimulus, noise off | ≥ 68 dB | 71.93 dB (tt only) | model |
+| agree_m05, agree_zero, agree_p05: model against transistors | ≤ 0.005 | 0.0012, 0.0001, 0.0011 (ff_hot) | model and transistors |
+| offset_3sigma: mean ± 3 sigma, 30 samples of the `offset` bench, referred through the measured gain | ±8 mV | -3.79 to +3.17 mV (tt) | transistors |
 | zero_density: sinc2 over 128 | 0.495 to 0.505 | 0.4999 to 0.5000 | transistors |
-| settle_density: every 64 clocks from 2 µs | 0.48 to 0.52 | 0.5 at each corner | transistors |
-| convert_corners: density at +0.5 FS | 0.6 to 0.9 | 0.693 to 0.774 | transistors |
+| settle_density: every 64 clocks from 2 µs | 0.48 to 0.52 | 0.5 at tt and ss_cold, 0.484 to 0.516 at ff_hot | transistors |
+| convert_corners: density at +0.5 FS | 0.6 to 0.9 | 0.693 to 0.777 | transistors |
 | power at +0.5 FS | ≤ 2.0 mW | 1.18 mW (tt only) | transistors |
 | noise, 1 to 192 kHz at 125 C, .noise estimate | ≤ 150 nV/rtHz | 104.1 nV/rtHz (ss_cold, C_DAC at the corner) | transistors |
 | ota1_pm, ota1_cmfb_pm | ≥ 55, 50 deg | 65.0 deg (ff_hot, core configuration), 62.2 deg (ss_cold) | transistors, core extracted |
 | ota2_pm, ota2_cmfb_pm | ≥ 55, 50 deg | 68.5, 63.2 deg (ff_hot) | transistors, OTA2 schematic |
 | bias_startup | ≤ 1 µs | 0.11 µs | transistors |
-| scr_window, discharge_ron, ron_low_supply | ≥ 6, ≤ 10 %, ≤ 10 % | 7.12 (ss_cold), 7.08 % (ss_cold), 7.08 % | transistors, core extracted |
-| scr_feedback, dac2_feedback | ≥ 163 fC, ≥ 40 mV | 309.4 fC (ff_hot), 74.3 mV (ss_cold) | transistors |
+| scr_window, discharge_ron, ron_low_supply | ≥ 6, ≤ 10 %, ≤ 10 % | 7.10 (ss_cold), 7.08 % (ss_cold), 7.07 % | transistors, core extracted |
+| scr_feedback, dac2_feedback | ≥ 163 fC, ≥ 40 mV | 309.3 fC (ff_hot), 74.0 mV (ss_cold) | transistors |
 | core_pairs | ≤ 0.5 % | 0.32 % | extracted core |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | RTL in Icarus |
 | logic_setup, logic_hold, logic_route | ≥ 0, ≥ 0 ns, 0 | 6.758 ns, 0.105 ns, 0 | routed, OpenROAD |
 
-The model's parameters now come from block decks only (model notes), so the agreement rows compare it with the transistors at levels where nothing was fitted. A 2,048-clock transistor tone holds six noise bins, and its SNDR scatters by several dB with any small change, so the model's distortion is compared with the transistors' over eight records of the tone with the same seeded input noise on both sides (`make tone-average`). That comparison, on 2026-12-24 with the extracted core, first put the transistors' SNDR 3.7 dB under the model's at tt and 7.2 dB under it at ff_hot. The averaged spectra traced most of it to DAC2's tail: when φ2 ends, the switched ends of R_D2 float at the reference and give 12 to 13 % of DAC2's charge to C2 after the comparator's next decision. The second integrator's deck now measures that tail and the model carries it, which costs the model 1.2 to 1.9 dB of SNDR at the three corners. On the same records the gap is now 1.08 dB at tt and 5.4 dB at ff_hot (67.87 against 73.30 dB over the six bins), with the transistors' HD2 and HD3 at ff_hot 8.9 and 10.0 dB over the model's. The rows that rest on the model (sndr, jitter_loss, dynamic_range) are therefore optimistic at ff_hot by up to that gap; OTA2's large-signal response there is the next place to look (model notes, section The tone averaged over records). The pending list holds this gap and the four leaves still to be drawn.
+The model's parameters now come from block decks only (model notes), so the agreement rows compare it with the transistors at levels where nothing was fitted. A 2,048-clock transistor tone holds six noise bins, and its SNDR scatters by several dB with any small change, so the model's distortion is compared with the transistors' over eight records of the tone with the same seeded input noise on both sides (`make tone-average`). That comparison, on 2026-12-24 with the extracted core, first put the transistors' SNDR 3.7 dB under the model's at tt and 7.2 dB under it at ff_hot. The averaged spectra traced part of it to DAC2's tail: when φ2 ends, the switched ends of R_D2 float at the reference and give 12 to 13 % of DAC2's charge to C2 after the comparator's next decision. The second integrator's deck now measures that tail and the model carries it. Stepping the model from each transistor record's own state then found a fault in the circuit: P1 closed the DAC's charging switches while the SCR switch's bootstrapped gate was still high, so part of the charging current leaked into the summing node, the more the earlier the comparator decided, and the SCR charge grew by 1.35 % with the comparator's input at ff_hot. The clock generator now closes the charging switches only after the SCR switches are off, which took the transistors' averaged SNDR at ff_hot from 67.87 to 71.12 dB and their HD3 from -75.6 to -90.1 dBc, and the characterisation measures the charge against the comparator's input. On eight new records a corner the transistors lie 0.81 dB over the model at tt and 2.49 dB under it at ff_hot (71.12 against 73.61 dB), with both harmonics within the 3 dB allowed at both corners. The rows that rest on the model (sndr, jitter_loss, dynamic_range) are therefore optimistic at ff_hot by up to 2.5 dB (model notes, section The tone averaged over records). The pending list holds this gap and the four leaves still to be drawn.
 
 The planted faults are caught in the same run: the swapped SCR resistors and the swapped DAC2 resistors (circuits, caught by the feedback-sense rows `scr_feedback` and `dac2_feedback` on short block benches), R_DAC drawn four times too long (circuit, caught by the model's jitter loss), a C1 unit in the wrong slot (layout, caught by lvs) and an off-by-one window bound (logic).
 
@@ -80,7 +80,7 @@ Matched devices are placed in common centroid with dummies at the ends. The Rin 
 
 These come from `signoff run signoff/core.toml` in the whole run named above, extracted. `make png` draws the picture from the GDS with `scripts/layout_png.py`.
 
-The offset row was missed on the first drawn core, which gave +4.0 mV without mismatch against -0.06 mV on the schematic, because the two bootstrapped discharge paths were wired unequally. With the paths wired as mirror images the extracted core gave -0.83 mV, and -6.6 to +5.2 mV at 3 sigma over 30 samples (offset notes, section On the drawn core). The rest of that spread came from the discharge switches' turn-off charge, which a single C_DAC across the plates let into the summing nodes. C_DAC is now 408 fF from each plate to VSS, and the `offset` bench reads -3.44 to +2.74 mV at tt, -3.82 to +3.03 mV at ss_cold and -2.54 to +2.49 mV at ff_hot over 30 samples each (`signoff sim signoff/dobex.toml offset --corner CORNER --samples 30`, extracted, 2026-12-24; offset notes, section Split DAC capacitor).
+The offset row was missed on the first drawn core, which gave +4.0 mV without mismatch against -0.06 mV on the schematic, because the two bootstrapped discharge paths were wired unequally. With the paths wired as mirror images the extracted core gave -0.83 mV, and -6.6 to +5.2 mV at 3 sigma over 30 samples (offset notes, section On the drawn core). The rest of that spread came from the discharge switches' turn-off charge, which a single C_DAC across the plates let into the summing nodes. C_DAC is now 408 fF from each plate to VSS. With the clock generator whose charging switches wait for the SCR switches, the `offset` bench reads -3.79 to +3.17 mV at tt, -3.91 to +3.11 mV at ss_cold and -3.57 to +3.27 mV at ff_hot over 30 samples each (`signoff sim signoff/dobex.toml offset --corner CORNER --samples 30`, extracted, 2026-12-24; sample 27 at ff_hot stopped with "timestep too small" at the bias cell's ENB node and was run again with reltol=1e-4; offset notes, section Split DAC capacitor). Before that change it read -3.44 to +2.74, -3.82 to +3.03 and -2.54 to +2.49 mV.
 
 ## Pins
 
@@ -154,7 +154,7 @@ The real-number model runs 65,536 clocks in 21.6 s of CPU, about 3,000 clocks a 
 
     make model-speed
 
-The datasheet's idle tone map runs the model at 45 DC inputs and three corners, two runs at a time, in about 25 minutes while the machine is shared:
+The datasheet's idle tone map runs the model at 45 DC inputs and three corners, two runs at a time, in 25 to 50 minutes depending on what else the machine runs:
 
     make idle-tones
 
@@ -162,6 +162,6 @@ The transistor tone and the model's are compared over eight records of the tone 
 
     make tone-average
 
-The tests run the scripts' own tests, then the core's sign-off and then the modulator's, which together took 59 minutes on 8 cores in the run named under Results, 46 of them the modulator's rows and 10 its faults (the 30 offset samples and the tone are the longest parts):
+The tests run the scripts' own tests, then the core's sign-off and then the modulator's, which together took 58 minutes on 8 cores in the run named under Results, 41 of them the modulator's rows and 14 its faults (the 30 offset samples and the tone are the longest parts):
 
     make test

@@ -43,23 +43,23 @@ For a production test, the tester leaves INP and INN undriven or at VCM and rais
 
 ## Performance
 
-Every figure below is from the whole `make test` of 2026-12-24 on a clean clone of commit e674944 with an empty HOME (table written by `scripts/datasheet_table.py` from its `values.csv`) (`.ci/run`: `signoff run signoff/core.toml`, then `signoff run signoff/dobex.toml`, both SIGNOFF PASS), whose circuits, layout, model and benches are those of this version. Transistor rows are simulated with the core extracted and the other blocks as schematics, the noise row at 125 C at each corner, the offset row over 30 mismatch samples at tt, and ron_low_supply at ff_hot with 1.08 V. The model rows come from the real-number model, characterised at the same corner on the same netlists. The table was written by `python3 scripts/datasheet_table.py build/signoff/dobex/spec/values.csv` from that run. The settle_density row was rewritten on 2026-12-23 by `python3 scripts/datasheet_table.py VALUES --rows settle_density` from the `settle` bench run alone at each corner (`signoff sim signoff/dobex.toml settle --corner CORNER`, on this version), because the table script had joined its three distinct window densities, and those runs gave the same three values as the whole run. The gain row's limit was corrected by hand from the same script fix.
+Every figure below is from the whole `make test` of 2026-12-24 on a clean clone of commit af3fab0 with an empty HOME (58 minutes on 8 cores) (table written by `scripts/datasheet_table.py` from its `values.csv`) (`.ci/run`: `signoff run signoff/core.toml`, then `signoff run signoff/dobex.toml`, both SIGNOFF PASS), whose circuits, layout, model and benches are those of this version. Transistor rows are simulated with the core extracted and the other blocks as schematics, the noise row at 125 C at each corner, the offset row over 30 mismatch samples at tt, and ron_low_supply at ff_hot with 1.08 V. The model rows come from the real-number model, characterised at the same corner on the same netlists. The table was written by `python3 scripts/datasheet_table.py build/signoff/dobex/spec/values.csv` from that run.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| convert_tt: main function at typical: SNDR of a -6 dBFS tone, transistors (device noise silent) | ≥ 68 dB | 71.36 |  |  | extracted core, schematics |
-| sndr: SNDR, -6 dBFS tone, model with thermal noise, worst corner | ≥ 68 dB | 72.8 | 72.97 | 73.31 | model |
-| jitter_loss: SNDR loss with 40 ps rms DAC clock jitter against none, model | ≤ 1.0 dB | 0.111 | 0.44 | 0.128 | model |
-| dynamic_range: dynamic range, model | ≥ 74 dB (stretch) | 79.48 | 77.62 | 80.66 | model |
-| gain: modulator gain, set by the input resistors and the DAC capacitor, model (reported, not bound) | reported | 0.923 | 0.773 | 1.105 | model |
-| agree_m05: \|model - transistors\| ones density at -0.5 FS, sinc2 over 256 clocks | ≤ 0.005 | 0.0014 | 0.00037 | 0.00232 | model against extracted |
-| agree_zero: \|model - transistors\| ones density at 0 FS, sinc2 over 256 clocks | ≤ 0.005 | 0.00012 | 6e-05 | 0.00018 | model against extracted |
-| agree_p05: \|model - transistors\| ones density at +0.5 FS, sinc2 over 256 clocks | ≤ 0.005 | 0.00153 | 0.00037 | 0.0022 | model against extracted |
-| settle_density: every 64-clock ones density at zero input from 2 us after EN rises, transistors | 0.48 to 0.52 | 0.5 | 0.5 | 0.5 | extracted core, schematics |
-| convert_corners: main function at every corner: ones density at +0.5 FS DC, transistors (0.75 at unity gain) | 0.6 to 0.9 | 0.7289 | 0.6929 | 0.7738 | extracted core, schematics |
+| convert_tt: main function at typical: SNDR of a -6 dBFS tone, transistors (device noise silent) | ≥ 68 dB | 74.15 |  |  | extracted core, schematics |
+| sndr: SNDR, -6 dBFS tone, model with thermal noise, worst corner | ≥ 68 dB | 72.7 | 73.36 | 73.44 | model |
+| jitter_loss: SNDR loss with 40 ps rms DAC clock jitter against none, model | ≤ 1.0 dB | 0.252 | 0.73 | -0.067 | model |
+| dynamic_range: dynamic range, model | ≥ 74 dB (stretch) | 79.26 | 80.53 | 80.8 | model |
+| gain: modulator gain, set by the input resistors and the DAC capacitor, model (reported, not bound) | reported | 0.923 | 0.774 | 1.113 | model |
+| agree_m05: \|model - transistors\| ones density at -0.5 FS, sinc2 over 256 clocks | ≤ 0.005 | 0.00061 | 6e-05 | 0.00116 | model against extracted |
+| agree_zero: \|model - transistors\| ones density at 0 FS, sinc2 over 256 clocks | ≤ 0.005 | 0 | 6e-05 | 0.00012 | model against extracted |
+| agree_p05: \|model - transistors\| ones density at +0.5 FS, sinc2 over 256 clocks | ≤ 0.005 | 0.00079 | 0.00031 | 0.0011 | model against extracted |
+| settle_density: every 64-clock ones density at zero input from 2 us after EN rises, transistors | 0.48 to 0.52 | 0.5 | 0.5 | 0.4844 to 0.5156 | extracted core, schematics |
+| convert_corners: main function at every corner: ones density at +0.5 FS DC, transistors (0.75 at unity gain) | 0.6 to 0.9 | 0.73 | 0.6933 | 0.777 | extracted core, schematics |
 | power: supply and reference power at +0.5 FS, transistors | ≤ 2.0 mW | 1.177 |  |  | extracted core, schematics |
-| offset_3sigma: input-referred offset under mismatch, mean +/- 3 sigma of 30 samples, transistors | -8 to 8 mV | -3.444 to 2.738 |  |  | extracted core, schematics |
-| zero_density: untrimmed ones density at zero input, sinc2 average, transistors | 0.495 to 0.505 | 0.5 | 0.4999 | 0.5 | extracted core, schematics |
+| offset_3sigma: input-referred offset under mismatch, mean +/- 3 sigma of 30 samples, transistors | -8 to 8 mV | -3.791 to 3.173 |  |  | extracted core, schematics |
+| zero_density: untrimmed ones density at zero input, sinc2 average, transistors | 0.495 to 0.505 | 0.5 | 0.4999 | 0.4999 | extracted core, schematics |
 | noise: input-referred noise averaged over 1 to 192 kHz, .noise estimate, transistors, 125 C | ≤ 150 nV/rtHz | 94.68 | 104.1 | 85.98 | extracted core, schematics |
 | ota1_pm: first-integrator OTA phase margin, differential loop, extracted once the core is drawn | ≥ 55 deg | 70.59 | 72.95 | 67.1 | extracted core, schematics |
 | ota2_pm: second-integrator OTA phase margin, differential loop, schematic | ≥ 55 deg | 72.88 | 75.82 | 68.53 | schematic OTA2 |
@@ -72,24 +72,24 @@ Every figure below is from the whole `make test` of 2026-12-24 on a clean clone 
 | logic_setup: setup slack at the slow and fast corners, 5% derate, routed | ≥ 0 ns | 6.758 |  |  | routed, OpenROAD |
 | logic_hold: hold slack at the slow and fast corners, 5% derate, routed | ≥ 0 ns | 0.1053 |  |  | routed, OpenROAD |
 | logic_route: detailed-route and antenna violations after the stock flow | ≤ 0 | 0 |  |  | routed, OpenROAD |
-| ron_low_supply: discharge switch on-resistance against R_DAC, fast devices at 125 C and 1.08 V | ≤ 10 % |  |  | 7.084 | extracted core, schematics |
-| model_tone: SNDR of the model on the tone bench's stimulus, 2,048 clocks from 2.03 us, noise off | ≥ 68 dB | 73.14 |  |  | model |
-| scr_window: SCR discharge window over its time constant, which sets the jitter loss | ≥ 6 | 8.676 | 7.124 | 10.58 | extracted core, schematics |
-| scr_feedback: SCR DAC charge of a one taken from SUMP against SUMN, and given by a zero; at least half of its design value, 0.4 V on 408 fF a side (326 fC) | ≥ 163 fC | 343.4 | 375.8 | 309.4 | extracted core, schematics |
-| dac2_feedback: x2 lowered by a one and raised by a zero, DAC2 switched by clkgen; at least half of its design step (81 mV) | ≥ 40 mV | 90.01 | 74.26 | 108.8 | extracted core, schematics |
+| ron_low_supply: discharge switch on-resistance against R_DAC, fast devices at 125 C and 1.08 V | ≤ 10 % |  |  | 7.066 | extracted core, schematics |
+| model_tone: SNDR of the model on the tone bench's stimulus, 2,048 clocks from 2.03 us, noise off | ≥ 68 dB | 71.93 |  |  | model |
+| scr_window: SCR discharge window over its time constant, which sets the jitter loss | ≥ 6 | 8.65 | 7.095 | 10.56 | extracted core, schematics |
+| scr_feedback: SCR DAC charge of a one taken from SUMP against SUMN, and given by a zero; at least half of its design value, 0.4 V on 408 fF a side (326 fC) | ≥ 163 fC | 343.3 | 375.8 | 309.3 | extracted core, schematics |
+| dac2_feedback: x2 lowered by a one and raised by a zero, DAC2 switched by clkgen; at least half of its design step (81 mV) | ≥ 40 mV | 89.77 | 74 | 108.5 | extracted core, schematics |
 | comp_decision: comparator decision for a 1 mV input, D and DB and VALID settled | ≤ 3 ns | 0.8785 | 1.999 | 0.5929 | extracted core, schematics |
 | comp_hold: decision held by the NOR latch through all of phi2 (1 = held) | ≥ 1 | 1 | 1 | 1 | extracted core, schematics |
-| clock_gap: non-overlap between phi1 and phi2 | ≥ 0.2 ns | 0.4464 | 0.6933 | 0.3459 | extracted core, schematics |
+| clock_gap: non-overlap between phi1 and phi2 | ≥ 0.2 ns | 0.4464 | 0.6927 | 0.3459 | extracted core, schematics |
 | clock_logic: D gating of the charge and DAC2 switches and the BS level for both decisions (1 = right) | ≥ 1 | 1 | 1 | 1 | extracted core, schematics |
-| discharge_ron: bootstrapped discharge switch on-resistance against R_DAC | ≤ 10 % | 4.97 | 7.079 | 4.975 | extracted core, schematics |
+| discharge_ron: bootstrapped discharge switch on-resistance against R_DAC | ≤ 10 % | 4.975 | 7.079 | 4.979 | extracted core, schematics |
 | comp_kickback: differential kickback of the comparator at the OTA2 output | ≤ 10 mV | 6.434 | 3.168 | 8.254 | extracted core, schematics |
 | clock_overlap: phi1 and phi2 never high together after start-up (1 = never) | ≥ 1 | 1 | 1 | 1 | extracted core, schematics |
-| x1_swing: first integrator's differential peak within the periods at +0.5 FS | ≤ 0.5 V | 0.4555 | 0.451 | 0.4777 | extracted core, schematics |
-| x2_swing: second integrator's differential peak within the periods at +0.5 FS | ≤ 0.5 V | 0.3272 | 0.2724 | 0.4368 | extracted core, schematics |
+| x1_swing: first integrator's differential peak within the periods at +0.5 FS | ≤ 0.5 V | 0.4439 | 0.4532 | 0.4668 | extracted core, schematics |
+| x2_swing: second integrator's differential peak within the periods at +0.5 FS | ≤ 0.5 V | 0.3019 | 0.2721 | 0.4458 | extracted core, schematics |
 
-The modulator gain moves with Rin and C_DAC over the corners, from 0.770 at ss_cold to 1.106 at ff_hot (0.919 at tt), because the bcs and wcs passives move both by about 10 % in the same direction and the gain goes with 1/(Rin C_DAC). A decimation filter that needs an absolute scale must be trimmed for it. The transistor tone at tt gives 73.15 dB SNDR with HD2 -74.1 dBc and HD3 -80.1 dBc over 2,048 clocks, device noise silent. At the crossing of ss devices with bcs passives the same bench gives 75.35 dB (`doc/crossings.md`).
+The modulator gain moves with Rin and C_DAC over the corners, from 0.776 at ss_cold to 1.106 at ff_hot (0.918 at tt, from the `dc` bench's mean ones density), because the bcs and wcs passives move both by about 10 % in the same direction and the gain goes with 1/(Rin C_DAC). A decimation filter that needs an absolute scale must be trimmed for it. The transistor tone at tt gives 74.15 dB SNDR with HD2 -76.1 dBc and HD3 -78.6 dBc over 2,048 clocks, device noise silent (71.36 dB before the charging switches waited for the SCR switches; one record scatters by several dB, model notes). At the crossing of ss devices with bcs passives the same bench gives 75.35 dB (`doc/crossings.md`).
 
-Other figures of the same run: the SCR time constant is 1.45 ns at tt, 1.74 ns at ss_cold and 1.20 ns at ff_hot within a φ2 window of 12.4 to 12.7 ns, the summing nodes move by at most 63 mV differential during a DAC pulse, the test switch is 1.0 % of Rin/2 at tt and 4.4 % at ss_cold, and the references draw 7 to 8 µW. The power row binds at tt only, and the same bench gives 0.69 mW at ss_cold and 2.26 mW at ff_hot, where the fast devices at 1.32 V and 125 C raise the bias currents.
+Other figures of the same run: the SCR time constant is 1.45 ns at tt, 1.74 ns at ss_cold and 1.20 ns at ff_hot within a φ2 window of 12.4 to 12.7 ns, the summing nodes move by at most 62 mV differential during a DAC pulse, the test switch is 1.5 % of Rin/2 at tt and 6.7 % at ss_cold, and the references draw 8.5 to 8.8 µW. The power row binds at tt only, and the same bench gives 0.69 mW at ss_cold and 2.26 mW at ff_hot, where the fast devices at 1.32 V and 125 C raise the bias currents.
 
 ## Curves
 
@@ -105,7 +105,7 @@ The jitter curves keep the loop and its coefficients and change only the shape o
 
 ![Core layout](core_layout.png)
 
-The curves are drawn by `scripts/datasheet_plots.py`. The amplitude and jitter curves come from `--only amplitude` and `--only jitter` on 2026-12-23 with the parameter file that the `agree` bench characterised at tt (`signoff sim signoff/dobex.toml agree --corner tt`, commit 7a12e6a, which has the circuits and layout of this version). The spectrum comes from `--only spectrum` with the parameter file of the model bench at tt and the `tone` bench's record at tt, both from the whole run named under Performance. The layout picture is drawn by `make png` from the GDS of `make layout`.
+The curves are drawn by `scripts/datasheet_plots.py`. The amplitude and jitter curves come from `--only amplitude` and `--only jitter` on 2026-12-24 with the parameter file `tests/cases/params_tt.txt` (comment lines removed), which the model bench characterised at tt on the circuits and layout of this version. The spectrum comes from `--only spectrum` with the parameter file of the model bench at tt and the `tone` bench's record at tt, both from the whole run named under Performance. The layout picture is drawn by `make png` from the GDS of `make layout`.
 
 ## Idle tones
 

@@ -157,7 +157,7 @@ One of 30 mismatch samples of the `offset` bench at ss_cold (sample 9) stopped a
 
 ## Model distortion against the averaged transistor tone
 
-Averaged over eight records of the tone with the same seeded input noise on both sides, the transistors' SNDR lies 3.7 dB under the model's at tt and 7.2 dB under it at ff_hot, and their HD3 at ff_hot stands 6.4 dB over the model's and 5.8 dB over the floor of the average (`make tone-average`, 2026-12-24). One record of six noise bins had hidden this, and three records at tt had even shown the transistors ahead. The gap was there before the DAC capacitor was split (5.1 dB at ff_hot over three records on the old netlists). A block deck showed OTA1's SCR step shrinking and its leak growing near the ends of its output range, but carried into a copy of the model these moved it by less than its own scatter. The averaged spectra then showed 4 to 6 dB more noise from 0.4 to 4 MHz at both corners, a loop effect. Its main cause was DAC2's tail: when φ2 ends, the switched ends of R_D2 float at the reference and empty into C2 through R_D2 for a few nanoseconds, 12 to 13 % of DAC2's charge, most of it after the comparator's next decision. The second integrator's deck had measured DAC2 only as a steady current and closed the reset as the switches opened. Fix: the deck keeps the reset open after each DAC2 ramp, the characterisation measures the tail's charge and time constant, and the model carries them (model notes, section The tone averaged over records). The gap at tt fell to 1.08 dB; at ff_hot 5.4 dB of SNDR remains and stands in the pending list.
+Averaged over eight records of the tone with the same seeded input noise on both sides, the transistors' SNDR lies 3.7 dB under the model's at tt and 7.2 dB under it at ff_hot, and their HD3 at ff_hot stands 6.4 dB over the model's and 5.8 dB over the floor of the average (`make tone-average`, 2026-12-24). One record of six noise bins had hidden this, and three records at tt had even shown the transistors ahead. The gap was there before the DAC capacitor was split (5.1 dB at ff_hot over three records on the old netlists). A block deck showed OTA1's SCR step shrinking and its leak growing near the ends of its output range, but carried into a copy of the model these moved it by less than its own scatter. The averaged spectra then showed 4 to 6 dB more noise from 0.4 to 4 MHz at both corners, a loop effect. Its main cause was DAC2's tail: when φ2 ends, the switched ends of R_D2 float at the reference and empty into C2 through R_D2 for a few nanoseconds, 12 to 13 % of DAC2's charge, most of it after the comparator's next decision. The second integrator's deck had measured DAC2 only as a steady current and closed the reset as the switches opened. Fix: the deck keeps the reset open after each DAC2 ramp, the characterisation measures the tail's charge and time constant, and the model carries them (model notes, section The tone averaged over records). The gap at tt fell to 1.08 dB and at ff_hot to 5.4 dB. Most of the rest was a leak of the DAC's charging current that followed the comparator's timing (below); with it mended the transistors lie 0.81 dB over the model at tt and 2.49 dB under it at ff_hot, with both harmonics met, and that SNDR gap stands in the pending list.
 
 ## Charging switches closed while the SCR switch was on
 

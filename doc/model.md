@@ -275,7 +275,21 @@ The characterisation now runs the deck's base case again with the comparator dec
 
 The clock generator now gives each charging switch's gate p1_late, the delayed φ1 that also gates φ2's start, as a third input (`cells/clkgen.sch`), so the switches close only once GA and GB are down: at ss_cold, the slowest corner, GA falls from 0.9 to 1.4 ns after the edge and Q1N rises from 1.3 ns, when GA is at 0.3 V and still falling. With it, the charge deck reads the same charge for every pair to 0.1 aC at comparator inputs from 0.1 to 400 mV at tt, ss_cold and ff_hot (hand-run copies as above), and the characterisation's dq terms are below 0.06 fC. The difference between a one after a one and after a zero fell from 2.0 to 0.25 fC at ff_hot, so most of that memory was the same leak. φ2 now starts 29 to 58 ps later (t2_delay), because p1_late drives two more gates.
 
-TONE_AVERAGE_FIXED
+With that clock generator the comparison ran again (`make tone-average TONE_CORNERS=ff_hot` and `make tone-average TONE_CORNERS=tt`, 2026-12-24, K = 8, each corner characterised again, the same noise seeds, 314 and 310 CPU minutes of transistor records, about 55 and 60 minutes of wall time while the machine also ran the idle-tone map and offset samples):
+
+| K = 8 | tt, transistors | tt, model | ff_hot, transistors | ff_hot, model |
+|---|---|---|---|---|
+| SNDR, mean noise-to-signal | 73.24 dB | 72.42 dB | 71.12 dB | 73.61 dB |
+| HD2 (floor) | -84.38 dBc (-88.34) | -83.62 dBc (-88.88) | -86.64 dBc (-87.95) | -86.73 dBc (-87.80) |
+| HD3 (floor) | -82.64 dBc (-83.96) | -81.93 dBc (-82.72) | -90.13 dBc (-80.46) | -79.85 dBc (-85.56) |
+| records | 71.72 to 75.13 dB | 67.96 to 78.41 dB | 66.31 to 78.14 dB | 72.03 to 77.22 dB |
+
+| Bins, transistors over model | 5-10 | 11-20 | 21-50 | 51-100 | 101-200 | 201-400 | 401-1024 |
+|---|---|---|---|---|---|---|---|
+| tt | -0.8 dB | +2.3 dB | +1.5 dB | +2.0 dB | +4.0 dB | +1.5 dB | -0.7 dB |
+| ff_hot | +2.5 dB | +5.0 dB | +1.9 dB | +3.3 dB | +2.8 dB | +1.2 dB | -0.4 dB |
+
+The transistors gained 3.25 dB of SNDR at ff_hot (67.87 to 71.12 dB) and 1.1 dB at tt, and their harmonics at ff_hot fell by 10 dB (HD2) and 14.5 dB (HD3), to the floor that eight records leave. At tt the comparison is met: the transistors lie 0.81 dB over the model in SNDR and under it in both harmonics. At ff_hot the harmonics are met (HD2 0.09 dB over the model's, HD3 under it), but the transistors' SNDR stays 2.49 dB under the model's against the 1 dB allowed, and the averaged spectra still carry 2 to 5 dB more noise from 0.2 to 3.7 MHz at both corners. The single-period step of the transistor records no longer finds it: over the new ff_hot records the fitted corrections, added to the model's loop, move it by 0.3 dB only (73.81 against 74.13 dB in the Python copy), and the x2 terms are gone (under 0.02 mV). Whatever remains has a memory longer than one period or lies in a state that the two OTA outputs do not show, such as OTA2's inner node; that is the next place to look. The transistor decisions agree with the sign of x2 0.35 ns before the clock edge in all but 0.13 % of periods, so the comparator's timing does not explain it either. The gap at ff_hot stays in the pending list with these figures.
 
 
 ## Speed

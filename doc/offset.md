@@ -181,6 +181,16 @@ On the extracted core the charge bench reads -0.02 mV without mismatch, against 
 
 Before the split the same tt bench read -7.23 to +5.66 mV (mean -0.79 mV, sigma 2.15 mV). At ss_cold sample 9 stopped at 145 ns with "timestep too small" at the bias cell's ENB node, and it was run again by hand from its own deck with reltol=1e-4 in place of 5e-4 (-1.51 mV). The row is judged at tt only, where all 30 samples ran. What remains is mostly OTA1's own offset, doubled at the input (0.58 mV at its input in the 200 samples above).
 
+The clock generator then changed so that the DAC's charging switches close only after the SCR switches' gates are down (design failures, section Charging switches closed while the SCR switch was on). The gates now fall with C_DAC floating instead of held by the reference, and the same bench reads (`signoff sim signoff/dobex.toml offset --corner CORNER --samples 30`, extracted core, 2026-12-24):
+
+| Corner | Mean | Sigma | offset_3sigma |
+|---|---|---|---|
+| tt | -0.31 mV | 1.16 mV | -3.79 to +3.17 mV |
+| ss_cold | -0.40 mV | 1.17 mV | -3.91 to +3.11 mV |
+| ff_hot | -0.15 mV | 1.14 mV | -3.57 to +3.27 mV |
+
+Sigma grew by 0.13 mV at tt and 0.30 mV at ff_hot, and the figure stays within ±5 mV at every corner. At ff_hot sample 27 stopped at 1.28 µs with "timestep too small" at the bias cell's ENB node and was run again from its own deck with reltol=1e-4 (+0.09 mV). The `ron`, `charge` and `clkgen` rows at tt read scr_window 8.65, discharge_ron 4.97 %, ron_low_supply 6.63 %, scr_feedback 343 fC and clock_gap 0.446 ns with it (`signoff sim signoff/dobex.toml offset clkgen charge ron --corner tt`, 2026-12-24).
+
 The other rows of the DAC moved little (`signoff sim signoff/dobex.toml ron` and `noise` at each corner, `model` at each corner, extracted core, 2026-12-24):
 
 | Row | Limit | Before, tt / ss_cold / ff_hot | After, tt / ss_cold / ff_hot |
