@@ -117,8 +117,9 @@ def test_model_charge_grows_with_the_overdrive_with_its_sign(tmp_path):
 
 
 def test_model_overdrive_terms_after_an_equal_and_after_the_other_decision_apart(tmp_path):
-    # At +0.5 FS a decision that follows an equal one sees the larger overdrive, so the terms after
-    # an equal decision move the gain more than the same values after the other decision.
+    # At +0.5 FS the terms after an equal decision move the gain more than the same values after
+    # the other decision (by 3.6 % against 0.4 % when the test was written), so wiring the two
+    # sets to the wrong cases in the model turns the order round.
     image = model.build(str(tmp_path))
     q = model.read_params(PARAMS)["q_pos_pos"]
     grow = {name: 0.05 * q for name in SAME + CHANGE}
