@@ -24,10 +24,11 @@ build/spice/int2.spice: cells/ota2.sch
 layout: build/layout/core.gds build/merged/core.spice
 
 # Magic writes rppd without EXTBlock, so the layer is added afterwards
-build/layout/core.gds: layout/core.tcl scripts/extblock.py
-	rm -rf build/layout
-	$(MAGIC) layout/core.tcl > build/layout.log 2>&1 || (tail -20 build/layout.log >&2; exit 1)
-	@test -s $@ || (tail -20 build/layout.log >&2; echo "$@ was not written" >&2; exit 1)
+build/layout/%.gds: layout/%.tcl layout/lib.tcl scripts/extblock.py
+	rm -rf build/layout/$* $@
+	@mkdir -p build/layout
+	$(MAGIC) layout/$*.tcl > build/layout/$*.log 2>&1 || (tail -20 build/layout/$*.log >&2; exit 1)
+	@test -s $@ || (tail -20 build/layout/$*.log >&2; echo "$@ was not written" >&2; exit 1)
 	$(KLAYOUT_PYTHON) scripts/extblock.py $@
 
 # Magic's netlist with each device's fingers merged, which the modulator benches simulate.
