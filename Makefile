@@ -20,37 +20,47 @@ build/spice/%.spice: cells/%.sch $(wildcard cells/*.sym) cells/xschemrc
 
 build/spice/core.spice: cells/ota1.sch
 build/spice/int2.spice: cells/ota2.sch
+build/spice/clkgen.spice: $(wildcard cells/clkgen_*.sch)
 
-layout: build/layout/core.gds build/merged/core.spice
+DRAWN := core int2 bias comp
+layout: $(DRAWN:%=build/layout/%.gds) $(DRAWN:%=build/merged/%.spice)
 
-# Magic writes rppd without EXTBlock, so the layer is added afterwards
+# Magic writes rppd without EXTBlock, so the layer is added afterwards to the leaves that
+# hold resistors (the comparator and the clock generator hold none)
+RESISTIVE := core int2 bias
 build/layout/%.gds: layout/%.tcl layout/lib.tcl scripts/extblock.py
 	rm -rf build/layout/$* $@
 	@mkdir -p build/layout
 	$(MAGIC) layout/$*.tcl > build/layout/$*.log 2>&1 || (tail -20 build/layout/$*.log >&2; exit 1)
 	@test -s $@ || (tail -20 build/layout/$*.log >&2; echo "$@ was not written" >&2; exit 1)
-	$(KLAYOUT_PYTHON) scripts/extblock.py $@
+	$(if $(filter $*,$(RESISTIVE)),$(KLAYOUT_PYTHON) scripts/extblock.py $@)
 
 # Magic's netlist with each device's fingers merged, which the modulator benches simulate.
 # A layout that does not match its schematic leaves no netlist but does not stop the build,
-# so that the lvs check of signoff/core.toml can report it (the planted C1 fault).
-build/merged/core.spice: build/layout/core.gds build/spice/core.spice build/spice/ota1.spice scripts/merge_fingers.py
+# so that the lvs check of the leaf's own configuration can report it (the planted layout faults).
+build/merged/%.spice: build/layout/%.gds build/spice/%.spice signoff/%.toml scripts/merge_fingers.py
 	@mkdir -p build/merged
 	@rm -f $@
-	if signoff extract signoff/core.toml core > build/merged/extract.log 2>&1; then \
-	    $(PYTHON) scripts/merge_fingers.py build/extracted/core.spice -o $@; \
+	if signoff extract signoff/$*.toml $* > build/merged/$*.log 2>&1; then \
+	    $(PYTHON) scripts/merge_fingers.py build/extracted/$*.spice -o $@; \
 	else \
-	    tail -5 build/merged/extract.log >&2; echo "$@ not written" >&2; \
+	    tail -5 build/merged/$*.log >&2; echo "$@ not written" >&2; \
 	fi
 
-png: doc/core_layout.png
+build/merged/core.spice: build/spice/ota1.spice
+build/merged/int2.spice: build/spice/ota2.spice
 
-doc/core_layout.png: build/layout/core.gds scripts/layout_png.py
-	$(KLAYOUT_PYTHON) scripts/layout_png.py $< $@
+png: $(DRAWN:%=doc/%_layout.png)
+
+# the tall leaves keep the picture's default shape, the square ones get their own
+PNGSIZE_bias := --width 620 --height 520
+PNGSIZE_comp := --width 560 --height 520
+doc/%_layout.png: build/layout/%.gds scripts/layout_png.py
+	$(KLAYOUT_PYTHON) scripts/layout_png.py $< $@ $(PNGSIZE_$*)
 
 test: netlists layout
 	$(PYTHON) -m pytest -q tests
-	signoff run signoff/core.toml
+	for leaf in $(DRAWN); do signoff run signoff/$$leaf.toml || exit 1; done
 	signoff run signoff/dobex.toml
 
 tone: netlists

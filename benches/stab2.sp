@@ -1,5 +1,7 @@
 DOBEX stab2: second-integrator OTA loop gains in its integrator, real bias and comparator load
 .include $ROOT/spice/dobex.spice
+.include $ROOT/build/spice/bias.spice
+.include $ROOT/build/spice/comp.spice
 
 * a: OTA outputs, b: C2 plates and comparator, s: CMFB sense; input held at VCM through 1k, DAC2 off
 .subckt backend ap an bp bn sp sn vdd vcm vrefp vrefn
@@ -37,17 +39,14 @@ vprb4n s4n b4n dc 0
 iinj4p 0 b4p dc 0 ac 1
 iinj4n 0 b4n dc 0 ac 1
 
-* operating point; int2 stays a schematic, so its tail device can be probed
+* operating point; the drawn second integrator has no hierarchy left inside, so OTA2 is
+* seen through the bench's own supply and bias sources
 .control
 op
 let ota2_out_cm_v = (v(a1p) + v(a1n))/2
-let ota2_tail_v = v(x1.xint2.xota.tail)
-let ota2_tail_ua = 1e6*@n.x1.xint2.xota.xmt.nsg13_lv_pmos[ids]
 let ota2_supply_ua = 1e6*i(v.x1.vsupply)
 let ota2_bias_ua = -1e6*i(v.x1.vbias)
 echo "ota2_out_cm_v = $&ota2_out_cm_v"
-echo "ota2_tail_v = $&ota2_tail_v"
-echo "ota2_tail_ua = $&ota2_tail_ua"
 echo "ota2_supply_ua = $&ota2_supply_ua"
 echo "ota2_bias_ua = $&ota2_bias_ua"
 .endc

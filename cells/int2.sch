@@ -99,17 +99,3 @@ C {devices/lab_pin.sym} 1020 -330 0 0 {name=l51 lab=FB}
 C {devices/lab_pin.sym} 980 -300 0 0 {name=l52 lab=T0N}
 C {devices/lab_pin.sym} 1020 -270 0 0 {name=l53 lab=VREFN}
 C {devices/lab_pin.sym} 1020 -300 0 0 {name=l54 lab=VSS}
-T {Estimated wire loads} 80 -160 0 0 0.35 0.35 {}
-C {sg13g2_pr/cap_cpara.sym} 100 0 0 0 {name=CW1 model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} 100 -30 0 0 {name=l55 lab=S2P}
-C {devices/lab_pin.sym} 100 30 0 0 {name=l56 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 250 0 0 0 {name=CW2 model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} 250 -30 0 0 {name=l57 lab=S2N}
-C {devices/lab_pin.sym} 250 30 0 0 {name=l58 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 400 0 0 0 {name=CW3 model=cparasitic C=20f spiceprefix=X}
-C {devices/lab_pin.sym} 400 -30 0 0 {name=l59 lab=C2P}
-C {devices/lab_pin.sym} 400 30 0 0 {name=l60 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 550 0 0 0 {name=CW4 model=cparasitic C=20f spiceprefix=X}
-C {devices/lab_pin.sym} 550 -30 0 0 {name=l61 lab=C2N}
-C {devices/lab_pin.sym} 550 30 0 0 {name=l62 lab=VSS}
-T {summing nodes 10 fF, outputs with the run to the comparator 20 fF} 60 60 0 0 0.2 0.2 {}

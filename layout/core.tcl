@@ -48,21 +48,7 @@ set split {MT 2 M1 2 M3 2 M4 2 RD 2 RZ 2 RM 8 RS 10 CC 2 CS 2}
 begin core
 
 # C1 array, common centroid with dummy columns
-set c1w [expr {[sizeof C1 w] / 2.0}]
-set c1rows {}
-set k 0
-foreach pattern {{D A B B A D} {D B A A B D}} {
-    set row {}
-    foreach code $pattern {
-        incr k
-        switch $code {
-            A {lappend row [cap XC1A$k C1 SUMP C1N $c1w $c1w]}
-            B {lappend row [cap XC1B$k C1 SUMN C1P $c1w $c1w]}
-            D {lappend row [cap XC1D$k C1 VSS VSS $c1w $c1w]}
-        }
-    }
-    lappend c1rows $row
-}
+set c1rows [cap_rows XC1 C1 {SUMP C1N} {SUMN C1P} {{D A B B A D} {D B A A B D}}]
 
 # SCR DAC: discharge paths as mirror images about the axis between CDA and CDB; the boot capacitor sits among the devices on its
 # plates and on the gate node, because every fF on those nodes is taken from the gate drive
@@ -129,36 +115,10 @@ set rzw [expr {double([sizeof RZ w]) / [unitcount RZ]}]
 set rz [resarray XRZ RZ $rzw [sizeof RZ l] {{VSS VSS} {XP ZP} {XN ZN} {XN ZN} {XP ZP} {VSS VSS}}]
 
 # Miller and CMFB sense capacitors in halves, ABBA with dummies at the ends; halves stand upright
-set crow {}
-foreach {key a b} {CC {ZP O1P} {ZN O1N} CS {SENP CMS} {SENN CMS}} {
-    set w [expr {double([sizeof $key w]) / [unitcount $key]}]
-    set l [sizeof $key l]
-    set k 0
-    foreach code {D A B B A D} {
-        incr k
-        switch $code {
-            A {lappend crow [cap X${key}P$k $key {*}$a $w $l]}
-            B {lappend crow [cap X${key}N$k $key {*}$b $w $l]}
-            D {lappend crow [cap X${key}D$k $key VSS VSS $w $l]}
-        }
-    }
-}
+set crow [ota_caps O1P O1N]
 
-# OTA1 upper half: input pair as a cross-coupled quad, tail, mirrors, CMFB pair
-set prow1 [list \
-    [mos XM1D1 pmos M1 {TAIL TAIL TAIL TAIL} 2] \
-    [mos XM1P1 pmos M1 {XP SUMP TAIL TAIL}] [mos XM1N1 pmos M1 {XN SUMN TAIL TAIL}] \
-    [mos XM1D2 pmos M1 {TAIL TAIL TAIL TAIL} 2] \
-    [mos XMT1A pmos MT {TAIL IB1 VDD VDD}] [mos XMB pmos MB {IB1 IB1 VDD VDD}]]
-set prow2 [list \
-    [mos XM1D3 pmos M1 {TAIL TAIL TAIL TAIL} 2] \
-    [mos XM1N2 pmos M1 {XN SUMN TAIL TAIL}] [mos XM1P2 pmos M1 {XP SUMP TAIL TAIL}] \
-    [mos XM1D4 pmos M1 {TAIL TAIL TAIL TAIL} 2] \
-    [mos XMT1B pmos MT {TAIL IB1 VDD VDD}]]
-set prow3 [list \
-    [mos XM6P pmos M6 {O1P IB1 VDD VDD}] [mos XM6N pmos M6 {O1N IB1 VDD VDD}] \
-    [mos XMCT pmos MCT {CT IB1 VDD VDD}] \
-    [mos XMCA pmos MCA {CF CMS CT CT}] [mos XMCB pmos MCA {CD VCM CT CT}]]
+# OTA1 upper half
+lassign [ota_prows SUMP SUMN O1P O1N IB1] prow1 prow2 prow3
 
 # Rows from the bottom: the summing nodes run from Rin over C1 to the input pair in a short span
 set rows [list $scrrow [concat [list $rin] $tests [list $rdac]] [lindex $c1rows 0] [concat [lindex $c1rows 1] $resets] \

@@ -169,9 +169,42 @@ set rules $sg13g2::ruleset
 set ringspace [expr {[dict get $rules diff_gate_space] + [dict get $rules diff_surround] + [dict get $rules contact_size]/2.0 + 0.3}]
 set mosopts [list guard 1 conn_gates 1 topc 1 botc 1 viagate 0 set_y_to_guard $ringspace]
 
+# Fingers under 0.5 um: the generator puts the gate contacts 0.12 um from the source and drain metal and
+# leaves those pads under the Metal1 area rule, so these cells are drawn first with the gate contacts
+# moved out, and their pads are widened once placed
+proc narrow_cells {kind sizes} {
+    set saved $::mosopts
+    lappend ::mosopts gate_to_polycont 0.36
+    foreach {w l} $sizes {device $kind [list w [snap $w] l $l nf 1]}
+    set ::mosopts $saved
+}
+
+proc widen_pads {} {
+    for {set r 0} {$r < $::nrows} {incr r} {
+        foreach inst [lindex $::rows $r] {
+            lassign [dict get $::instances $inst] cell nets
+            if {![regexp {_w_(\d+)p(\d+)_} $cell -> units decimals] || "$units.$decimals" >= 0.5} continue
+            lassign [lindex $::cells($cell) 0] a b c d
+            set oy [snap [expr {$::rowy($r) - $b}]]
+            foreach pin [pins $inst] {
+                lassign $pin term px py dir kind
+                if {$kind ne "m2"} continue
+                set x [expr {$::originx($inst) + $px}]
+                set y [expr {$oy + $py}]
+                paintrect metal1 [expr {$x-0.15}] [expr {$y-0.16}] [expr {$x+0.15}] [expr {$y+0.16}]
+            }
+        }
+    }
+}
+
 # A leaf's top cell: its own folder for the generated cells, the GDS beside the others in build/layout.
 # flipped lists instances drawn mirrored, twins pairs of nets whose tracks and trunks mirror each other,
-# pinmoves moves a pin's stub, scrbands names channel bands whose trunks get a mirror image about axis
+# pinmoves moves a pin's stub, scrbands names channel bands whose trunks get a mirror image about axis,
+# trackorder gives a band's nets bottom up in place of the order by span, and twists {channel band left right} names twins that cross the axis in a
+# band: each takes its own track left of the axis and its twin's right of it, and they swap at the axis.
+# bridges {left right channel band channel band} names twins that sit on opposite sides of the axis in
+# two bands, such as a latch's cross-coupled outputs: each pair shares a track in either band, and each
+# net climbs across the axis over the row between them in place of a trunk
 proc begin {name} {
     set ::top $name
     file mkdir build/layout/$name
@@ -179,7 +212,7 @@ proc begin {name} {
     foreach stale [glob -nocomplain *.mag] {file delete $stale}
     set ::stacks {}
     set ::instances [dict create]
-    foreach {var value} {flipped {} twins {} pinmoves {} scrbands {} axis 0 gap 1.5 trackpitch 0.9 margin 0.8} {
+    foreach {var value} {flipped {} twins {} pinmoves {} scrbands {} trackorder {} twists {} bridges {} axis 0 gap 1.5 trackpitch 0.9 margin 0.8} {
         if {![info exists ::$var]} {set ::$var $value}
     }
 }
@@ -221,8 +254,10 @@ proc resarray {name key w l ends} {
     return $name
 }
 
-# Series chain of units from net a to net b over the given array positions
-proc chain {endsvar positions a b prefix} {
+# Series chain of units from net a to net b over the given array positions. A chain starts at the top
+# of its first unit, or with low at its bottom, so that with an even number of units both ends leave
+# downwards
+proc chain {endsvar positions a b prefix {low 0}} {
     upvar $endsvar ends
     set n [llength $positions]
     set prev $a
@@ -230,13 +265,12 @@ proc chain {endsvar positions a b prefix} {
     foreach p $positions {
         incr k
         set next [expr {$k == $n ? $b : "${prefix}_$k"}]
-        if {$k % 2} {lset ends $p [list $prev $next]} else {lset ends $p [list $next $prev]}
+        if {($k % 2) != $low} {lset ends $p [list $prev $next]} else {lset ends $p [list $next $prev]}
         set prev $next
     }
 }
 
-
-# OTA1 resistors: CMX sense (RM), CMFB sense (RS), Miller zero (RZ), interleaved ABBA
+# A B B A order of count units
 proc abba {count} {
     set order {}
     for {set i 0} {$i < $count} {incr i} {
@@ -244,7 +278,7 @@ proc abba {count} {
     }
     return $order
 }
-proc interleaved {name key a1 b1 a2 b2 prefixa prefixb} {
+proc interleaved {name key a1 b1 a2 b2 prefixa prefixb {low 0}} {
     set units [unitcount $key]
     set w [sizeof $key w]
     set l [expr {double([sizeof $key l]) / $units}]
@@ -256,9 +290,69 @@ proc interleaved {name key a1 b1 a2 b2 prefixa prefixb} {
         if {$code eq "A"} {lappend posa $i} else {lappend posb $i}
         incr i
     }
-    chain ends $posa $a1 $b1 $prefixa
-    chain ends $posb $a2 $b2 $prefixb
+    chain ends $posa $a1 $b1 $prefixa $low
+    chain ends $posb $a2 $b2 $prefixb $low
     return [resarray $name $key $w $l $ends]
+}
+
+# An integrating capacitor pair in rows of square units, one row a pattern of codes: A and B for the two
+# halves ({top bottom} each), D for a dummy
+proc cap_rows {prefix key a b patterns} {
+    set side [expr {[sizeof $key w] / 2.0}]
+    set rows {}
+    set k 0
+    foreach pattern $patterns {
+        set row {}
+        foreach code $pattern {
+            incr k
+            switch $code {
+                A {lappend row [cap ${prefix}A$k $key {*}$a $side $side]}
+                B {lappend row [cap ${prefix}B$k $key {*}$b $side $side]}
+                D {lappend row [cap ${prefix}D$k $key VSS VSS $side $side]}
+            }
+        }
+        lappend rows $row
+    }
+    return $rows
+}
+
+# The OTA's Miller and CMFB sense capacitors in halves, A B B A with dummies at the ends
+proc ota_caps {outp outn} {
+    set caps {}
+    foreach {key a b} [list CC [list ZP $outp] [list ZN $outn] CS {SENP CMS} {SENN CMS}] {
+        set w [expr {double([sizeof $key w]) / [unitcount $key]}]
+        set l [sizeof $key l]
+        set k 0
+        foreach code {D A B B A D} {
+            incr k
+            switch $code {
+                A {lappend caps [cap X${key}P$k $key {*}$a $w $l]}
+                B {lappend caps [cap X${key}N$k $key {*}$b $w $l]}
+                D {lappend caps [cap X${key}D$k $key VSS VSS $w $l]}
+            }
+        }
+    }
+    return $caps
+}
+
+# The OTA's PMOS rows, shared by both integrators: the input pair as a cross-coupled quad in two rows
+# with dummies and the tail halves, then the output sources and the CMFB amplifier
+proc ota_prows {sump sumn outp outn bias} {
+    set prow1 [list \
+        [mos XM1D1 pmos M1 {TAIL TAIL TAIL TAIL} 2] \
+        [mos XM1P1 pmos M1 [list XP $sump TAIL TAIL]] [mos XM1N1 pmos M1 [list XN $sumn TAIL TAIL]] \
+        [mos XM1D2 pmos M1 {TAIL TAIL TAIL TAIL} 2] \
+        [mos XMTA pmos MT [list TAIL $bias VDD VDD]] [mos XMB pmos MB [list $bias $bias VDD VDD]]]
+    set prow2 [list \
+        [mos XM1D3 pmos M1 {TAIL TAIL TAIL TAIL} 2] \
+        [mos XM1N2 pmos M1 [list XN $sumn TAIL TAIL]] [mos XM1P2 pmos M1 [list XP $sump TAIL TAIL]] \
+        [mos XM1D4 pmos M1 {TAIL TAIL TAIL TAIL} 2] \
+        [mos XMTB pmos MT [list TAIL $bias VDD VDD]]]
+    set prow3 [list \
+        [mos XM6P pmos M6 [list $outp $bias VDD VDD]] [mos XM6N pmos M6 [list $outn $bias VDD VDD]] \
+        [mos XMCT pmos MCT [list CT $bias VDD VDD]] \
+        [mos XMCA pmos MCA {CF CMS CT CT}] [mos XMCB pmos MCA {CD VCM CT CT}]]
+    return [list $prow1 $prow2 $prow3]
 }
 
 proc pins {inst} {
@@ -329,6 +423,32 @@ proc place_rows {} {
     }
 }
 
+# The twin a net swaps tracks with in a band, or nothing
+proc twisted {c band net} {
+    foreach twist $::twists {
+        lassign $twist tc tband left right
+        if {$tc != $c || $tband ne $band} continue
+        if {$net eq $left} {return $right}
+        if {$net eq $right} {return $left}
+    }
+    return ""
+}
+
+# A net's crossing of the axis: metal 4 from (x0, y0) to ym, metal 5 across at ym, as wide as the axis
+# plus or minus reach, and metal 4 down or up to (x1, y1). The columns are as wide as their pads, since
+# a short one between two pads would leave a notch, and they are kept from later trunks
+proc jumper {net x0 y0 x1 y1 ym reach} {
+    foreach {x y} [list $x0 $y0 $x1 $y1] {
+        pad via3 $x $y 0.1
+        pad metal4 $x $y 0.2
+        pad via4 $x $ym 0.1
+        pad metal4 $x $ym 0.2
+        paintrect metal4 [expr {$x-0.2}] [expr {min($y,$ym)}] [expr {$x+0.2}] [expr {max($y,$ym)}]
+        lappend ::crossings [list $x [expr {min($y,$ym)}] [expr {max($y,$ym)}] $net]
+    }
+    paintrect metal5 [expr {$::axis-$reach-0.2}] [expr {$ym-0.2}] [expr {$::axis+$reach+0.2}] [expr {$ym+0.2}]
+}
+
 # Channels between the rows with one track a net, the cells placed, their stubs, tracks and trunks
 proc route_rows {} {
     uplevel #0 {
@@ -366,6 +486,15 @@ proc route_rows {} {
                 }
             }
         }
+        foreach bridge $bridges {
+            lassign $bridge left right
+            foreach {c band} [lrange $bridge 2 end] {
+                lassign [dict get $spans [list $c $band $left]] a b
+                lassign [dict get $spans [list $c $band $right]] p q
+                if {$q + 1.0 >= $a && $b + 1.0 >= $p} {error "bridge $left $right overlaps in channel $c $band"}
+                dict set sharing [list $c $band $right] $left
+            }
+        }
         dict for {key span} $spans {
             lassign $key c band net
             lassign $span a b
@@ -375,6 +504,13 @@ proc route_rows {} {
         for {set c 0} {$c <= $nrows} {incr c} {
             set lower($c) [lmap n [lsort -real -index 1 $lower($c)] {lindex $n 0}]
             set upper($c) [lmap n [lsort -real -decreasing -index 1 $upper($c)] {lindex $n 0}]
+        }
+        dict for {key order} $trackorder {
+            lassign $key c band
+            if {[lsort [set ${band}($c)]] ne [lsort $order]} {
+                error "track order $key names $order but the band holds [set ${band}($c)]"
+            }
+            set ${band}($c) $order
         }
 
         # Channel and row positions, bottom up
@@ -402,6 +538,7 @@ proc route_rows {} {
             if {$r < $nrows} {
                 set rowy($r) $y
                 puts "ROW $r at $y height [lindex $rowheight $r] lower [llength $lower($r)] upper [llength $upper($r)]"
+                puts "BANDS $r lower {$lower($r)} upper {$upper($r)}"
                 set y [expr {$y + [lindex $rowheight $r]}]
             }
         }
@@ -431,13 +568,15 @@ proc route_rows {} {
                     set net [dict get $nets $term]
                     set px [expr {$ox + $px}]
                     set py [expr {$oy + $py}]
-                    if {$dir eq "up"} {
-                        set ty $track([expr {$r+1}],lower,$net)
-                        extend [list [expr {$r+1}] lower $net] $px
-                    } else {
-                        set ty $track($r,upper,$net)
-                        extend [list $r upper $net] $px
+                    set key [expr {$dir eq "up" ? [list [expr {$r+1}] lower $net] : [list $r upper $net]}]
+                    lassign $key kc kband
+                    set ty $track($kc,$kband,$net)
+                    set other [twisted $kc $kband $net]
+                    if {$other ne "" && $px > $axis} {
+                        set ty $track($kc,$kband,$other)
+                        set key [list $kc ${kband}x $net]
                     }
+                    extend $key $px
                     switch $kind {
                         m2 {
                             stub $px $py $ty
@@ -475,12 +614,57 @@ proc route_rows {} {
             }
         }
 
+        # Twisted twins swap tracks at the axis. Each net climbs from its left track on metal 4, crosses on
+        # metal 5 and drops to its right track: the left net at 0.7 um from the axis with its metal 5 under
+        # both tracks, the right net at 1.4 um with its metal 5 over them. Both tracks of both nets run to
+        # 0.7 um and both metal 5 pieces to 1.4 um, so that the two carry the same wiring
+        set crossings {}
+        foreach twist $twists {
+            lassign $twist c band left right
+            set yleft $track($c,$band,$left)
+            set yright $track($c,$band,$right)
+            set track($c,${band}x,$left) $yright
+            set track($c,${band}x,$right) $yleft
+            set low [expr {min($yleft, $yright) - 0.45}]
+            set high [expr {max($yleft, $yright) + 0.45}]
+            foreach net [list $left $right] offset {0.7 1.4} y0 [list $yleft $yright] y1 [list $yright $yleft] ym [list $low $high] {
+                extend [list $c $band $net] [snap [expr {$axis - 0.7}]]
+                extend [list $c ${band}x $net] [snap [expr {$axis + 0.7}]]
+                jumper $net [snap [expr {$axis - $offset}]] $y0 [snap [expr {$axis + $offset}]] $y1 [snap $ym] 1.4
+            }
+        }
+
+        # Bridges: each net rises on metal 4 from its lower band, crosses the axis on metal 5 over the row
+        # and drops on metal 4 to its upper band, the left net at 2.1 um from the axis, the right at 2.8,
+        # clear of any twist. Tracks run to 2.1 um and metal 5 to 2.8 um for both
+        set bridged {}
+        foreach bridge $bridges {
+            lassign $bridge left right c0 band0 c1 band1
+            set middle [expr {$rowy($c0) + [lindex $rowheight $c0] / 2.0}]
+            foreach net [list $left $right] offset {2.1 2.8} level {-0.45 0.45} {
+                lappend bridged $net
+                set sides {}
+                foreach {c band} [list $c0 $band0 $c1 $band1] {
+                    lassign [dict get $segments [list $c $band $net]] a b
+                    lappend sides [expr {($a + $b) / 2.0 > $axis ? 1 : -1}]
+                }
+                lassign $sides side0 side1
+                if {$side0 == $side1} {error "bridge net $net stays on one side"}
+                extend [list $c0 $band0 $net] [snap [expr {$axis + $side0 * 2.1}]]
+                extend [list $c1 $band1 $net] [snap [expr {$axis + $side1 * 2.1}]]
+                jumper $net [snap [expr {$axis + $side0 * $offset}]] $track($c0,$band0,$net) \
+                    [snap [expr {$axis + $side1 * $offset}]] $track($c1,$band1,$net) [snap [expr {$middle + $level}]] 2.8
+            }
+        }
+
         # Nets with tracks in more than one channel get a metal 4 trunk, left of their leftmost pin (B twins:
-        # right of their rightmost)
+        # right of their rightmost). A twisted net's part on the far side of its trunk reaches it through
+        # the crossing, so it takes no via there and counts for no channel
         set tracks [dict create]
         dict for {key span} $segments {
             lassign $key c band net
-            dict lappend tracks $net [list $track($c,$band,$net) {*}$span [expr {[list $c $band] in $scrbands}]]
+            set part [expr {[string index $band end] eq "x" ? "crossed" : ([twisted $c $band $net] ne "" ? "own" : "")}]
+            dict lappend tracks $net [list $track($c,$band,$net) {*}$span [expr {[list $c $band] in $scrbands}] $part]
         }
         set scrlow 1e9
         set scrhigh -1e9
@@ -491,28 +675,30 @@ proc route_rows {} {
                 set scrhigh [expr {max($scrhigh, $track($c,$side,$net))}]
             }
         }
-        set trunks {}
+        set trunks $crossings
         dict for {net list} $tracks {
+            set twin [lsearch -exact $twins $net]
+            set rightside [expr {$twin >= 0 && $twin % 2}]
+            set skip [expr {$rightside ? "own" : "crossed"}]
             set ys {}
             set xmin 1e9
             set xmax -1e9
             foreach t $list {
-                lassign $t ty a b
-                lappend ys $ty
+                lassign $t ty a b scr part
+                if {$part ne $skip} {lappend ys $ty}
                 set xmin [expr {min($xmin, $a)}]
                 set xmax [expr {max($xmax, $b)}]
             }
             set step -0.7
             set x0 [expr {$xmin - 0.8}]
-            set twin [lsearch -exact $twins $net]
-            if {$twin >= 0 && $twin % 2} {
+            if {$rightside} {
                 set step 0.7
                 set x0 [expr {$xmax + 0.8}]
             }
             set y0 [tcl::mathfunc::min {*}$ys]
             set y1 [tcl::mathfunc::max {*}$ys]
             set trunkx ""
-            if {[llength $list] > 1} {
+            if {[llength $ys] > 1 && $net ni $bridged} {
                 set trunkx [snap $x0]
                 while {![trunk_free $trunkx $y0 $y1]} {set trunkx [snap [expr {$trunkx + $step}]]}
                 lappend trunks [list $trunkx $y0 $y1 $net]
@@ -521,8 +707,8 @@ proc route_rows {} {
             set mirrorx [expr {$trunkx ne "" && $twin < 0 ? [snap [expr {2*$axis - $trunkx}]] : ""}]
             set mirrored 0
             foreach t $list {
-                lassign $t ty a b scr
-                if {$trunkx ne ""} {
+                lassign $t ty a b scr part
+                if {$trunkx ne "" && $part ne $skip} {
                     set a [expr {min($a, $trunkx)}]
                     set b [expr {max($b, $trunkx)}]
                     pad via3 $trunkx $ty 0.1

@@ -67,3 +67,32 @@ def test_garbled_line_fails(tmp_path, extra):
 
 def test_missing_file_fails(tmp_path):
     assert pairs.main([str(tmp_path / "none.dat")]) == 1
+
+
+INT2 = {
+    "r2": (70000, 70000),
+    "rd2": (123200, 123200),
+    "s2": (1.1e-12, 1.1e-12),
+    "c2": (1.0e-12, 1.0e-12),
+    "c2_plate": (1.2e-12, 1.2e-12),
+}
+
+
+def test_int2_worst_pair_in_either_order(tmp_path, capsys):
+    for c2 in ((1.0e-12, 1.004e-12), (1.004e-12, 1.0e-12)):
+        for rd2 in ((123200, 123323.2), (123323.2, 123200)):
+            values = dict(INT2, c2=c2, rd2=rd2)
+            assert pairs.main([write(tmp_path / "pairs.dat", values), "--block", "int2"]) == 0
+            out = figures(capsys)
+            assert out["c2_skew_pct"] == pytest.approx(0.3992, abs=1e-3)
+            assert out["rd2_skew_pct"] == pytest.approx(0.09995, abs=1e-3)
+            assert out["skew_pct"] == pytest.approx(0.3992, abs=1e-3)
+            assert out["rd2_a_ohm"] == pytest.approx(rd2[0], rel=1e-5)
+
+
+def test_int2_file_needs_its_own_pairs(tmp_path):
+    assert pairs.main([write(tmp_path / "pairs.dat", GOOD), "--block", "int2"]) == 1
+    assert pairs.main([write(tmp_path / "pairs.dat", INT2)]) == 1
+    values = dict(INT2)
+    values.pop("c2_plate")
+    assert pairs.main([write(tmp_path / "pairs.dat", values), "--block", "int2"]) == 1

@@ -61,9 +61,9 @@ The gain-bandwidths follow those that the characterisation reads from its own OT
 
 `doc/model.md` describes the real-number model and its characterisation, `doc/offset.md` breaks the offset down by device group, `doc/crossings.md` holds the runs at the crossings of the specification's ranges (fast devices with 1.08 V, and passives against devices), `doc/loop.md` the loop refit and the OTA gain budget, `doc/noise.md` the noise estimate and its C_DAC at each corner, `doc/test_logic.md` the production test logic, and `doc/devices.md` the device thresholds and the simulation speed.
 
-## Core layout
+## Layout
 
-The core is drawn by `layout/core.tcl` with the kit's Magic generators and wired on fixed tracks: Metal2 stubs from the pins, Metal3 tracks between the rows, and Metal4 trunks for nets that reach more than one channel. From the bottom, the rows hold the SCR DAC (the two bootstrapped discharge paths as mirror images about the two DAC capacitors), the Rin array with the test switches and the R_DAC array on the DAC capacitor's axis, the two rows of the C1 array with the reset switches, and then OTA1: two rows of the input quad, its output and CMFB PMOS, the NMOS loads and second stage, its resistors, and its Miller and sense capacitors. A substrate ring surrounds the OTA rows.
+Every drawn leaf has its own Magic script in `layout/`, which sources the few shared procedures of `layout/lib.tcl`. The core is drawn by `layout/core.tcl` with the kit's Magic generators and wired on fixed tracks: Metal2 stubs from the pins, Metal3 tracks between the rows, and Metal4 trunks for nets that reach more than one channel. From the bottom, the rows hold the SCR DAC (the two bootstrapped discharge paths as mirror images about the two DAC capacitors), the Rin array with the test switches and the R_DAC array on the DAC capacitor's axis, the two rows of the C1 array with the reset switches, and then OTA1: two rows of the input quad, its output and CMFB PMOS, the NMOS loads and second stage, its resistors, and its Miller and sense capacitors. A substrate ring surrounds the OTA rows.
 
 The B path of the SCR DAC is drawn with flipped cells, and its wiring is the mirror image of the A path's: each pair of twin nets shares one track, a B net's trunk stands on the right, and the other tracks beside the row are symmetric about the axis. An unequal coupling of one switch's gate node is worth millivolts of offset (offset notes, section On the drawn core).
 
@@ -79,6 +79,49 @@ Matched devices are placed in common centroid with dummies at the ends. The Rin 
 | ota1_pm on the core alone, tt / ss_cold / ff_hot | 68.2 / 70.4 / 65.0 deg |
 
 These come from `signoff run signoff/core.toml` in the whole run named above, extracted. `make png` draws the picture from the GDS with `scripts/layout_png.py`.
+
+### Second integrator
+
+`layout/int2.tcl` draws R2 and the DAC2 resistors at the bottom as A B B A rows with dummies, and above them the DAC2 and reset switches, whose N side is the P side's mirror image about C2's centre line. Then come the two rows of the C2 array (A B B A over B A A B, dummy columns at both ends), OTA2's input pair as a cross-coupled quad in two rows with its tail halves, the output sources and CMFB amplifier, the loads and second stage in A B B A order, the nulling resistors with the Miller and sense capacitors in halves, and the CMX and CMFB sense resistors on top. A substrate ring surrounds the OTA rows.
+
+![Second integrator layout](doc/int2_layout.png)
+
+| Figure | Value |
+|---|---|
+| Size | 103.9 × 399.1 µm (41,478 µm²) |
+| Wiring capacitance | 1,299 fF in all |
+| drc, lvs, pex | pass |
+| ota2_pm on the second integrator alone, tt / ss_cold / ff_hot | 67.2 / 69.8 / 63.4 deg |
+| int2_pairs (worst of R2, R_D2, the summing nodes, C2 and its plates), tt / ss_cold / ff_hot | 0.32 / 0.38 / 0.33 % |
+
+### Comparator
+
+`layout/comp.tcl` draws the comparator in three rows in the order of the signal: the NOR latch and the output drivers at the bottom, the second buffers with the VALID NAND and the clock inverter in the middle, and the StrongARM on top with the first buffers beside it. Every row is a mirror image about one axis, the D side on the left, so that the two decision paths see the same wiring. The input pair is interdigitated (B A | B A) about the tail switch with dummies at its ends, since a cross-coupled quad would put PA inside PB and no mirror wiring would then exist. Twin nets that must cross the axis (PA and PB, the inputs) swap tracks at the axis with equal lengths of every metal for both, and OP and ON each cross it once over the latch row. The equaliser of PA and PB and the tail switch are drawn in halves so that their well ties stand mirrored too. On a slow ramp of the input the extracted comparator flips within 0.25 mV of zero (design failures, section Comparator decision memory).
+
+![Comparator layout](doc/comp_layout.png)
+
+| Figure | Value |
+|---|---|
+| Size | 52.3 × 47.4 µm (2,479 µm²) |
+| Wiring capacitance | 226 fF in all |
+| drc, lvs, pex | pass |
+| comp_decision on the comparator alone, tt / ss_cold / ff_hot | 1.13 / 2.91 / 0.73 ns |
+| comp_kickback on the comparator alone, tt / ss_cold / ff_hot | 3.48 / 1.33 / 4.77 mV |
+
+### Bias
+
+`layout/bias.tcl` places the start-up, enable and ready logic in a row of its own at the bottom, outside the substrate ring. Above it, M1 and M2 (1:4) share one centroid with the output mirrors MO1 and MO2 interleaved about it (D MO1 MO2 M2 M2 M1 M2 M2 MO2 MO1 D), and R1 is four series units between dummy bodies at the end of that row. The cascodes sit over their mirror units in the same order, and the PMOS mirrors on VPB form one mirror-symmetric row of 1 µm units (D M3 M4 MC1 MR1 M4 M3 M3 M4 MR1 MC1 M4 M3 D), so that every device has its centroid in the middle. R1 is the cell's only resistor and it holds no capacitor, so the bias has no pair row; its matched devices are MOS units checked by LVS.
+
+![Bias layout](doc/bias_layout.png)
+
+| Figure | Value |
+|---|---|
+| Size | 103.5 × 83.8 µm (8,670 µm²) |
+| Wiring capacitance | 357 fF in all |
+| drc, lvs, pex | pass |
+| bias_startup on the bias alone, tt / ss_cold / ff_hot | 0.142 / 0.153 / 0.119 µs |
+
+The figures of these three leaves come from `signoff run signoff/int2.toml`, `signoff/comp.toml` and `signoff/bias.toml` on 2026-12-24, extracted. The planted fault `tests/faults/int2_reset_crossed.patch` (the N side's reset NMOS drawn to the P side's plate) is caught by LVS there.
 
 The offset row was missed on the first drawn core, which gave +4.0 mV without mismatch against -0.06 mV on the schematic, because the two bootstrapped discharge paths were wired unequally. With the paths wired as mirror images the extracted core gave -0.83 mV, and -6.6 to +5.2 mV at 3 sigma over 30 samples (offset notes, section On the drawn core). The rest of that spread came from the discharge switches' turn-off charge, which a single C_DAC across the plates let into the summing nodes. C_DAC is now 408 fF from each plate to VSS. With the clock generator whose charging switches wait for the SCR switches, the `offset` bench reads -3.79 to +3.17 mV at tt, -3.91 to +3.11 mV at ss_cold and -3.57 to +3.27 mV at ff_hot over 30 samples each (`signoff sim signoff/dobex.toml offset --corner CORNER --samples 30`, extracted, 2026-12-24; sample 27 at ff_hot stopped with "timestep too small" at the bias cell's ENB node and was run again with reltol=1e-4; offset notes, section Split DAC capacitor). Before that change it read -3.44 to +2.74, -3.82 to +3.03 and -2.54 to +2.49 mV.
 

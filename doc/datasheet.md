@@ -103,9 +103,9 @@ The model's record is 65,536 clocks at tt (tone at bin 53, noise on) and the tra
 
 The jitter curves keep the loop and its coefficients and change only the shape of the first DAC's pulse, with the same charge per clock: the SCR exponential, a constant current within φ2 (RZ) and a constant current over the whole period (NRZ). DAC2 stays return-to-zero in all three, and its edges are jittered too. Each point averages four seeds of 65,536 clocks.
 
-![Core layout](core_layout.png)
+![Core layout](core_layout.png) ![Second integrator layout](int2_layout.png) ![Bias layout](bias_layout.png) ![Comparator layout](comp_layout.png)
 
-The curves are drawn by `scripts/datasheet_plots.py`. The amplitude and jitter curves come from `--only amplitude` and `--only jitter` on 2026-12-24 with the parameter file `tests/cases/params_tt.txt` (comment lines removed), which the model bench characterised at tt on the circuits and layout of this version. The spectrum comes from `--only spectrum` with the parameter file of the model bench at tt and the `tone` bench's record at tt, both from the whole run named under Performance. The layout picture is drawn by `make png` from the GDS of `make layout`.
+The curves are drawn by `scripts/datasheet_plots.py`. The amplitude and jitter curves come from `--only amplitude` and `--only jitter` on 2026-12-24 with the parameter file `tests/cases/params_tt.txt` (comment lines removed), which the model bench characterised at tt on the circuits and layout of this version. The spectrum comes from `--only spectrum` with the parameter file of the model bench at tt and the `tone` bench's record at tt, both from the whole run named under Performance. The layout pictures are drawn by `make png` from the GDS of `make layout`.
 
 ## Idle tones
 
@@ -180,4 +180,4 @@ A sinc2 after this second-order loop leaves folded noise of -71 to -73 dBFS, 9 t
 
 ## Layout
 
-The drawn core measures 155.5 × 495.9 µm (77,129 µm²) and carries 2,367 fF of extracted wiring capacitance. It passes DRC with no error, LVS and extraction (`signoff run signoff/core.toml`). Matched resistors and capacitors are placed in common centroid with dummies, the OTA1 input pair is a cross-coupled quad, and the two bootstrapped discharge paths of the SCR DAC are mirror images about the DAC capacitor, wired on shared tracks.
+The drawn core measures 155.5 × 495.9 µm (77,129 µm²) and carries 2,367 fF of extracted wiring capacitance. It passes DRC with no error, LVS and extraction (`signoff run signoff/core.toml`). The second integrator measures 103.9 × 399.1 µm (41,478 µm², 1,299 fF of wiring) and the bias 103.5 × 83.8 µm (8,670 µm², 357 fF); both pass DRC, LVS and extraction in their own configurations (`signoff run signoff/int2.toml` and `signoff/bias.toml`, 2026-12-24). On the extracted second integrator alone OTA2's phase margin is 63.4 deg at worst (ff_hot) and its resistor and capacitor pairs differ by 0.38 % at worst, and the extracted bias starts within 0.153 µs (ss_cold). The comparator measures 52.3 × 47.4 µm (2,479 µm², 226 fF of wiring) and decides a 1 mV input within 2.91 ns at ss_cold on its extraction (`signoff run signoff/comp.toml`). Matched resistors and capacitors are placed in common centroid with dummies, the OTA1 input pair is a cross-coupled quad, and the two bootstrapped discharge paths of the SCR DAC are mirror images about the DAC capacitor, wired on shared tracks.

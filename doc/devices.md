@@ -128,6 +128,18 @@ Both netlists were run at once, one core each, with the machine shared by other 
 
 The merged netlist runs `dc` 1.94 times faster. The density and the power agree within one bit and 0.03 %, and the bitstreams differ by one decision in 255. The peak of x1, which depends on the sequence, differs by 20 mV. OTA1 gains 2.4 degrees of phase margin and 5 % of bandwidth. The kit's PSP model gives a device of n fingers less drain capacitance than n instances of one finger at the same current. For the output device M6P (250 µm in 50 fingers) a single-device run at tt (source-gate 0.5 V, source-drain 0.6 V, 10 MHz, a hand-run deck not kept) gave 103 fF against 128 fF, with equal drain current (456 µA) and output conductance. The difference stayed the same with the junction areas set to zero, so it lies in the model's own per-instance terms, not in Magic's areas. The schematics place every device with its `ng` fingers, so the merged netlist is read by the model as the schematic is.
 
+### Drawn second integrator and bias
+
+The `tone` bench at tt was timed on three configurations at once, one core each, with four to six runs sharing the machine (`/usr/bin/time signoff sim signoff/dobex.toml tone --corner tt`, 2026-12-24 and 25):
+
+| Leaves extracted | CPU time | SNDR of the single record |
+|---|---|---|
+| core | 2,042 s | 74.03 dB |
+| core and bias | 2,586 s | 73.23 dB |
+| core, second integrator and bias | 2,370 s | 71.62 dB |
+
+The second integrator and the bias add 16 % of CPU time to the tone against the core alone. The run with the bias alone ran while more runs shared the machine, so its time is not comparable with the other two. A single record holds only about ten in-band bins, so its SNDR moves by a dB or two with any change of the circuit. The averaged records of `tone_average` compare the leaves better (Results).
+
 ## Whole run
 
 The whole `.ci/run` of commit ac68ed7 on a clean clone took 59 minutes on 8 cores, against 97 to 108 minutes before the fingers were merged and the agreement levels shared one record. The modulator's rows took 46 minutes and its faults 10. The table sums the wall time of each bench's runs in that run, from the times its run folders were written. Eight runs shared the eight cores all along, so these are close to CPU time.

@@ -162,3 +162,27 @@ Averaged over eight records of the tone with the same seeded input noise on both
 ## Charging switches closed while the SCR switch was on
 
 P1 started both the charging switches of the DAC capacitor (Q1N, Q0N in `cells/clkgen.sch`) and the pull-down of the SCR switches' bootstrapped gates (GA, GB in `cells/core.sch`), so for a few hundred picoseconds after each decision the new reference charged C_DAC while its SCR switch still conducted, and part of the charging current ran through R_DAC into the summing node. At ff_hot the charging switch conducted from 0.4 ns after the rising edge while GA stood at 1.58 V until 0.5 ns and fell by 0.8 ns (hand-run copy of the `charge` characterisation deck, 2026-12-24, extracted core). The comparator decides earlier from a larger input, so the SCR charge grew with its overdrive: a one after a one took 158.48 fC from a 0.1 mV input and 160.62 fC from 400 mV at ff_hot. In the loop this is an error that follows |x2| and the decisions, and it was the largest part of the gap between the transistors' averaged tone and the model's at ff_hot. The `charge` deck had decided every clock from 10 mV and could not see it. Found by stepping a copy of the model from each transistor record's state for one period and regressing what the transistors did beyond it (model notes, section Looking for the mechanism). Fix: the charging switches' gates take p1_late, the delayed φ1 that also gates φ2's start, as a third input, so they close only after GA and GB are down; the charge of every pair is then the same for comparator inputs from 0.1 to 400 mV at tt, ss_cold and ff_hot, and the characterisation now measures the charge at 1, 100 and 400 mV as well, which the model carries.
+
+## Comparator offset from its drawn input quad
+
+The first drawn comparator never changed its decision for the comp bench's ±1 mV input. A slow ramp of the differential input on the extraction, run by hand at tt on 2026-12-24, put its offset at about +22 mV, where the schematic has none. The input pair was drawn as a cross-coupled quad (A B B A about the tail switch), which places PA's drains inside PB's on both sides. The two nodes could then not be wired as mirror images, and their tracks beside the row got different neighbours, so PB carried 1.2 fF more than PA (8.4 against 7.2 fF). A further 0.6 fF of coupling from INP to OP, against 0.08 fF to ON, let OP's rise kick one input only. Setting PB's capacitances to PA's in the netlist alone left 6 to 8 mV. The pair is now interdigitated (B A | B A), so that every twin net is its partner's mirror image. PA and PB and the inputs swap tracks at the axis (`twists` in `layout/lib.tcl`), and OP and ON each cross it once over the latch row (`bridges`). The same ramp then put the flip point within ±1 mV of zero, with decisions near zero alternating from one period to the next, a memory mended later (section Comparator decision memory).
+
+## Comparator decision time on its wiring
+
+On the first mirrored comparator the decision for a 1 mV input took 1.26 ns at ff_hot, 2.04 ns at tt and 4.40 ns at ss_cold (`signoff run signoff/comp.toml`, 2026-12-24), against 0.88 ns at tt on the schematic. The small devices of the latch and its output chain drove about five times their own capacitance in wiring (about 12 fF on OP and ON, 15 fF on Q and QB). Removing the extracted capacitors by hand gave 0.69 ns at tt, removing only those on OP and ON gave 1.33 ns, and only those on the output chain 1.50 ns. The rows were then put in the order of the signal (NOR latch at the bottom, buffers, latch and pair on top), so that each stage's drains meet the next stage's gates in one channel, and cells of one kind were placed with their wells merged. The devices were sized for the drawn wiring: the clock inverter, latch, buffers, NOR latch and drivers two to three times wider, the tail switch six times, and the pair at 4 µm by 0.15 µm, the same area as before with more current and less channel charge to kick back. Doubling only the pair's width had raised the schematic's differential kickback at ff_hot to 10.9 mV.
+
+## Comparator decision memory
+
+With the faster sizes the extracted comparator decided each period against the one before it for any input within ±2.5 mV, which the comp bench cannot see because its own input alternates in the same rhythm. PA and PB float during reset and drain only slowly through the latch PMOS, so they kept 10 to 15 mV of the last decision. Clearing both to VSS in reset removed the memory but took the ss_cold decision to 3.32 ns, because the pair must then charge them from zero. An NMOS that equalises PA and PB in reset (MEQ) removes the memory without that cost. It is drawn in halves beside the tail switch, and the tail switch in two halves with the right one flipped, since a single cell on the axis has its well tie on one side only, which had put 0.8 fF more on one node than on the other. With the equaliser, a tail switch of 12 µm and the swaps of `layout/lib.tcl` drawn with equal track, metal 4 and metal 5 lengths for both nets, the extracted comparator decides in 2.91 ns at ss_cold and flips within 0.25 mV of zero on a slow ramp (hand run at tt, 2026-12-24), where the schematic flips at +0.1 to +0.3 mV. The NAND that forms VALID loads SB and RB unequally in the schematic itself, which accounts for that part.
+
+## Second integrator's tail probe on the extraction
+
+The stab2 bench read OTA2's tail current from the tail device by its hierarchical name. On the extracted second integrator that name no longer exists and all three corners stopped with "no such device or model name". The bench now reports OTA2's supply and bias currents from its own sources and no longer reads inside the drawn cell.
+
+## Clock generator timing on its wiring
+
+The drawn clock generator matches its schematic in LVS, but on its extraction the D gating misses its windows at tt and ss_cold (`signoff run signoff/clkgen.toml`, 2026-12-24). Every gate level switches correctly, only late: the rows and tracks put 6 to 50 fF of wiring on the nodes of the phase path (50 fF on the buffered clock, 18 to 27 fF on the start and late phases) against a few fF of gate load, so the minimum-size NAND3s and inverters run 2 to 4 times slower. T1N rose 2.45 ns after the falling edge at tt against 0.89 ns on the schematic, and 0.72 ns with the extracted capacitors removed by hand. Trunks placed at the free spot nearest their pins in place of left of the leftmost pin cut the wiring from 1,016 to 780 fF and T1N to 2.18 ns, which mended ff_hot only. Halving the remaining wiring by hand still left 2.35 ns at ss_cold, while three times wider devices along the phase chain met every window there. The clock generator stays a schematic in the modulator benches until its gates are sized for the drawn wiring. On the same extraction the bench's gap figure read -24 ns at ss_cold because phi1 started more than 3 ns after the edge and was paired with the next period's phi2; the non-overlap itself was about 1.9 ns.
+
+## Clock generator DRC on narrow fingers
+
+The first drawn clock generator failed DRC with 288 Metal1 width markers and 8 Metal2 space markers. A local procedure had drawn 0.06 µm Metal1 tabs on every 0.3 µm device, and the Metal2 bridge to a moved stub was 0.2 µm tall, which left a 0.01 µm notch against the contact's own Metal2. The narrow cells are now drawn as in the comparator, with the gate contacts moved out and the pads widened once placed (`narrow_cells` and `widen_pads` in `layout/lib.tcl`), and the bridge is as tall as the contact's metal.
