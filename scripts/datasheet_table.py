@@ -11,7 +11,7 @@ SOURCES = {
     "agree": "model against extracted",
     "logic": "RTL in Icarus",
     "flow": "routed, OpenROAD",
-    "stab2": "schematic OTA2",
+    "stab2": "extracted second integrator",
 }
 
 
@@ -82,7 +82,7 @@ def table(rows, values):
         if not found:
             raise TableError(f"no value of row {name}")
         cells = [found.get(corner, "") for corner in CORNERS]
-        source = SOURCES.get(figure.split(".")[0], "extracted core, schematics")
+        source = SOURCES.get(figure.split(".")[0], "extracted core, second integrator and bias")
         about = about.replace("|", "\\|")
         lines.append(f"| {name}: {about} | {limit} | " + " | ".join(cells) + f" | {source} |")
     return "\n".join(lines) + "\n"

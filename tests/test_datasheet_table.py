@@ -23,7 +23,7 @@ def test_each_corner_lands_in_its_own_column(tmp_path):
     text = dt.table(dt.read_rows(limits), dt.read_values(values))
     lines = text.splitlines()
     assert lines[2] == "| gain: a gain | ≥ 1 dB | 1 | 2 | 3 | model |"
-    assert lines[3] == "| noise:  | ≤ 150 | 101 |  |  | extracted core, schematics |"
+    assert lines[3] == "| noise:  | ≤ 150 | 101 |  |  | extracted core, second integrator and bias |"
 
 
 def test_row_without_a_value_fails(tmp_path):
@@ -46,7 +46,7 @@ def test_spread_row_gives_both_ends(tmp_path):
                    'offset,"tt, 3sigma of 30 samples",-6.5797,mV,configured\n'
                    'offset,"tt, 3sigma of 30 samples",5.2009,mV,configured\n')
     line = dt.table(dt.read_rows(limits), dt.read_values(values)).splitlines()[2]
-    assert line == "| offset: \\|offset\\| | -8 to 8 mV | -6.58 to 5.201 |  |  | extracted core, schematics |"
+    assert line == "| offset: \\|offset\\| | -8 to 8 mV | -6.58 to 5.201 |  |  | extracted core, second integrator and bias |"
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -60,7 +60,7 @@ def test_row_printed_many_times_gives_its_range_in_either_order(tmp_path, order)
                    + "settle,ss_cold,0.49,,configured\nsettle,ss_cold,0.49,,configured\n")
     line = dt.table(dt.read_rows(limits), dt.read_values(values)).splitlines()[2]
     assert line == ("| settle: windows | 0.48 to 0.52 | 0.4844 to 0.5156 | 0.49 | 0.4844 to 0.5156 "
-                    "| extracted core, schematics |")
+                    "| extracted core, second integrator and bias |")
 
 
 def test_unbound_row_is_reported_and_a_bound_stretch_row_says_so(tmp_path):
@@ -82,6 +82,6 @@ def test_chosen_rows_only_and_an_unknown_row_fails(tmp_path, capsys):
     config = write(tmp_path / "config.toml", "")
     values = write(tmp_path / "values.csv", "row,where,value\nnoise,tt,101\n")
     assert dt.main([values, "--limits", limits, "--config", config, "--rows", "noise"]) == 0
-    assert capsys.readouterr().out.splitlines()[2] == "| noise:  | ≤ 150 | 101 |  |  | extracted core, schematics |"
+    assert capsys.readouterr().out.splitlines()[2] == "| noise:  | ≤ 150 | 101 |  |  | extracted core, second integrator and bias |"
     assert dt.main([values, "--limits", limits, "--config", config]) == 1
     assert dt.main([values, "--limits", limits, "--config", config, "--rows", "nois"]) == 1

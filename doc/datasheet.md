@@ -2,7 +2,7 @@
 
 DOBEX is a second-order continuous-time delta-sigma modulator on IHP SG13G2 for a duty-cycled sensor chip. It samples at 38.4 MHz, converts a 192 kHz band (OSR 100) and delivers a single-bit stream on BS. Full scale is 1.6 Vpp differential, set by a 0.8 V differential reference. The first integrator is fed back by a switched-capacitor-resistor (SCR) DAC: each clock a 204 fF capacitor is charged to the reference in φ1 and discharged through 2.6 kΩ into the summing nodes in φ2. Its exponential pulse has died out long before the next edge (W/tau of 7 or more), so clock jitter on the DAC edges costs little. A production test mode ties the inputs to common mode through the input resistors and counts the bitstream's ones on chip.
 
-The core (SCR DAC, first integrator and OTA1) is drawn and every transistor figure below is simulated with its extracted layout. The other blocks are schematics with estimated wire loads. Figures of the model come from the real-number model with parameters characterised on the same netlists at the same corner.
+The core (SCR DAC, first integrator and OTA1), the second integrator and the bias are drawn, and every transistor figure below is simulated with their extracted layouts. The comparator is drawn and signed off on its own, but the modulator benches still simulate its schematic, and the clock generator is drawn with its timing on the drawn wiring still open, so it too is a schematic here. Figures of the model come from the real-number model with parameters characterised on the same netlists at the same corner.
 
 ## Pins
 
@@ -43,53 +43,53 @@ For a production test, the tester leaves INP and INN undriven or at VCM and rais
 
 ## Performance
 
-Every figure below is from the whole `make test` of 2026-12-24 on a clean clone of commit af3fab0 with an empty HOME (58 minutes on 8 cores) (table written by `scripts/datasheet_table.py` from its `values.csv`) (`.ci/run`: `signoff run signoff/core.toml`, then `signoff run signoff/dobex.toml`, both SIGNOFF PASS), whose circuits, layout, model and benches are those of this version. Transistor rows are simulated with the core extracted and the other blocks as schematics, the noise row at 125 C at each corner, the offset row over 30 mismatch samples at tt, and ron_low_supply at ff_hot with 1.08 V. The model rows come from the real-number model, characterised at the same corner on the same netlists. The table was written by `python3 scripts/datasheet_table.py build/signoff/dobex/spec/values.csv` from that run.
+Every figure below is from the whole `make test` of 2026-12-25 on a clean clone of commit f8daec3 with an empty HOME (79 minutes on 8 cores) (table written by `scripts/datasheet_table.py` from its `values.csv`) (`.ci/run`: `signoff run` of `signoff/core.toml`, `int2.toml`, `bias.toml` and `comp.toml`, all SIGNOFF PASS, then of `signoff/dobex.toml`, whose 37 rows passed and whose faults check failed on a planted fault patched in the schematic only, since mended; README, section Results), whose circuits, layout, model and benches are those of this version. Transistor rows are simulated with the core, the second integrator and the bias extracted and the comparator and clock generator as schematics, the noise row at 125 C at each corner, the offset row over 30 mismatch samples at tt, and ron_low_supply at ff_hot with 1.08 V. The model rows come from the real-number model, characterised at the same corner on the same netlists. The table was written by `python3 scripts/datasheet_table.py build/signoff/dobex/spec/values.csv` from that run.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| convert_tt: main function at typical: SNDR of a -6 dBFS tone, transistors (device noise silent) | ≥ 68 dB | 74.15 |  |  | extracted core, schematics |
-| sndr: SNDR, -6 dBFS tone, model with thermal noise, worst corner | ≥ 68 dB | 72.7 | 73.36 | 73.44 | model |
-| jitter_loss: SNDR loss with 40 ps rms DAC clock jitter against none, model | ≤ 1.0 dB | 0.252 | 0.73 | -0.067 | model |
-| dynamic_range: dynamic range, model | ≥ 74 dB (stretch) | 79.26 | 80.53 | 80.8 | model |
-| gain: modulator gain, set by the input resistors and the DAC capacitor, model (reported, not bound) | reported | 0.923 | 0.774 | 1.113 | model |
-| agree_m05: \|model - transistors\| ones density at -0.5 FS, sinc2 over 256 clocks | ≤ 0.005 | 0.00061 | 6e-05 | 0.00116 | model against extracted |
-| agree_zero: \|model - transistors\| ones density at 0 FS, sinc2 over 256 clocks | ≤ 0.005 | 0 | 6e-05 | 0.00012 | model against extracted |
-| agree_p05: \|model - transistors\| ones density at +0.5 FS, sinc2 over 256 clocks | ≤ 0.005 | 0.00079 | 0.00031 | 0.0011 | model against extracted |
-| settle_density: every 64-clock ones density at zero input from 2 us after EN rises, transistors | 0.48 to 0.52 | 0.5 | 0.5 | 0.4844 to 0.5156 | extracted core, schematics |
-| convert_corners: main function at every corner: ones density at +0.5 FS DC, transistors (0.75 at unity gain) | 0.6 to 0.9 | 0.73 | 0.6933 | 0.777 | extracted core, schematics |
-| power: supply and reference power at +0.5 FS, transistors | ≤ 2.0 mW | 1.177 |  |  | extracted core, schematics |
-| offset_3sigma: input-referred offset under mismatch, mean +/- 3 sigma of 30 samples, transistors | -8 to 8 mV | -3.791 to 3.173 |  |  | extracted core, schematics |
-| zero_density: untrimmed ones density at zero input, sinc2 average, transistors | 0.495 to 0.505 | 0.5 | 0.4999 | 0.4999 | extracted core, schematics |
-| noise: input-referred noise averaged over 1 to 192 kHz, .noise estimate, transistors, 125 C | ≤ 150 nV/rtHz | 94.68 | 104.1 | 85.98 | extracted core, schematics |
-| ota1_pm: first-integrator OTA phase margin, differential loop, extracted once the core is drawn | ≥ 55 deg | 70.59 | 72.95 | 67.1 | extracted core, schematics |
-| ota2_pm: second-integrator OTA phase margin, differential loop, schematic | ≥ 55 deg | 72.88 | 75.82 | 68.53 | schematic OTA2 |
-| ota1_cmfb_pm: first OTA common-mode feedback loop phase margin | ≥ 50 deg | 70.42 | 62.15 | 71.86 | extracted core, schematics |
-| ota2_cmfb_pm: second OTA common-mode feedback loop phase margin | ≥ 50 deg | 67.74 | 69.12 | 63.15 | schematic OTA2 |
-| bias_startup: bias current settles within 1% of its final value after EN rises and after VDD ramps up, from zero current | ≤ 1.0 us | 0.1033 | 0.1064 | 0.09231 | extracted core, schematics |
-| core_pairs: worst relative mismatch of the core's resistor and capacitor pairs after extraction | ≤ 0.5 % | 0.2853 | 0.2597 | 0.3165 | extracted core, schematics |
+| convert_tt: main function at typical: SNDR of a -6 dBFS tone, transistors (device noise silent) | ≥ 68 dB | 75.15 |  |  | extracted core, second integrator and bias |
+| sndr: SNDR, -6 dBFS tone, model with thermal noise, worst corner | ≥ 68 dB | 72.1 | 72.26 | 71.92 | model |
+| jitter_loss: SNDR loss with 40 ps rms DAC clock jitter against none, model | ≤ 1.0 dB | 0.27 | 0.481 | -0.103 | model |
+| dynamic_range: dynamic range, model | ≥ 74 dB (stretch) | 76.07 | 76.99 | 79.88 | model |
+| gain: modulator gain, set by the input resistors and the DAC capacitor, model (reported, not bound) | reported | 0.922 | 0.774 | 1.113 | model |
+| agree_m05: \|model - transistors\| ones density at -0.5 FS, sinc2 over 256 clocks | ≤ 0.005 | 0.00055 | 0.00049 | 0.00092 | model against extracted |
+| agree_zero: \|model - transistors\| ones density at 0 FS, sinc2 over 256 clocks | ≤ 0.005 | 6e-05 | 0 | 6e-05 | model against extracted |
+| agree_p05: \|model - transistors\| ones density at +0.5 FS, sinc2 over 256 clocks | ≤ 0.005 | 0.00049 | 0.00018 | 0.00104 | model against extracted |
+| settle_density: every 64-clock ones density at zero input from 2 us after EN rises, transistors | 0.48 to 0.52 | 0.4844 to 0.5156 | 0.5 to 0.5156 | 0.5 | extracted core, second integrator and bias |
+| convert_corners: main function at every corner: ones density at +0.5 FS DC, transistors (0.75 at unity gain) | 0.6 to 0.9 | 0.7299 | 0.693 | 0.7772 | extracted core, second integrator and bias |
+| power: supply and reference power at +0.5 FS, transistors | ≤ 2.0 mW | 1.15 |  |  | extracted core, second integrator and bias |
+| offset_3sigma: input-referred offset under mismatch, mean +/- 3 sigma of 30 samples, transistors | -8 to 8 mV | -5.345 to 4.623 |  |  | extracted core, second integrator and bias |
+| zero_density: untrimmed ones density at zero input, sinc2 average, transistors | 0.495 to 0.505 | 0.4999 | 0.5 | 0.4999 | extracted core, second integrator and bias |
+| noise: input-referred noise averaged over 1 to 192 kHz, .noise estimate, transistors, 125 C | ≤ 150 nV/rtHz | 94.77 | 104.2 | 86.08 | extracted core, second integrator and bias |
+| ota1_pm: first-integrator OTA phase margin, differential loop, extracted once the core is drawn | ≥ 55 deg | 70.31 | 72.68 | 66.82 | extracted core, second integrator and bias |
+| ota2_pm: second-integrator OTA phase margin, differential loop, schematic | ≥ 55 deg | 68.65 | 71.36 | 64.72 | extracted second integrator |
+| ota1_cmfb_pm: first OTA common-mode feedback loop phase margin | ≥ 50 deg | 70.03 | 61.83 | 71.37 | extracted core, second integrator and bias |
+| ota2_cmfb_pm: second OTA common-mode feedback loop phase margin | ≥ 50 deg | 60.58 | 61.6 | 55.8 | extracted second integrator |
+| bias_startup: bias current settles within 1% of its final value after EN rises and after VDD ramps up, from zero current | ≤ 1.0 us | 0.1404 | 0.1513 | 0.1171 | extracted core, second integrator and bias |
+| core_pairs: worst relative mismatch of the core's resistor and capacitor pairs after extraction | ≤ 0.5 % | 0.2853 | 0.2597 | 0.3165 | extracted core, second integrator and bias |
 | logic_bench: self-checking bench of the production test logic, failed checks | ≤ 0 | 0 |  |  | RTL in Icarus |
 | logic_reset: outputs unknown after reset, Icarus | ≤ 0 | 0 |  |  | RTL in Icarus |
 | logic_setup: setup slack at the slow and fast corners, 5% derate, routed | ≥ 0 ns | 6.758 |  |  | routed, OpenROAD |
 | logic_hold: hold slack at the slow and fast corners, 5% derate, routed | ≥ 0 ns | 0.1053 |  |  | routed, OpenROAD |
 | logic_route: detailed-route and antenna violations after the stock flow | ≤ 0 | 0 |  |  | routed, OpenROAD |
-| ron_low_supply: discharge switch on-resistance against R_DAC, fast devices at 125 C and 1.08 V | ≤ 10 % |  |  | 7.066 | extracted core, schematics |
-| model_tone: SNDR of the model on the tone bench's stimulus, 2,048 clocks from 2.03 us, noise off | ≥ 68 dB | 71.93 |  |  | model |
-| scr_window: SCR discharge window over its time constant, which sets the jitter loss | ≥ 6 | 8.65 | 7.095 | 10.56 | extracted core, schematics |
-| scr_feedback: SCR DAC charge of a one taken from SUMP against SUMN, and given by a zero; at least half of its design value, 0.4 V on 408 fF a side (326 fC) | ≥ 163 fC | 343.3 | 375.8 | 309.3 | extracted core, schematics |
-| dac2_feedback: x2 lowered by a one and raised by a zero, DAC2 switched by clkgen; at least half of its design step (81 mV) | ≥ 40 mV | 89.77 | 74 | 108.5 | extracted core, schematics |
-| comp_decision: comparator decision for a 1 mV input, D and DB and VALID settled | ≤ 3 ns | 0.8785 | 1.999 | 0.5929 | extracted core, schematics |
-| comp_hold: decision held by the NOR latch through all of phi2 (1 = held) | ≥ 1 | 1 | 1 | 1 | extracted core, schematics |
-| clock_gap: non-overlap between phi1 and phi2 | ≥ 0.2 ns | 0.4464 | 0.6927 | 0.3459 | extracted core, schematics |
-| clock_logic: D gating of the charge and DAC2 switches and the BS level for both decisions (1 = right) | ≥ 1 | 1 | 1 | 1 | extracted core, schematics |
-| discharge_ron: bootstrapped discharge switch on-resistance against R_DAC | ≤ 10 % | 4.975 | 7.079 | 4.979 | extracted core, schematics |
-| comp_kickback: differential kickback of the comparator at the OTA2 output | ≤ 10 mV | 6.434 | 3.168 | 8.254 | extracted core, schematics |
-| clock_overlap: phi1 and phi2 never high together after start-up (1 = never) | ≥ 1 | 1 | 1 | 1 | extracted core, schematics |
-| x1_swing: first integrator's differential peak within the periods at +0.5 FS | ≤ 0.5 V | 0.4439 | 0.4532 | 0.4668 | extracted core, schematics |
-| x2_swing: second integrator's differential peak within the periods at +0.5 FS | ≤ 0.5 V | 0.3019 | 0.2721 | 0.4458 | extracted core, schematics |
+| ron_low_supply: discharge switch on-resistance against R_DAC, fast devices at 125 C and 1.08 V | ≤ 10 % |  |  | 7.07 | extracted core, second integrator and bias |
+| model_tone: SNDR of the model on the tone bench's stimulus, 2,048 clocks from 2.03 us, noise off | ≥ 68 dB | 72.47 |  |  | model |
+| scr_window: SCR discharge window over its time constant, which sets the jitter loss | ≥ 6 | 8.631 | 7.074 | 10.55 | extracted core, second integrator and bias |
+| scr_feedback: SCR DAC charge of a one taken from SUMP against SUMN, and given by a zero; at least half of its design value, 0.4 V on 408 fF a side (326 fC) | ≥ 163 fC | 343.3 | 375.8 | 309.3 | extracted core, second integrator and bias |
+| dac2_feedback: x2 lowered by a one and raised by a zero, DAC2 switched by clkgen; at least half of its design step (81 mV) | ≥ 40 mV | 93.44 | 77.23 | 112.5 | extracted core, second integrator and bias |
+| comp_decision: comparator decision for a 1 mV input, D and DB and VALID settled | ≤ 3 ns | 0.6937 | 1.757 | 0.4563 | extracted core, second integrator and bias |
+| comp_hold: decision held by the NOR latch through all of phi2 (1 = held) | ≥ 1 | 1 | 1 | 1 | extracted core, second integrator and bias |
+| clock_gap: non-overlap between phi1 and phi2 | ≥ 0.2 ns | 0.4464 | 0.6927 | 0.3459 | extracted core, second integrator and bias |
+| clock_logic: D gating of the charge and DAC2 switches and the BS level for both decisions (1 = right) | ≥ 1 | 1 | 1 | 1 | extracted core, second integrator and bias |
+| discharge_ron: bootstrapped discharge switch on-resistance against R_DAC | ≤ 10 % | 4.968 | 7.078 | 4.977 | extracted core, second integrator and bias |
+| comp_kickback: differential kickback of the comparator at the OTA2 output | ≤ 10 mV | 7.312 | 4.224 | 8.237 | extracted core, second integrator and bias |
+| clock_overlap: phi1 and phi2 never high together after start-up (1 = never) | ≥ 1 | 1 | 1 | 1 | extracted core, second integrator and bias |
+| x1_swing: first integrator's differential peak within the periods at +0.5 FS | ≤ 0.5 V | 0.4425 | 0.467 | 0.4821 | extracted core, second integrator and bias |
+| x2_swing: second integrator's differential peak within the periods at +0.5 FS | ≤ 0.5 V | 0.3206 | 0.2776 | 0.43 | extracted core, second integrator and bias |
 
-The modulator gain moves with Rin and C_DAC over the corners, from 0.776 at ss_cold to 1.106 at ff_hot (0.918 at tt, from the `dc` bench's mean ones density), because the bcs and wcs passives move both by about 10 % in the same direction and the gain goes with 1/(Rin C_DAC). A decimation filter that needs an absolute scale must be trimmed for it. The transistor tone at tt gives 74.15 dB SNDR with HD2 -76.1 dBc and HD3 -78.6 dBc over 2,048 clocks, device noise silent (71.36 dB before the charging switches waited for the SCR switches; one record scatters by several dB, model notes). At the crossing of ss devices with bcs passives the same bench gives 75.35 dB (`doc/crossings.md`).
+In the earlier whole run of af3fab0 (second integrator and bias as schematics), the modulator gain moves with Rin and C_DAC over the corners, from 0.776 at ss_cold to 1.106 at ff_hot (0.918 at tt, from the `dc` bench's mean ones density), because the bcs and wcs passives move both by about 10 % in the same direction and the gain goes with 1/(Rin C_DAC). A decimation filter that needs an absolute scale must be trimmed for it. The transistor tone at tt gives 74.15 dB SNDR with HD2 -76.1 dBc and HD3 -78.6 dBc over 2,048 clocks, device noise silent (71.36 dB before the charging switches waited for the SCR switches; one record scatters by several dB, model notes). At the crossing of ss devices with bcs passives the same bench gives 75.35 dB (`doc/crossings.md`).
 
-Other figures of the same run: the SCR time constant is 1.45 ns at tt, 1.74 ns at ss_cold and 1.20 ns at ff_hot within a φ2 window of 12.4 to 12.7 ns, the summing nodes move by at most 62 mV differential during a DAC pulse, the test switch is 1.5 % of Rin/2 at tt and 6.7 % at ss_cold, and the references draw 8.5 to 8.8 µW. The power row binds at tt only, and the same bench gives 0.69 mW at ss_cold and 2.26 mW at ff_hot, where the fast devices at 1.32 V and 125 C raise the bias currents.
+Other figures of that earlier run: the SCR time constant is 1.45 ns at tt, 1.74 ns at ss_cold and 1.20 ns at ff_hot within a φ2 window of 12.4 to 12.7 ns, the summing nodes move by at most 62 mV differential during a DAC pulse, the test switch is 1.5 % of Rin/2 at tt and 6.7 % at ss_cold, and the references draw 8.5 to 8.8 µW. The power row binds at tt only, and the same bench gives 0.69 mW at ss_cold and 2.26 mW at ff_hot, where the fast devices at 1.32 V and 125 C raise the bias currents.
 
 ## Curves
 

@@ -135,10 +135,11 @@ The `tone` bench at tt was timed on three configurations at once, one core each,
 | Leaves extracted | CPU time | SNDR of the single record |
 |---|---|---|
 | core | 2,042 s | 74.03 dB |
-| core and bias | 2,586 s | 73.23 dB |
+| core and bias | 2,582 s | 73.23 dB |
 | core, second integrator and bias | 2,370 s | 71.62 dB |
+| core and second integrator | 2,939 s | 66.97 dB |
 
-The second integrator and the bias add 16 % of CPU time to the tone against the core alone. The run with the bias alone ran while more runs shared the machine, so its time is not comparable with the other two. A single record holds only about ten in-band bins, so its SNDR moves by a dB or two with any change of the circuit. The averaged records of `tone_average` compare the leaves better (Results).
+The second integrator and the bias add 16 % of CPU time to the tone against the core alone. The same configuration with the resized comparator as a schematic took 3,269 s while four to six runs shared the cores and gave 75.15 dB. The whole `.ci/run` of f8daec3 took 79 minutes on 8 cores: the modulator's rows 59 minutes and its faults 16, over the 60 minutes aimed at. The runs with one of the two leaves extracted ran while more runs shared the machine, so their times are not comparable with the other two. A single record holds only about ten in-band bins, so its SNDR moves by a dB or two with any change of the circuit. The averaged records of `make tone-average` would compare the leaves better. They have not been run on the drawn leaves yet.
 
 ## Whole run
 

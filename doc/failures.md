@@ -186,3 +186,7 @@ The drawn clock generator matches its schematic in LVS, but on its extraction th
 ## Clock generator DRC on narrow fingers
 
 The first drawn clock generator failed DRC with 288 Metal1 width markers and 8 Metal2 space markers. A local procedure had drawn 0.06 µm Metal1 tabs on every 0.3 µm device, and the Metal2 bridge to a moved stub was 0.2 µm tall, which left a 0.01 µm notch against the contact's own Metal2. The narrow cells are now drawn as in the comparator, with the gate contacts moved out and the pads widened once placed (`narrow_cells` and `widen_pads` in `layout/lib.tcl`), and the bridge is as tall as the contact's metal.
+
+## Planted DAC2 fault on the drawn second integrator
+
+The planted `dac2_swapped` fault swapped the DAC2 resistors in `cells/int2.sch` only. Once the modulator benches simulated the second integrator's extraction, signoff found that the extraction no longer matched the patched schematic and ran no row on it, so the fault was not caught (whole run of f8daec3). The patch now swaps the resistors in the schematic and in `layout/int2.tcl` alike, and its build makes the layout too.
