@@ -117,7 +117,7 @@ proc lift {nets} {
     }
 }
 
-proc bridges {} {
+proc stub_bridges {} {
     foreach item $::lifted {
         lassign $item inst r x y dx
         if {$dx == 0} continue
@@ -257,7 +257,7 @@ for {set r 0} {$r < $nrows} {incr r} {
 }
 
 route_rows
-bridges
+stub_bridges
 widen_pads
 
 finish {CLK EN READY D DB VALID RUN RST RSTB CKC P1 P1B P2 P2B Q1N Q1PB Q0N Q0PB T1N T1PB T0N T0PB BS VDD VSS}

@@ -200,8 +200,9 @@ proc widen_pads {} {
 # A leaf's top cell: its own folder for the generated cells, the GDS beside the others in build/layout.
 # flipped lists instances drawn mirrored, twins pairs of nets whose tracks and trunks mirror each other,
 # pinmoves moves a pin's stub, scrbands names channel bands whose trunks get a mirror image about axis,
-# trackorder gives a band's nets bottom up in place of the order by span, and twists {channel band left right} names twins that cross the axis in a
-# band: each takes its own track left of the axis and its twin's right of it, and they swap at the axis.
+# trackorder gives a band's nets bottom up in place of the order by span, and twists {channel band left
+# right} names twins that cross the axis in a band: each takes its own track left of the axis and its
+# twin's right of it, and they swap at the axis.
 # bridges {left right channel band channel band} names twins that sit on opposite sides of the axis in
 # two bands, such as a latch's cross-coupled outputs: each pair shares a track in either band, and each
 # net climbs across the axis over the row between them in place of a trunk
