@@ -15,6 +15,8 @@ vinn inn_src 0 pwl(0 {vcm - 0.4*level1} {edge2} {vcm - 0.4*level1} {edge2 + 100p
 
 .control
 set num_threads=1
+* the test logic's bridges would lower trtol to 1; keep the bench's own step control
+set xtrtol=7
 save bs inp_src inn_src
 tran 1n $&tstop uic
 linearize

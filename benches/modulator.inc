@@ -2,7 +2,7 @@
 .param tclk = {1/38.4meg}
 .param t_en = 100p
 
-xdut vdd 0 inp inn vrefp vrefn vcm clk en test bs dobex
+xdut vdd 0 inp inn vrefp vrefn vcm clk en test bs test_done test_fail dobex
 vdd vdd 0 {vdd}
 vrefp refp_src 0 {vrefp}
 rrefp refp_src vrefp 10
@@ -17,6 +17,8 @@ ren en_src en 50
 vtest test_src 0 {test_v}
 rtest test_src test 50
 cbs bs 0 100f
+cdone test_done 0 100f
+cfail test_fail 0 100f
 
 * signal through 100 ohm a side
 rinp inp_src inp 100

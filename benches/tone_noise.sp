@@ -11,6 +11,8 @@ vinn inn_tone 0 sin({vcm} -0.2 {ftone})
 
 .control
 set num_threads=1
+* the test logic's bridges would lower trtol to 1; keep the bench's own step control
+set xtrtol=7
 save bs xdut.o1p xdut.o1n xdut.o2p xdut.o2n inp_src inp_tone inn_src inn_tone
 tran 1n 55.4u uic
 linearize

@@ -1,6 +1,6 @@
 * DOBEX top level: second-order CT delta-sigma modulator with SCR feedback DAC
 
-.subckt dobex VDD VSS INP INN VREFP VREFN VCM CLK EN TEST BS
+.subckt dobex VDD VSS INP INN VREFP VREFN VCM CLK EN TEST BS TEST_DONE TEST_FAIL
 xbias EN IB1 IB2 READY VDD VSS bias
 
 * loop-break ports joined here: OTA output, C1 output plate, CMFB sense
@@ -12,4 +12,7 @@ xint2 O1P O1N VCM VREFP VREFN IB2 RST RSTB T1N T1PB T0N T0PB
 xcomp O2P O2N CKC D DB VALID VDD VSS comp
 xclkgen CLK EN READY D DB VALID RUN RST RSTB CKC P1 P1B P2 P2B Q1N Q1PB Q0N Q0PB
 + T1N T1PB T0N T0PB BS VDD VSS clkgen
+
+* production test logic, cleared while RUN is low
+xtest BS CLK RUN TEST TEST_DONE TEST_FAIL VDD VSS dobex_test
 .ends dobex
