@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before design work by reading and hand calculation, and a second
 review of the plan followed with three more cases (9 to 11). The first cut was reviewed
-in turn (12 to 20), and the built specification once more (21 to 26) and again (27 to 32), and each of those cases was answered with its own run. The table keeps each failing
+in turn (12 to 20), and the built specification once more (21 to 26) and again (27 to 32), and each of those cases was answered with its own run. Case 33 came from a run of the top level in production test mode. The table keeps each failing
 case that held, how the design answers it, and the test or run that covers it. Figures
 named here come from schematic runs of ``signoff sim`` unless a row says otherwise.
 
@@ -295,3 +295,9 @@ named here come from schematic runs of ``signoff sim`` unless a row says otherwi
        input and the model carries it, so a return of the leak shows in the model's rows.
      - overdrive tests in ``tests/test_characterise.py`` and ``tests/test_model.py``;
        ``dynamic_range`` and ``sndr`` through the characterisation; ``make tone-average``
+   * - 33
+     - The top level had neither TEST_DONE nor TEST_FAIL nor the test logic, so a tester
+       got no flag.
+     - high
+     - ``dobex`` places ``dobex_test``, cleared by RUN, and drives both pins.
+     - ``test_done``, ``test_done_early``, ``test_pass`` (``prodtest``)

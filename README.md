@@ -11,22 +11,23 @@ DOBEX is a second-order continuous-time delta-sigma modulator on IHP SG13G2, the
                           └─────────────────────┴────────────────────────────────────────────────┘
  bias: constant-gm reference with start-up, EN and READY, feeds both OTAs
  clkgen: CLK buffer, φ1/φ2 non-overlap, D gating (the DAC's charging switches close after the SCR switches are off), bootstrap drivers, EN synchroniser (RUN), BS driver
+ test logic: standard cells, cleared by RUN, counts BS over 1,024 clocks while TEST is high, drives TEST_DONE and TEST_FAIL
 ```
 
 ## Results
 
-The core (SCR DAC, first integrator and OTA1), the second integrator and the bias are drawn and simulated from their extracted layouts, with each device's fingers merged into one instance. The comparator is drawn and signed off in its own configuration, but the modulator benches still simulate its schematic (pending list), and the clock generator is drawn but its timing on the drawn wiring is still open, so it too is a schematic here. No schematic carries estimated wire loads any more. Figures are from the whole `make test` of 2026-12-25 on a clean clone of commit f8daec3 with an empty HOME (`.ci/run`, 79 minutes on 8 cores, of which the modulator's rows took 59 and its faults 16), whose circuits, layout, model and benches are those of this version. It ended SIGNOFF PASS for `signoff/core.toml`, `int2.toml`, `bias.toml` and `comp.toml`, and `signoff/dobex.toml` passed 37 of 37 rows but failed its faults check: the planted `dac2_swapped` fault changed only the second integrator's schematic, which no longer matched its drawn extraction, so no row was run on it. The patch now swaps the DAC2 resistors in the schematic and in `layout/int2.tcl` alike and builds the layout. Its extraction matches, and `signoff sim signoff/dobex.toml dac2` on the patched copy missed dac2_feedback at all three corners (-93.4, -77.2 and -112.5 mV against at least 40, run by hand on 2026-12-25); no whole run has been made since. `signoff/pending` holds only the project's own open items (below). Each figure is the worst over the corners that its row is judged at.
+The core (SCR DAC, first integrator and OTA1), the second integrator and the bias are drawn and simulated from their extracted layouts, with each device's fingers merged into one instance. The comparator is drawn and signed off in its own configuration, but the modulator benches still simulate its schematic (pending list), and the clock generator is drawn but its timing on the drawn wiring is still open, so it too is a schematic here. No schematic carries estimated wire loads any more. Figures are from the whole `make test` of 2026-12-26 on a clean clone of commit c38d12c with an empty HOME (`.ci/run`, 206 minutes on 8 cores), whose circuits, layout, model and benches are those of this version. This machine ran ngspice about half as fast as the one of the runs before 2026-12-25 (the `charge` bench alone at tt took 68 s against 28 to 30 s), so `signoff/dobex.toml` doubles every time-out. It ended SIGNOFF PASS for `signoff/core.toml`, `int2.toml`, `bias.toml` and `comp.toml`. `signoff/dobex.toml` passed 37 of its 40 spec items and caught all four planted faults, but it ended SIGNOFF FAIL: the production test record at ff_hot stopped at 1.95 µs with "timestep too small", so test_done, test_done_early and test_pass have no value at that corner. The run before it, of 2d38d9c, had stopped the agreement record at ff_hot in the same way instead, and this one ran it to its end (failure notes, section Agreement record stops at ff_hot with the test logic placed). `signoff/pending` holds the three production test rows at ff_hot, with that figure and reason, and the project's own open items (below). Each figure is the worst over the corners that its row is judged at.
 
 | Row | Limit | Worst over the corners | Source |
 |---|---|---|---|
-| convert_tt: SNDR of a -6 dBFS tone, 2,048 clocks | ≥ 68 dB | 75.15 dB (tt only) | transistors |
+| convert_tt: SNDR of a -6 dBFS tone, 2,048 clocks | ≥ 68 dB | 71.74 dB (tt only), HD3 -71.95 dBc | transistors |
 | sndr: SNDR of a -6 dBFS tone, 65,536 clocks, noise on | ≥ 68 dB | 71.92 dB (ff_hot) | model |
 | jitter_loss: 40 ps rms on the DAC edges | ≤ 1 dB | 0.48 dB (ss_cold) | model |
 | dynamic_range (stretch) | ≥ 74 dB | 76.1 dB (tt) | model |
 | gain (reported) | | 0.774 to 1.113 | model |
 | model_tone: the model on the tone bench's stimulus, noise off | ≥ 68 dB | 72.47 dB (tt only) | model |
-| agree_m05, agree_zero, agree_p05: model against transistors | ≤ 0.005 | 0.0009, 0.0001, 0.0010 (ff_hot) | model and transistors |
-| offset_3sigma: mean ± 3 sigma, 30 samples of the `offset` bench, referred through the measured gain | ±8 mV | -5.34 to +4.62 mV (tt) | transistors |
+| agree_m05, agree_zero, agree_p05: model against transistors | ≤ 0.005 | 0.00079, 0.00012, 0.00092 (ff_hot, ss_cold, ff_hot) | model and transistors |
+| offset_3sigma: mean ± 3 sigma, 30 samples of the `offset` bench, referred through the measured gain | ±8 mV | -5.35 to +4.63 mV (tt) | transistors |
 | zero_density: sinc2 over 128 | 0.495 to 0.505 | 0.4999 to 0.5000 | transistors |
 | settle_density: every 64 clocks from 2 µs | 0.48 to 0.52 | 0.484 to 0.516 at tt, 0.5 to 0.516 at ss_cold, 0.5 at ff_hot | transistors |
 | convert_corners: density at +0.5 FS | 0.6 to 0.9 | 0.693 to 0.777 | transistors |
@@ -144,7 +145,7 @@ The offset row was missed on the first drawn core, which gave +4.0 mV without mi
 
 ## Test logic
 
-The production test logic (`rtl/dobex_test.sv`) counts the ones of BS over 1,024 clocks after 128 clocks of settling, once RUN and the synchronised TEST are both high, and flags a count outside 512 ± 12. RUN low clears it, so EN is its reset. `doc/test_logic.md` describes its sequence, testbench and flow.
+The production test logic (`rtl/dobex_test.sv`) counts the ones of BS over 1,024 clocks after 128 clocks of settling, once RUN and the synchronised TEST are both high, and flags a count outside 512 ± 12. RUN low clears it, so EN is its reset. The top level places it with RUN from the clock generator and drives TEST_DONE and TEST_FAIL out as pins. The modulator benches run its routed netlist as events in Icarus inside ngspice, and its transistor view is the routed design over the kit's cell netlists. `doc/test_logic.md` describes its sequence, testbench, flow and place in the top level.
 
 | Row | Limit | Result | Bench |
 |---|---|---|---|
@@ -153,8 +154,11 @@ The production test logic (`rtl/dobex_test.sv`) counts the ones of BS over 1,024
 | logic_setup: worst setup slack, slow and fast, 5 % derate, routed | ≥ 0 | 6.758 ns (slow) | flow |
 | logic_hold: worst hold slack, slow and fast, 5 % derate, routed | ≥ 0 | 0.105 ns (fast) | flow |
 | logic_route: detailed-route and antenna violations | 0 | 0 | flow |
+| test_done: TEST_DONE on the top level's pin after the 1,154th edge from RUN, production test at zero input | 1 | 1 at tt and ss_cold, no value at ff_hot (record stopped) | prodtest |
+| test_done_early: TEST_DONE still low before that edge | 0 | 0 at tt and ss_cold, no value at ff_hot | prodtest |
+| test_pass: TEST_FAIL low with TEST_DONE | 0 | 0 at tt and ss_cold, no value at ff_hot | prodtest |
 
-These come from the whole run named under Results: the logic bench around the model with the typical parameters of `tests/cases/params_tt.txt`, and the flow.
+The logic rows come from the whole run named under Results: the logic bench around the model with the typical parameters of `tests/cases/params_tt.txt`, and the flow. The prodtest rows come from the same run, on the extracted core, second integrator and bias with the routed logic as events. tt and ss_cold counted 512 ones, and the record at ff_hot stopped at 1.95 µs (failure notes, section Agreement record stops at ff_hot with the test logic placed).
 
 ## Layout of the repository
 
@@ -163,11 +167,11 @@ These come from the whole run named under Results: the logic bench around the mo
 | `cells/` | xschem schematics of the leaf cells `bias`, `core`, `int2`, `comp`, `clkgen` and of the OTAs |
 | `layout/core.tcl` | Magic script that draws the core |
 | `rtl/` | SystemVerilog of the production test logic |
-| `flow/` | configuration, constraints and script of the test logic's OpenROAD flow |
-| `spice/dobex.spice` | top level |
+| `flow/` | configuration, constraints and script of the test logic's OpenROAD flow, and the script that writes its transistor netlist (`cdl.tcl`) |
+| `spice/` | top level (`dobex.spice`) and the test logic's event view (`dobex_test.spice`) |
 | `benches/` | ngspice decks, one a bench, `benches/characterise/` with the model's characterisation decks, and the test logic's Icarus testbench |
 | `model/` | real-number model of the loop (`dobex.sv`) and its testbench (`tb_dobex.sv`) |
-| `scripts/` | loop coefficients (`loop.py`), bitstream densities (`bitstream.py`), SNDR (`spectrum.py`), pair skew (`pairs.py`), the logic bench (`logic_bench.py`), EXTBlock over the resistors (`extblock.py`), the extracted core's fingers merged into devices (`merge_fingers.py`), layout picture (`layout_png.py`), block characterisation for the model (`characterise.py`), model runs and the model bench's figures (`model.py`), the agreement bench (`agree.py`), the datasheet's curves and table (`datasheet_plots.py`, `datasheet_table.py`), the model's idle tones against DC input (`idle_tones.py`), the tone averaged over records with seeded input noise (`tone_average.py`) |
+| `scripts/` | loop coefficients (`loop.py`), bitstream densities (`bitstream.py`), SNDR (`spectrum.py`), pair skew (`pairs.py`), the logic bench (`logic_bench.py`), EXTBlock over the resistors (`extblock.py`), the extracted core's fingers merged into devices (`merge_fingers.py`), layout picture (`layout_png.py`), block characterisation for the model (`characterise.py`), model runs and the model bench's figures (`model.py`), the agreement bench (`agree.py`), the datasheet's curves and table (`datasheet_plots.py`, `datasheet_table.py`), the model's idle tones against DC input (`idle_tones.py`), the tone averaged over records with seeded input noise (`tone_average.py`), the production test read on the top level's pins (`prodtest.py`) |
 | `signoff/` | sign-off configurations of the modulator and of the drawn core, the locked limits and the pending list |
 | `crossings/` | configuration of the crossing runs, outside CI |
 | `doc/` | datasheet, design review, design failures, model, offset, loop, noise, crossing, device, speed and test logic notes |
@@ -195,6 +199,10 @@ The logic bench and the flow of the test logic run on their own, in `build/logic
     make logic
     make flow
 
+The modulator benches need the test logic's views, which `make logic-views` makes from the flow's routed design in `build/flow` (the `test` and `tone` targets make them first):
+
+    make logic-views
+
 The real-number model runs 65,536 clocks in 21.6 s of CPU, about 3,000 clocks a second (`make model-speed`, Icarus, 2026-12-23, on this machine with the whole CI run sharing it). `doc/model.md` gives its equations and the characterisation at each corner:
 
     make model-speed
@@ -207,6 +215,6 @@ The transistor tone and the model's are compared over eight records of the tone 
 
     make tone-average
 
-The tests run the scripts' own tests, then the core's sign-off and then the modulator's, which together took 58 minutes on 8 cores in the run named under Results, 41 of them the modulator's rows and 14 its faults (the 30 offset samples and the tone are the longest parts):
+The tests start the modulator's sign-off as soon as the build is done and run the scripts' own tests and the four leaves' sign-offs beside it. The modulator's log is printed last, so the output still ends on its verdict. In the run named under Results the build took 3 minutes, the modulator's rows 170 and its faults 33. The tone at tt, the longest single run, took 133 minutes, and signoff starts the production test's three records of 30.5 µs (70 minutes each) only after the runs of every row of the limits file, here at minute 102, so they ended 36 minutes after the tone. On this machine the whole run therefore exceeds CI's 120 minutes, while on the machines of the runs before 2026-12-25 the same rows without the production test took 79 minutes:
 
     make test

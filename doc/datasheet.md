@@ -2,7 +2,7 @@
 
 DOBEX is a second-order continuous-time delta-sigma modulator on IHP SG13G2 for a duty-cycled sensor chip. It samples at 38.4 MHz, converts a 192 kHz band (OSR 100) and delivers a single-bit stream on BS. Full scale is 1.6 Vpp differential, set by a 0.8 V differential reference. The first integrator is fed back by a switched-capacitor-resistor (SCR) DAC: each clock a 204 fF capacitor is charged to the reference in φ1 and discharged through 2.6 kΩ into the summing nodes in φ2. Its exponential pulse has died out long before the next edge (W/tau of 7 or more), so clock jitter on the DAC edges costs little. A production test mode ties the inputs to common mode through the input resistors and counts the bitstream's ones on chip.
 
-The core (SCR DAC, first integrator and OTA1), the second integrator and the bias are drawn, and every transistor figure below is simulated with their extracted layouts. The comparator is drawn and signed off on its own, but the modulator benches still simulate its schematic, and the clock generator is drawn with its timing on the drawn wiring still open, so it too is a schematic here. Figures of the model come from the real-number model with parameters characterised on the same netlists at the same corner.
+The core (SCR DAC, first integrator and OTA1), the second integrator and the bias are drawn, and every transistor figure below is simulated with their extracted layouts. The comparator is drawn and signed off on its own, but the modulator benches still simulate its schematic, and the clock generator is drawn with its timing on the drawn wiring still open, so it too is a schematic here. The production test logic runs as its routed netlist in Icarus inside ngspice. Figures of the model come from the real-number model with parameters characterised on the same netlists at the same corner.
 
 ## Pins
 
@@ -39,11 +39,11 @@ BS is the comparator's decision at each rising CLK edge, held by a NOR latch and
 
 EN low powers the bias down, clears both integrators and stops the comparator clock. After EN rises, the bias settles within 0.2 µs and RUN releases the loop two clock edges after the bias is ready. Conversions are valid from 2 µs after EN, when every 64-clock density at zero input is within 0.02 of 0.5.
 
-For a production test, the tester leaves INP and INN undriven or at VCM and raises TEST with EN high. The test logic waits 128 clocks, counts the ones over the next 1,024 and raises TEST_DONE 1,154 clock edges (30.05 µs) after TEST, with TEST_FAIL when the count lies outside 500 to 524. A new rise of TEST starts a new test, and a count made while TEST is low is never reported. One count is about 1.4 mV of input-referred offset (`doc/test_logic.md`).
+For a production test, the tester leaves INP and INN undriven or at VCM and raises TEST with EN high. The test logic waits 128 clocks, counts the ones over the next 1,024 and raises TEST_DONE 1,154 clock edges (30.05 µs) after TEST, with TEST_FAIL when the count lies outside 500 to 524. With TEST already high when EN rises, the count starts from RUN, and TEST_DONE rises 1,154 edges after the edge at which RUN rose. A new rise of TEST starts a new test, and a count made while TEST is low is never reported. One count is about 1.4 mV of input-referred offset (`doc/test_logic.md`).
 
 ## Performance
 
-Every figure below is from the whole `make test` of 2026-12-25 on a clean clone of commit f8daec3 with an empty HOME (79 minutes on 8 cores) (table written by `scripts/datasheet_table.py` from its `values.csv`) (`.ci/run`: `signoff run` of `signoff/core.toml`, `int2.toml`, `bias.toml` and `comp.toml`, all SIGNOFF PASS, then of `signoff/dobex.toml`, whose 37 rows passed and whose faults check failed on a planted fault patched in the schematic only, since mended; README, section Results), whose circuits, layout, model and benches are those of this version. Transistor rows are simulated with the core, the second integrator and the bias extracted and the comparator and clock generator as schematics, the noise row at 125 C at each corner, the offset row over 30 mismatch samples at tt, and ron_low_supply at ff_hot with 1.08 V. The model rows come from the real-number model, characterised at the same corner on the same netlists. The table was written by `python3 scripts/datasheet_table.py build/signoff/dobex/spec/values.csv` from that run.
+Every figure below is from the whole `make test` of 2026-12-25 on a clean clone of commit f8daec3 with an empty HOME (79 minutes on 8 cores) (table written by `scripts/datasheet_table.py` from its `values.csv`) (`.ci/run`: `signoff run` of `signoff/core.toml`, `int2.toml`, `bias.toml` and `comp.toml`, all SIGNOFF PASS, then of `signoff/dobex.toml`, whose 37 rows passed and whose faults check failed on a planted fault patched in the schematic only, since mended), whose analog circuits, layout and model are those of this version. That run's top level did not yet place the test logic. The whole runs with it in place each stopped one record at ff_hot (the agreement record in one, the production test in the next), so the table keeps the earlier run (README, section Results). Transistor rows are simulated with the core, the second integrator and the bias extracted and the comparator and clock generator as schematics, the noise row at 125 C at each corner, the offset row over 30 mismatch samples at tt, and ron_low_supply at ff_hot with 1.08 V. The model rows come from the real-number model, characterised at the same corner on the same netlists. The table was written by `python3 scripts/datasheet_table.py build/signoff/dobex/spec/values.csv` from that run.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
