@@ -12,7 +12,7 @@ SOURCES = {
     "logic": "RTL in Icarus",
     "flow": "routed, OpenROAD",
     "stab2": "extracted second integrator",
-    "prodtest": "extracted core, second integrator and bias, routed test logic as events",
+    "zero": "extracted core, second integrator and bias, routed test logic as events",
 }
 
 

@@ -55,7 +55,7 @@ def production_test(time, bs, run, done, fail, vdd):
     after = (last + 0.25) * PERIOD
     return {
         "run_edge": first,
-        "ones": int(bits.sum()),
+        "count": int(bits.sum()),
         "done_early": level_at(time, done, vdd, before, "TEST_DONE"),
         "test_done": level_at(time, done, vdd, after, "TEST_DONE"),
         "test_fail": level_at(time, fail, vdd, after, "TEST_FAIL"),

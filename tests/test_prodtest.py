@@ -50,14 +50,14 @@ def figures(path):
 
 def test_known_count_and_flags(tmp_path):
     result = figures(record(tmp_path / "bs.dat", counted_bits(517)))
-    assert result == {"run_edge": RUN_EDGE, "ones": 517, "done_early": 0, "test_done": 1, "test_fail": 0}
+    assert result == {"run_edge": RUN_EDGE, "count": 517, "done_early": 0, "test_done": 1, "test_fail": 0}
 
 
 def test_a_count_shifted_by_one_edge_differs(tmp_path):
     bits = counted_bits(517)
     for shift in (-1, 1):
         result = figures(record(tmp_path / "bs.dat", np.roll(bits, shift)))
-        assert result["ones"] == 518
+        assert result["count"] == 518
 
 
 def test_done_one_edge_early_or_late_is_seen(tmp_path):
@@ -69,7 +69,7 @@ def test_done_one_edge_early_or_late_is_seen(tmp_path):
 
 def test_fail_flag_is_its_own_column(tmp_path):
     result = figures(record(tmp_path / "bs.dat", counted_bits(530), fail=1))
-    assert (result["ones"], result["test_done"], result["test_fail"]) == (530, 1, 1)
+    assert (result["count"], result["test_done"], result["test_fail"]) == (530, 1, 1)
 
 
 def test_run_edge_follows_run(tmp_path):
@@ -119,4 +119,4 @@ def test_missing_columns_fail(tmp_path):
 def test_main_prints_every_figure(tmp_path, capsys):
     assert pt.main([str(record(tmp_path / "bs.dat", counted_bits(512))), "--vdd", str(VDD)]) == 0
     printed = capsys.readouterr().out.split("\n")
-    assert printed[:5] == ["run_edge = 9", "ones = 512", "done_early = 0", "test_done = 1", "test_fail = 0"]
+    assert printed[:5] == ["run_edge = 9", "count = 512", "done_early = 0", "test_done = 1", "test_fail = 0"]
