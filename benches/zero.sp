@@ -13,7 +13,7 @@ vinn inn_src 0 {vcm}
 .control
 set num_threads=1
 save bs xdut.o1p xdut.o1n xdut.o2p xdut.o2n xdut.sump xdut.sumn xdut.run test_done test_fail
-* The density reads clocks 78 to 333; the production test needs its whole sequence, and RUN rises
+* The density reads the 255 clocks from clock 78; the production test needs its whole sequence, and RUN rises
 * within 16 edges of t = 0, so TEST_DONE and TEST_FAIL are read by 1,170.5 periods
 tran 1n 30.482u uic
 linearize

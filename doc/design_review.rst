@@ -300,4 +300,4 @@ named here come from schematic runs of ``signoff sim`` unless a row says otherwi
        got no flag.
      - high
      - ``dobex`` places ``dobex_test``, cleared by RUN, and drives both pins.
-     - ``test_done``, ``test_done_early``, ``test_pass`` (``prodtest``)
+     - ``test_done``, ``test_done_early``, ``test_pass`` (``zero``)

@@ -16,7 +16,7 @@ DOBEX is a second-order continuous-time delta-sigma modulator on IHP SG13G2, the
 
 ## Results
 
-The core (SCR DAC, first integrator and OTA1), the second integrator and the bias are drawn and simulated from their extracted layouts, with each device's fingers merged into one instance. The comparator is drawn and signed off in its own configuration, but the modulator benches still simulate its schematic (pending list), and the clock generator is drawn but its timing on the drawn wiring is still open, so it too is a schematic here. No schematic carries estimated wire loads any more. Figures are from the whole `make test` of 2026-12-26 on a clean clone of commit c38d12c with an empty HOME (`.ci/run`, 206 minutes on 8 cores), whose circuits, layout, model and benches are those of this version. This machine ran ngspice about half as fast as the one of the runs before 2026-12-25 (the `charge` bench alone at tt took 68 s against 28 to 30 s), so `signoff/dobex.toml` doubles every time-out. It ended SIGNOFF PASS for `signoff/core.toml`, `int2.toml`, `bias.toml` and `comp.toml`. `signoff/dobex.toml` passed 37 of its 40 spec items and caught all four planted faults, but it ended SIGNOFF FAIL: the production test record at ff_hot stopped at 1.95 µs with "timestep too small", so test_done, test_done_early and test_pass have no value at that corner. The run before it, of 2d38d9c, had stopped the agreement record at ff_hot in the same way instead, and this one ran it to its end (failure notes, section Agreement record stops at ff_hot with the test logic placed). `signoff/pending` holds the three production test rows at ff_hot, with that figure and reason, and the project's own open items (below). Each figure is the worst over the corners that its row is judged at.
+The core (SCR DAC, first integrator and OTA1), the second integrator and the bias are drawn and simulated from their extracted layouts, with each device's fingers merged into one instance. The comparator is drawn and signed off in its own configuration, but the modulator benches still simulate its schematic (pending list), and the clock generator is drawn but its timing on the drawn wiring is still open, so it too is a schematic here. No schematic carries estimated wire loads any more. Figures are from the whole `make test` of 2026-12-26 on a clean clone of commit b55f7e4 with an empty HOME (`.ci/run`, 97 minutes on 8 cores), whose circuits, layout, model and benches are those of this version. It ended SIGNOFF PASS for `signoff/core.toml`, `int2.toml`, `bias.toml`, `comp.toml` and `dobex.toml`, the last with all 40 spec items met and all four planted faults caught. The production test is read on the `zero` bench's record, which KLU solves, because Sparse 1.3 stopped that record at ff_hot on a clock edge (failure notes, section Agreement record stops at ff_hot with the test logic placed). `signoff/pending` holds the project's own open items (below). Each figure is the worst over the corners that its row is judged at.
 
 | Row | Limit | Worst over the corners | Source |
 |---|---|---|---|
@@ -28,7 +28,7 @@ The core (SCR DAC, first integrator and OTA1), the second integrator and the bia
 | model_tone: the model on the tone bench's stimulus, noise off | ≥ 68 dB | 72.47 dB (tt only) | model |
 | agree_m05, agree_zero, agree_p05: model against transistors | ≤ 0.005 | 0.00079, 0.00012, 0.00092 (ff_hot, ss_cold, ff_hot) | model and transistors |
 | offset_3sigma: mean ± 3 sigma, 30 samples of the `offset` bench, referred through the measured gain | ±8 mV | -5.35 to +4.63 mV (tt) | transistors |
-| zero_density: sinc2 over 128 | 0.495 to 0.505 | 0.4999 to 0.5000 | transistors |
+| zero_density: sinc2 over 128, production test mode | 0.495 to 0.505 | 0.4999 to 0.5001 | transistors |
 | settle_density: every 64 clocks from 2 µs | 0.48 to 0.52 | 0.484 to 0.516 at tt, 0.5 to 0.516 at ss_cold, 0.5 at ff_hot | transistors |
 | convert_corners: density at +0.5 FS | 0.6 to 0.9 | 0.693 to 0.777 | transistors |
 | power at +0.5 FS | ≤ 2.0 mW | 1.15 mW (tt only) | transistors |
@@ -154,11 +154,11 @@ The production test logic (`rtl/dobex_test.sv`) counts the ones of BS over 1,024
 | logic_setup: worst setup slack, slow and fast, 5 % derate, routed | ≥ 0 | 6.758 ns (slow) | flow |
 | logic_hold: worst hold slack, slow and fast, 5 % derate, routed | ≥ 0 | 0.105 ns (fast) | flow |
 | logic_route: detailed-route and antenna violations | 0 | 0 | flow |
-| test_done: TEST_DONE on the top level's pin after the 1,154th edge from RUN, production test at zero input | 1 | 1 at tt and ss_cold, no value at ff_hot (record stopped) | prodtest |
-| test_done_early: TEST_DONE still low before that edge | 0 | 0 at tt and ss_cold, no value at ff_hot | prodtest |
-| test_pass: TEST_FAIL low with TEST_DONE | 0 | 0 at tt and ss_cold, no value at ff_hot | prodtest |
+| test_done: TEST_DONE on the top level's pin after the 1,154th edge from RUN, production test at zero input | 1 | 1 | zero |
+| test_done_early: TEST_DONE still low before that edge | 0 | 0 | zero |
+| test_pass: TEST_FAIL low with TEST_DONE | 0 | 0 | zero |
 
-The logic rows come from the whole run named under Results: the logic bench around the model with the typical parameters of `tests/cases/params_tt.txt`, and the flow. The prodtest rows come from the same run, on the extracted core, second integrator and bias with the routed logic as events. tt and ss_cold counted 512 ones, and the record at ff_hot stopped at 1.95 µs (failure notes, section Agreement record stops at ff_hot with the test logic placed).
+The logic rows come from the whole run named under Results: the logic bench around the model with the typical parameters of `tests/cases/params_tt.txt`, and the flow. The production test rows come from the same run, on the `zero` bench's record with the extracted core, second integrator and bias and the routed logic as events, at tt, ss_cold and ff_hot. Each corner counted 512 ones, from RUN's edge 9, 11 and 8.
 
 ## Layout of the repository
 
@@ -215,6 +215,6 @@ The transistor tone and the model's are compared over eight records of the tone 
 
     make tone-average
 
-The tests start the modulator's sign-off as soon as the build is done and run the scripts' own tests and the four leaves' sign-offs beside it. The modulator's log is printed last, so the output still ends on its verdict. In the run named under Results the build took 3 minutes, the modulator's rows 170 and its faults 33. The tone at tt, the longest single run, took 133 minutes, and signoff starts the production test's three records of 30.5 µs (70 minutes each) only after the runs of every row of the limits file, here at minute 102, so they ended 36 minutes after the tone. On this machine the whole run therefore exceeds CI's 120 minutes, while on the machines of the runs before 2026-12-25 the same rows without the production test took 79 minutes:
+The tests start the modulator's sign-off as soon as the build is done and run the scripts' own tests and the four leaves' sign-offs beside it. The modulator's log is printed last, so the output still ends on its verdict. In the run named under Results the build took 2 minutes, the modulator's rows 79 and its faults 17, with 568 CPU minutes in all. The tone at tt, the longest single run, took 63 minutes. The `zero` bench's three records of 30.5 µs, which carry the production test, started at minute 45 of the modulator's run with the other locked rows' runs and took 30 to 32 minutes each. Machines differ: in a whole run of an earlier cut of this version on 2026-12-26 the scripts' tests took 502 s against 185 s here and the tone at tt alone 133 minutes, so `signoff/dobex.toml` doubles every time-out, and on a machine that slow the whole run exceeds CI's 120 minutes:
 
     make test

@@ -43,23 +43,23 @@ For a production test, the tester leaves INP and INN undriven or at VCM and rais
 
 ## Performance
 
-Every figure below is from the whole `make test` of 2026-12-25 on a clean clone of commit f8daec3 with an empty HOME (79 minutes on 8 cores) (table written by `scripts/datasheet_table.py` from its `values.csv`) (`.ci/run`: `signoff run` of `signoff/core.toml`, `int2.toml`, `bias.toml` and `comp.toml`, all SIGNOFF PASS, then of `signoff/dobex.toml`, whose 37 rows passed and whose faults check failed on a planted fault patched in the schematic only, since mended), whose analog circuits, layout and model are those of this version. That run's top level did not yet place the test logic. The whole runs with it in place each stopped one record at ff_hot (the agreement record in one, the production test in the next), so the table keeps the earlier run (README, section Results). Transistor rows are simulated with the core, the second integrator and the bias extracted and the comparator and clock generator as schematics, the noise row at 125 C at each corner, the offset row over 30 mismatch samples at tt, and ron_low_supply at ff_hot with 1.08 V. The model rows come from the real-number model, characterised at the same corner on the same netlists. The table was written by `python3 scripts/datasheet_table.py build/signoff/dobex/spec/values.csv` from that run.
+Every figure below is from the whole `make test` of 2026-12-26 on a clean clone of commit b55f7e4 with an empty HOME (97 minutes on 8 cores) (`.ci/run`: `signoff run` of `signoff/core.toml`, `int2.toml`, `bias.toml` and `comp.toml`, all SIGNOFF PASS, then of `signoff/dobex.toml`, whose 40 rows all passed and whose faults check caught all four planted faults; README, section Results), whose circuits, layout, model and benches are those of this version. Transistor rows are simulated with the core, the second integrator and the bias extracted, the comparator and clock generator as schematics and the routed test logic as events, the noise row at 125 C at each corner, the offset row over 30 mismatch samples at tt, and ron_low_supply at ff_hot with 1.08 V. The model rows come from the real-number model, characterised at the same corner on the same netlists. The table was written by `python3 scripts/datasheet_table.py build/signoff/dobex/spec/values.csv` from that run.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| convert_tt: main function at typical: SNDR of a -6 dBFS tone, transistors (device noise silent) | ≥ 68 dB | 75.15 |  |  | extracted core, second integrator and bias |
+| convert_tt: main function at typical: SNDR of a -6 dBFS tone, transistors (device noise silent) | ≥ 68 dB | 71.74 |  |  | extracted core, second integrator and bias |
 | sndr: SNDR, -6 dBFS tone, model with thermal noise, worst corner | ≥ 68 dB | 72.1 | 72.26 | 71.92 | model |
 | jitter_loss: SNDR loss with 40 ps rms DAC clock jitter against none, model | ≤ 1.0 dB | 0.27 | 0.481 | -0.103 | model |
 | dynamic_range: dynamic range, model | ≥ 74 dB (stretch) | 76.07 | 76.99 | 79.88 | model |
 | gain: modulator gain, set by the input resistors and the DAC capacitor, model (reported, not bound) | reported | 0.922 | 0.774 | 1.113 | model |
-| agree_m05: \|model - transistors\| ones density at -0.5 FS, sinc2 over 256 clocks | ≤ 0.005 | 0.00055 | 0.00049 | 0.00092 | model against extracted |
-| agree_zero: \|model - transistors\| ones density at 0 FS, sinc2 over 256 clocks | ≤ 0.005 | 6e-05 | 0 | 6e-05 | model against extracted |
-| agree_p05: \|model - transistors\| ones density at +0.5 FS, sinc2 over 256 clocks | ≤ 0.005 | 0.00049 | 0.00018 | 0.00104 | model against extracted |
+| agree_m05: \|model - transistors\| ones density at -0.5 FS, sinc2 over 256 clocks | ≤ 0.005 | 0.00055 | 0.00037 | 0.00079 | model against extracted |
+| agree_zero: \|model - transistors\| ones density at 0 FS, sinc2 over 256 clocks | ≤ 0.005 | 6e-05 | 0.00012 | 0 | model against extracted |
+| agree_p05: \|model - transistors\| ones density at +0.5 FS, sinc2 over 256 clocks | ≤ 0.005 | 0.00049 | 0.00018 | 0.00092 | model against extracted |
 | settle_density: every 64-clock ones density at zero input from 2 us after EN rises, transistors | 0.48 to 0.52 | 0.4844 to 0.5156 | 0.5 to 0.5156 | 0.5 | extracted core, second integrator and bias |
 | convert_corners: main function at every corner: ones density at +0.5 FS DC, transistors (0.75 at unity gain) | 0.6 to 0.9 | 0.7299 | 0.693 | 0.7772 | extracted core, second integrator and bias |
 | power: supply and reference power at +0.5 FS, transistors | ≤ 2.0 mW | 1.15 |  |  | extracted core, second integrator and bias |
-| offset_3sigma: input-referred offset under mismatch, mean +/- 3 sigma of 30 samples, transistors | -8 to 8 mV | -5.345 to 4.623 |  |  | extracted core, second integrator and bias |
-| zero_density: untrimmed ones density at zero input, sinc2 average, transistors | 0.495 to 0.505 | 0.4999 | 0.5 | 0.4999 | extracted core, second integrator and bias |
+| offset_3sigma: input-referred offset under mismatch, mean +/- 3 sigma of 30 samples, transistors | -8 to 8 mV | -5.347 to 4.626 |  |  | extracted core, second integrator and bias |
+| zero_density: untrimmed ones density at zero input, sinc2 average, transistors | 0.495 to 0.505 | 0.4999 | 0.5001 | 0.4999 | extracted core, second integrator and bias, routed test logic as events |
 | noise: input-referred noise averaged over 1 to 192 kHz, .noise estimate, transistors, 125 C | ≤ 150 nV/rtHz | 94.77 | 104.2 | 86.08 | extracted core, second integrator and bias |
 | ota1_pm: first-integrator OTA phase margin, differential loop, extracted once the core is drawn | ≥ 55 deg | 70.31 | 72.68 | 66.82 | extracted core, second integrator and bias |
 | ota2_pm: second-integrator OTA phase margin, differential loop, schematic | ≥ 55 deg | 68.65 | 71.36 | 64.72 | extracted second integrator |
@@ -72,6 +72,9 @@ Every figure below is from the whole `make test` of 2026-12-25 on a clean clone 
 | logic_setup: setup slack at the slow and fast corners, 5% derate, routed | ≥ 0 ns | 6.758 |  |  | routed, OpenROAD |
 | logic_hold: hold slack at the slow and fast corners, 5% derate, routed | ≥ 0 ns | 0.1053 |  |  | routed, OpenROAD |
 | logic_route: detailed-route and antenna violations after the stock flow | ≤ 0 | 0 |  |  | routed, OpenROAD |
+| test_done: TEST_DONE high after the 1,154th edge from RUN of a production test at zero input (1 = high) | ≥ 1 | 1 | 1 | 1 | extracted core, second integrator and bias, routed test logic as events |
+| test_done_early: TEST_DONE still low before that edge (0 = low) | ≤ 0 | 0 | 0 | 0 | extracted core, second integrator and bias, routed test logic as events |
+| test_pass: TEST_FAIL low with TEST_DONE, so the part converting zero passes (0 = low) | ≤ 0 | 0 | 0 | 0 | extracted core, second integrator and bias, routed test logic as events |
 | ron_low_supply: discharge switch on-resistance against R_DAC, fast devices at 125 C and 1.08 V | ≤ 10 % |  |  | 7.07 | extracted core, second integrator and bias |
 | model_tone: SNDR of the model on the tone bench's stimulus, 2,048 clocks from 2.03 us, noise off | ≥ 68 dB | 72.47 |  |  | model |
 | scr_window: SCR discharge window over its time constant, which sets the jitter loss | ≥ 6 | 8.631 | 7.074 | 10.55 | extracted core, second integrator and bias |
@@ -84,8 +87,8 @@ Every figure below is from the whole `make test` of 2026-12-25 on a clean clone 
 | discharge_ron: bootstrapped discharge switch on-resistance against R_DAC | ≤ 10 % | 4.968 | 7.078 | 4.977 | extracted core, second integrator and bias |
 | comp_kickback: differential kickback of the comparator at the OTA2 output | ≤ 10 mV | 7.312 | 4.224 | 8.237 | extracted core, second integrator and bias |
 | clock_overlap: phi1 and phi2 never high together after start-up (1 = never) | ≥ 1 | 1 | 1 | 1 | extracted core, second integrator and bias |
-| x1_swing: first integrator's differential peak within the periods at +0.5 FS | ≤ 0.5 V | 0.4425 | 0.467 | 0.4821 | extracted core, second integrator and bias |
-| x2_swing: second integrator's differential peak within the periods at +0.5 FS | ≤ 0.5 V | 0.3206 | 0.2776 | 0.43 | extracted core, second integrator and bias |
+| x1_swing: first integrator's differential peak within the periods at +0.5 FS | ≤ 0.5 V | 0.4425 | 0.467 | 0.482 | extracted core, second integrator and bias |
+| x2_swing: second integrator's differential peak within the periods at +0.5 FS | ≤ 0.5 V | 0.3205 | 0.2774 | 0.4275 | extracted core, second integrator and bias |
 
 In the earlier whole run of af3fab0 (second integrator and bias as schematics), the modulator gain moves with Rin and C_DAC over the corners, from 0.776 at ss_cold to 1.106 at ff_hot (0.918 at tt, from the `dc` bench's mean ones density), because the bcs and wcs passives move both by about 10 % in the same direction and the gain goes with 1/(Rin C_DAC). A decimation filter that needs an absolute scale must be trimmed for it. The transistor tone at tt gives 74.15 dB SNDR with HD2 -76.1 dBc and HD3 -78.6 dBc over 2,048 clocks, device noise silent (71.36 dB before the charging switches waited for the SCR switches; one record scatters by several dB, model notes). At the crossing of ss devices with bcs passives the same bench gives 75.35 dB (`doc/crossings.md`).
 

@@ -86,7 +86,7 @@ CPU times are the user time of `signoff sim` at tt with `/usr/bin/time`, includi
 | scr_swapped, at each corner | `dc`, 8.7 µs, then `charge`, 0.42 µs | 323 s (`dc`) | 28 to 30 s (`charge`) |
 | dac2_swapped, at each corner | `dc`, then `dac2`, 0.6 µs | 323 s (`dc`) | 37 to 42 s (`dac2`) |
 
-The whole run of ac68ed7 (below) spent 176 minutes on the 33 runs of `zero` and 33 minutes on each of the two faults. With these benches the 30 offset samples took 53 CPU minutes, the three corners of `zero` about 13, and the two faults about 4 together. The corner runs of `zero` and `dc` were not timed here, so those totals scale the tt times. The tone run alone takes about 35 minutes and has its own time-out.
+The whole run of ac68ed7 (below) spent 176 minutes on the 33 runs of `zero` and 33 minutes on each of the two faults. With these benches the 30 offset samples took 53 CPU minutes, the three corners of `zero` about 13, and the two faults about 4 together. The corner runs of `zero` and `dc` were not timed here, so those totals scale the tt times. The tone run alone takes about 35 minutes and has its own time-out. The `zero` record now carries the production test as well and runs 30.5 µs with TEST high (test logic notes, section In the top level); in the whole run named in the README each of its corners took 30 to 32 minutes while eight runs shared the machine.
 
 ## Agreement record
 

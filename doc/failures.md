@@ -189,18 +189,18 @@ The first drawn clock generator failed DRC with 288 Metal1 width markers and 8 M
 
 ## Planted DAC2 fault on the drawn second integrator
 
-The planted `dac2_swapped` fault swapped the DAC2 resistors in `cells/int2.sch` only. Once the modulator benches simulated the second integrator's extraction, signoff found that the extraction no longer matched the patched schematic and ran no row on it, so the fault was not caught (whole run of f8daec3). The patch now swaps the resistors in the schematic and in `layout/int2.tcl` alike, and its build makes the layout too. In the whole run of 2d38d9c the faults check caught all four planted faults.
+The planted `dac2_swapped` fault swapped the DAC2 resistors in `cells/int2.sch` only. Once the modulator benches simulated the second integrator's extraction, signoff found that the extraction no longer matched the patched schematic and ran no row on it, so the fault was not caught (whole run of f8daec3). The patch now swaps the resistors in the schematic and in `layout/int2.tcl` alike, and its build makes the layout too. In the whole run of the first cut with the test logic placed (2026-12-25, pins driven straight from the bridges, a commit not kept in the history) the faults check caught all four planted faults.
 
 ## Production test flags missing from the top level
 
-The top level `dobex` had neither TEST_DONE nor TEST_FAIL among its ports and did not place the test logic. RUN, the logic's clear, stayed a net inside the clock generator, so the logic could not be wired from outside either, and a tester that raised TEST got no flag. The logic had been checked only as RTL beside the model (`logic` bench) and routed on its own (`flow` bench), and no bench read the top level's pins. The `prodtest` bench on that top level (`signoff sim signoff/dobex.toml prodtest --corner tt`, 2026-12-25, the ngspice record read again by the bench's script after its start-up fix below) counted 512 ones from RUN's edge 9 but read TEST_DONE low after edge 1,163. The top level now places `dobex_test` with RUN from the clock generator and drives both flags out as pins. Simulating the kit's cells of the routed logic at transistor level made a 3 µs record of the modulator more than six times slower, so the benches run the routed netlist as events (test logic notes, section In the top level). The first cut of the bench's script refused every record, because the first point of a record from the zero state shows RUN at 0.76 V before the clock generator pulls it low. A rise now counts only after RUN has been low.
+The top level `dobex` had neither TEST_DONE nor TEST_FAIL among its ports and did not place the test logic. RUN, the logic's clear, stayed a net inside the clock generator, so the logic could not be wired from outside either, and a tester that raised TEST got no flag. The logic had been checked only as RTL beside the model (`logic` bench) and routed on its own (`flow` bench), and no bench read the top level's pins. A production test bench on that top level (`signoff sim` of its own deck at tt, 2026-12-25, the ngspice record read again by the bench's script after its start-up fix below) counted 512 ones from RUN's edge 9 but read TEST_DONE low after edge 1,163. The top level now places `dobex_test` with RUN from the clock generator and drives both flags out as pins. Simulating the kit's cells of the routed logic at transistor level made a 3 µs record of the modulator more than six times slower, so the benches run the routed netlist as events (test logic notes, section In the top level). The first cut of the bench's script refused every record, because the first point of a record from the zero state shows RUN at 0.76 V before the clock generator pulls it low. A rise now counts only after RUN has been low.
 
 ## Agreement record stops at ff_hot with the test logic placed
 
-In the whole run of 2d38d9c (README, section Results) the agreement record at ff_hot stopped at 13.0469 µs, on the rising clock edge 501, with "timestep too small" (step 1.25e-21 s, cause unrecorded), so the three agreement rows had no value at that corner. The record's own deck, run again by hand on 2026-12-26 with the run's header and cells at ff_hot (extracted core, second integrator and bias), stopped at the same instant. So did a record of 510 clocks and the full record with other bridge delays (37, 173 and 410 ps), with an input band from a third to two thirds of VDD, with `minbreak=1p`, and with the routed netlist compiled at 1 fs precision. With the logic replaced by two resistors, which leaves no XSPICE device, the full record ran to its end, as it had in every run before the logic was placed. With only the input bridges and no co-simulation, a 510-clock record ran past that instant. The RTL in place of the routed netlist stopped at the same instant. Without `set xtrtol=7`, where ngspice lowers trtol to 1 for the whole circuit, a 510-clock record ran past it, at about twice the CPU time.
+In the first whole run with the logic placed (2026-12-25, the pins driven straight from the bridges, a commit not kept in the history) the agreement record at ff_hot stopped at 13.0469 µs, on the rising clock edge 501, with "timestep too small" (step 1.25e-21 s, cause unrecorded), so the three agreement rows had no value at that corner. The record's own deck, run again by hand on 2026-12-26 with the run's header and cells at ff_hot (extracted core, second integrator and bias), stopped at the same instant. So did a record of 510 clocks and the full record with other bridge delays (37, 173 and 410 ps), with an input band from a third to two thirds of VDD, with `minbreak=1p`, and with the routed netlist compiled at 1 fs precision. With the logic replaced by two resistors, which leaves no XSPICE device, the full record ran to its end, as it had in every run before the logic was placed. With only the input bridges and no co-simulation, a 510-clock record ran past that instant. The RTL in place of the routed netlist stopped at the same instant. Without `set xtrtol=7`, where ngspice lowers trtol to 1 for the whole circuit, a 510-clock record ran past it, at about twice the CPU time.
 
 More 510-clock records at ff_hot on 2026-12-26 found the part that brings the stop. Each of these stopped at the same instant after the same 67,220 time points: the co-simulation with `irreversible=0`, so that Icarus never stepped; no co-simulation, with XSPICE pull-downs holding the output bridges' inputs low; and `itl4=40` in place of 10, so it is not the iteration limit. With the co-simulation kept and the output bridges removed, the record ran past it with the same 68,505 time points as the deck with the input bridges alone. So the output bridges, whose `dac_bridge` outputs put ideal voltage sources on TEST_DONE and TEST_FAIL, bring the stop at that instant. With them the solver takes another sequence of time points, and at ff_hot that sequence meets a clock edge where the step is cut below its minimum.
 
-The event view now drives each pin through 1.8 kΩ behind a 50 ps step, the on-resistance of the output buffer (sg13g2_buf_1) that gives the library's 0.33 to 0.45 ns edges into the bench's 100 fF, so that no ideal source sits on a pin. This did not mend the stop. In the whole run of c38d12c (README, section Results) the agreement record at ff_hot ran to its end, but the production test record at ff_hot stopped at 1.9531 µs, on the rising clock edge 75, in the same way (step 1.25e-21 s, cause unrecorded), where the run of 2d38d9c, without the resistors, had passed it. The output stage only changes the sequence of time points, and some sequences meet a clock edge at ff_hot where the step is cut below its minimum.
+The event view now drives each pin through 1.8 kΩ behind a 50 ps step, the on-resistance of the output buffer (sg13g2_buf_1) that gives the library's 0.33 to 0.45 ns edges into the bench's 100 fF, so that no ideal source sits on a pin. This did not mend the stop. In the next whole run (2026-12-26, pins through 1.8 kΩ, the production test in a bench of its own, a commit not kept in the history) the agreement record at ff_hot ran to its end, but the production test record at ff_hot stopped at 1.9531 µs, on the rising clock edge 75, in the same way (step 1.25e-21 s, cause unrecorded), where the first run, without the resistors, had passed it. The output stage only changes the sequence of time points, and some sequences meet a clock edge at ff_hot where the step is cut below its minimum.
 
-That record stops after 9,629 time points and 4.4 minutes of CPU, so it serves as a short case (its deck and cells at 2.2 µs, hand runs on 2026-12-26). It ran past the edge with KLU in place of Sparse 1.3 as the linear solver at the same CPU time, with a 0.2 ns maximum step at 24 % more, and with the trapezoidal rule. The agreement record of 2d38d9c at ff_hot, with the output bridges driving the pins directly, also ran past 13.05 µs with KLU (stopped by hand at 13.2 µs). Which step of Sparse 1.3 fails was not traced. A stop with no trouble node recorded would fit a matrix that it takes for singular there. Not mended yet: KLU in the transient benches (it breaks `.noise`, so not in the noise deck) is the next attempt, and it needs a whole run, since it moves every transistor figure within the solver's tolerance.
+That record stops after 9,629 time points and 4.4 minutes of CPU, so it serves as a short case (its deck and cells at 2.2 µs, hand runs on 2026-12-26). It ran past the edge with KLU in place of Sparse 1.3 as the linear solver at the same CPU time, with a 0.2 ns maximum step at 24 % more, and with the trapezoidal rule. The agreement record of the first run at ff_hot, with the output bridges driving the pins directly, also ran past 13.05 µs with KLU (stopped by hand at 13.2 µs). Which step of Sparse 1.3 fails was not traced. A stop with no trouble node recorded would fit a matrix that it takes for singular there. Fix: the production test is read on the `zero` bench's record, which now runs in production test mode from power-up, and that deck sets KLU. `signoff sim` of this deck cut at 2.2 µs at ff_hot stopped at 1.95313 µs with Sparse 1.3 and ran to its end with KLU (2026-12-26). The other transient decks keep Sparse 1.3, with which each ran to its end in the run above, and the `.noise` deck must keep it, since KLU breaks `.noise`. In the whole run of b55f7e4 (README, section Results) that record ran to its end at all three corners, with 512 ones counted and both flags right at ff_hot, and the agreement record at ff_hot ran to its end with Sparse 1.3 as in the run before.

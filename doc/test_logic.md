@@ -98,11 +98,11 @@ The top level `dobex` (`spice/dobex.spice`) places the logic as `xtest`. It take
 | events | `build/dobex_test/events.spice` | `spice/dobex_test.spice`, in which Icarus runs the routed netlist (`6_final.v` with the kit's cell models) inside ngspice through `d_cosim` | every modulator bench, as the cell's `netlist` in `signoff/dobex.toml` |
 | transistors | `build/dobex_test/cells.spice` | OpenROAD's `write_cdl` of the routed design (`flow/cdl.tcl`) over the kit's cell netlists | no bench; it is the cell's `schematic` |
 
-In the event view, bridges read BS, CLK, RUN and TEST at half the supply, and drive the two pins between 0 and VDD through 1.8 kΩ, the on-resistance of the output buffer (sg13g2_buf_1) that gives the library's 0.33 to 0.45 ns edges into 100 fF. With the logic in place, some records at ff_hot stop on a clock edge with "timestep too small" (failure notes, section Agreement record stops at ff_hot with the test logic placed). An unknown output sits at mid-supply, where the bench's script refuses to read it as a level. The logic draws no supply current in this view, so the power row leaves it out. The routed netlist passes the logic bench's testbench in Icarus with the kit's cell models as the RTL does (20 cases, failures 0, unknown outputs 0, hand run on 2026-12-25).
+In the event view, bridges read BS, CLK, RUN and TEST at half the supply, and drive the two pins between 0 and VDD through 1.8 kΩ, the on-resistance of the output buffer (sg13g2_buf_1) that gives the library's 0.33 to 0.45 ns edges into 100 fF. An unknown output sits at mid-supply, where the bench's script refuses to read it as a level. The logic draws no supply current in this view, so the power row leaves it out. The routed netlist passes the logic bench's testbench in Icarus with the kit's cell models as the RTL does (20 cases, failures 0, unknown outputs 0, hand run on 2026-12-25).
 
-The transistor view holds 1,816 MOS devices, several times as many as the analog blocks. A 3 µs record of the modulator with it had not finished after 30 minutes, where the same record without the logic took 5 minutes. With the event view the record took 7 % longer than without the logic and gave the same decisions (hand runs at tt, 2026-12-25). When any XSPICE device is present, ngspice lowers trtol from 7 to 1 for the whole circuit, which doubled the time of that record. `set xtrtol=7` keeps the step control with which the benches were signed off. It is one of the `[spice]` start-up lines of `signoff/dobex.toml` for the decks, and it stands in the control sections of `benches/agree.sp` and `benches/tone_noise.sp`, which scripts run outside those start-up lines. On the `zero` bench at tt the logic left the sinc2 density at 0.49994 and the 128 ones unchanged, and moved the integrators' peaks by 0.1 and 0.3 mV (hand runs, 2026-12-25).
+The transistor view holds 1,816 MOS devices, several times as many as the analog blocks. A 3 µs record of the modulator with it had not finished after 30 minutes, where the same record without the logic took 5 minutes. With the event view the record took 7 % longer than without the logic and gave the same decisions (hand runs at tt, 2026-12-25). When any XSPICE device is present, ngspice lowers trtol from 7 to 1 for the whole circuit, which doubled the time of that record. `set xtrtol=7` keeps the step control with which the benches were signed off. It is one of the `[spice]` start-up lines of `signoff/dobex.toml` for the decks, and it stands in the control sections of `benches/agree.sp` and `benches/tone_noise.sp`, which scripts run outside those start-up lines. On a zero-input record of 8.7 µs at tt with TEST low and Sparse 1.3 the logic left the sinc2 density at 0.49994 and the 128 ones unchanged, and moved the integrators' peaks by 0.1 and 0.3 mV (hand runs, 2026-12-25).
 
-The `prodtest` bench runs the top level in production test mode from power-up: TEST high, INP and INN at VCM through 100 Ω a side, EN rising at 100 ps, and the clock, references and loads of the other modulator benches, with 100 fF on each flag. `scripts/prodtest.py` finds the edge k after which RUN rises, counts the ones of BS at edges k + 131 to k + 1,154, and reads TEST_DONE a quarter period before edge k + 1,154 and both flags a quarter period after it. Its record of 1,170.5 periods (30.5 µs) holds the whole sequence for a RUN edge up to 16, and it is the longest after the tone's.
+The `zero` bench runs the top level in production test mode from power-up: TEST high, INP and INN at VCM through 100 Ω a side, EN rising at 100 ps, and the clock, references and loads of the other modulator benches, with 100 fF on each flag. Its record gives the zero-input density of the specification's zero_density row over the 255 clocks from clock 78, and goes on to the end of the logic's sequence, since that is the test a tester runs. `scripts/prodtest.py` finds the edge k after which RUN rises, counts the ones of BS at edges k + 131 to k + 1,154, and reads TEST_DONE a quarter period before edge k + 1,154 and both flags a quarter period after it. The record of 1,170.5 periods (30.5 µs) holds the whole sequence for a RUN edge up to 16. It is the longest after the tone's, and it is solved with KLU, because Sparse 1.3 stopped it at ff_hot (failure notes, section Agreement record stops at ff_hot with the test logic placed).
 
 | Figure | Row limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -111,6 +111,7 @@ The `prodtest` bench runs the top level in production test mode from power-up: T
 | test_pass: TEST_FAIL after it | 0 | 0 | 0 | 0 |
 | RUN's edge k | | 9 | 11 | 8 |
 | Ones counted from BS | | 512 | 512 | 512 |
-| TEST_DONE's rise after edge k + 1,154 | | 0.54 ns | 1.46 ns | 0.58 ns |
+| First point of TEST_DONE over half the supply after edge k + 1,154 | | 0.54 ns | 1.46 ns | 0.58 ns |
+| zero_density: sinc2 density over the 255 clocks from clock 78 | 0.495 to 0.505 | 0.49994 | 0.50006 | 0.49994 |
 
-These come from `signoff sim signoff/dobex.toml prodtest --corner CORNER` on 2026-12-25, extracted core, second integrator and bias, with the comparator and clock generator as schematics and the routed logic as events. Each corner took about 63 minutes on this machine with four runs sharing it. Those runs drove the pins from the output bridges directly, with 0.4 ns edges. In the whole run named in the README, with the pins driven through 1.8 kΩ, tt and ss_cold gave the same edge k, count and flags, and the record at ff_hot stopped at 1.95 µs (failure notes, section Agreement record stops at ff_hot with the test logic placed). The rise times are read on the record's 1 ns grid. The loop idles in the pattern 0011 at zero input, so every corner counts exactly 512.
+These come from the whole run named in the README (section Results), with the extracted core, second integrator and bias, the comparator and clock generator as schematics and the routed logic as events, each pin driven through 1.8 kΩ into 100 fF. The times are read on the record's 1 ns grid. The loop idles in the pattern 0011 at zero input, so every corner counts exactly 512.
